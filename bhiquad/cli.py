@@ -1,0 +1,53 @@
+# bhiquad command line
+
+import argparse
+import sys
+
+from .errors import BadInput
+
+
+def tile_mirror(args):
+    from .tile import mirror
+    tile = mirror(dev=args.dev, w=args.w, l=args.l, ratio=args.ratio, pattern=args.pattern,
+                  dummies=args.dummies, ring=args.ring, name=args.name,
+                  pdk_root=args.pdk_root, pdk=args.pdk)
+    return tile.write(args.out)
+
+
+def parser():
+    top = argparse.ArgumentParser(prog="bhiquad", description="Matched analog tiles and blocks on SKY130.")
+    commands = top.add_subparsers(dest="command", required=True)
+
+    tile = commands.add_parser("tile", help="draw a matched tile")
+    kinds = tile.add_subparsers(dest="kind", required=True)
+    mirror = kinds.add_parser("mirror", help="current mirror: A is the diode, B, C ... the outputs")
+    mirror.add_argument("--dev", default="nfet_01v8_lvt", help="nfet_01v8_lvt or pfet_01v8_lvt")
+    mirror.add_argument("--w", type=float, default=2.0, help="reference device width, um")
+    mirror.add_argument("--l", type=float, default=2.0, help="channel length, um (1 to 20)")
+    shape = mirror.add_mutually_exclusive_group()
+    shape.add_argument("--ratio", default="1:1", help="device ratio, e.g. 1:1:1:1")
+    shape.add_argument("--pattern", help="one common-centroid row, e.g. ABBA")
+    mirror.add_argument("--dummies", type=int, default=1, help="dummy columns at each end")
+    mirror.add_argument("--ring", help="guard ring: psub (nfet) or nwell (pfet)")
+    mirror.add_argument("--name", default="mirror", help="cell and file name")
+    mirror.add_argument("--out", default=".", help="output folder")
+    mirror.add_argument("--pdk", default=None, help="kit name (default $PDK, else sky130A)")
+    mirror.add_argument("--pdk-root", default=None, help="kit folder (default $PDK_ROOT)")
+    mirror.set_defaults(run=tile_mirror)
+    return top
+
+
+def main(argv=None):
+    args = parser().parse_args(argv)
+    try:
+        paths = args.run(args)
+    except BadInput as error:
+        print(f"bhiquad: error: {error}", file=sys.stderr)
+        return 2
+    for path in paths:
+        print(path)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

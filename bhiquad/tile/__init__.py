@@ -1,0 +1,5 @@
+# Matched tiles
+
+from .mirror import mirror
+
+__all__ = ["mirror"]

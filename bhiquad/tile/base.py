@@ -1,0 +1,89 @@
+# Tile results and argument checks
+
+from pathlib import Path
+
+from .. import lef, netlist
+from ..errors import BadInput
+from ..leaf.ring import KINDS
+from ..pdk.sky130 import DEVICES, kit_root
+from .grid import draw_plan
+
+MIN_L = 1.0
+MAX_L = 20.0
+MAX_UNIT_W = 8.0
+RING_OF = {"n": "psub", "p": "nwell"}
+
+
+def check_kit(pdk_root=None, pdk=None):
+    try:
+        return kit_root(pdk_root, pdk)
+    except ValueError as error:
+        raise BadInput("--pdk", str(error)) from None
+
+
+def check_device(dev, w, l, unit_w, ring):
+    """Refuse an unknown device, a size off its limits, or a ring of the wrong kind."""
+    if dev not in DEVICES:
+        raise BadInput("--dev", f"unknown device {dev!r}; use {' or '.join(DEVICES)}")
+    for argument, value in (("--w", w), ("--l", l)):
+        if not isinstance(value, (int, float)) or isinstance(value, bool) or value != value:
+            raise BadInput(argument, f"{value!r} is not a number of um")
+        if value <= 0:
+            raise BadInput(argument, f"{value:g} um must be above 0")
+    if l < MIN_L:
+        raise BadInput("--l", f"L of {l:g} um is below the {MIN_L:g} um minimum")
+    if l > MAX_L:
+        raise BadInput("--l", f"L of {l:g} um is above the {MAX_L:g} um that one unit may have")
+    minimum = DEVICES[dev]["min_w"]
+    if unit_w < minimum:
+        raise BadInput("--w", f"W of {w:g} um gives units of {unit_w:g} um, below the {minimum:g} um minimum")
+    if unit_w > MAX_UNIT_W:
+        raise BadInput("--w", f"W of {w:g} um gives units of {unit_w:g} um, above the {MAX_UNIT_W:g} um of one finger")
+    if ring not in KINDS:
+        raise BadInput("--ring", f"unknown ring {ring!r}; use {' or '.join(KINDS)}")
+    wanted = RING_OF[DEVICES[dev]["polarity"]]
+    if ring != wanted:
+        raise BadInput("--ring", f"{dev} needs --ring {wanted}")
+
+
+def check_dummies(dummies):
+    if not isinstance(dummies, int) or isinstance(dummies, bool) or dummies < 0:
+        raise BadInput("--dummies", f"{dummies!r} is not a count of 0 or more")
+
+
+class Tile:
+    """A planned tile; drawing, netlist and LEF are made from its plan."""
+
+    def __init__(self, plan, command, uses):
+        self.plan = plan
+        self.command = command
+        self.uses = uses
+        self._drawn = None
+
+    @property
+    def name(self):
+        return self.plan.cell
+
+    @property
+    def drawn(self):
+        if self._drawn is None:
+            self._drawn = draw_plan(self.plan)
+        return self._drawn
+
+    def spice(self):
+        return netlist.subckt(self.plan, self.command)
+
+    def lef(self):
+        return lef.macro(self.drawn, self.uses, self.command)
+
+    def write(self, out=".", stem=None):
+        """Write STEM.gds, STEM.spice and STEM.lef into out; return their paths."""
+        stem = stem or self.plan.cell
+        spice, abstract = self.spice(), self.lef()
+        folder = Path(out)
+        folder.mkdir(parents=True, exist_ok=True)
+        paths = [folder / f"{stem}.{ending}" for ending in ("gds", "spice", "lef")]
+        self.drawn.layout.write(str(paths[0]))
+        paths[1].write_text(spice)
+        paths[2].write_text(abstract)
+        return paths

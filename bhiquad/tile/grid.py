@@ -1,0 +1,168 @@
+# Grid tiler: slots, tracks and ring
+
+from dataclasses import dataclass, field
+
+import klayout.db as db
+
+from ..leaf import draw, draw_box, layer_index, um_box, via_stack
+from ..leaf.mos import END_CAP, HEAD, SOURCE_DRAIN, frame, unit_mos
+from ..leaf.ring import KINDS, WIDTH as RING_WIDTH, guard_ring, margin
+from ..pdk.sky130 import DBU, DEVICES, RULES, snap
+from .pattern import DUMMY, check_centroids
+
+# Spacing between units, track sizes and clearances, in um
+UNIT_GAP = 0.40
+TRACK_WIDTH = 0.35
+TRACK_PITCH = 0.70
+BAND_GAP = 0.35
+ROW_GAP = 0.40
+IMPLANT_GROW = 0.20
+RING_CLEAR = 0.60
+TERMINALS = ("d", "g", "s")
+
+
+@dataclass
+class Unit:
+    name: str            # instance name in the netlist, without the X
+    device: str          # letter, or '.' for a dummy
+    row: int
+    column: int
+    x: float             # gate's lower-left corner, um, before the tile is moved to the origin
+    y: float
+    nets: dict           # terminal -> net
+    index: int = 0       # ordinal among the device's units (or the dummies)
+
+
+@dataclass
+class Plan:
+    """Where every unit and track goes; drawing and netlisting both read this."""
+    cell: str
+    dev: str
+    w: float             # unit width, um
+    l: float
+    rows: list
+    ports: list
+    rail: str
+    ring: str
+    units: list = field(default_factory=list)
+    tracks: list = field(default_factory=list)   # per row: {net: centre y}
+
+    @property
+    def model(self):
+        return DEVICES[self.dev]["model"]
+
+    def gate_centres(self):
+        """Gate centres of every device's units, in database units."""
+        centres = {}
+        for unit in self.units:
+            if unit.device != DUMMY:
+                centres.setdefault(unit.device, []).append(
+                    (snap(unit.x) + snap(self.l) // 2, snap(unit.y) + snap(self.w) // 2))
+        return centres
+
+
+def unit_names(rows):
+    """Stable names: a device's units are numbered in slot order, dummies apart."""
+    counters = {}
+    names = []
+    for row in rows:
+        for letter in row:
+            key = "dummy" if letter == DUMMY else letter
+            counters[key] = counters.get(key, 0) + 1
+            names.append((f"{key}{counters[key]}", counters[key]))
+    return names
+
+
+def place(cell, dev, w, l, rows, nets, rail, ports, ring):
+    """Plan a tile. nets maps each device letter to its terminal nets; dummies go to the rail."""
+    plan = Plan(cell=cell, dev=dev, w=w, l=l, rows=rows, ports=ports, rail=rail, ring=ring)
+    pitch_x = l + 2 * SOURCE_DRAIN + UNIT_GAP
+    names = iter(unit_names(rows))
+    y = 0.0
+    for row_index, row in enumerate(rows):
+        row_nets = []
+        for column, letter in enumerate(row):
+            unit_nets = {t: rail for t in TERMINALS} if letter == DUMMY else dict(nets[letter])
+            name, index = next(names)
+            plan.units.append(Unit(name, letter, row_index, column, column * pitch_x, y, unit_nets, index))
+            row_nets.extend(unit_nets.values())
+        order = [net for net in ports if net in row_nets] + sorted(set(row_nets) - set(ports))
+        band = y + w + HEAD + BAND_GAP + TRACK_WIDTH / 2
+        plan.tracks.append({net: band + index * TRACK_PITCH for index, net in enumerate(order)})
+        y = band + (len(order) - 1) * TRACK_PITCH + TRACK_WIDTH / 2 + ROW_GAP + END_CAP
+    check_centroids(plan.gate_centres())
+    return plan
+
+
+@dataclass
+class Drawn:
+    layout: db.Layout
+    top: db.Cell
+    outline: db.Box
+    pins: dict           # port -> [(layer name, Box)]
+
+
+def draw_plan(plan):
+    """Draw a plan: units, implants, straps, tracks, ring, labels; the outline starts at 0, 0."""
+    layout = db.Layout()
+    layout.dbu = DBU
+    top = layout.create_cell(plan.cell)
+    polarity = DEVICES[plan.dev]["polarity"]
+    leaf = unit_mos(layout, plan.dev, plan.w, plan.l)
+    _, _, _, terminals = frame(plan.w, plan.l)
+
+    # Units and their straps
+    for unit in plan.units:
+        top.insert(db.CellInstArray(leaf.cell.cell_index(), db.Trans(snap(unit.x), snap(unit.y))))
+        tracks = plan.tracks[unit.row]
+        for terminal in TERMINALS:
+            x0, y0, x1, _ = terminals[terminal]
+            centre = tracks[unit.nets[terminal]]
+            draw(top, "met1", unit.x + x0, unit.y + y0, unit.x + x1, centre + TRACK_WIDTH / 2)
+            via_stack(top, unit.x + x0, centre - TRACK_WIDTH / 2, unit.x + x1, centre + TRACK_WIDTH / 2)
+
+    # Implant and threshold marker over each row
+    left = min(unit.x for unit in plan.units) - SOURCE_DRAIN
+    right = max(unit.x for unit in plan.units) + plan.l + SOURCE_DRAIN
+    implant = "nsdm" if polarity == "n" else "psdm"
+    for row_index in range(len(plan.rows)):
+        y = min(unit.y for unit in plan.units if unit.row == row_index)
+        grow = IMPLANT_GROW
+        draw(top, implant, left - grow, y - grow, right + grow, y + plan.w + grow)
+        draw(top, "lvtn", left - grow, y - END_CAP - grow, right + grow, y + plan.w + HEAD + grow)
+
+    # Ring around units and tracks
+    top_y = max(centre for tracks in plan.tracks for centre in tracks.values()) + TRACK_WIDTH / 2
+    inner = (left - RING_CLEAR, -END_CAP - RING_CLEAR, right + RING_CLEAR, top_y + RING_CLEAR)
+    ring, outline = guard_ring(top, plan.ring, *inner)
+
+    # Tracks: the rail reaches the ring on both sides, the others span their straps
+    pins = {}
+    for row_index, tracks in enumerate(plan.tracks):
+        for net, centre in tracks.items():
+            y0, y1 = centre - TRACK_WIDTH / 2, centre + TRACK_WIDTH / 2
+            if net == plan.rail:
+                x0, x1 = inner[0] - RING_WIDTH, inner[2] + RING_WIDTH
+                via_stack(top, x0, y0, x0 + RING_WIDTH, y1)
+                via_stack(top, x1 - RING_WIDTH, y0, x1, y1)
+            else:
+                xs = [unit.x + terminals[t][i] for unit in plan.units if unit.row == row_index
+                      for t in TERMINALS if unit.nets[t] == net for i in (0, 2)]
+                x0, x1 = min(xs), max(xs)
+            track = draw(top, "met2", x0, y0, x1, y1)
+            if net in plan.ports and net not in pins:
+                draw_box(top, "met2_pin", track)
+                top.shapes(layer_index(layout, "met2_label")).insert(
+                    db.Text(net, db.Trans(track.left + snap(TRACK_WIDTH / 2), track.center().y)))
+                pins[net] = [("met2", track)]
+
+    missing = [port for port in plan.ports if port not in pins]
+    if missing:
+        raise ValueError(f"ports without a track: {', '.join(missing)}")
+
+    # Move the outline's corner to the origin
+    shift = db.Trans(-outline.left, -outline.bottom)
+    top.transform(shift)
+    outline = outline.transformed(shift)
+    pins = {net: [(name, box.transformed(shift)) for name, box in shapes] for net, shapes in pins.items()}
+    return Drawn(layout=layout, top=top, outline=outline, pins=pins)
