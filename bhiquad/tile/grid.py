@@ -100,6 +100,7 @@ class Drawn:
     top: db.Cell
     outline: db.Box
     pins: dict           # port -> [(layer name, Box)]
+    shift: db.Trans      # from the plan's frame to the drawn one
 
 
 def draw_plan(plan):
@@ -165,4 +166,4 @@ def draw_plan(plan):
     top.transform(shift)
     outline = outline.transformed(shift)
     pins = {net: [(name, box.transformed(shift)) for name, box in shapes] for net, shapes in pins.items()}
-    return Drawn(layout=layout, top=top, outline=outline, pins=pins)
+    return Drawn(layout=layout, top=top, outline=outline, pins=pins, shift=shift)
