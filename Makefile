@@ -1,30 +1,43 @@
 # bhiquad builds
 
 PYTHON ?= python3
+VENV := build/venv
+PY := $(VENV)/bin/python
 BUILD := build/tiles
 TILES := mirror_pfet mirror_nfet
+SOURCES := $(shell find bhiquad -name '*.py') pyproject.toml
 
-.PHONY: all gds views demo test signoff clean
+.PHONY: all setup gds views demo test signoff clean
 
 all: gds
 
+# Install the package, klayout and pytest into a local virtual environment
+setup: $(VENV)/installed
+
+$(VENV)/installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install --quiet -e '.[test]'
+	touch $@
+
 gds: $(TILES:%=$(BUILD)/%.gds)
 
-$(BUILD)/mirror_pfet.gds: $(shell find bhiquad -name '*.py')
-	$(PYTHON) -m bhiquad.cli tile mirror --dev pfet_01v8_lvt --w 2 --l 2 --ratio 1:1:1:1 --dummies 1 --ring nwell --name mirror_pfet --out $(BUILD)
+$(BUILD)/mirror_pfet.gds: $(SOURCES) | setup
+	$(PY) -m bhiquad.cli tile mirror --dev pfet_01v8_lvt --w 2 --l 2 --ratio 1:1:1:1 --dummies 1 --ring nwell --name mirror_pfet --out $(BUILD)
 
-$(BUILD)/mirror_nfet.gds: $(shell find bhiquad -name '*.py')
-	$(PYTHON) -m bhiquad.cli tile mirror --dev nfet_01v8_lvt --w 2 --l 2 --ratio 1:1:1:1 --dummies 1 --ring psub --name mirror_nfet --out $(BUILD)
+$(BUILD)/mirror_nfet.gds: $(SOURCES) | setup
+	$(PY) -m bhiquad.cli tile mirror --dev nfet_01v8_lvt --w 2 --l 2 --ratio 1:1:1:1 --dummies 1 --ring psub --name mirror_nfet --out $(BUILD)
 
 # Refresh the committed views from a fresh build
 views: gds
 	for tile in $(TILES); do cp $(BUILD)/$$tile.spice $(BUILD)/$$tile.lef views/; done
 
-demo:
-	$(PYTHON) -m bhiquad.cli tile mirror --dev pfet_01v8_lvt --w 2 --l 2 --ratio 1:1:1:1 --dummies 1 --ring nwell --out build/demo
+# The demo block, as a new user would draw it
+demo: setup
+	mkdir -p build/demo
+	cd build/demo && ../../$(VENV)/bin/bhiquad tile mirror --dev pfet_01v8_lvt --w 2 --l 2 --ratio 1:1:1:1 --dummies 1 --ring nwell
 
-test:
-	$(PYTHON) -m pytest -q
+test: setup
+	$(PY) -m pytest -q
 
 signoff: gds
 	signoff run signoff/tiles.toml

@@ -1,11 +1,13 @@
 # Tile results and argument checks
 
+import os
+import re
 from pathlib import Path
 
 from .. import lef, netlist
 from ..errors import BadInput
 from ..leaf.ring import KINDS
-from ..pdk.sky130 import DEVICES, kit_root
+from ..pdk.sky130 import DEVICES, GRID, KIT, kit_root
 from .grid import draw_plan
 
 MIN_L = 1.0
@@ -15,10 +17,24 @@ RING_OF = {"n": "psub", "p": "nwell"}
 
 
 def check_kit(pdk_root=None, pdk=None):
+    """Refuse a kit other than sky130A (--pdk) or a kit folder that does not hold it (--pdk-root)."""
+    pdk = pdk or os.environ.get("PDK") or KIT
+    if pdk != KIT:
+        raise BadInput("--pdk", f"kit {pdk!r} is not supported, only {KIT}")
     try:
         return kit_root(pdk_root, pdk)
     except ValueError as error:
-        raise BadInput("--pdk", str(error)) from None
+        raise BadInput("--pdk-root", str(error)) from None
+
+
+def check_name(name):
+    """A cell name must also be a SPICE subcircuit name and a file name."""
+    if not isinstance(name, str) or not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", name):
+        raise BadInput("--name", f"{name!r} is not a cell name (letters, digits and _, not starting with a digit)")
+
+
+def on_grid(value):
+    return abs(value / GRID - round(value / GRID)) < 1e-6
 
 
 def check_device(dev, w, l, unit_w, ring):
@@ -30,6 +46,10 @@ def check_device(dev, w, l, unit_w, ring):
             raise BadInput(argument, f"{value!r} is not a number of um")
         if value <= 0:
             raise BadInput(argument, f"{value:g} um must be above 0")
+    if not on_grid(l):
+        raise BadInput("--l", f"L of {l:g} um is off the {GRID * 1000:g} nm grid")
+    if not on_grid(unit_w):
+        raise BadInput("--w", f"W of {w:g} um gives units of {unit_w:g} um, off the {GRID * 1000:g} nm grid")
     if l < MIN_L:
         raise BadInput("--l", f"L of {l:g} um is below the {MIN_L:g} um minimum")
     if l > MAX_L:

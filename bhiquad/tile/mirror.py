@@ -2,9 +2,9 @@
 
 from ..errors import BadInput
 from ..pdk.sky130 import DEVICES
-from .base import Tile, check_device, check_dummies, check_kit
+from .base import Tile, check_device, check_dummies, check_kit, check_name
 from .grid import place
-from .pattern import LETTERS, add_dummies, grid_positions, check_centroids, parse_pattern, parse_ratio, ratio_row, unit_counts
+from .pattern import MAX_UNITS, add_dummies, check_centroids, grid_positions, parse_pattern, parse_ratio, ratio_row, unit_counts
 
 RAILS = {"n": "vss", "p": "vdd"}
 
@@ -18,6 +18,7 @@ def mirror(dev="nfet_01v8_lvt", w=2.0, l=2.0, ratio="1:1", dummies=1, ring=None,
     even count of units per device and be common-centroid.
     """
     check_kit(pdk_root, pdk)
+    check_name(name)
     polarity = DEVICES[dev]["polarity"] if dev in DEVICES else None
     ring = ring or {"n": "psub", "p": "nwell"}.get(polarity)
     check_device(dev, w, l, w / 2 if isinstance(w, (int, float)) else w, ring)
@@ -28,9 +29,11 @@ def mirror(dev="nfet_01v8_lvt", w=2.0, l=2.0, ratio="1:1", dummies=1, ring=None,
         if len(rows) != 1:
             raise BadInput("--pattern", "a mirror takes one row")
         check_centroids(grid_positions(rows))
-        counts = unit_counts(rows)
-        if counts["A"] % 2:
-            raise BadInput("--pattern", "the reference A needs an even count of half-width units")
+        odd = [letter for letter, count in unit_counts(rows).items() if count % 2]
+        if odd:
+            raise BadInput("--pattern", f"device {odd[0]} has an odd count of half-width units")
+        if len(rows[0]) > MAX_UNITS:
+            raise BadInput("--pattern", f"more than {MAX_UNITS} units in one row")
     else:
         rows = [ratio_row(parse_ratio(ratio))]
     rows = add_dummies(rows, dummies)
@@ -49,5 +52,3 @@ def mirror(dev="nfet_01v8_lvt", w=2.0, l=2.0, ratio="1:1", dummies=1, ring=None,
     uses = {rail: "POWER" if rail == "vdd" else "GROUND"}
     return Tile(plan, command, uses)
 
-
-__all__ = ["mirror", "LETTERS"]

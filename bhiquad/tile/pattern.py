@@ -9,6 +9,7 @@ from ..errors import BadInput
 
 DUMMY = "."
 LETTERS = string.ascii_uppercase
+MAX_UNITS = 64
 
 
 def parse_ratio(text):
@@ -20,6 +21,8 @@ def parse_ratio(text):
         raise BadInput("--ratio", f"every term of {text!r} must be at least 1")
     if len(terms) > len(LETTERS):
         raise BadInput("--ratio", f"{text!r} has more than {len(LETTERS)} devices")
+    if 2 * sum(terms) > MAX_UNITS:
+        raise BadInput("--ratio", f"{text!r} needs {2 * sum(terms)} units, more than the {MAX_UNITS} of one row")
     return terms
 
 
@@ -103,8 +106,11 @@ def check_centroids(positions, tolerance=1, argument="--pattern"):
     return spread
 
 
-def grid_positions(rows, pitch_x=2, pitch_y=2):
-    """Slot centres of every device on a plain grid, for checking a pattern before drawing."""
+def grid_positions(rows, pitch_x=1000, pitch_y=1000):
+    """Slot centres of every device on a plain grid, for checking a pattern before drawing.
+
+    The pitch is far above the one-unit tolerance of check_centroids, as a drawn slot is.
+    """
     positions = {}
     for row_index, row in enumerate(rows):
         for column, letter in enumerate(row):

@@ -1,0 +1,87 @@
+Design review
+=============
+
+The plan was reviewed before any design work. Each finding below has a failing case, a severity
+(high breaks a binding row or the flow, medium breaks a project row, a stretch row or a planted
+fault), the fix that the plan took, and the test or run that covers it. A finding without a covering
+test or run yet stays in ``signoff/pending`` as ``review:Rn``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A 1:1:1:1 mirror drawn as ABCD puts the outputs' centroids one to three pitches from the
+       reference, and D doubled as the dummy letter.
+     - high
+     - Every device is split into two half-width units in mirrored order (ABCDDCBA), and the dummy
+       is ``.``.
+     - ``tests/test_mirror.py``: the exact command gives four devices whose centroids coincide
+       within one database unit, taken from the plan and from the drawn gates; likewise 1:1, 1:2,
+       1:3, 2:3 and 1:1:1:1 with 0, 1 and 2 dummies.
+   * - R2
+     - About 2.8 nS per output and the DIBL copy gain turn an ideal Q series 1 to 16 into 0.96 to
+       9.83 (halving errors up to 18.8 %) and put f0 18 % above the formula.
+     - high
+     - Cascoded or long outputs (copy gain within 2 %, node conductance under 0.7 % of g) and a
+       sizing model with losses and copy gains read from ``.op``.
+     - Not yet: the OTA and the Q sweep are not built. The mirror tile's own row shows the effect
+       it guards against (7 to 14 % copy error at L = 2 um, ``signoff run signoff/tiles.toml``).
+   * - R3
+     - A passive tie for the floating integrator state needs about 150 nS to hold 20 mV against
+       1 nA of offset, as large as g, and an AC tie at f0/20 costs 0.89 dB of LP gain.
+     - high
+     - A proportional-integral DC servo into node 3.
+     - Not yet: behavioural study and op bench.
+   * - R4
+     - A doubled gm1 leg is trimmed away by the trimmed rows, and a netlister that followed the
+       drawing would let LVS pass it.
+     - medium
+     - Untrimmed f0 and Q rows at tt, 27 C, and a netlister that writes intent, never geometry.
+     - Not yet: the netlister half is built (``bhiquad/netlist.py`` reads only the placement plan);
+       the fault and the untrimmed rows wait for the biquad.
+   * - R5
+     - The demo's 20 nA Q bias through a 1:1 Q OTA gives Q of 0.54 at 5 kHz.
+     - medium
+     - A 1:4 tail copy in the Q OTA, so Q is about 2.
+     - Not yet: sizing module and the demo command.
+   * - R6
+     - pfet leakage at fs and ff, 85 C: a W = L = 8 um diode at 0.75 nA sits at 14 mV and its copy
+       gives 2.6 times its current.
+     - high
+     - pfet loads and copies with W/L of 0.1 or less, and a sizing check of 4 Ut of gate drive on
+       every diode at the lowest bias.
+     - Not yet: Q sweep at fs and ff 85 C, sizing test.
+   * - R7
+     - OTA2 and OTA3 clip at 0.2 Ib below f0 (THD 7.3 % LP, 5.8 % BR, 48 % AP, behavioural).
+     - medium
+     - The THD bench measures every mode in its passband and takes the worst; the datasheet gives
+       each mode's 1 % input.
+     - Not yet: THD bench.
+   * - R8
+     - BP drifts at DC too, and a tie at f0/20 saturates for DC inputs above Ib/20.
+     - high
+     - The servo, with an output stage sized for 0.2 Ib.
+     - Not yet: DC step in all five modes.
+   * - R9
+     - 864 units of W = L = 2 um put the biquad's benches at 80 to 100 minutes on two cores.
+     - high
+     - Few large units, one trim per condition, short transients, a table of measured run times.
+     - Not yet for the biquad. The tiles' run time is recorded in ``doc/run_times.md``.
+   * - R10
+     - With pfet output copies and a pfet turn-around in the bias path, sigma(f0) is 5.9 % at
+       50 um2 per device.
+     - high
+     - All tails on one shared nfet diode, a 3 % target and one 200-sample run outside CI.
+     - Not yet: mc bench.
+   * - R11
+     - A tie of g/20 against 0.5 nA of offset leaves 63 mV on node 3, and a 20 mV window costs 8.5 %
+       of gm.
+     - high
+     - The servo and a 10 mV op window.
+     - Not yet: op bench over 40 samples.

@@ -1,0 +1,64 @@
+# bhiquad
+
+bhiquad draws matched analog structures on SKY130 (current mirrors now; differential pairs and MIM
+capacitor arrays next) from its own leaf cells, writes their SPICE and LEF views, and builds blocks
+only from those tiles. The first block will be a current-mode universal biquad of three
+multi-output OTAs and grounded capacitors, in weak inversion at 1.2 V.
+
+## Set-up and the two commands
+
+You need the machine's EDA tools and the kit: `$PDK_ROOT` holding `sky130A`, and `ngspice`,
+`magic`, `netgen`, `klayout` and `signoff` on your `PATH`. Python 3.10 or newer with `venv` is
+enough for the rest. Each command below installs the package, klayout and pytest into
+`build/venv` on first use.
+
+| command | what it does |
+|---|---|
+| `make demo` | draws the demo mirror into `build/demo` (mirror.gds, mirror.spice, mirror.lef) |
+| `make test` | runs the test suite |
+
+Other targets: `make gds` draws every signed-off tile into `build/tiles`, `make views` refreshes the
+committed `views/` from that build, and `make signoff` runs the sign-off.
+
+## Sign-off
+
+bhiquad needs the machine's `signoff` command, which judges what the project builds (DRC in KLayout
+and Magic, LVS with Magic and netgen, extraction, the specification benches on the extracted
+netlists, LEF and the committed views). Only a run whose last line is `SIGNOFF PASS` is signed off.
+`SIGNOFF OPEN` means that everything that failed is on the pending list in `signoff/pending`, which is
+the list of what is not met or not built yet.
+
+    signoff run signoff/tiles.toml
+
+## Drawing a tile
+
+    bhiquad tile mirror --dev pfet_01v8_lvt --w 2 --l 2 --ratio 1:1:1:1 --dummies 1 --ring nwell
+
+writes mirror.gds, mirror.spice and mirror.lef into `--out` (default: the current folder). The same
+from Python:
+
+```python
+import bhiquad
+m = bhiquad.tile.mirror(dev="pfet_01v8_lvt", w=2, l=2, ratio="1:1:1:1", dummies=1, ring="nwell")
+m.write("out")
+```
+
+| option | meaning |
+|---|---|
+| `--dev` | `nfet_01v8_lvt` or `pfet_01v8_lvt` |
+| `--w`, `--l` | width of the reference device and channel length, in um (L from 1 to 20) |
+| `--ratio` | device ratio, reference first (`1:2`, `1:1:1:1`) |
+| `--pattern` | a common-centroid row instead of a ratio (`ABBA`); `.` is a dummy |
+| `--dummies` | dummy columns at each end |
+| `--ring` | `psub` (p+ ring to vss, for nfet) or `nwell` (n+ ring in nwell to vdd, for pfet) |
+| `--name`, `--out` | cell and file name, output folder |
+
+Every device is drawn as units of half the reference width in a mirror-symmetric row, so all
+centroids coincide: `1:1:1:1` gives `ABCDDCBA` and `1:2` gives `ABBBBA`. Device A is the
+diode-connected reference. The ports are the rail (vdd or vss), `in`, and `out1`, `out2` ... in
+order. A pattern whose centroids do not coincide is refused. Bad input is refused with a message that
+names the argument, exit status 2, and nothing written.
+
+## Packages
+
+klayout and pytest come from PyPI, and setuptools from PyPI builds the package.

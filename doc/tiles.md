@@ -1,0 +1,46 @@
+# Matched tiles
+
+## Current mirror
+
+The mirror tile places every device of a ratio as units of half the reference width in one
+mirror-symmetric row, with dummy columns at each end, fixed met2 tracks above the row and a closed
+guard ring around both. Device A is the diode-connected reference. All units share one orientation
+(source left of the gate), so every device sees the same drawn asymmetry, and the mirrored order
+puts every centroid on the row's centre.
+
+| port | net |
+|---|---|
+| `vdd` (pfet) or `vss` (nfet) | sources, body, dummies and the guard ring |
+| `in` | reference drain and every gate |
+| `out1`, `out2` ... | drains of B, C ... |
+
+Each port is a met2 track, labelled in the top cell and written as a LEF pin. The rail track
+reaches the ring's met1 on both sides.
+
+### Signed-off cells
+
+Both cells are 1:1:1:1 mirrors of W = 2 um and L = 2 um (units of 1 um by 2 um) with one dummy at
+each end, built by `make gds`.
+
+| cell | ring | area (um2) | wiring (fF) |
+|---|---|---|---|
+| `mirror_pfet` | n+ in nwell to vdd | 240.81 | 51.5 |
+| `mirror_nfet` | p+ to vss | 236.48 | 18.0 |
+
+### Copy error
+
+The bench `benches/mirror_copy.sp` feeds the diode 5 nA and holds every output at VDD/2. The
+diode's drain sits at its own |Vgs| (0.19 to 0.37 V over the corners, from
+`signoff sim signoff/tiles.toml mirror --schematic`), so DIBL makes each output
+carry more than the input. The row's band of 4 to 18 % sits around that expectation and catches a
+lost or doubled unit. The figures below are from `signoff run signoff/tiles.toml` on the extracted
+netlists at 27 C, and all three outputs of each cell gave the same figure.
+
+| cell | tt | ss | ff |
+|---|---|---|---|
+| `mirror_pfet` (%) | 10.29 | 7.16 | 14.31 |
+| `mirror_nfet` (%) | 11.99 | 11.03 | 12.96 |
+
+`doc/mirror_copy_gain.md` compares the tt figures with a hand calculation from one unit's DIBL
+slope. Note that a copy error of this size is what an output of the biquad's OTAs must not have,
+which is why their outputs are cascoded or long (finding R2 of `doc/design_review.rst`).
