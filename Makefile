@@ -4,7 +4,7 @@ PYTHON ?= python3
 VENV := build/venv
 PY := $(VENV)/bin/python
 BUILD := build/tiles
-TILES := mirror_pfet mirror_nfet
+TILES := mirror_pfet mirror_nfet pair_nfet pair_pfet
 SOURCES := $(shell find bhiquad -name '*.py') pyproject.toml
 
 .PHONY: all setup gds views demo test signoff clean
@@ -26,6 +26,12 @@ $(BUILD)/mirror_pfet.gds: $(SOURCES) | setup
 
 $(BUILD)/mirror_nfet.gds: $(SOURCES) | setup
 	$(PY) -m bhiquad.cli tile mirror --dev nfet_01v8_lvt --w 2 --l 2 --ratio 1:1:1:1 --dummies 1 --ring psub --name mirror_nfet --out $(BUILD)
+
+$(BUILD)/pair_nfet.gds: $(SOURCES) | setup
+	$(PY) -m bhiquad.cli tile pair --dev nfet_01v8_lvt --w 4 --l 2 --pattern ABBA/BAAB --dummies 1 --ring psub --name pair_nfet --out $(BUILD)
+
+$(BUILD)/pair_pfet.gds: $(SOURCES) | setup
+	$(PY) -m bhiquad.cli tile pair --dev pfet_01v8_lvt --w 4 --l 2 --pattern ABBA/BAAB --dummies 1 --ring nwell --name pair_pfet --out $(BUILD)
 
 # Refresh the committed views from a fresh build
 views: gds

@@ -14,6 +14,13 @@ def tile_mirror(args):
     return tile.write(args.out)
 
 
+def tile_pair(args):
+    from .tile import pair
+    tile = pair(dev=args.dev, w=args.w, l=args.l, pattern=args.pattern, dummies=args.dummies,
+                ring=args.ring, name=args.name, pdk_root=args.pdk_root, pdk=args.pdk)
+    return tile.write(args.out)
+
+
 def parser():
     top = argparse.ArgumentParser(prog="bhiquad", description="Matched analog tiles and blocks on SKY130.")
     commands = top.add_subparsers(dest="command", required=True)
@@ -34,6 +41,19 @@ def parser():
     mirror.add_argument("--pdk", default=None, help="kit name (default $PDK, else sky130A)")
     mirror.add_argument("--pdk-root", default=None, help="kit folder (default $PDK_ROOT)")
     mirror.set_defaults(run=tile_mirror)
+
+    pair = kinds.add_parser("pair", help="differential pair: A and B share the source")
+    pair.add_argument("--dev", default="nfet_01v8_lvt", help="nfet_01v8_lvt or pfet_01v8_lvt")
+    pair.add_argument("--w", type=float, default=4.0, help="width of each device, um")
+    pair.add_argument("--l", type=float, default=2.0, help="channel length, um (1 to 20)")
+    pair.add_argument("--pattern", default="ABBA/BAAB", help="common-centroid rows, e.g. ABBA/BAAB")
+    pair.add_argument("--dummies", type=int, default=1, help="dummy rows and columns at each side")
+    pair.add_argument("--ring", help="guard ring: psub (nfet) or nwell (pfet)")
+    pair.add_argument("--name", default="pair", help="cell and file name")
+    pair.add_argument("--out", default=".", help="output folder")
+    pair.add_argument("--pdk", default=None, help="kit name (default $PDK, else sky130A)")
+    pair.add_argument("--pdk-root", default=None, help="kit folder (default $PDK_ROOT)")
+    pair.set_defaults(run=tile_pair)
     return top
 
 

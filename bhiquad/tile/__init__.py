@@ -1,5 +1,6 @@
 # Matched tiles
 
 from .mirror import mirror
+from .pair import pair
 
-__all__ = ["mirror"]
+__all__ = ["mirror", "pair"]

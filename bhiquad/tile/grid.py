@@ -14,6 +14,8 @@ from .pattern import DUMMY, check_centroids
 UNIT_GAP = 0.40
 TRACK_WIDTH = 0.35
 TRACK_PITCH = 0.70
+STRAP_WIDTH = 0.40
+STRAP_PITCH = 0.80
 BAND_GAP = 0.35
 ROW_GAP = 0.40
 IMPLANT_GROW = 0.20
@@ -74,24 +76,48 @@ def unit_names(rows):
 
 
 def place(cell, dev, w, l, rows, nets, rail, ports, ring):
-    """Plan a tile. nets maps each device letter to its terminal nets; dummies go to the rail."""
+    """Plan a tile. nets maps each device letter to its terminal nets; dummies go to the rail.
+
+    Every row gets the same pitch, taken from the row with the most tracks, so the drawn
+    slots form a regular grid and a pattern's centroids carry over to the drawing.
+    """
     plan = Plan(cell=cell, dev=dev, w=w, l=l, rows=rows, ports=ports, rail=rail, ring=ring)
     pitch_x = l + 2 * SOURCE_DRAIN + UNIT_GAP
+
+    # Nets of every slot, and the track order of every row
+    slots = []
+    orders = []
+    for row in rows:
+        row_slots = [{t: rail for t in TERMINALS} if letter == DUMMY else dict(nets[letter]) for letter in row]
+        # The rail always has a track, so the body port has a pin even without dummies
+        used = {rail} | {net for slot in row_slots for net in slot.values()}
+        orders.append([net for net in ports if net in used] + sorted(used - set(ports)))
+        slots.append(row_slots)
+    band = w + HEAD + BAND_GAP + TRACK_WIDTH / 2
+    pitch_y = band + (max(len(order) for order in orders) - 1) * TRACK_PITCH + TRACK_WIDTH / 2 + ROW_GAP + END_CAP
+
+    # Units and tracks, row by row
     names = iter(unit_names(rows))
-    y = 0.0
     for row_index, row in enumerate(rows):
-        row_nets = []
+        y = row_index * pitch_y
         for column, letter in enumerate(row):
-            unit_nets = {t: rail for t in TERMINALS} if letter == DUMMY else dict(nets[letter])
             name, index = next(names)
-            plan.units.append(Unit(name, letter, row_index, column, column * pitch_x, y, unit_nets, index))
-            row_nets.extend(unit_nets.values())
-        order = [net for net in ports if net in row_nets] + sorted(set(row_nets) - set(ports))
-        band = y + w + HEAD + BAND_GAP + TRACK_WIDTH / 2
-        plan.tracks.append({net: band + index * TRACK_PITCH for index, net in enumerate(order)})
-        y = band + (len(order) - 1) * TRACK_PITCH + TRACK_WIDTH / 2 + ROW_GAP + END_CAP
+            plan.units.append(Unit(name, letter, row_index, column, column * pitch_x, y,
+                                   slots[row_index][column], index))
+        plan.tracks.append({net: y + band + index * TRACK_PITCH for index, net in enumerate(orders[row_index])})
     check_centroids(plan.gate_centres())
     return plan
+
+
+def straps(plan):
+    """Nets other than the rail that have tracks in more than one row; each gets a met3 strap."""
+    rows = {}
+    for row_index, tracks in enumerate(plan.tracks):
+        for net in tracks:
+            if net != plan.rail:
+                rows.setdefault(net, []).append(row_index)
+    return [net for net in plan.ports if len(rows.get(net, [])) > 1] + \
+        sorted(net for net in rows if len(rows[net]) > 1 and net not in plan.ports)
 
 
 @dataclass
@@ -134,7 +160,10 @@ def draw_plan(plan):
 
     # Ring around units and tracks
     top_y = max(centre for tracks in plan.tracks for centre in tracks.values()) + TRACK_WIDTH / 2
-    inner = (left - RING_CLEAR, -END_CAP - RING_CLEAR, right + RING_CLEAR, top_y + RING_CLEAR)
+    joined = straps(plan)
+    columns = {net: right + RING_CLEAR + index * STRAP_PITCH for index, net in enumerate(joined)}
+    inner = (left - RING_CLEAR, -END_CAP - RING_CLEAR, right + RING_CLEAR + len(joined) * STRAP_PITCH,
+             top_y + RING_CLEAR)
     ring, outline = guard_ring(top, plan.ring, *inner)
 
     # Tracks: the rail reaches the ring on both sides, the others span their straps
@@ -150,12 +179,20 @@ def draw_plan(plan):
                 xs = [unit.x + terminals[t][i] for unit in plan.units if unit.row == row_index
                       for t in TERMINALS if unit.nets[t] == net for i in (0, 2)]
                 x0, x1 = min(xs), max(xs)
+                if net in columns:
+                    x1 = columns[net] + STRAP_WIDTH
+                    via_stack(top, columns[net], y0, x1, y1, bottom="met2", top="met3")
             track = draw(top, "met2", x0, y0, x1, y1)
             if net in plan.ports and net not in pins:
                 draw_box(top, "met2_pin", track)
                 top.shapes(layer_index(layout, "met2_label")).insert(
                     db.Text(net, db.Trans(track.left + snap(TRACK_WIDTH / 2), track.center().y)))
                 pins[net] = [("met2", track)]
+
+    # Straps join a net's tracks across rows
+    for net, x in columns.items():
+        centres = [tracks[net] for tracks in plan.tracks if net in tracks]
+        draw(top, "met3", x, min(centres) - TRACK_WIDTH / 2, x + STRAP_WIDTH, max(centres) + TRACK_WIDTH / 2)
 
     missing = [port for port in plan.ports if port not in pins]
     if missing:

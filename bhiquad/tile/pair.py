@@ -1,0 +1,48 @@
+# Differential-pair tile
+
+from ..errors import BadInput
+from ..pdk.sky130 import DEVICES
+from .base import Tile, check_device, check_dummies, check_kit, check_name
+from .grid import place
+from .pattern import MAX_UNITS, add_dummies, check_centroids, grid_positions, parse_pattern, unit_counts
+
+RAILS = {"n": "vss", "p": "vdd"}
+MAX_ROWS = 16
+
+
+def pair(dev="nfet_01v8_lvt", w=4.0, l=2.0, pattern="ABBA/BAAB", dummies=1, ring=None, name="pair",
+         pdk_root=None, pdk=None):
+    """Plan a differential pair: devices A and B share the source s; gates ga, gb; drains da, db.
+
+    W is each device's width. The pattern gives every device the same count of units, so a
+    unit is W divided by that count. Dummies and the body go to the ring's rail.
+    """
+    check_kit(pdk_root, pdk)
+    check_name(name)
+    rows = parse_pattern(pattern)
+    counts = unit_counts(rows)
+    if sorted(counts) != ["A", "B"]:
+        raise BadInput("--pattern", f"a pair has devices A and B, and {pattern!r} has {', '.join(sorted(counts))}")
+    if counts["A"] != counts["B"]:
+        raise BadInput("--pattern", f"A has {counts['A']} units and B {counts['B']}; a pair needs equal counts")
+    if len(rows) > MAX_ROWS or len(rows[0]) > MAX_UNITS:
+        raise BadInput("--pattern", f"more than {MAX_ROWS} rows or {MAX_UNITS} units in a row")
+    check_centroids(grid_positions(rows))
+
+    polarity = DEVICES[dev]["polarity"] if dev in DEVICES else None
+    ring = ring or {"n": "psub", "p": "nwell"}.get(polarity)
+    units = counts["A"]
+    unit_w = w / units if isinstance(w, (int, float)) and not isinstance(w, bool) else w
+    check_device(dev, w, l, unit_w, ring)
+    check_dummies(dummies)
+    rows = add_dummies(rows, dummies)
+
+    rail = RAILS[DEVICES[dev]["polarity"]]
+    nets = {"A": {"d": "da", "g": "ga", "s": "s"}, "B": {"d": "db", "g": "gb", "s": "s"}}
+    ports = [rail, "s", "ga", "gb", "da", "db"]
+    plan = place(name, dev, unit_w, l, rows, nets, rail, ports, ring)
+
+    command = (f"bhiquad tile pair --dev {dev} --w {w:g} --l {l:g} --pattern {pattern} "
+               f"--dummies {dummies} --ring {ring} --name {name}")
+    uses = {rail: "POWER" if rail == "vdd" else "GROUND"}
+    return Tile(plan, command, uses)

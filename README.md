@@ -1,7 +1,7 @@
 # bhiquad
 
-bhiquad draws matched analog structures on SKY130 (current mirrors now; differential pairs and MIM
-capacitor arrays next) from its own leaf cells, writes their SPICE and LEF views, and builds blocks
+bhiquad draws matched analog structures on SKY130 (current mirrors, differential pairs and MIM
+capacitor arrays) from its own leaf cells, writes their SPICE and LEF views, and builds blocks
 only from those tiles. The first block will be a current-mode universal biquad of three
 multi-output OTAs and grounded capacitors, in weak inversion at 1.2 V.
 
@@ -58,6 +58,30 @@ centroids coincide: `1:1:1:1` gives `ABCDDCBA` and `1:2` gives `ABBBBA`. Device 
 diode-connected reference. The ports are the rail (vdd or vss), `in`, and `out1`, `out2` ... in
 order. A pattern whose centroids do not coincide is refused. Bad input is refused with a message that
 names the argument, exit status 2, and nothing written.
+
+## Differential pair
+
+    bhiquad tile pair --dev nfet_01v8_lvt --w 4 --l 2 --pattern ABBA/BAAB --ring psub
+
+writes pair.gds, pair.spice and pair.lef; the pfet version takes `--ring nwell`. From Python,
+`bhiquad.tile.pair(dev="nfet_01v8_lvt", w=4, l=2, pattern="ABBA/BAAB", ring="psub")`.
+
+The pattern's rows are separated by `/`, and both devices must have the same count of units with
+coinciding centroids (`AB/BA`, `ABBA`, `ABBA/BAAB`, `ABAB/BABA`). `--w` is each device's width, so
+every unit is W divided by that count (1 um above). `--dummies N` adds N dummy rows and columns
+around a two-row pattern, and N dummy columns at each end of a single row. Every row has the same
+pitch, each net has one met2 track per row, and a met3 strap beside the array joins a net's tracks
+across rows.
+
+| port | net |
+|---|---|
+| `vss` (nfet) or `vdd` (pfet) | body, dummies and the guard ring |
+| `s` | the shared source |
+| `ga`, `gb` | gates of A and B |
+| `da`, `db` | drains of A and B |
+
+A pattern with rows of unequal length, a letter that skips a device, a third device, unequal unit
+counts, or centroids that do not coincide is refused with a message naming `--pattern`.
 
 ## Packages
 
