@@ -85,3 +85,58 @@ test or run yet stays in ``signoff/pending`` as ``review:Rn``.
      - high
      - The servo and a 10 mV op window.
      - Not yet: op bench over 40 samples.
+
+Second review
+-------------
+
+A second reading of the plan raised four cases. Each was run on the shortest bench that shows it
+(``python3 benches/review/run_review.py``, about 20 s, decks in ``benches/review``), and all four
+held. The runs and their figures are in ``doc/second_review.md``. None of the parts they concern is
+built yet, so each rule below is written into the pending row of that part and is checked when the
+part is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Rule for the part
+     - Covered by
+   * - S1
+     - Mirror poles lag the g1 and g2 loop by 0.224 rad at 5 kHz with 64 um2 devices (tt, 27 C),
+       so a Q set to 8 rings with a negative Q (-11.2) and Q of 2 reads 3.58. The Q OTA's own pole
+       alone turns Q of 8 into 16.7. The ratio of pole to f0 does not move with bias.
+     - high
+     - The Q equation of the sizing module carries the loop's excess phase at f0
+       (1/Q = gb/g - lag, plus the losses). The summed lag of g1 and g2 at f0 stays under 0.02 rad
+       at every corner for the halving row up to Q of 8, and the Q OTA's lag is counted at the
+       highest Q. Topology, C and device areas are chosen together against Q, halving, f0 sigma,
+       supply and area before layout.
+     - Not yet: pending rows ``sizing:gm`` and ``biquad:spec:halving*``.
+   * - S2
+     - At a fixed Q bias the plan's Q follows f0: 0.40, 2.00 and 4.00 at 1, 5 and 10 kHz
+       (behavioural), though Q must not depend on f0. No row of the plan sees it.
+     - high
+     - The Q OTA's tail follows the main bias times the Q bias over a fixed reference
+       (a weak-inversion translinear loop), and a project row holds Q at a fixed Q bias over the
+       tuning sweep. This changes the plan's Q OTA, so it gets its own design review when it is
+       drawn.
+     - Not yet: pending rows ``mo_ota:*`` and ``biquad:spec:*``.
+   * - S3
+     - At fs, 85 C a W/L = 0.1 pfet leaks 243 pA at Vgs = 0, 19 times one side of the plan's
+       servo at 1 kHz (12.6 pA). Its diode sits at 1.7 mV and copies 20 times its input.
+     - high
+     - The servo's low gain comes from attenuation or scaling at normal bias, every servo mirror
+       keeps 4 Ut of gate drive against leakage at fs and ff, 85 C, and the output stage carries
+       0.4 Ib (AP feeds 2 Iin into node 3). It is proved in transistors at fs, 85 C, 1 kHz before
+       layout.
+     - Not yet: pending rows ``bench:redundant_state`` and ``review:R3``.
+   * - S4
+     - The plan's THD set measures AP only at f0. At the linear range that brings LP and BR just
+       under 1 %, AP at f0/10 reads 5.7 % while the set reads 0.98 % (behavioural).
+     - medium
+     - The THD bench measures AP at f0/10, f0 and 10 f0, and the THD row and the datasheet's AP
+       input for 1 % THD take the worst of the three.
+     - Not yet: pending rows ``biquad:spec:thd*`` and ``review:R7``.
