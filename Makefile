@@ -7,6 +7,9 @@ BUILD := build/tiles
 TILES := mirror_pfet mirror_nfet pair_nfet pair_pfet
 SOURCES := $(shell find bhiquad -name '*.py') pyproject.toml
 
+# Matched transistor tiles that must lie inside their guard rings
+RING_TILES := mirror_pfet mirror_nfet pair_nfet pair_pfet
+
 .PHONY: all setup gds views demo test signoff clean
 
 all: gds
@@ -47,6 +50,11 @@ test: setup
 
 signoff: gds
 	signoff run signoff/tiles.toml
+
+# Check the guard rings of the matched tiles
+.PHONY: check-ring
+check-ring: $(RING_TILES:%=$(BUILD)/%.gds)
+	$(PY) -m bhiquad.cli check ring $^
 
 clean:
 	rm -rf build

@@ -21,6 +21,24 @@ def tile_pair(args):
     return tile.write(args.out)
 
 
+def check_ring(args):
+    from .rules import ring
+    status = 0
+
+    # Go on past a bad file to report the others
+    for path in args.files:
+        try:
+            result = ring.check(path)
+        except BadInput as error:
+            print(f"bhiquad: error: {error}", file=sys.stderr)
+            status = 2
+            continue
+        print(result.line())
+        if not result.passed:
+            status = max(status, 1)
+    return status
+
+
 def parser():
     top = argparse.ArgumentParser(prog="bhiquad", description="Matched analog tiles and blocks on SKY130.")
     commands = top.add_subparsers(dest="command", required=True)
@@ -54,11 +72,21 @@ def parser():
     pair.add_argument("--pdk", default=None, help="kit name (default $PDK, else sky130A)")
     pair.add_argument("--pdk-root", default=None, help="kit folder (default $PDK_ROOT)")
     pair.set_defaults(run=tile_pair)
+
+    check = commands.add_parser("check", help="run a layout rule of the project")
+    rules = check.add_subparsers(dest="rule", required=True)
+    ring = rules.add_parser("ring", help="every transistor lies inside a closed guard ring of its kind")
+    ring.add_argument("files", nargs="+", metavar="FILE.gds", help="GDS files of one top cell each")
+    ring.set_defaults(run=check_ring)
     return top
 
 
 def main(argv=None):
     args = parser().parse_args(argv)
+
+    # A check prints its own lines and returns its exit status
+    if args.command == "check":
+        return args.run(args)
     try:
         paths = args.run(args)
     except BadInput as error:

@@ -83,6 +83,20 @@ across rows.
 A pattern with rows of unequal length, a letter that skips a device, a third device, unequal unit
 counts, or centroids that do not coincide is refused with a message naming `--pattern`.
 
+## Guard-ring rule
+
+Every transistor of a matched tile must lie inside a closed guard ring of its kind: a pfet inside
+an n+ tap ring in nwell, an nfet inside a p+ tap ring outside nwell. You check tiles with
+
+    bhiquad check ring build/tiles/mirror_pfet.gds build/tiles/mirror_nfet.gds
+
+or with `make check-ring`, which builds and checks the tiles named in `RING_TILES` of the Makefile
+and runs in CI after `make gds`. Each file gives one line, such as
+`ring: mirror_nfet: 10 devices inside p+ rings`, or the first device outside with its gate's box in
+um. The command exits with 0 when every file passes, 1 when a tile fails and 2 when a file is
+missing or can't be read. A file without a transistor, or with other than one top cell, fails. The
+document *Guard-ring rule* describes how devices and rings are found and what the rule leaves out.
+
 ## Packages
 
 klayout and pytest come from PyPI, and setuptools from PyPI builds the package.
