@@ -4,7 +4,7 @@ PYTHON ?= python3
 VENV := build/venv
 PY := $(VENV)/bin/python
 BUILD := build/tiles
-TILES := mirror_pfet mirror_nfet pair_nfet pair_pfet
+TILES := mirror_pfet mirror_nfet pair_nfet pair_pfet caps_8p8
 SOURCES := $(shell find bhiquad -name '*.py') pyproject.toml
 
 # Matched transistor tiles that must lie inside their guard rings
@@ -35,6 +35,9 @@ $(BUILD)/pair_nfet.gds: $(SOURCES) | setup
 
 $(BUILD)/pair_pfet.gds: $(SOURCES) | setup
 	$(PY) -m bhiquad.cli tile pair --dev pfet_01v8_lvt --w 4 --l 2 --pattern ABBA/BAAB --dummies 1 --ring nwell --name pair_pfet --out $(BUILD)
+
+$(BUILD)/caps_8p8.gds: $(SOURCES) | setup
+	$(PY) -m bhiquad.cli tile caps --unit cap_mim_m3_1:10x10 --count 8+8 --centroid --dummies 1 --name caps_8p8 --out $(BUILD)
 
 # Refresh the committed views from a fresh build
 views: gds

@@ -21,6 +21,13 @@ def tile_pair(args):
     return tile.write(args.out)
 
 
+def tile_caps(args):
+    from .tile import caps
+    tile = caps(unit=args.unit, count=args.count, centroid=args.centroid, dummies=args.dummies,
+                name=args.name, pdk_root=args.pdk_root, pdk=args.pdk)
+    return tile.write(args.out)
+
+
 def check_ring(args):
     from .rules import ring
     status = 0
@@ -72,6 +79,18 @@ def parser():
     pair.add_argument("--pdk", default=None, help="kit name (default $PDK, else sky130A)")
     pair.add_argument("--pdk-root", default=None, help="kit folder (default $PDK_ROOT)")
     pair.set_defaults(run=tile_pair)
+
+    caps = kinds.add_parser("caps", help="grounded MIM capacitors: A, B ... are c1, c2 ..., bottom plates on vss")
+    caps.add_argument("--unit", default="cap_mim_m3_1:10x10", help="unit capacitor, kind:W x H in um")
+    caps.add_argument("--count", default="8+8", help="units per capacitor, e.g. 8+8 or 4+4+8")
+    caps.add_argument("--centroid", action=argparse.BooleanOptionalAction, default=True,
+                      help="give every capacitor its centroid at the array centre (default)")
+    caps.add_argument("--dummies", type=int, default=1, help="rings of dummy units around the array")
+    caps.add_argument("--name", default="caps", help="cell and file name")
+    caps.add_argument("--out", default=".", help="output folder")
+    caps.add_argument("--pdk", default=None, help="kit name (default $PDK, else sky130A)")
+    caps.add_argument("--pdk-root", default=None, help="kit folder (default $PDK_ROOT)")
+    caps.set_defaults(run=tile_caps)
 
     check = commands.add_parser("check", help="run a layout rule of the project")
     rules = check.add_subparsers(dest="rule", required=True)

@@ -23,3 +23,14 @@ def subckt(plan, command):
                      f"w={fmt(plan.w)} l={fmt(plan.l)}")
     lines.append(".ends")
     return "\n".join(lines) + "\n"
+
+
+def caps_subckt(plan, command):
+    """A capacitor array: one X line per unit, top plate first, capacitors before dummies."""
+    lines = header(command)
+    lines.append(f".subckt {plan.cell} {' '.join(plan.ports)}")
+    units = sorted(plan.units, key=lambda unit: (unit.device == DUMMY, unit.device, unit.index))
+    for unit in units:
+        lines.append(f"X{unit.name} {unit.top} {unit.bottom} {plan.model} w={fmt(plan.w)} l={fmt(plan.h)}")
+    lines.append(".ends")
+    return "\n".join(lines) + "\n"

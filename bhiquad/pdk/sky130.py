@@ -88,14 +88,22 @@ RULES = {
     "m3.4": 0.065,        # met3 enclosure of via2
     "m3.1": 0.30,         # met3 width
     "m3.2": 0.30,         # met3 spacing
+    "m3.3cd": 0.40,       # met3 spacing to met3 wider than 3 um
     "via3.1": 0.20,       # via3 size
     "via3.2": 0.20,       # via3 spacing
+    "via3.4": 0.06,       # met3 enclosure of via3
+    "via3.5": 0.09,       # met3 enclosure of via3 on one of two adjacent sides
     "m4.1": 0.30,         # met4 width
     "m4.2": 0.30,         # met4 spacing
+    "m4.3": 0.065,        # met4 enclosure of via3
+    "m4.5ab": 0.40,       # met4 spacing to met4 wider than 3 um
     "capm.1": 1.0,        # capm width
-    "capm.2a": 0.84,      # capm spacing
+    "capm.2a": 0.84,      # capm spacing on one bottom plate
+    "capm.2b": 1.2,       # spacing of bottom plates (capm grown by capm.3) on separate met3
     "capm.3": 0.14,       # met3 enclosure of capm
     "capm.4": 0.14,       # capm enclosure of via3
+    "capm.5": 0.14,       # capm spacing to via3 outside it
+    "capm.11": 1.34,      # capm spacing to met3 of another plate (Magic; KLayout asks 1.2 from the plate)
 }
 
 # Device names and their models

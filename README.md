@@ -83,6 +83,18 @@ across rows.
 A pattern with rows of unequal length, a letter that skips a device, a third device, unequal unit
 counts, or centroids that do not coincide is refused with a message naming `--pattern`.
 
+## Capacitor array
+
+    bhiquad tile caps --unit cap_mim_m3_1:10x10 --count 8+8 --centroid
+
+writes caps.gds, caps.spice and caps.lef: two grounded MIM capacitors of 8 units of 10 x 10 um each,
+placed common-centroid inside a ring of dummy units. From Python,
+`bhiquad.tile.caps(unit="cap_mim_m3_1:10x10", count="8+8", centroid=True)`. The ports are `vss` (every
+bottom plate and the dummies) and `c1`, `c2` ... (the top plates of A, B ...), and each SPICE line
+names the top plate first. Counts such as `8+4` and `4+4+8` work. A count that cannot be centred
+(two odd terms, such as `3+3`), a unit of an unknown kind or below the 1 um capm minimum, and a count
+of 0 are refused. The guide *MIM capacitor array* under `doc/` describes the placement and routing.
+
 ## Guard-ring rule
 
 Every transistor of a matched tile must lie inside a closed guard ring of its kind: a pfet inside
