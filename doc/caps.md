@@ -127,18 +127,16 @@ cannot read the netlist or the simulation.
 | corner | c1 (pF) | c2 (pF) | c1 to c2 (fF) | ratio error (%) |
 |---|---|---|---|---|
 | tt | 1.77954 | 1.77868 | 36.36 | 0.0482 |
-| ss | 1.77954 | 1.77868 | 36.36 | 0.0482 |
-| ff | 1.77954 | 1.77868 | 36.36 | 0.0482 |
 | ss, MIM and resistors high | 2.00367 | 2.00281 | 36.36 | 0.0428 |
 | ff, MIM and resistors low | 1.57089 | 1.57003 | 36.36 | 0.0546 |
 
-The kit's tt, ss and ff sections all use typical MIM values, so the three corners give the same
-capacitance, and signoff notes that the capacitors were typical in every run. The last two rows are
-from a second scratch configuration whose ss and ff corners set `res` and `cap` high and low
-(`signoff run build/scratch/caps_mim.toml --only lvs,pex,spec`). On the schematic view, without
-wiring, each capacitor is 1.64836 pF (206.05 fF per unit). Mismatch was not simulated.
+The kit's tt, ss and ff sections all use typical MIM values, so the tiles configuration sets `res`
+and `cap` high at ss and low at ff. The figures above are from `signoff run signoff/tiles.toml`
+(the rows' least and greatest values in its table) and from the scratch runs that chose those
+corners. On the schematic view, without wiring, each capacitor is 1.64836 pF (206.05 fF per unit).
+Mismatch was not simulated.
 
-The two rows proposed for the tiles configuration are:
+The rows of the tiles configuration are:
 
 | row | figure | limit | reason |
 |---|---|---|---|
@@ -180,4 +178,3 @@ schematic row differs from the hand figure by the two models alone.
 - Only `caps_8p8` was run through the bench. Arrays of other counts and units passed DRC, LVS and
   LEF on scratch configurations (8+4, 4+4+8, 8+5, 3, 2, 5+20, nine capacitors, 3+3 without centroid,
   and units from 1 x 1 to 30 x 30 um), with 0, 1 and 2 dummy rings among them.
-- The tiles configuration has not been run with the array; the lead merges its bench and rows.

@@ -5,4 +5,7 @@ machine. Renew a row whenever a bench or a cell of its configuration changes.
 
 | configuration | cells | benches | wall time (s) | run |
 |---|---|---|---|---|
-| `signoff/tiles.toml` | `mirror_pfet`, `mirror_nfet` | `mirror` (3 corners) | 4.9 | `taskset -c 0,1 signoff run signoff/tiles.toml` |
+| `signoff/tiles.toml` | `mirror_pfet`, `mirror_nfet`, `pair_nfet`, `pair_pfet`, `caps_8p8` | `mirror`, `caps_ratio` (3 corners), `pair` (3 corners and 200 mismatch samples at tt) | 45.0 | `taskset -c 0,1 signoff run signoff/tiles.toml` |
+
+The mirror tiles alone took 4.9 s before the pair and the array were added. The pair's 200 mismatch
+samples take most of the present time.

@@ -43,4 +43,44 @@ netlists at 27 C, and all three outputs of each cell gave the same figure.
 
 `doc/mirror_copy_gain.md` compares the tt figures with a hand calculation from one unit's DIBL
 slope. Note that a copy error of this size is what an output of the biquad's OTAs must not have,
-which is why their outputs are cascoded or long (finding R2 of `doc/design_review.rst`).
+which is why their outputs are cascoded or long (finding R2 of the design review).
+
+## Differential pair
+
+The pair tile places devices A and B from a pattern of one or more rows, `ABBA/BAAB` by default,
+with dummy rows and columns around it. Every row has the same pitch, so the drawn units form a
+regular grid and the pattern's centroids carry over to the drawing. Each row has one met2 track per
+net, and a met3 strap beside the array joins a net's tracks across rows. The rail always has a
+track in every row, which ties the body and the dummies to the ring.
+
+| port | net |
+|---|---|
+| `vss` (nfet) or `vdd` (pfet) | body, dummies and the guard ring |
+| `s` | shared source |
+| `ga`, `gb` | gates of A and B |
+| `da`, `db` | drains of A and B |
+
+The signed-off cells `pair_nfet` and `pair_pfet` are `ABBA/BAAB` pairs of W = 4 um and L = 2 um per
+device (four units of 1 um by 2 um each) with one ring of dummies. `signoff run signoff/tiles.toml`
+gave these figures:
+
+| cell | area (um2) | wiring (fF) | offset sigma, 200 samples at tt (mV) | limit (mV) |
+|---|---|---|---|---|
+| `pair_nfet` | 557.84 | 35.4 | 2.95 | 3.3 |
+| `pair_pfet` | 563.05 | 107.0 | 4.98 | 6.5 |
+
+The bench, the Pelgrom estimate from the kit's mismatch parameters and the hand check are
+described in the note *Pair input offset* under `doc/`.
+
+## Capacitor array
+
+The array tile draws grounded MIM capacitors as equal units of `cap_mim_m3_1`, placed in
+point-symmetric pairs about the array centre with a ring of dummy units. The signed-off cell
+`caps_8p8` holds two capacitors of 8 units of 10 x 10 um (4997.7 um2, C1/C2 error of 0.05 %). The
+note *MIM capacitor array* under `doc/` gives its placement, routing, bench and hand check.
+
+## Guard rings
+
+Every transistor tile must lie inside a closed guard ring of its kind. `make check-ring` checks the
+four transistor tiles, and CI runs it after `make gds`. The note *Guard-ring rule* under `doc/`
+describes the rule.
