@@ -46,6 +46,21 @@ def check_ring(args):
     return status
 
 
+def build_biquad(args):
+    from . import sizing
+    if args.inputs != 3:
+        raise BadInput("--inputs", f"{args.inputs} inputs: the biquad has exactly 3 current inputs")
+    if not args.dry_run:
+        raise BadInput("--dry-run", "the biquad's layout is not built yet; only the sizing (--dry-run) is")
+    try:
+        result = sizing.size(f0=args.f0, c=args.c, qbias=args.qbias, iref=args.iref,
+                             pdk_root=args.pdk_root, pdk=args.pdk)
+    except sizing.SizingError as error:
+        raise BadInput("sizing", str(error)) from None
+    print(sizing.report(result), end="")
+    return []
+
+
 def parser():
     top = argparse.ArgumentParser(prog="bhiquad", description="Matched analog tiles and blocks on SKY130.")
     commands = top.add_subparsers(dest="command", required=True)
@@ -91,6 +106,20 @@ def parser():
     caps.add_argument("--pdk", default=None, help="kit name (default $PDK, else sky130A)")
     caps.add_argument("--pdk-root", default=None, help="kit folder (default $PDK_ROOT)")
     caps.set_defaults(run=tile_caps)
+
+    build = commands.add_parser("build", help="size and build a block")
+    blocks = build.add_subparsers(dest="block", required=True)
+    biquad = blocks.add_parser("biquad", help="current-mode universal biquad")
+    biquad.add_argument("--f0", default="5k", help="centre frequency, Hz (1k to 10k)")
+    biquad.add_argument("--c", default="5p", help="integrator capacitance, F")
+    biquad.add_argument("--qbias", default="20n", help="Q bias current, A")
+    biquad.add_argument("--iref", default="40n", help="fixed reference of the Q transconductor, A")
+    biquad.add_argument("--inputs", type=int, default=3, help="current inputs (3)")
+    biquad.add_argument("--dry-run", action="store_true", help="print the sizing and build nothing")
+    biquad.add_argument("--out", default=".", help="output folder")
+    biquad.add_argument("--pdk", default=None, help="kit name (default $PDK, else sky130A)")
+    biquad.add_argument("--pdk-root", default=None, help="kit folder (default $PDK_ROOT)")
+    biquad.set_defaults(run=build_biquad)
 
     check = commands.add_parser("check", help="run a layout rule of the project")
     rules = check.add_subparsers(dest="rule", required=True)

@@ -131,3 +131,34 @@ def kit_root(pdk_root=None, pdk=None):
     if not (root / "libs.tech").is_dir():
         raise ValueError(f"PDK_ROOT {pdk_root!r} holds no {pdk}")
     return root
+
+
+def model_header(corner="tt", pdk_root=None, pdk=None):
+    """A corner's section of the kit's model library, written out as plain includes.
+
+    ngspice reads a .lib section about ten times slower than the same files included one by
+    one, so the section's lines are copied with their include paths made absolute.
+    """
+    library = kit_root(pdk_root, pdk) / "libs.tech" / "combined" / "sky130.lib.spice"
+    if not library.is_file():
+        raise ValueError(f"no model library at {library}")
+    text = library.read_text()
+    start = text.find(f"\n.lib {corner}\n")
+    end = text.find(f"\n.endl {corner}", start)
+    if start < 0 or end < 0:
+        raise ValueError(f"the model library has no section {corner!r}")
+    lines = []
+    for line in text[start:end].splitlines()[2:]:
+        words = line.split()
+        if not words or not words[0].startswith("."):
+            continue
+        if words[0].lower() == ".include":
+            path = library.parent / words[1].strip("\"'")
+            if not path.is_file():
+                raise ValueError(f"section {corner} includes {path}, which is missing")
+            lines.append(f".include {path}")
+        elif words[0].lower() == ".lib":
+            raise ValueError(f"section {corner} calls another section ({line.strip()})")
+        else:
+            lines.append(line.strip())
+    return "\n".join(lines) + "\n"

@@ -1,0 +1,614 @@
+# Weak-inversion sizing of the biquad
+
+import math
+import re
+import shutil
+import subprocess
+import tempfile
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .errors import BadInput
+from .pdk.sky130 import DEVICES, model_header
+
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
+VDD = 1.2
+VCM = 0.6
+CORNERS = ("tt", "ss", "ff", "sf", "fs")
+TEMPERATURES = (-20.0, 27.0, 85.0)
+
+# Drain-source voltage of an input device under its cascode, and of a load above its cascode
+PAIR_VDS = 0.15
+LOAD_VSD = 0.25
+STEP = 0.01
+
+# Limits the sizing holds
+GATE_DRIVE_UT = 4.0
+SIGMA_TARGET = 0.03
+CONDUCTANCE_SHARE = 0.007
+COPY_GAIN_TOLERANCE = 0.02
+LAG_LIMIT = 0.02
+OP_WINDOW = 0.010
+OP_WINDOW_SIGMAS = 3.0
+AREA_LIMIT = 50000.0
+
+# Sweeps: f0 over the tuning range at the nominal Q bias, Q over its range at the nominal f0
+F0_RANGE = (1e3, 10e3)
+F0_NOMINAL = 5e3
+Q_RANGE = (1.0, 8.0)
+BIAS_RANGE = (0.5e-9, 1e-6)
+
+# Threshold mismatch of the kit's tt_mm section (sw_mm_vth0), V um
+MISMATCH = {"nfet_01v8_lvt": 5.456e-3, "pfet_01v8_lvt": 10.89e-3}
+
+# Outputs on each node: (transconductor, sign); the servo adds its own on node 3
+NODE_OUTPUTS = {
+    "node1": [("ota2", -1), ("ota3", +1)],
+    "node2": [("ota1", +1)],
+    "node3": [("ota2", +1), ("ota3", -1)],
+}
+PAIRS = {"ota1": 1, "ota2": 2, "ota3": 2}
+
+# Servo: integral and proportional transconductance as shares of g, and its capacitor
+SERVO_INTEGRAL = 1 / 100
+SERVO_PROPORTIONAL = 1 / 50
+SERVO_CAPACITOR = 5e-12
+
+# Area estimate: gate area grown for contacts and dummies, a ring per tile, MIM with its dummies
+GATE_OVERHEAD = 3.0
+TILES = 16
+TILE_AREA = 200.0
+MIM_DENSITY = 2.0e-15    # F/um2
+MIM_OVERHEAD = 1.5
+
+# The servo's transistor form is open; its supply is taken as two pairs at the main tail
+SERVO_SUPPLY = 2
+
+
+class SizingError(Exception):
+    """The sizing could not be computed: a missing tool, a failed run or an unreadable result."""
+
+
+class SizingRefused(BadInput):
+    """A sizing that fails one of its checks; the argument names the check."""
+
+
+@dataclass(frozen=True)
+class Device:
+    dev: str
+    w: float
+    l: float
+    series: int = 1      # units of L in series, for channels longer than one unit may be
+
+    @property
+    def area(self):
+        return self.w * self.l * self.series
+
+    @property
+    def length(self):
+        return self.l * self.series
+
+    @property
+    def model(self):
+        return DEVICES[self.dev]["model"]
+
+    @property
+    def polarity(self):
+        return DEVICES[self.dev]["polarity"]
+
+
+@dataclass(frozen=True)
+class Sizes:
+    diode: Device = Device("nfet_01v8_lvt", 8, 8)
+    tail: Device = Device("nfet_01v8_lvt", 16, 8)
+    pair: Device = Device("nfet_01v8_lvt", 8, 4)
+    cascode: Device = Device("nfet_01v8_lvt", 1, 1)
+    load: Device = Device("pfet_01v8_lvt", 2, 20, 2)
+    load_cascode: Device = Device("pfet_01v8_lvt", 1, 1)
+    load_diode: Device = Device("pfet_01v8_lvt", 2, 20, 2)
+    q_load: Device = Device("pfet_01v8_lvt", 1, 20, 2)
+    translinear: Device = Device("nfet_01v8_lvt", 8, 8)
+
+
+@dataclass
+class Check:
+    name: str
+    value: float
+    limit: float
+    kind: str            # "max" or "min"
+    where: str = ""
+
+    @property
+    def passed(self):
+        if not math.isfinite(self.value):
+            return False
+        return self.value <= self.limit if self.kind == "max" else self.value >= self.limit
+
+    def line(self):
+        bound = "at most" if self.kind == "max" else "at least"
+        state = "pass" if self.passed else "FAIL"
+        where = f" ({self.where})" if self.where else ""
+        return f"{self.name}: {self.value:.4g} against {bound} {self.limit:.4g}{where}: {state}"
+
+
+@dataclass
+class Sizing:
+    f0: float
+    c: float
+    qbias: float
+    iref: float
+    sizes: Sizes
+    g: float = 0.0
+    ibias: float = 0.0
+    tail3: float = 0.0
+    n1: float = 0.0
+    n3: float = 0.0
+    q_ideal: float = 0.0
+    q: float = 0.0
+    f0_losses: float = 0.0
+    conductance: dict = field(default_factory=dict)
+    lag: float = 0.0
+    copy_gain: dict = field(default_factory=dict)
+    sigma_f0: float = 0.0
+    node_offset: float = 0.0
+    gate_drive: dict = field(default_factory=dict)
+    area: float = 0.0
+    supply: float = 0.0
+    servo: dict = field(default_factory=dict)
+    largest_real: float = 0.0
+    point: dict = field(default_factory=dict)
+    checks: list = field(default_factory=list)
+
+    @property
+    def failed(self):
+        return [check for check in self.checks if not check.passed]
+
+
+def thermal_voltage(temp):
+    return BOLTZMANN * (temp + 273.15) / CHARGE
+
+
+def parse_quantity(text, argument, unit="", prefixed=False):
+    """Read '5k', '20n', '20nA' or '5p' as a positive number.
+
+    With prefixed, a plain number such as '20' is refused, because a current or a capacitance
+    given without its prefix is almost always a slip (20 A, 5 F).
+    """
+    prefixes = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "": 1.0}
+    if isinstance(text, (int, float)) and not isinstance(text, bool):
+        value = float(text)
+    else:
+        pattern = r"\s*([0-9]*\.?[0-9]+)([eE][-+]?[0-9]+)?\s*(meg|[fpnumk]?)" + f"(?:{re.escape(unit)})?" + r"\s*"
+        match = re.fullmatch(pattern, text) if isinstance(text, str) else None
+        if not match:
+            raise BadInput(argument, f"{text!r} is not a quantity such as 5k, 20n or 5p")
+        if prefixed and not match.group(2) and not match.group(3):
+            example = {"A": "20n", "F": "5p"}.get(unit, "5k")
+            raise BadInput(argument, f"{text!r} has no unit prefix; write it as, for example, {example}")
+        value = float(match.group(1) + (match.group(2) or "")) * prefixes[match.group(3)]
+    if not math.isfinite(value) or value <= 0:
+        raise BadInput(argument, f"{text!r} must be above 0")
+    return value
+
+
+# ngspice runs
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
+
+
+def parse_figures(text, needed):
+    """Read 'name = value' lines; fail on a missing figure or a value that is not a number."""
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if not match:
+            continue
+        try:
+            figures[match.group(1)] = float(match.group(2))
+        except ValueError:
+            raise SizingError(f"unreadable value in {line.strip()!r}") from None
+    missing = [name for name in needed if name not in figures]
+    if missing:
+        raise SizingError(f"no figure for {', '.join(missing)}")
+    bad = [name for name in needed if not math.isfinite(figures[name])]
+    if bad:
+        raise SizingError(f"figure {bad[0]} is not finite")
+    return figures
+
+
+def run_ngspice(deck, needed, timeout=120):
+    """Run one deck in a fresh folder and return its figures."""
+    if shutil.which("ngspice") is None:
+        raise SizingError("ngspice is not on the PATH")
+    with tempfile.TemporaryDirectory(prefix="bhiquad-sizing-") as folder:
+        path = Path(folder) / "op.sp"
+        path.write_text(deck)
+        try:
+            result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True,
+                                    text=True, timeout=timeout)
+        except subprocess.TimeoutExpired:
+            raise SizingError(f"ngspice did not finish within {timeout} s") from None
+    if result.returncode != 0:
+        raise SizingError(f"ngspice exited with {result.returncode}: {result.stderr.strip()[-300:]}")
+    errors = [line for line in result.stdout.splitlines() if line.lower().startswith("error")]
+    if errors:
+        raise SizingError(f"ngspice reported {errors[0].strip()}")
+    return parse_figures(result.stdout, needed)
+
+
+def instance(name, d, g, s, b, device):
+    """One device, or a chain of series units from the source up, the first named X<name>."""
+    nodes = [s] + [f"{name}_{k}" for k in range(1, device.series)] + [d]
+    lines = []
+    for k in range(device.series):
+        label = name if k == 0 else f"{name}_{k}"
+        lines.append(f"X{label} {nodes[k + 1]} {g} {nodes[k]} {b} {device.model} w={device.w:g} l={device.l:g}")
+    return "\n".join(lines)
+
+
+def probe(name, device, quantity):
+    return f"@m.x{name}.m{device.model}[{quantity}]"
+
+
+# Operating points at the design corner
+
+def point_deck(sizes, currents, header, temp):
+    """Each stack of a transconductor alone at its current, with the voltages it sees.
+
+    currents: main (one side of a g1 or g2 pair), q (one side of a Q pair), ibias (diode).
+    Each input device's drain sits PAIR_VDS above its source and each load's drain LOAD_VSD
+    below VDD; a high-gain source sets each cascode's gate to hold that, with the cascode's
+    drain at VCM. A load may be a series stack, so its conductance comes from a second
+    point with its drain moved by STEP.
+    """
+    lines = ["* Operating points for the sizing", header, f".option temp={temp:g}",
+             f"Vdd vdd 0 {VDD}", f"Vcm cm 0 {VCM}"]
+    loads = {"main": sizes.load, "q": sizes.q_load}
+    for key, current in (("main", currents["main"]), ("q", currents["q"])):
+        # Input device and its cascode
+        lines += [f"Is{key} s{key} 0 {current:.6e}",
+                  instance(f"p{key}", f"d{key}", "cm", f"s{key}", "0", sizes.pair),
+                  f"Ex{key} x{key} 0 s{key} 0 1", f"Vd{key} d{key} x{key} {PAIR_VDS}",
+                  f"Ie{key} e{key} 0 {current:.6e}",
+                  f"Eg{key} b{key} 0 d{key} e{key} 1000",
+                  instance(f"c{key}", "cm", f"b{key}", f"e{key}", "0", sizes.cascode)]
+
+        # pfet load under its bias diode, and its cascode
+        load = loads[key]
+        lines += [f"Ig{key} lg{key} 0 {current:.6e}",
+                  instance(f"ld{key}", f"lg{key}", f"lg{key}", "vdd", "vdd", load),
+                  f"Vl{key} vdd ls{key} {LOAD_VSD}",
+                  instance(f"l{key}", f"ls{key}", f"lg{key}", "vdd", "vdd", load),
+                  f"If{key} vdd f{key} {current:.6e}",
+                  f"Eh{key} h{key} 0 ls{key} f{key} 1000",
+                  instance(f"k{key}", "cm", f"h{key}", f"f{key}", "vdd", sizes.load_cascode)]
+
+    # Shared diode and one tail copy with its drain at an input pair's source
+    lines += [f"Id 0 gd {currents['ibias']:.6e}", instance("d", "gd", "gd", "0", "0", sizes.diode),
+              "Et st 0 smain 0 1", "Vt st tt 0", instance("t", "tt", "gd", "0", "0", sizes.tail)]
+
+    names = []
+    prints = []
+    probes = [("pmain", sizes.pair), ("pq", sizes.pair), ("cmain", sizes.cascode), ("cq", sizes.cascode),
+              ("kmain", sizes.load_cascode), ("kq", sizes.load_cascode), ("lmain", sizes.load), ("lq", sizes.q_load)]
+    for key, device in probes:
+        for quantity in ("gm", "id", "gds", "cgg", "cdd"):
+            names.append(f"{key}_{quantity}")
+            prints.append(f"let {key}_{quantity} = abs({probe(key, device, quantity)})")
+    prints += ["let tail_i = i(Vt)", "let diode_v = v(gd)"]
+    names += ["tail_i", "diode_v"]
+    for key in ("main", "q"):
+        prints.append(f"let load0_{key} = i(Vl{key})")
+    lines += [".control", "set num_threads=1", "op", *prints]
+    lines += [f'echo "{name} = $&{name}"' for name in names]
+    first = len(names)
+
+    # Stack conductances from a second point
+    lines += [f"alter Vl{key} = {LOAD_VSD + STEP}" for key in ("main", "q")]
+    lines.append("op")
+    for key in ("main", "q"):
+        lines.append(f"let load_gds_{key} = abs(i(Vl{key}) - op1.load0_{key}) / {STEP}")
+        names.append(f"load_gds_{key}")
+    lines += [f'echo "{name} = $&{name}"' for name in names[first:]]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n", names
+
+
+def diode_deck(sizes, currents, header):
+    """Every diode of the design alone at its lowest current, at every temperature."""
+    lines = ["* Gate drive of every diode", header, f"Vdd vdd 0 {VDD}"]
+    diodes = []
+    for name, device, current in currents:
+        if device.polarity == "n":
+            lines += [f"I{name} 0 {name} {current:.6e}", instance(name, name, name, "0", "0", device)]
+            drive = f"v({name})"
+        else:
+            lines += [f"I{name} {name} 0 {current:.6e}", instance(name, name, name, "vdd", "vdd", device)]
+            drive = f"v(vdd) - v({name})"
+        diodes.append((name, drive))
+    names = []
+    lines += [".control", "set num_threads=1"]
+    for index, temp in enumerate(TEMPERATURES):
+        lines += [f"option temp={temp:g}", "op"]
+        for name, drive in diodes:
+            figure = f"{name}_t{index}"
+            lines += [f"let {figure} = {drive}", f'echo "{figure} = $&{figure}"']
+            names.append(figure)
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n", names
+
+
+# Linear model: poles of the biquad with losses, lags and the servo
+
+def characteristic(matrix):
+    """Coefficients of det(sI - A), highest power first (Faddeev-LeVerrier)."""
+    size = len(matrix)
+    identity = [[float(i == j) for j in range(size)] for i in range(size)]
+    coefficients = [1.0]
+    m = [[0.0] * size for _ in range(size)]
+    for k in range(1, size + 1):
+        product = [[sum(matrix[i][x] * m[x][j] for x in range(size)) for j in range(size)] for i in range(size)]
+        m = [[product[i][j] + coefficients[-1] * identity[i][j] for j in range(size)] for i in range(size)]
+        trace = sum(sum(matrix[i][x] * m[x][i] for x in range(size)) for i in range(size))
+        coefficients.append(-trace / k)
+    return coefficients
+
+
+def roots(coefficients, steps=500):
+    """Roots of a polynomial by Durand-Kerner, a fixed count of steps."""
+    lead = coefficients[0]
+    monic = [value / lead for value in coefficients]
+    degree = len(monic) - 1
+    scale = max(1.0, max(abs(value) for value in monic[1:]) ** (1 / degree))
+    guesses = [scale * (0.4 + 0.9j) ** k for k in range(degree)]
+    for _ in range(steps):
+        updated = []
+        for i, root in enumerate(guesses):
+            value = sum(c * root ** (degree - k) for k, c in enumerate(monic))
+            denominator = 1.0
+            for j, other in enumerate(guesses):
+                if j != i:
+                    denominator *= root - other
+            updated.append(root - value / denominator if denominator != 0 else root + 1e-9)
+        guesses = updated
+    return guesses
+
+
+def state_matrix(g1, g2, g3, c, conductance=(0.0, 0.0, 0.0), lags=(0.0, 0.0, 0.0), servo=None):
+    """c is one capacitance for all three nodes or a list of three."""
+    c = list(c) if isinstance(c, (list, tuple)) else [c, c, c]
+    states = ["v1", "v2", "v3"]
+    lagged = [k for k in range(3) if lags[k] > 0]
+    states += [f"x{k + 1}" for k in lagged]
+    if servo:
+        states.append("vs")
+    index = {name: i for i, name in enumerate(states)}
+    size = len(states)
+    a = [[0.0] * size for _ in range(size)]
+
+    def source(k):
+        return index[f"x{k + 1}"] if k in lagged else index[f"v{k + 1}"]
+
+    # C1 dv1 = -g2 v2 + g3 v3; C2 dv2 = g1 v1; C3 dv3 = g2 v2 - g3 v3
+    a[0][source(1)] += -g2 / c[0]
+    a[0][source(2)] += g3 / c[0]
+    a[1][source(0)] += g1 / c[1]
+    a[2][source(1)] += g2 / c[2]
+    a[2][source(2)] += -g3 / c[2]
+    for k in range(3):
+        a[k][k] += -conductance[k] / c[k]
+    for k in lagged:
+        row = index[f"x{k + 1}"]
+        a[row][index[f"v{k + 1}"]] += 1 / lags[k]
+        a[row][row] += -1 / lags[k]
+    if servo:
+        integral, proportional, capacitor = servo
+        row = index["vs"]
+        a[row][2] += integral / capacitor
+        a[2][row] += -integral / c[2]
+        a[2][2] += -proportional / c[2]
+    return a
+
+
+def dominant_pair(matrix, w0):
+    """f0 and Q of the complex pole pair nearest to w0, and the largest real part of any pole.
+
+    The matrix is scaled by w0 first, so the polynomial's roots lie near 1 and the
+    fast lag poles do not swamp the pair.
+    """
+    scaled = [[value / w0 for value in row] for row in matrix]
+    poles = [pole * w0 for pole in roots(characteristic(scaled))]
+    complex_poles = [pole for pole in poles if pole.imag > 1e-6 * abs(pole)]
+    if not complex_poles:
+        raise SizingError("the linear model has no complex pole pair")
+    pole = min(complex_poles, key=lambda p: abs(abs(p) - w0))
+    magnitude = abs(pole)
+    quality = magnitude / (-2 * pole.real) if pole.real != 0 else math.inf
+    return magnitude / (2 * math.pi), quality, max(p.real for p in poles)
+
+
+# Mismatch and offsets
+
+def sigma_vt(device):
+    return MISMATCH[device.dev] / math.sqrt(device.area)
+
+
+def sigma_f0(sizes, n1, ut):
+    """Relative sigma of f0: the shared diode enters fully, each tail copy through half of f0's log."""
+    scale = n1 * ut
+    diode = sigma_vt(sizes.diode) / scale
+    tail = sigma_vt(sizes.tail) / scale
+    return math.sqrt(diode ** 2 + 0.25 * (tail ** 2 + tail ** 2))
+
+
+def node_offset(sizes, n1, n_load, ut):
+    """Sigma of an integrator node's DC, V: the pair's offset plus the loads' error over gm.
+
+    A load's relative error is sigma_vt/(n Ut) of the load and its bias diode; over the
+    output's gm of ibias/(2 n Ut) it reads as 2 n1 Ut times that error. A node takes up to
+    two outputs, one of them from the Q transconductor, whose smaller loads count alike.
+    """
+    pair = math.sqrt(2) * sigma_vt(sizes.pair)
+    loads = [math.sqrt(2) * sigma_vt(device) / (n_load * ut) for device in (sizes.load, sizes.q_load)]
+    return math.sqrt(pair ** 2 + sum((2 * n1 * ut * load) ** 2 for load in loads))
+
+
+# The sizing
+
+def check_design_inputs(f0, c, qbias, iref):
+    f0 = parse_quantity(f0, "--f0", "Hz")
+    c = parse_quantity(c, "--c", "F", prefixed=True)
+    qbias = parse_quantity(qbias, "--qbias", "A", prefixed=True)
+    iref = parse_quantity(iref, "--iref", "A", prefixed=True)
+    if not F0_RANGE[0] <= f0 <= F0_RANGE[1]:
+        raise BadInput("--f0", f"{f0:g} Hz is outside the tuning range of {F0_RANGE[0]:g} to {F0_RANGE[1]:g} Hz")
+    if not 0.5e-12 <= c <= 50e-12:
+        raise BadInput("--c", f"{c:g} F is outside 0.5 to 50 pF")
+    for argument, current in (("--qbias", qbias), ("--iref", iref)):
+        if not BIAS_RANGE[0] <= current <= BIAS_RANGE[1]:
+            raise BadInput(argument, f"{current:g} A is outside {BIAS_RANGE[0]:g} to {BIAS_RANGE[1]:g} A")
+    return f0, c, qbias, iref
+
+
+def size(f0="5k", c="5p", qbias="20n", iref="40n", sizes=None, corner="tt", temp=27.0,
+         pdk_root=None, pdk=None, runner=run_ngspice, refuse=True):
+    """Size the biquad for f0, C and the Q bias; refuse a sizing that fails a check."""
+    f0, c, qbias, iref = check_design_inputs(f0, c, qbias, iref)
+    sizes = sizes or Sizes()
+    try:
+        headers = {name: model_header(name, pdk_root, pdk) for name in CORNERS}
+    except ValueError as error:
+        raise BadInput("--pdk-root", str(error)) from None
+    if corner not in headers:
+        raise BadInput("--corner", f"unknown corner {corner!r}; use {', '.join(CORNERS)}")
+    ut = thermal_voltage(temp)
+    result = Sizing(f0=f0, c=c, qbias=qbias, iref=iref, sizes=sizes)
+    result.g = g = 2 * math.pi * f0 * c
+
+    # Main bias: ibias = 2 n Ut g with n read at that bias, a fixed count of passes
+    n1 = 1.3
+    for _ in range(3):
+        ibias = 2 * n1 * ut * g
+        tail3 = 2 * ibias * qbias / iref
+        deck, needed = point_deck(sizes, {"main": ibias, "q": tail3 / 2, "ibias": ibias}, headers[corner], temp)
+        point = runner(deck, needed)
+        n1 = point["pmain_id"] / (point["pmain_gm"] * ut)
+    n3 = point["pq_id"] / (point["pq_gm"] * ut)
+    result.ibias, result.tail3, result.n1, result.n3 = ibias, tail3, n1, n3
+    result.point = point
+
+    # Transconductance per output: the tail over 4 n Ut, times the tail's copy gain
+    copy = point["tail_i"] / (2 * ibias)
+    result.copy_gain = {"tail": copy}
+    g1 = g2 = copy * 2 * ibias / (4 * n1 * ut)
+    g3 = copy * tail3 / (4 * n3 * ut)
+    result.q_ideal = (iref / qbias) * (n3 / n1)
+
+    # Output conductance: each cascode divides its stack's conductance by its own gain
+    def output(key):
+        nfet = point[f"p{key}_gds"] * point[f"c{key}_gds"] / point[f"c{key}_gm"]
+        pfet = point[f"load_gds_{key}"] * point[f"k{key}_gds"] / point[f"k{key}_gm"]
+        return nfet + pfet
+    per_output = {"ota1": output("main"), "ota2": output("main"), "ota3": output("q")}
+    nodes = ("node1", "node2", "node3")
+    conductance = [sum(per_output[ota] for ota, _ in NODE_OUTPUTS[node]) for node in nodes]
+    result.conductance = dict(zip(nodes, conductance))
+
+    # Excess phase: the cascode's source node in each output path
+    def lag_time(key):
+        return (point[f"p{key}_cdd"] + point[f"c{key}_cgg"]) / point[f"c{key}_gm"]
+    lags = (lag_time("main"), lag_time("main"), lag_time("q"))
+    w0 = 2 * math.pi * f0
+    result.lag = w0 * (lags[0] + lags[1])
+
+    # Q and f0 with losses, lags, the servo and the input gates on each node
+    gates = {"node1": point["pmain_cgg"], "node2": 2 * point["pmain_cgg"], "node3": 2 * point["pq_cgg"]}
+    capacitance = [c + gates[node] for node in nodes]
+    servo = (SERVO_INTEGRAL * g, SERVO_PROPORTIONAL * g, SERVO_CAPACITOR)
+    matrix = state_matrix(g1, g2, g3, capacitance, conductance, lags, servo)
+    result.f0_losses, result.q, result.largest_real = dominant_pair(matrix, w0)
+    result.servo = {"integral_s": servo[0], "proportional_s": servo[1], "capacitor_f": servo[2]}
+
+    # Mismatch
+    n_load = point["lmain_id"] / (point["lmain_gm"] * ut)
+    result.sigma_f0 = sigma_f0(sizes, n1, ut)
+    result.node_offset = node_offset(sizes, n1, n_load, ut)
+
+    # Gate drive of every diode at the lowest bias of the sweeps, every corner and temperature
+    cold = thermal_voltage(TEMPERATURES[0]) / ut
+    lowest_ibias = ibias * cold * F0_RANGE[0] / f0
+    lowest_q = iref / Q_RANGE[1] * n3 / n1
+    lowest_tail3 = 2 * ibias * cold * lowest_q / iref
+    diodes = [("dmain", sizes.diode, lowest_ibias),
+              ("dload", sizes.load_diode, lowest_ibias),
+              ("dqload", sizes.q_load, lowest_tail3 / 2),
+              ("dref", sizes.translinear, iref),
+              ("dq", sizes.translinear, lowest_q)]
+    worst = {}
+    for corner_name in CORNERS:
+        deck, needed = diode_deck(sizes, diodes, headers[corner_name])
+        figures = runner(deck, needed)
+        for name, _, _ in diodes:
+            for index, temp_c in enumerate(TEMPERATURES):
+                drive = figures[f"{name}_t{index}"] / thermal_voltage(temp_c)
+                if name not in worst or drive < worst[name][0]:
+                    worst[name] = (drive, f"{corner_name}, {temp_c:g} C")
+    result.gate_drive = worst
+
+    # Area and supply estimates
+    gate_area = (sizes.diode.area + 5 * sizes.tail.area + 10 * sizes.pair.area + 10 * sizes.cascode.area
+                 + 6 * sizes.load.area + 4 * sizes.q_load.area + 10 * sizes.load_cascode.area
+                 + 2 * sizes.load_diode.area + 4 * sizes.translinear.area)
+    mim = (3 * c + SERVO_CAPACITOR) / MIM_DENSITY
+    result.area = gate_area * GATE_OVERHEAD + TILES * TILE_AREA + mim * MIM_OVERHEAD
+    references = ibias + qbias + iref
+    tails = 3 * 2 * ibias + 2 * tail3
+    bias_branches = 2 * ibias + tail3
+    result.supply = references + tails + bias_branches + SERVO_SUPPLY * 2 * ibias
+
+    result.checks = checks(result, max(conductance) / g, abs(copy - 1), worst)
+    if refuse and result.failed:
+        first = result.failed[0]
+        raise SizingRefused(first.name, first.line())
+    return result
+
+
+def checks(result, share, copy_error, gate_drive):
+    """Every check of a sizing, in a fixed order."""
+    found = [
+        Check("sigma", result.sigma_f0, SIGMA_TARGET, "max", "relative sigma of f0, tt, 27 C"),
+        Check("conductance", share, CONDUCTANCE_SHARE, "max", "largest node conductance over g"),
+        Check("copy_gain", copy_error, COPY_GAIN_TOLERANCE, "max", "tail copy gain error"),
+        Check("lag", result.lag, LAG_LIMIT, "max", "excess phase of the g1-g2 loop at f0, rad"),
+        Check("op_window", OP_WINDOW_SIGMAS * result.node_offset, OP_WINDOW, "max", "3 sigma of a node's DC, V"),
+        Check("area", result.area, AREA_LIMIT, "max", "estimate, um2"),
+    ]
+    for name, (drive, where) in sorted(gate_drive.items()):
+        found.append(Check(f"gate_drive_{name}", drive, GATE_DRIVE_UT, "min", f"|Vgs|/Ut, {where}"))
+    return found
+
+
+def report(result):
+    """The sizing as the dry run prints it."""
+    s = result.sizes
+    lines = [
+        f"f0 = {result.f0:g} Hz, C = {result.c * 1e12:g} pF, Q bias = {result.qbias * 1e9:g} nA, "
+        f"reference = {result.iref * 1e9:g} nA",
+        f"g = {result.g * 1e9:.4g} nS",
+        f"ibias = {result.ibias * 1e9:.4g} nA (n1 = {result.n1:.4g})",
+        f"Q tail = {result.tail3 * 1e9:.4g} nA (n3 = {result.n3:.4g})",
+        f"Q ideal = {result.q_ideal:.4g}, Q with losses = {result.q:.4g}, f0 with losses = {result.f0_losses:.5g} Hz",
+        f"loop excess phase at f0 = {result.lag:.4g} rad",
+        "node conductance over g: " + ", ".join(f"{k} {v / result.g:.3e}" for k, v in result.conductance.items()),
+        f"sigma(f0)/f0 = {result.sigma_f0 * 100:.3g} %, node DC sigma = {result.node_offset * 1e3:.3g} mV",
+        f"area estimate = {result.area:.0f} um2, supply estimate = {result.supply * 1e9:.4g} nA",
+        "devices:",
+    ]
+    for name in ("diode", "tail", "pair", "cascode", "load", "q_load", "load_cascode", "load_diode", "translinear"):
+        device = getattr(s, name)
+        series = f" ({device.series} in series)" if device.series > 1 else ""
+        lines.append(f"  {name}: {device.dev} W = {device.w:g} um, L = {device.l:g} um{series}")
+    lines.append("checks:")
+    lines += [f"  {check.line()}" for check in result.checks]
+    return "\n".join(lines) + "\n"
