@@ -484,17 +484,21 @@ def size(f0="5k", c="5p", qbias="20n", iref="40n", sizes=None, corner="tt", temp
         raise BadInput("--corner", f"unknown corner {corner!r}; use {', '.join(CORNERS)}")
     ut = thermal_voltage(temp)
     result = Sizing(f0=f0, c=c, qbias=qbias, iref=iref, sizes=sizes)
-    result.g = g = 2 * math.pi * f0 * c
 
-    # Main bias: ibias = 2 n Ut g with n read at that bias, a fixed count of passes
+    # Main bias: g = 2 pi f0 sqrt(C1 C2) with the input gates on nodes 1 and 2, and
+    # ibias = 2 n Ut g with n read at that bias, a fixed count of passes
     n1 = 1.3
+    gates = {"node1": 0.0, "node2": 0.0, "node3": 0.0}
     for _ in range(3):
+        g = 2 * math.pi * f0 * math.sqrt((c + gates["node1"]) * (c + gates["node2"]))
         ibias = 2 * n1 * ut * g
         tail3 = 2 * ibias * qbias / iref
         deck, needed = point_deck(sizes, {"main": ibias, "q": tail3 / 2, "ibias": ibias}, headers[corner], temp)
         point = runner(deck, needed)
         n1 = point["pmain_id"] / (point["pmain_gm"] * ut)
+        gates = {"node1": point["pmain_cgg"], "node2": 2 * point["pmain_cgg"], "node3": 2 * point["pq_cgg"]}
     n3 = point["pq_id"] / (point["pq_gm"] * ut)
+    result.g = g
     result.ibias, result.tail3, result.n1, result.n3 = ibias, tail3, n1, n3
     result.point = point
 
@@ -523,7 +527,6 @@ def size(f0="5k", c="5p", qbias="20n", iref="40n", sizes=None, corner="tt", temp
     result.lag = w0 * (lags[0] + lags[1])
 
     # Q and f0 with losses, lags, the servo and the input gates on each node
-    gates = {"node1": point["pmain_cgg"], "node2": 2 * point["pmain_cgg"], "node3": 2 * point["pq_cgg"]}
     capacitance = [c + gates[node] for node in nodes]
     servo = (SERVO_INTEGRAL * g, SERVO_PROPORTIONAL * g, SERVO_CAPACITOR)
     matrix = state_matrix(g1, g2, g3, capacitance, conductance, lags, servo)
