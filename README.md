@@ -109,6 +109,15 @@ um. The command exits with 0 when every file passes, 1 when a tile fails and 2 w
 missing or can't be read. A file without a transistor, or with other than one top cell, fails. The
 document *Guard-ring rule* describes how devices and rings are found and what the rule leaves out.
 
+## Sizing the biquad
+
+    bhiquad build biquad --f0 5k --c 5p --qbias 20n --inputs 3 --dry-run
+
+prints the biases, the device sizes and the checks of the sizing module for the biquad, from
+ngspice operating points of the kit's models. At the demo point it gives ibias of 10.8 nA and Q of
+about 1.95. The biquad's layout is not built yet, so the command needs `--dry-run`. The guide
+*Sizing the biquad* under `doc/` lists what it computes and checks.
+
 ## Packages
 
 klayout and pytest come from PyPI, and setuptools from PyPI builds the package.

@@ -1,0 +1,93 @@
+# Sizing the biquad
+
+The sizing module turns a centre frequency, the integrator capacitance and the Q bias into the
+biquad's biases and device sizes, for the transconductors of Change 1 (pairs with current-source
+loads, no mirror in the signal path, and a Q tail that follows the main bias times the Q bias over a
+fixed reference). It reads every device figure from an ngspice operating point of the kit's models,
+so n, the copy gain and the conductances are the devices' own at their bias and temperature.
+
+    bhiquad build biquad --f0 5k --c 5p --qbias 20n --inputs 3 --dry-run
+
+prints the sizing and builds nothing. The biquad's layout is not built yet, so the command refuses
+to run without `--dry-run`. From Python, `bhiquad.sizing.size(f0="5k", c="5p", qbias="20n")`
+returns the result, and `bhiquad.sizing.report(result)` gives the same text.
+
+| option | meaning |
+|---|---|
+| `--f0` | centre frequency, 1 to 10 kHz (`5k`) |
+| `--c` | capacitance of each integrator, 0.5 to 50 pF, with its prefix (`5p`) |
+| `--qbias` | Q bias current, 0.5 nA to 1 uA, with its prefix (`20n`) |
+| `--iref` | fixed reference current of the Q transconductor (`40n`) |
+| `--inputs` | current inputs of the biquad, which must be 3 |
+
+A current or a capacitance without its prefix (`--qbias 20`) is refused, because it would mean
+20 A. Every refusal names its argument and exits with status 2.
+
+## What it computes
+
+| figure | how |
+|---|---|
+| g | 2 pi f0 sqrt(C1 C2), where each node's capacitance holds the input gates that load it |
+| ibias | 2 n1 Ut g, with n1 = Id/(gm Ut) of the input device at ibias (three passes) |
+| Q tail | 2 ibias iq/iref, the translinear loop's output |
+| Q ideal | (iref/iq)(n3/n1) |
+| Q and f0 with losses | the pole pair of the linear model: three integrators, their node capacitances and conductances, one lag per transconductor and the servo |
+| node conductance | each output's cascoded pair and cascoded load, gds of the lower device over the cascode's gain |
+| loop excess phase | 2 pi f0 times the cascode source nodes' time constants of g1 and g2 |
+| sigma(f0)/f0 | Pelgrom: the shared diode counts fully, each tail copy through half of f0's logarithm |
+| node DC sigma | the pair's offset and the loads' current error over gm |
+| gate drive | |Vgs|/Ut of every diode at the lowest bias of the sweeps, over tt, ss, ff, sf, fs and -20, 27, 85 C |
+| area, supply | estimates from the device list, the tile overheads and the MIM density |
+
+The threshold mismatch comes from the kit's tt_mm section (sw_mm_vth0 of 5.456 mV um for the nfet
+and 10.89 mV um for the pfet). The servo enters the linear model as an integral transconductance of
+g/100 on 5 pF and a proportional g/50 into node 3. Its transistor form is still open (case S3 of the
+second review), so its devices are not in the list and its supply is taken as two pairs at the main
+tail.
+
+## Checks
+
+A sizing that fails any check is refused with the check's name.
+
+| check | limit |
+|---|---|
+| `sigma` | sigma(f0)/f0 at most 3 % (tt, 27 C) |
+| `conductance` | the largest node conductance at most 0.7 % of g |
+| `copy_gain` | the tail copy within 2 % of its ratio |
+| `lag` | the g1-g2 loop's excess phase at f0 at most 0.02 rad |
+| `op_window` | 3 sigma of a node's DC at most 10 mV |
+| `area` | the estimate at most 50,000 um2 |
+| `gate_drive_*` | every diode at least 4 Ut, at its worst corner and temperature |
+
+## The demo point
+
+`bhiquad build biquad --f0 5k --c 5p --qbias 20n --inputs 3 --dry-run` printed:
+
+| figure | value |
+|---|---|
+| g | 162.3 nS |
+| ibias | 10.84 nA (n1 = 1.292) |
+| Q tail | 10.84 nA (n3 = 1.253) |
+| Q ideal, Q with losses | 1.941, 1.945 |
+| f0 with losses | 5002.7 Hz |
+| loop excess phase at f0 | 0.00127 rad |
+| largest node conductance over g | 9.1e-4 |
+| sigma(f0)/f0 | 2.28 % |
+| node DC sigma | 2.49 mV |
+| area and supply estimates | 24,500 um2, 233 nA |
+| least gate drive | 4.52 Ut (Q load diode, fs, 85 C) |
+
+Every check passed. The devices are listed below.
+
+| device | type | W (um) | L (um) |
+|---|---|---|---|
+| shared diode | nfet_01v8_lvt | 8 | 8 |
+| tail (1:2) | nfet_01v8_lvt | 16 | 8 |
+| input device (each side) | nfet_01v8_lvt | 8 | 4 |
+| cascodes | nfet_01v8_lvt, pfet_01v8_lvt | 1 | 1 |
+| main load and its bias diode | pfet_01v8_lvt | 2 | 2 x 20 in series |
+| Q load | pfet_01v8_lvt | 1 | 2 x 20 in series |
+| translinear loop | nfet_01v8_lvt | 8 | 8 |
+
+The pfet loads are two units of L = 20 um in series, because the kit's models stop at L = 20 um and
+the loads must be long and narrow against leakage at fs and ff, 85 C.
