@@ -32,6 +32,7 @@ LAG_LIMIT = 0.02
 OP_WINDOW = 0.010
 OP_WINDOW_SIGMAS = 3.0
 AREA_LIMIT = 50000.0
+STABILITY = 1e-6
 
 # Sweeps: f0 over the tuning range at the nominal Q bias, Q over its range at the nominal f0
 F0_RANGE = (1e3, 10e3)
@@ -100,14 +101,14 @@ class Device:
 
 @dataclass(frozen=True)
 class Sizes:
-    diode: Device = Device("nfet_01v8_lvt", 8, 8)
-    tail: Device = Device("nfet_01v8_lvt", 16, 8)
-    pair: Device = Device("nfet_01v8_lvt", 8, 4)
+    diode: Device = Device("nfet_01v8_lvt", 8, 16)
+    tail: Device = Device("nfet_01v8_lvt", 16, 16)
+    pair: Device = Device("nfet_01v8_lvt", 16, 4)
     cascode: Device = Device("nfet_01v8_lvt", 1, 1)
-    load: Device = Device("pfet_01v8_lvt", 2, 20, 2)
+    load: Device = Device("pfet_01v8_lvt", 3, 20, 3)
     load_cascode: Device = Device("pfet_01v8_lvt", 1, 1)
-    load_diode: Device = Device("pfet_01v8_lvt", 2, 20, 2)
-    q_load: Device = Device("pfet_01v8_lvt", 1, 20, 2)
+    load_diode: Device = Device("pfet_01v8_lvt", 3, 20, 3)
+    q_load: Device = Device("pfet_01v8_lvt", 1.5, 20, 3)
     translinear: Device = Device("nfet_01v8_lvt", 8, 8)
 
 
@@ -121,15 +122,18 @@ class Check:
 
     @property
     def passed(self):
+        if self.kind not in ("max", "min"):
+            raise ValueError(f"check {self.name}: kind {self.kind!r} is neither max nor min")
         if not math.isfinite(self.value):
             return False
         return self.value <= self.limit if self.kind == "max" else self.value >= self.limit
 
-    def line(self):
+    def line(self, named=True):
         bound = "at most" if self.kind == "max" else "at least"
         state = "pass" if self.passed else "FAIL"
         where = f" ({self.where})" if self.where else ""
-        return f"{self.name}: {self.value:.4g} against {bound} {self.limit:.4g}{where}: {state}"
+        name = f"{self.name}: " if named else ""
+        return f"{name}{self.value:.4g} against {bound} {self.limit:.4g}{where}: {state}"
 
 
 @dataclass
@@ -214,6 +218,14 @@ def parse_figures(text, needed):
     bad = [name for name in needed if not math.isfinite(figures[name])]
     if bad:
         raise SizingError(f"figure {bad[0]} is not finite")
+    return figures
+
+
+def positive(figures, names):
+    """Refuse a figure that must be above 0 (a current, a gm, a capacitance) and is not."""
+    bad = [name for name in names if not figures[name] > 0]
+    if bad:
+        raise SizingError(f"figure {bad[0]} is {figures[bad[0]]:g}, not above 0")
     return figures
 
 
@@ -442,16 +454,22 @@ def sigma_f0(sizes, n1, ut):
     return math.sqrt(diode ** 2 + 0.25 * (tail ** 2 + tail ** 2))
 
 
-def node_offset(sizes, n1, n_load, ut):
-    """Sigma of an integrator node's DC, V: the pair's offset plus the loads' error over gm.
+def node_offset(sizes, n1, n_load, ut, q_share=0.5):
+    """Sigma of an integrator node's DC, V.
 
-    A load's relative error is sigma_vt/(n Ut) of the load and its bias diode; over the
-    output's gm of ibias/(2 n Ut) it reads as 2 n1 Ut times that error. A node takes up to
-    two outputs, one of them from the Q transconductor, whose smaller loads count alike.
+    The pair that reads the node adds its input offset. Each output on the node adds its
+    offset current, the load's error against its half tail, which the loop of g1 and g2
+    turns into a voltage over g = ibias/(2 n1 Ut). A node takes one main output, whose side
+    carries ibias, and one output of the Q transconductor, whose side carries q_share times
+    ibias (iq/iref).
     """
     pair = math.sqrt(2) * sigma_vt(sizes.pair)
-    loads = [math.sqrt(2) * sigma_vt(device) / (n_load * ut) for device in (sizes.load, sizes.q_load)]
-    return math.sqrt(pair ** 2 + sum((2 * n1 * ut * load) ** 2 for load in loads))
+    tail = math.sqrt(sigma_vt(sizes.diode) ** 2 + sigma_vt(sizes.tail) ** 2) / (n1 * ut)
+    main = math.sqrt(2) * sigma_vt(sizes.load) / (n_load * ut)
+    q = math.sqrt(2) * sigma_vt(sizes.q_load) / (n_load * ut)
+    scale = 2 * n1 * ut
+    return math.sqrt(pair ** 2 + (scale * math.hypot(main, tail)) ** 2
+                     + (scale * q_share * math.hypot(q, tail)) ** 2)
 
 
 # The sizing
@@ -461,12 +479,12 @@ def check_design_inputs(f0, c, qbias, iref):
     c = parse_quantity(c, "--c", "F", prefixed=True)
     qbias = parse_quantity(qbias, "--qbias", "A", prefixed=True)
     iref = parse_quantity(iref, "--iref", "A", prefixed=True)
-    if not F0_RANGE[0] <= f0 <= F0_RANGE[1]:
+    if not F0_RANGE[0] * (1 - 1e-9) <= f0 <= F0_RANGE[1] * (1 + 1e-9):
         raise BadInput("--f0", f"{f0:g} Hz is outside the tuning range of {F0_RANGE[0]:g} to {F0_RANGE[1]:g} Hz")
-    if not 0.5e-12 <= c <= 50e-12:
+    if not 0.5e-12 * (1 - 1e-9) <= c <= 50e-12 * (1 + 1e-9):
         raise BadInput("--c", f"{c:g} F is outside 0.5 to 50 pF")
     for argument, current in (("--qbias", qbias), ("--iref", iref)):
-        if not BIAS_RANGE[0] <= current <= BIAS_RANGE[1]:
+        if not BIAS_RANGE[0] * (1 - 1e-9) <= current <= BIAS_RANGE[1] * (1 + 1e-9):
             raise BadInput(argument, f"{current:g} A is outside {BIAS_RANGE[0]:g} to {BIAS_RANGE[1]:g} A")
     return f0, c, qbias, iref
 
@@ -494,11 +512,15 @@ def size(f0="5k", c="5p", qbias="20n", iref="40n", sizes=None, corner="tt", temp
         ibias = 2 * n1 * ut * g
         tail3 = 2 * ibias * qbias / iref
         deck, needed = point_deck(sizes, {"main": ibias, "q": tail3 / 2, "ibias": ibias}, headers[corner], temp)
-        point = runner(deck, needed)
+        point = positive(runner(deck, needed), [name for name in needed if not name.endswith("_cdd")])
         n1 = point["pmain_id"] / (point["pmain_gm"] * ut)
         gates = {"node1": point["pmain_cgg"], "node2": 2 * point["pmain_cgg"], "node3": 2 * point["pq_cgg"]}
     n3 = point["pq_id"] / (point["pq_gm"] * ut)
     result.g = g
+    q_design = (iref / qbias) * (n3 / n1)
+    if not Q_RANGE[0] / 2 <= q_design <= Q_RANGE[1] * 2:
+        raise BadInput("--qbias", f"{qbias:g} A gives Q of {q_design:.3g}, outside {Q_RANGE[0] / 2:g} to "
+                       f"{Q_RANGE[1] * 2:g} (the Q sweep's range with a factor of 2 to spare)")
     result.ibias, result.tail3, result.n1, result.n3 = ibias, tail3, n1, n3
     result.point = point
 
@@ -536,13 +558,13 @@ def size(f0="5k", c="5p", qbias="20n", iref="40n", sizes=None, corner="tt", temp
     # Mismatch
     n_load = point["lmain_id"] / (point["lmain_gm"] * ut)
     result.sigma_f0 = sigma_f0(sizes, n1, ut)
-    result.node_offset = node_offset(sizes, n1, n_load, ut)
+    result.node_offset = node_offset(sizes, n1, n_load, ut, tail3 / (2 * ibias))
 
     # Gate drive of every diode at the lowest bias of the sweeps, every corner and temperature
     cold = thermal_voltage(TEMPERATURES[0]) / ut
     lowest_ibias = ibias * cold * F0_RANGE[0] / f0
-    lowest_q = iref / Q_RANGE[1] * n3 / n1
-    lowest_tail3 = 2 * ibias * cold * lowest_q / iref
+    lowest_q = min(qbias, iref / Q_RANGE[1] * n3 / n1)
+    lowest_tail3 = min(2 * ibias * cold * lowest_q / iref, 2 * lowest_ibias * qbias / iref)
     diodes = [("dmain", sizes.diode, lowest_ibias),
               ("dload", sizes.load_diode, lowest_ibias),
               ("dqload", sizes.q_load, lowest_tail3 / 2),
@@ -570,18 +592,21 @@ def size(f0="5k", c="5p", qbias="20n", iref="40n", sizes=None, corner="tt", temp
     bias_branches = 2 * ibias + tail3
     result.supply = references + tails + bias_branches + SERVO_SUPPLY * 2 * ibias
 
-    result.checks = checks(result, max(conductance) / g, abs(copy - 1), worst)
+    largest = max(nodes, key=lambda node: result.conductance[node])
+    result.checks = checks(result, (result.conductance[largest] / g, largest), abs(copy - 1), worst)
     if refuse and result.failed:
         first = result.failed[0]
-        raise SizingRefused(first.name, first.line())
+        raise SizingRefused(first.name, first.line(named=False))
     return result
 
 
 def checks(result, share, copy_error, gate_drive):
-    """Every check of a sizing, in a fixed order."""
+    """Every check of a sizing, in a fixed order; share is (largest conductance over g, its node)."""
     found = [
         Check("sigma", result.sigma_f0, SIGMA_TARGET, "max", "relative sigma of f0, tt, 27 C"),
-        Check("conductance", share, CONDUCTANCE_SHARE, "max", "largest node conductance over g"),
+        Check("conductance", share[0], CONDUCTANCE_SHARE, "max", f"largest node conductance over g, {share[1]}"),
+        Check("poles", result.largest_real / (2 * math.pi * result.f0), -STABILITY, "max",
+              "largest real part of any pole over 2 pi f0"),
         Check("copy_gain", copy_error, COPY_GAIN_TOLERANCE, "max", "tail copy gain error"),
         Check("lag", result.lag, LAG_LIMIT, "max", "excess phase of the g1-g2 loop at f0, rad"),
         Check("op_window", OP_WINDOW_SIGMAS * result.node_offset, OP_WINDOW, "max", "3 sigma of a node's DC, V"),

@@ -1,0 +1,663 @@
+# Biquad sizing
+
+import math
+import re
+from dataclasses import replace
+from functools import lru_cache
+
+import pytest
+
+from bhiquad import sizing
+from bhiquad.errors import BadInput
+from bhiquad.pdk.sky130 import model_header
+from bhiquad.sizing import (CORNERS, TEMPERATURES, Check, Device, Sizes, Sizing, SizingError, SizingRefused,
+                            characteristic, check_design_inputs, checks, diode_deck, dominant_pair, node_offset,
+                            parse_figures, parse_quantity, point_deck, roots, run_ngspice, sigma_f0, size,
+                            state_matrix, thermal_voltage)
+
+from conftest import cli_env, run_cli
+
+UT = thermal_voltage(27.0)
+F0 = 5e3
+C = 5e-12
+G = 2 * math.pi * F0 * C
+W0 = 2 * math.pi * F0
+PAST = 1e-3
+EXACT_ARGS = ["build", "biquad", "--f0", "5k", "--c", "5p", "--qbias", "20n", "--inputs", "3", "--dry-run"]
+
+# Limits as the specification gives them: name, limit, kind
+LIMITS = [
+    ("gate_drive_dmain", 4.0, "min"),
+    ("sigma", 0.03, "max"),
+    ("conductance", 0.007, "max"),
+    ("copy_gain", 0.02, "max"),
+    ("lag", 0.02, "max"),
+    ("op_window", 0.010, "max"),
+    ("area", 50000.0, "max"),
+]
+
+# Canned tt figures at 27 C, rounded from a run at 5 kHz, 5 pF and a Q bias of 20 nA
+QUANTITIES = ("gm", "id", "gds", "cgg", "cdd")
+POINT = {
+    "pmain": (3.17e-7, 1.06e-8, 3.11e-9, 1.10e-13, 2.74e-15),
+    "pq": (1.63e-7, 5.28e-9, 1.56e-9, 1.03e-13, 2.13e-15),
+    "cmain": (2.90e-7, 1.06e-8, 6.52e-9, 3.24e-15, 5.69e-17),
+    "cq": (1.49e-7, 5.28e-9, 3.49e-9, 3.04e-15, 6.14e-17),
+    "kmain": (2.07e-7, 1.06e-8, 6.21e-9, 1.91e-15, 3.70e-19),
+    "kq": (1.10e-7, 5.28e-9, 3.26e-9, 1.85e-15, 2.60e-19),
+    "lmain": (1.10e-7, 1.05e-8, 2.16e-7, 1.32e-13, 2.55e-14),
+    "lq": (5.33e-8, 5.25e-9, 1.12e-7, 6.63e-14, 1.34e-14),
+}
+CANNED = {f"{key}_{quantity}": value for key, values in POINT.items() for quantity, value in zip(QUANTITIES, values)}
+CANNED.update(diode_v=0.301, load_gds_main=9.42e-10, load_gds_q=2.92e-10)
+DRIVE = 6.0
+
+POINT_NAMES = set(point_deck(Sizes(), {"main": 1e-8, "q": 1e-8, "ibias": 1e-8}, "", 27.0)[1])
+DIODE_FIGURE = re.compile(r"(\w+)_t(\d+)")
+SOURCE_LINE = re.compile(r"^I(\w+) \S+ \S+ (\S+)$", re.M)
+
+
+@lru_cache(maxsize=None)
+def headers():
+    return {corner: model_header(corner) for corner in CORNERS}
+
+
+def corner_of(deck):
+    found = [corner for corner, header in headers().items() if header in deck]
+    assert len(found) == 1, f"deck matches corners {found}"
+    return found[0]
+
+
+class Bench:
+    """Stands in for ngspice: canned figures, the tail copy set against the deck's diode current,
+    and every diode's |Vgs| given in Ut at its own temperature."""
+
+    def __init__(self, changes=None, copy=1.0, drives=None):
+        self.figures = {**CANNED, **(changes or {})}
+        self.copy = copy
+        self.drives = drives or {}
+        self.currents = {}
+
+    def __call__(self, deck, needed):
+        if set(needed) == POINT_NAMES:
+            currents = dict(SOURCE_LINE.findall(deck))
+            figures = dict(self.figures, tail_i=self.copy * 2 * float(currents["d"]))
+            return {name: figures[name] for name in needed}
+
+        # Diode deck: one figure per diode and temperature
+        corner = corner_of(deck)
+        self.currents[corner] = {name: float(value) for name, value in SOURCE_LINE.findall(deck)}
+        figures = {}
+        for name in needed:
+            match = DIODE_FIGURE.fullmatch(name)
+            assert match, f"unexpected diode figure {name}"
+            temp = TEMPERATURES[int(match.group(2))]
+            drive = self.drives.get((match.group(1), corner, temp), DRIVE)
+            figures[name] = drive * thermal_voltage(temp)
+        return figures
+
+
+def n_of(figures, key):
+    return figures[f"{key}_id"] / (figures[f"{key}_gm"] * UT)
+
+
+def output(figures, key):
+    """Output conductance of one transconductor output, each stack divided by its cascode's gain."""
+    nfet = figures[f"p{key}_gds"] * figures[f"c{key}_gds"] / figures[f"c{key}_gm"]
+    pfet = figures[f"load_gds_{key}"] * figures[f"k{key}_gds"] / figures[f"k{key}_gm"]
+    return nfet + pfet
+
+
+def check_named(result, name):
+    found = [check for check in result.checks if check.name == name]
+    assert len(found) == 1, f"{len(found)} checks named {name}"
+    return found[0]
+
+
+def refused(bench, name, **inputs):
+    with pytest.raises(SizingRefused) as caught:
+        size(runner=bench, **inputs)
+    assert caught.value.argument == name
+    result = size(runner=bench, refuse=False, **inputs)
+    assert [check.name for check in result.failed] == [name]
+    return result
+
+
+# Check level
+
+def passing_sizing():
+    result = Sizing(f0=F0, c=C, qbias=2e-8, iref=4e-8, sizes=Sizes())
+    result.sigma_f0, result.lag, result.node_offset, result.area = 0.02, 0.001, 0.002, 20000.0
+    result.largest_real = -0.01 * 2 * math.pi * F0
+    return result, {"share": (0.001, "node1"), "copy_error": 0.005, "gate_drive": {"dmain": (6.0, "tt, 27 C")}}
+
+
+def with_value(name, value):
+    """A passing sizing with one check's value set."""
+    result, figures = passing_sizing()
+    if name == "gate_drive_dmain":
+        figures["gate_drive"] = {"dmain": (value, "ss, 85 C")}
+    elif name == "op_window":
+        result.node_offset = value / 3
+    elif name == "sigma":
+        result.sigma_f0 = value
+    elif name in ("lag", "area"):
+        setattr(result, name, value)
+    elif name == "conductance":
+        figures["share"] = (value, "node1")
+    else:
+        figures["copy_error"] = value
+    return checks(result, figures["share"], figures["copy_error"], figures["gate_drive"])
+
+
+def beyond(limit, kind, sign):
+    """The limit moved out (sign 1) or in (sign -1) by a part in a thousand."""
+    return limit * (1 + sign * PAST) if kind == "max" else limit * (1 - sign * PAST)
+
+
+def only_change(found, name):
+    """The named check, with every other check still passing."""
+    matches = [check for check in found if check.name == name]
+    assert len(matches) == 1
+    others = [check for check in found if check.name != name]
+    assert all(check.passed for check in others)
+    return matches[0]
+
+
+def test_passing_sizing_passes_every_check():
+    result, figures = passing_sizing()
+    found = checks(result, figures["share"], figures["copy_error"], figures["gate_drive"])
+    assert sorted(check.name for check in found) == sorted([name for name, _, _ in LIMITS] + ["poles"])
+    assert all(check.passed for check in found)
+
+
+@pytest.mark.parametrize("real, passed", [(-1e-3, True), (-1e-9, False), (0.0, False), (1e-3, False)])
+def test_poles_check_needs_every_pole_on_the_left(real, passed):
+    result, figures = passing_sizing()
+    result.largest_real = real * 2 * math.pi * F0
+    found = checks(result, figures["share"], figures["copy_error"], figures["gate_drive"])
+    assert check_named(type("R", (), {"checks": found})(), "poles").passed is passed
+
+
+@pytest.mark.parametrize("name, limit, kind", LIMITS, ids=[limit[0] for limit in LIMITS])
+def test_check_limit(name, limit, kind):
+    outside = only_change(with_value(name, beyond(limit, kind, 1)), name)
+    inside = only_change(with_value(name, beyond(limit, kind, -1)), name)
+    assert not outside.passed
+    assert "FAIL" in outside.line()
+    assert inside.passed
+    assert inside.line().endswith(": pass")
+    assert outside.limit == pytest.approx(limit)
+
+
+@pytest.mark.parametrize("value", [math.nan, math.inf, -math.inf])
+@pytest.mark.parametrize("kind", ["max", "min"])
+def test_check_fails_on_a_value_that_is_not_finite(value, kind):
+    assert not Check("x", value, 1.0, kind).passed
+
+
+def test_check_at_its_limit_passes():
+    assert Check("x", 0.02, 0.02, "max").passed
+    assert Check("x", 4.0, 4.0, "min").passed
+
+
+# Limits through size() with canned figures
+
+def pushed(name, value):
+    """A bench and inputs that put one check at value and keep the others passing."""
+    figures = dict(CANNED)
+    n1 = n_of(figures, "pmain")
+    if name == "gate_drive_dmain":
+        return Bench(drives={("dmain", "ss", 85.0): value}), {}
+    if name == "sigma":
+        n_wanted = sigma_f0(Sizes(), 1.0, UT) / value
+        return Bench({"pmain_gm": figures["pmain_id"] / (n_wanted * UT)}), {}
+    if name == "conductance":
+        g = size(runner=Bench(), refuse=False).g
+        main = value * g - output(figures, "q")
+        nfet = figures["pmain_gds"] * figures["cmain_gds"] / figures["cmain_gm"]
+        load = (main - nfet) * figures["kmain_gm"] / figures["kmain_gds"]
+        return Bench({"load_gds_main": load}), {}
+    if name == "copy_gain":
+        return Bench(copy=1 + value), {}
+    if name == "lag":
+        cdd = value * figures["cmain_gm"] / (2 * W0) - figures["cmain_cgg"]
+        return Bench({"pmain_cdd": cdd}), {}
+    if name == "op_window":
+        pair = node_offset(Sizes(), n1, math.inf, UT)
+        loads = node_offset(Sizes(), n1, n1, UT) ** 2 - pair ** 2
+        n_load = n1 * math.sqrt(loads / ((value / 3) ** 2 - pair ** 2))
+        return Bench({"lmain_gm": figures["lmain_id"] / (n_load * UT)}), {}
+    if name == "area":
+        # The area grows linearly with C, so two sizings give the C for the value
+        low, high = (size(runner=Bench(), c=c, refuse=False).area for c in (5e-12, 10e-12))
+        return Bench(), {"c": 5e-12 + (value - low) * 5e-12 / (high - low)}
+    raise AssertionError(name)
+
+
+def test_canned_figures_cover_the_point_deck():
+    assert POINT_NAMES == set(CANNED) | {"tail_i"}
+
+
+def test_canned_figures_pass():
+    result = size(runner=Bench())
+    assert not result.failed
+    assert len(result.checks) == 12
+
+
+@pytest.mark.parametrize("name, limit, kind", LIMITS, ids=[limit[0] for limit in LIMITS])
+def test_size_refuses_just_past_the_limit(name, limit, kind):
+    value = beyond(limit, kind, 1)
+    bench, inputs = pushed(name, value)
+    result = refused(bench, name, **inputs)
+    assert check_named(result, name).value == pytest.approx(value, rel=1e-6)
+
+
+@pytest.mark.parametrize("name, limit, kind", LIMITS, ids=[limit[0] for limit in LIMITS])
+def test_size_accepts_just_inside_the_limit(name, limit, kind):
+    value = beyond(limit, kind, -1)
+    bench, inputs = pushed(name, value)
+    result = size(runner=bench, **inputs)
+    assert not result.failed
+    assert check_named(result, name).value == pytest.approx(value, rel=1e-6)
+
+
+@pytest.mark.parametrize("copy, passed", [(0.979, False), (0.981, True), (1.019, True), (1.021, False)])
+def test_copy_gain_error_on_both_sides(copy, passed):
+    result = size(runner=Bench(copy=copy), refuse=False)
+    assert check_named(result, "copy_gain").passed is passed
+
+
+def test_refusal_message_holds_the_check_line():
+    bench, inputs = pushed("lag", beyond(0.02, "max", 1))
+    with pytest.raises(SizingRefused, match="excess phase"):
+        size(runner=bench, **inputs)
+
+
+# Worst gate drive over corners and temperatures
+
+WORST = [
+    ("least-first", "dmain", {("dmain", "tt", -20.0): 4.5, ("dmain", "fs", 85.0): 4.6}, 4.5, "tt, -20 C"),
+    ("least-last", "dmain", {("dmain", "tt", -20.0): 4.6, ("dmain", "fs", 85.0): 4.5}, 4.5, "fs, 85 C"),
+    ("other-corner", "dmain", {("dmain", "ss", 27.0): 4.7, ("dmain", "ff", 27.0): 4.5}, 4.5, "ff, 27 C"),
+    ("pfet-load", "dload", {("dload", "sf", -20.0): 4.4, ("dload", "sf", 85.0): 4.8}, 4.4, "sf, -20 C"),
+    ("q-load", "dqload", {("dqload", "ss", 85.0): 5.0, ("dqload", "fs", 27.0): 4.9}, 4.9, "fs, 27 C"),
+    ("reference", "dref", {("dref", "ff", 85.0): 4.2, ("dref", "tt", 27.0): 4.3}, 4.2, "ff, 85 C"),
+    ("q-bias", "dq", {("dq", "tt", 85.0): 4.3, ("dq", "ss", -20.0): 4.2}, 4.2, "ss, -20 C"),
+]
+
+
+@pytest.mark.parametrize("diode, drives, least, where", [case[1:] for case in WORST], ids=[case[0] for case in WORST])
+def test_gate_drive_takes_the_least(diode, drives, least, where):
+    result = size(runner=Bench(drives=drives))
+    drive, found = result.gate_drive[diode]
+    assert drive == pytest.approx(least, rel=1e-9)
+    assert found == where
+    assert where in check_named(result, f"gate_drive_{diode}").line()
+    others = [value for name, (value, _) in result.gate_drive.items() if name != diode]
+    assert others == pytest.approx([DRIVE] * 4)
+
+
+@pytest.mark.parametrize("order", ["failing-first", "failing-last"])
+def test_gate_drive_refusal_names_the_worst(order):
+    drives = {("dqload", "tt", -20.0): 3.9, ("dqload", "fs", 85.0): 3.95}
+    if order == "failing-last":
+        drives = {("dqload", "tt", -20.0): 3.95, ("dqload", "fs", 85.0): 3.9}
+    result = refused(Bench(drives=drives), "gate_drive_dqload")
+    assert result.gate_drive["dqload"][1] == ("tt, -20 C" if order == "failing-first" else "fs, 85 C")
+
+
+# Largest node conductance
+
+@pytest.mark.parametrize("main, q", [(1e-10, 3e-10), (3e-10, 1e-10)], ids=["q-larger", "main-larger"])
+def test_conductance_takes_the_largest_node(main, q):
+    figures = {"load_gds_main": main * CANNED["kmain_gm"] / CANNED["kmain_gds"],
+               "load_gds_q": q * CANNED["kq_gm"] / CANNED["kq_gds"]}
+    result = size(runner=Bench(figures), refuse=False)
+    values = result.conductance
+    assert len(set(values.values())) > 1
+    assert check_named(result, "conductance").value == pytest.approx(max(values.values()) / result.g)
+    both = {**CANNED, **figures}
+    assert values["node1"] == pytest.approx(output(both, "main") + output(both, "q"))
+
+
+# Which node is largest depends on the outputs it takes; move them to put the largest in each place
+LARGEST_AT = {
+    "node1": {"node1": [("ota2", -1), ("ota3", +1)], "node2": [("ota1", +1)], "node3": [("ota3", -1)]},
+    "node2": {"node1": [("ota3", +1)], "node2": [("ota1", +1), ("ota2", +1)], "node3": [("ota3", -1)]},
+    "node3": {"node1": [("ota3", +1)], "node2": [("ota1", +1)], "node3": [("ota2", +1), ("ota3", -1)]},
+}
+
+
+@pytest.mark.parametrize("largest", LARGEST_AT)
+def test_conductance_largest_in_each_place(largest, monkeypatch):
+    monkeypatch.setattr(sizing, "NODE_OUTPUTS", LARGEST_AT[largest])
+    result = size(runner=Bench(), refuse=False)
+    values = result.conductance
+    assert max(values, key=values.get) == largest
+    assert sorted(values.values())[1] < values[largest]
+    assert check_named(result, "conductance").value == pytest.approx(values[largest] / result.g)
+
+
+def test_conductance_check_names_its_node(monkeypatch):
+    monkeypatch.setattr(sizing, "NODE_OUTPUTS", LARGEST_AT["node2"])
+    result = size(runner=Bench(), refuse=False)
+    assert "node2" in check_named(result, "conductance").where
+
+
+# Missing and garbled ngspice output
+
+def test_parse_figures_reads_names_and_values():
+    text = "Circuit: * x\nNo. of Data Rows : 1\na = 1.5e-09\nb = -2\n"
+    assert parse_figures(text, ["a", "b"]) == {"a": 1.5e-9, "b": -2.0}
+
+
+@pytest.mark.parametrize("text, message", [
+    ("a = 1\n", "no figure for b"),
+    ("a = 1\nb = \n", "no figure for b"),
+    ("a = 1\nb = nan\n", "not finite"),
+    ("a = 1\nb = inf\n", "not finite"),
+    ("a = 1\nb = 1.2.3\n", "unreadable"),
+], ids=["missing", "empty", "nan", "inf", "garbled"])
+def test_parse_figures_fails(text, message):
+    with pytest.raises(SizingError, match=message):
+        parse_figures(text, ["a", "b"])
+
+
+def test_run_ngspice_reads_a_figure():
+    deck = "* divider\nV1 a 0 1\nR1 a b 1k\nR2 b 0 1k\n.control\nop\nlet x = v(b)\necho \"x = $&x\"\n.endc\n.end\n"
+    assert run_ngspice(deck, ["x"]) == {"x": pytest.approx(0.5)}
+
+
+def test_run_ngspice_fails_on_an_unknown_model():
+    deck = "* unknown model\nV1 d 0 1\nM1 d d 0 0 nokit_nfet w=1u l=1u\n.control\nop\n.endc\n.end\n"
+    with pytest.raises(SizingError, match="exited"):
+        run_ngspice(deck, ["x"])
+
+
+def test_run_ngspice_fails_on_a_missing_vector():
+    deck = "* missing vector\nV1 a 0 1\nR1 a 0 1k\n.control\nop\necho \"x = $&nosuch\"\n.endc\n.end\n"
+    with pytest.raises(SizingError, match="no figure for x"):
+        run_ngspice(deck, ["x"])
+
+
+def test_run_ngspice_fails_without_ngspice(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(SizingError, match="PATH"):
+        run_ngspice("* empty\n.end\n", ["x"])
+
+
+def test_run_ngspice_fails_on_a_time_out(tmp_path, monkeypatch):
+    # Replace the process itself with sleep, so no child holds the pipes past the time-out
+    fake = tmp_path / "ngspice"
+    fake.write_text("#!/bin/sh\nexec /bin/sleep 30\n")
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(SizingError, match="within 1 s"):
+        run_ngspice("* slow\n.end\n", ["x"], timeout=1)
+
+
+@pytest.mark.parametrize("failing", ["point", "diode"])
+def test_size_passes_a_failed_run_on(failing):
+    bench = Bench()
+
+    def runner(deck, needed):
+        if (set(needed) == POINT_NAMES) == (failing == "point"):
+            raise SizingError("ngspice exited with 1")
+        return bench(deck, needed)
+
+    with pytest.raises(SizingError, match="exited with 1"):
+        size(runner=runner)
+
+
+def test_size_fails_cleanly_on_a_zero_figure():
+    with pytest.raises(SizingError):
+        size(runner=Bench({"cmain_gm": 0.0}))
+
+
+# Linear model
+
+def companion(coefficients):
+    """A matrix whose characteristic polynomial is the given monic one."""
+    degree = len(coefficients) - 1
+    matrix = [[0.0] * degree for _ in range(degree)]
+    for k in range(degree - 1):
+        matrix[k][k + 1] = 1.0
+    matrix[-1] = [-value for value in reversed(coefficients[1:])]
+    return matrix
+
+
+def multiply(first, second):
+    product = [0.0] * (len(first) + len(second) - 1)
+    for i, a in enumerate(first):
+        for j, b in enumerate(second):
+            product[i + j] += a * b
+    return product
+
+
+# s^2 + s/8 + 1 with a real pole 1000 times further out
+Q8 = multiply([1.0, 1 / 8, 1.0], [1.0, 1000.0])
+Q8_PAIR = complex(-1 / 16, math.sqrt(1 - 1 / 256))
+
+
+def test_characteristic_of_known_matrices():
+    assert characteristic([[2.0, 0.0], [0.0, 3.0]]) == pytest.approx([1, -5, 6])
+    assert characteristic(companion([1.0, 6.0, 11.0, 6.0])) == pytest.approx([1, 6, 11, 6])
+    assert characteristic(companion(Q8)) == pytest.approx(Q8)
+
+
+def test_roots_of_known_polynomials():
+    assert sorted(root.real for root in roots([1.0, 6.0, 11.0, 6.0])) == pytest.approx([-3, -2, -1])
+    found = sorted(roots(Q8), key=lambda root: (root.real, root.imag))
+    expected = [complex(-1000, 0), Q8_PAIR.conjugate(), Q8_PAIR]
+    assert all(abs(a - b) < 1e-9 * max(1, abs(b)) for a, b in zip(found, expected))
+    pair = found[2]
+    assert abs(pair) / (-2 * pair.real) == pytest.approx(8, rel=1e-9)
+
+
+def test_dominant_pair_picks_the_pair_over_the_fast_pole():
+    f0, quality, largest = dominant_pair(companion(Q8), 1.0)
+    assert f0 == pytest.approx(1 / (2 * math.pi), rel=1e-9)
+    assert quality == pytest.approx(8, rel=1e-9)
+    assert largest == pytest.approx(-1 / 16, rel=1e-9)
+
+
+@pytest.mark.parametrize("quality", [0.7, 2.0, 8.0])
+def test_dominant_pair_of_the_ideal_biquad(quality):
+    f0, found, _ = dominant_pair(state_matrix(G, G, G / quality, C), W0)
+    assert f0 == pytest.approx(G / (2 * math.pi * C), rel=1e-3)
+    assert found == pytest.approx(quality, rel=1e-3)
+
+
+def test_dominant_pair_fails_without_a_complex_pair():
+    with pytest.raises(SizingError, match="no complex pole pair"):
+        dominant_pair(state_matrix(G, G, 3 * G, C), W0)
+
+
+def test_positive_feedback_gives_a_pole_in_the_right_half():
+    g3 = G / 2
+    _, _, largest = dominant_pair(state_matrix(G, G, g3, C, conductance=(0.0, 0.0, -1.5 * g3)), W0)
+    assert largest > 0
+
+
+def test_servo_moves_every_pole_into_the_left_half():
+    servo = (G / 100, G / 50, 5e-12)
+    _, quality, largest = dominant_pair(state_matrix(G, G, G / 2, C, servo=servo), W0)
+    assert largest < 0
+    assert quality == pytest.approx(2, rel=0.02)
+
+
+# Mismatch hand checks
+
+def test_sigma_f0_against_pelgrom():
+    avt = 5.456e-3
+    diode = avt / math.sqrt(8 * 16) / (1.3 * UT)
+    tail = avt / math.sqrt(16 * 16) / (1.3 * UT)
+    assert sigma_f0(Sizes(), 1.3, UT) == pytest.approx(math.sqrt(diode ** 2 + 0.5 * tail ** 2), rel=1e-9)
+
+
+def test_node_offset_holds_the_tail_copy():
+    small = replace(Sizes(), tail=Device("nfet_01v8_lvt", 1, 1), diode=Device("nfet_01v8_lvt", 1, 1))
+    assert node_offset(small, 1.3, 1.5, UT) > node_offset(Sizes(), 1.3, 1.5, UT)
+
+
+# Gate-drive currents
+
+def test_q_load_diode_at_the_lowest_q_tail():
+    bench = Bench()
+    result = size(runner=bench)
+    cold = thermal_voltage(TEMPERATURES[0]) / UT
+    f0_sweep = result.ibias * cold * (sizing.F0_RANGE[0] / F0) * result.qbias / result.iref
+    assert bench.currents["tt"]["dqload"] <= f0_sweep * (1 + 1e-6)
+
+
+def test_q_bias_diode_at_a_small_q_bias():
+    bench = Bench()
+    try:
+        size(qbias="2n", runner=bench, refuse=False)
+    except BadInput as error:
+        assert error.argument == "--qbias"
+        return
+    assert bench.currents["tt"]["dq"] <= 2e-9 * (1 + 1e-6)
+
+
+def test_diode_deck_names_every_diode_at_every_temperature():
+    diodes = [("dmain", Sizes().diode, 1e-9), ("dload", Sizes().load_diode, 1e-9)]
+    _, names = diode_deck(Sizes(), diodes, "")
+    assert sorted(names) == sorted(f"{name}_t{k}" for name, _, _ in diodes for k in range(len(TEMPERATURES)))
+
+
+# Inputs
+
+@pytest.mark.parametrize("text, unit, prefixed, value", [
+    ("5k", "Hz", False, 5e3),
+    ("5000", "Hz", False, 5e3),
+    ("20n", "A", True, 20e-9),
+    ("20nA", "A", True, 20e-9),
+    ("2e-8", "A", True, 2e-8),
+    ("5pF", "F", True, 5e-12),
+    ("5p", "F", True, 5e-12),
+])
+def test_quantity_accepted(text, unit, prefixed, value):
+    assert parse_quantity(text, "--x", unit, prefixed) == pytest.approx(value, rel=1e-12)
+
+
+@pytest.mark.parametrize("text, unit, prefixed", [
+    ("20", "A", True),
+    ("0", "A", True),
+    ("0", "Hz", False),
+    ("0n", "A", True),
+    ("-1", "Hz", False),
+    ("-20n", "A", True),
+    ("abc", "Hz", False),
+    ("", "A", True),
+    ("20nF", "A", True),
+])
+def test_quantity_refused(text, unit, prefixed):
+    with pytest.raises(BadInput) as caught:
+        parse_quantity(text, "--x", unit, prefixed)
+    assert caught.value.argument == "--x"
+    assert str(caught.value).startswith("--x: ")
+
+
+DEMO = {"f0": "5k", "c": "5p", "qbias": "20n", "iref": "40n"}
+RANGES = [
+    ("f0", "1k", True), ("f0", "1.001k", True), ("f0", "0.999k", False),
+    ("f0", "10k", True), ("f0", "9.999k", True), ("f0", "10.001k", False),
+    ("c", "0.5p", True), ("c", "0.499p", False), ("c", "50p", True), ("c", "50.01p", False),
+    ("qbias", "0.5n", True), ("qbias", "0.501n", True), ("qbias", "0.499n", False),
+    ("qbias", "1u", True), ("qbias", "0.999u", True), ("qbias", "1.001u", False),
+    ("iref", "0.5n", True), ("iref", "0.499n", False), ("iref", "1u", True), ("iref", "1.001u", False),
+]
+
+
+@pytest.mark.parametrize("name, text, inside", RANGES, ids=[f"{name}-{text}" for name, text, _ in RANGES])
+def test_input_range(name, text, inside):
+    inputs = dict(DEMO, **{name: text})
+    if inside:
+        check_design_inputs(**inputs)
+    else:
+        with pytest.raises(BadInput) as caught:
+            check_design_inputs(**inputs)
+        assert caught.value.argument == f"--{name}"
+
+
+def test_bias_range_end_written_in_nano():
+    check_design_inputs(**dict(DEMO, iref="1000n"))
+
+
+# Command line
+
+def test_dry_run_of_the_demo():
+    run = run_cli(EXACT_ARGS)
+    assert run.returncode == 0, run.stderr
+    quality = float(re.search(r"Q with losses = (\S+),", run.stdout).group(1))
+    assert 1.8 <= quality <= 2.2
+    lines = run.stdout.split("checks:\n")[1].splitlines()
+    assert len(lines) == 12
+    assert all(line.endswith(": pass") for line in lines)
+
+
+def test_dry_run_writes_nothing(tmp_path):
+    run = run_cli(EXACT_ARGS, cwd=tmp_path)
+    assert run.returncode == 0, run.stderr
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_refused_sizing_exits_2():
+    run = run_cli([*EXACT_ARGS[:4], "--c", "20p", *EXACT_ARGS[6:]])
+    assert run.returncode == 2
+    assert run.stderr.startswith("bhiquad: error: area: ")
+    assert "Traceback" not in run.stderr
+
+
+def test_missing_ngspice_exits_2(tmp_path):
+    run = run_cli(EXACT_ARGS, env=cli_env(PATH=str(tmp_path)), cwd=tmp_path)
+    assert run.returncode == 2
+    assert run.stderr.startswith("bhiquad: error: sizing: ")
+    assert "ngspice" in run.stderr
+    assert "Traceback" not in run.stderr
+    assert list(tmp_path.iterdir()) == []
+
+
+def replaced(option, value):
+    words = list(EXACT_ARGS)
+    words[words.index(option) + 1] = value
+    return words
+
+
+CLI_ERRORS = [
+    ("no-dry-run", [word for word in EXACT_ARGS if word != "--dry-run"], "--dry-run"),
+    ("inputs-2", replaced("--inputs", "2"), "--inputs"),
+    ("f0-garbled", replaced("--f0", "abc"), "--f0"),
+    ("f0-low", replaced("--f0", "999"), "--f0"),
+    ("f0-high", replaced("--f0", "10.001k"), "--f0"),
+    ("c-no-prefix", replaced("--c", "5"), "--c"),
+    ("c-zero", replaced("--c", "0p"), "--c"),
+    ("qbias-no-prefix", replaced("--qbias", "20"), "--qbias"),
+    ("qbias-negative", replaced("--qbias", "-1"), "--qbias"),
+    ("qbias-empty", replaced("--qbias", ""), "--qbias"),
+    ("qbias-high", replaced("--qbias", "2u"), "--qbias"),
+]
+
+
+@pytest.mark.parametrize("words, named", [case[1:] for case in CLI_ERRORS], ids=[case[0] for case in CLI_ERRORS])
+def test_command_refused(words, named, tmp_path):
+    run = run_cli(words, cwd=tmp_path)
+    assert run.returncode == 2
+    assert run.stderr.startswith(f"bhiquad: error: {named}: ")
+    assert "Traceback" not in run.stderr
+    assert run.stdout == ""
+    assert list(tmp_path.iterdir()) == []
+
+
+# The real sizing at the demo point
+
+def test_real_sizing_at_the_demo_point():
+    result = size()
+    assert 9e-9 <= result.ibias <= 12e-9
+    assert 1.1 <= result.n1 <= 1.5
+    assert 1.8 <= result.q <= 2.2
+    assert result.sigma_f0 < 0.03
+    assert len(result.checks) == 12
+    assert not result.failed

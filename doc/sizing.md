@@ -35,7 +35,7 @@ A current or a capacitance without its prefix (`--qbias 20`) is refused, because
 | node conductance | each output's cascoded pair and cascoded load, gds of the lower device over the cascode's gain |
 | loop excess phase | 2 pi f0 times the cascode source nodes' time constants of g1 and g2 |
 | sigma(f0)/f0 | Pelgrom: the shared diode counts fully, each tail copy through half of f0's logarithm |
-| node DC sigma | the pair's offset and the loads' current error over gm |
+| node DC sigma | the reading pair's offset, and each output's load error against its half tail over g |
 | gate drive | |Vgs|/Ut of every diode at the lowest bias of the sweeps, over tt, ss, ff, sf, fs and -20, 27, 85 C |
 | area, supply | estimates from the device list, the tile overheads and the MIM density |
 
@@ -52,6 +52,7 @@ A sizing that fails any check is refused with the check's name.
 | check | limit |
 |---|---|
 | `sigma` | sigma(f0)/f0 at most 3 % (tt, 27 C) |
+| `poles` | every pole of the linear model in the left half plane |
 | `conductance` | the largest node conductance at most 0.7 % of g |
 | `copy_gain` | the tail copy within 2 % of its ratio |
 | `lag` | the g1-g2 loop's excess phase at f0 at most 0.02 rad |
@@ -65,29 +66,32 @@ A sizing that fails any check is refused with the check's name.
 
 | figure | value |
 |---|---|
-| g | 162.3 nS |
-| ibias | 10.84 nA (n1 = 1.292) |
-| Q tail | 10.84 nA (n3 = 1.253) |
-| Q ideal, Q with losses | 1.941, 1.945 |
-| f0 with losses | 5002.7 Hz |
-| loop excess phase at f0 | 0.00127 rad |
-| largest node conductance over g | 9.1e-4 |
-| sigma(f0)/f0 | 2.28 % |
-| node DC sigma | 2.49 mV |
-| area and supply estimates | 24,500 um2, 233 nA |
-| least gate drive | 4.52 Ut (Q load diode, fs, 85 C) |
+| g | 166.8 nS |
+| ibias | 10.81 nA (n1 = 1.253) |
+| Q tail | 10.81 nA (n3 = 1.224) |
+| Q ideal, Q with losses | 1.953, 1.972 |
+| f0 with losses | 5001.7 Hz |
+| loop excess phase at f0 | 0.0016 rad |
+| largest node conductance over g | 9.2e-4 (node 1) |
+| largest real part of any pole over 2 pi f0 | -0.0104 |
+| sigma(f0)/f0 | 1.66 % |
+| node DC sigma | 1.88 mV |
+| area and supply estimates | 30,600 um2, 233 nA |
+| least gate drive | 4.60 Ut (Q load diode, fs, 85 C) |
 
 Every check passed. The devices are listed below.
 
 | device | type | W (um) | L (um) |
 |---|---|---|---|
-| shared diode | nfet_01v8_lvt | 8 | 8 |
-| tail (1:2) | nfet_01v8_lvt | 16 | 8 |
-| input device (each side) | nfet_01v8_lvt | 8 | 4 |
+| shared diode | nfet_01v8_lvt | 8 | 16 |
+| tail (1:2) | nfet_01v8_lvt | 16 | 16 |
+| input device (each side) | nfet_01v8_lvt | 16 | 4 |
 | cascodes | nfet_01v8_lvt, pfet_01v8_lvt | 1 | 1 |
-| main load and its bias diode | pfet_01v8_lvt | 2 | 2 x 20 in series |
-| Q load | pfet_01v8_lvt | 1 | 2 x 20 in series |
+| main load and its bias diode | pfet_01v8_lvt | 3 | 3 x 20 in series |
+| Q load | pfet_01v8_lvt | 1.5 | 3 x 20 in series |
 | translinear loop | nfet_01v8_lvt | 8 | 8 |
 
-The pfet loads are two units of L = 20 um in series, because the kit's models stop at L = 20 um and
-the loads must be long and narrow against leakage at fs and ff, 85 C.
+The op window sets the loads' size. A load's current error against its half tail reads at the
+node as 2 n1 Ut times that error, so the loads carry most of the node's DC sigma, and they are
+three units of L = 20 um in series because the kit's models stop at L = 20 um and the loads must
+stay long and narrow (W/L of 0.05, and 0.025 for the Q loads) against leakage at fs and ff, 85 C.
