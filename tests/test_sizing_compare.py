@@ -1,0 +1,384 @@
+# Sizing figures against second simulations
+
+import importlib.util
+import math
+import subprocess
+import sys
+from pathlib import Path
+from types import SimpleNamespace
+
+import pytest
+
+from bhiquad.sizing import Device, Sizes
+
+ROOT = Path(__file__).resolve().parents[1]
+SCRIPT = ROOT / "benches" / "sizing_compare.py"
+
+spec = importlib.util.spec_from_file_location("sizing_compare", SCRIPT)
+bench = importlib.util.module_from_spec(spec)
+sys.modules["sizing_compare"] = bench
+spec.loader.exec_module(bench)
+
+UT = bench.thermal_voltage(27.0)
+LINEAR = sorted(set(bench.TOLERANCES) - bench.LOG_SPREAD)
+LOGARITHMIC = sorted(bench.LOG_SPREAD)
+
+
+def passes(key, predicted, simulated):
+    return bench.agreement(predicted, simulated, key)[1]
+
+
+# Check the agreement limits
+
+@pytest.mark.parametrize("key", LINEAR)
+@pytest.mark.parametrize("side", [1, -1])
+def test_just_inside_linear_tolerance_passes(key, side):
+    assert passes(key, 2.0, 2.0 * (1 + side * 0.999 * bench.TOLERANCES[key]))
+
+
+@pytest.mark.parametrize("key", LINEAR)
+@pytest.mark.parametrize("side", [1, -1])
+def test_just_past_linear_tolerance_fails(key, side):
+    assert not passes(key, 2.0, 2.0 * (1 + side * 1.001 * bench.TOLERANCES[key]))
+
+
+@pytest.mark.parametrize("key", LOGARITHMIC)
+@pytest.mark.parametrize("side", [1, -1])
+def test_just_inside_factor_tolerance_passes(key, side):
+    assert passes(key, 0.025, 0.025 * (1 + bench.TOLERANCES[key]) ** (side * 0.999))
+
+
+@pytest.mark.parametrize("key", LOGARITHMIC)
+@pytest.mark.parametrize("side", [1, -1])
+def test_just_past_factor_tolerance_fails(key, side):
+    assert not passes(key, 0.025, 0.025 * (1 + bench.TOLERANCES[key]) ** (side * 1.001))
+
+
+@pytest.mark.parametrize("key", sorted(bench.TOLERANCES))
+@pytest.mark.parametrize("factor", [2.0, 0.5])
+def test_factor_of_two_fails(key, factor):
+    assert not passes(key, 1.0, factor)
+
+
+@pytest.mark.parametrize("key", sorted(bench.TOLERANCES))
+@pytest.mark.parametrize("predicted, simulated", [(1.0, -1.0), (-1.0, 1.0), (-1.0, -1.0)])
+def test_swapped_sense_fails(key, predicted, simulated):
+    assert not passes(key, predicted, simulated)
+
+
+@pytest.mark.parametrize("predicted, simulated", [
+    (math.nan, 1.0), (1.0, math.nan), (1.0, math.inf), (0.0, 1.0), (1.0, 0.0),
+    (None, 1.0), (1.0, None), ("1.0.0", 1.0), (1.0, "garbled"),
+])
+def test_missing_or_garbled_figure_fails(predicted, simulated):
+    assert not passes("gm", predicted, simulated)
+
+
+def test_pelgrom_tolerance_against_sampling_error():
+    # A 40-sample sigma has a standard error of about 0.113 in its logarithm
+    error = 1 / math.sqrt(2 * (bench.SAMPLES - 1))
+    for side in (1, -1):
+        assert passes("pelgrom", 1.0, math.exp(side * 2.5 * error))
+        assert not passes("pelgrom", 2.0, math.exp(3 * error))
+        assert not passes("pelgrom", 0.5, math.exp(-3 * error))
+
+
+# Report the verdicts
+
+def test_comparison_lines_and_verdict():
+    good = bench.Comparison("gm", {"predicted_ns": 163.1}, [("gm", 1.0, 1.01, "gm")])
+    assert good.passed
+    assert good.lines()[-1] == "compare gm: pass"
+    assert "gm_predicted_ns = 163.1" in good.lines()
+
+    bad = bench.Comparison("q", {}, [("q_a", 1.0, 1.0, "q"), ("q_b", 1.0, 1.01, "q")])
+    assert not bad.passed
+    assert bad.failures == ["q_b"]
+    assert bad.lines()[-1] == "compare q: FAIL"
+
+
+def test_comparison_without_checks_fails():
+    assert not bench.Comparison("n", {"predicted": 1.3}).passed
+
+
+@pytest.mark.parametrize("simulated, code", [(1.0, 0), (2.0, 1), (-1.0, 1)])
+def test_main_exit_code(monkeypatch, capsys, simulated, code):
+    comparisons = [bench.Comparison("gm", {}, [("gm", 1.0, 1.0, "gm")]),
+                   bench.Comparison("n", {}, [("n", 1.0, simulated, "n")])]
+    monkeypatch.setattr(bench, "compare_all", lambda: comparisons)
+    assert bench.main() == code
+    out = capsys.readouterr().out
+    assert "compare gm: pass" in out
+    assert ("compare n: pass" if code == 0 else "compare n: FAIL") in out
+
+
+@pytest.mark.parametrize("error", [bench.CompareError("ngspice is not on the PATH"), ValueError("PDK_ROOT is not set")])
+def test_main_fails_when_run_cannot_be_made(monkeypatch, error):
+    def broken():
+        raise error
+
+    monkeypatch.setattr(bench, "compare_all", broken)
+    assert bench.main() == 2
+
+
+# Read ngspice output
+
+OUTPUT = """
+Circuit: * Input pair and input device at the sizing's point
+No. of Data Rows : 1
+source_v = 0.261943
+replica_v = 0.26209
+Note: Simulation executed from .control section
+"""
+
+
+def test_figures_parse():
+    assert bench.read_figures(OUTPUT, ["source_v", "replica_v"]) == {"source_v": 0.261943, "replica_v": 0.26209}
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    OUTPUT.replace("replica_v = 0.26209\n", ""),
+    OUTPUT + "replica_v = 0.26209\n",
+    OUTPUT.replace("0.26209", "0.26.209"),
+    OUTPUT.replace("0.26209", "nan"),
+    OUTPUT.replace("0.26209", ""),
+    OUTPUT.replace("0.26209", "$&replica_v"),
+])
+def test_missing_or_garbled_output_fails(text):
+    with pytest.raises(bench.CompareError):
+        bench.read_figures(text, ["source_v", "replica_v"])
+
+
+def table_text(columns, rows):
+    lines = [" ".join(f"{name:>20}" for name in columns)]
+    lines += [" ".join(f"{value: .12e}" for value in row) for row in rows]
+    return "\n".join(lines) + "\n"
+
+
+def pair_rows(tail=21.8e-9, n=1.29, sense=1):
+    rows = []
+    for k in range(-bench.PAIR_POINTS, bench.PAIR_POINTS + 1):
+        vd = k * bench.PAIR_STEP
+        split = math.tanh(sense * vd / (2 * n * UT))
+        rows.append([vd, tail / 2 * (1 + split), tail / 2 * (1 - split)])
+    return rows
+
+
+def gate_rows(current=10.84e-9, n=1.29):
+    return [[k * bench.GATE_STEP, current * math.exp(k * bench.GATE_STEP / (n * UT))]
+            for k in range(-bench.GATE_POINTS, bench.GATE_POINTS + 1)]
+
+
+def test_table_parses():
+    sweep, ia, ib = bench.read_table(table_text(["v-sweep", "ia", "ib"], pair_rows()), ["v-sweep", "ia", "ib"])
+    assert len(sweep) == 2 * bench.PAIR_POINTS + 1
+    assert ia[bench.PAIR_POINTS] == pytest.approx(ib[bench.PAIR_POINTS])
+
+
+def garble(text, old, new):
+    assert old in text
+    return text.replace(old, new, 1)
+
+
+GOOD_TABLE = table_text(["v-sweep", "ia", "ib"], pair_rows())
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    GOOD_TABLE.replace("ia", "ix", 1),
+    table_text(["v-sweep", "ia"], [row[:2] for row in pair_rows()]),
+    garble(GOOD_TABLE, "e-09", "e-0.9"),
+    garble(GOOD_TABLE, "e-09", "e-09 1.0"),
+    GOOD_TABLE.rstrip().rsplit(" ", 1)[0],
+    table_text(["v-sweep", "ia", "ib"], [[0.0, math.nan, 1.0]] * 5),
+    table_text(["v-sweep", "ia", "ib"], pair_rows()[:2]),
+])
+def test_garbled_table_fails(text):
+    with pytest.raises(bench.CompareError):
+        bench.read_table(text, ["v-sweep", "ia", "ib"])
+
+
+# Take slopes from the sweeps
+
+def test_pair_slope_is_tail_over_4_n_ut():
+    table = [list(column) for column in zip(*pair_rows(tail=21.8e-9, n=1.29))]
+    slope = bench.pair_slope(table, 21.8e-9)
+    assert slope == pytest.approx(21.8e-9 / (4 * 1.29 * UT), rel=1e-3)
+
+
+def test_swapped_drains_fail_the_comparison():
+    table = [list(column) for column in zip(*pair_rows(sense=-1))]
+    slope = bench.pair_slope(table, 21.8e-9)
+    assert slope < 0
+    assert not passes("gm", 21.8e-9 / (4 * 1.29 * UT), slope)
+
+
+@pytest.mark.parametrize("change", ["unbalanced", "tail", "short", "offset"])
+def test_pair_sweep_off_its_point_fails(change):
+    rows = pair_rows()
+    if change == "unbalanced":
+        rows[bench.PAIR_POINTS][1] *= 1.01
+    elif change == "tail":
+        rows = [[row[0], 0.9 * row[1], 0.9 * row[2]] for row in rows]
+    elif change == "short":
+        rows = rows[:-1]
+    else:
+        rows = [[row[0] + 0.3 * bench.PAIR_STEP, row[1], row[2]] for row in rows]
+    with pytest.raises(bench.CompareError):
+        bench.pair_slope([list(column) for column in zip(*rows)], 21.8e-9)
+
+
+def test_slope_factor_is_recovered():
+    table = [list(column) for column in zip(*gate_rows(n=1.29))]
+    assert bench.slope_factor(table, 10.84e-9, UT) == pytest.approx(1.29, rel=1e-6)
+
+
+@pytest.mark.parametrize("rows", [
+    gate_rows(current=12e-9),
+    [[vg, -current] for vg, current in gate_rows()],
+    gate_rows()[1:],
+])
+def test_gate_sweep_off_its_point_fails(rows):
+    with pytest.raises(bench.CompareError):
+        bench.slope_factor([list(column) for column in zip(*rows)], 10.84e-9, UT)
+
+
+# Take the mismatch sigma
+
+def test_relative_sigma():
+    values = [1000.0 * k for k in range(bench.SAMPLES)]
+    ratios = [1 + value / 1e6 for value in values]
+    mean = sum(ratios) / len(ratios)
+    expected = math.sqrt(sum((r - mean) ** 2 for r in ratios) / (len(ratios) - 1)) / mean
+    assert bench.relative_sigma(values, values[0], values[0]) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("values, repeat", [
+    ([1000.0 * k for k in range(bench.SAMPLES - 1)], 0.0),
+    ([1000.0 * k for k in range(bench.SAMPLES)], 1.0),
+    ([1000.0 * (k // 2) for k in range(bench.SAMPLES)], 0.0),
+    ([5.0] * bench.SAMPLES, 5.0),
+])
+def test_mismatch_run_that_did_not_take_fails(values, repeat):
+    with pytest.raises(bench.CompareError):
+        bench.relative_sigma(values, repeat, values[0])
+
+
+def test_pelgrom_figure_from_the_module_constants():
+    sizes = Sizes(diode=Device("nfet_01v8_lvt", 8, 8), tail=Device("nfet_01v8_lvt", 16, 8))
+    result = SimpleNamespace(sizes=sizes, n1=1.3)
+    expected = math.sqrt((5.456e-3 / 8) ** 2 + (5.456e-3 / math.sqrt(128)) ** 2) / (1.3 * UT)
+    assert bench.pelgrom_sigma(result, UT) == pytest.approx(expected)
+
+
+# Read the BP response
+
+def bandpass_rows(f0=5000.0, quality=2.0, start=250.0, stop=100e3, points=20000):
+    rows = []
+    for k in range(points + 1):
+        f = start * (stop / start) ** (k / points)
+        x = f / f0
+        rows.append([f, (x / quality) / math.hypot(1 - x * x, x / quality)])
+    return [list(column) for column in zip(*rows)]
+
+
+@pytest.mark.parametrize("quality", [0.7, 2.0, 8.0])
+def test_bandpass_recovers_f0_and_q(quality):
+    f0, found = bench.bandpass(bandpass_rows(quality=quality))
+    assert f0 == pytest.approx(5000.0, rel=1e-3)
+    assert found == pytest.approx(quality, rel=1e-3)
+
+
+@pytest.mark.parametrize("larger", [0, 1])
+def test_bandpass_takes_the_larger_of_two_peaks(larger):
+    low, high = bandpass_rows(f0=2000.0, quality=8), bandpass_rows(f0=20000.0, quality=8)
+    scale = (1.0, 0.5) if larger == 0 else (0.5, 1.0)
+    magnitude = [scale[0] * a + scale[1] * b for a, b in zip(low[1], high[1])]
+    f0, _ = bench.bandpass([low[0], magnitude])
+    assert f0 == pytest.approx((2000.0, 20000.0)[larger], rel=2e-3)
+
+
+@pytest.mark.parametrize("table", [
+    bandpass_rows(start=5000.0),
+    bandpass_rows(start=4900.0, stop=5100.0),
+    bandpass_rows(quality=0.02),
+    [bandpass_rows()[0][::-1], bandpass_rows()[1]],
+])
+def test_bandpass_without_its_points_fails(table):
+    with pytest.raises(bench.CompareError):
+        bench.bandpass(table)
+
+
+# Simulate the linear biquad
+
+G = 2 * math.pi * 5e3 * 5e-12
+MODEL = {
+    "g": (G, G, G / 2),
+    "c": (5.1e-12, 5.2e-12, 5.2e-12),
+    "conductance": (1.5e-10, 1e-10, 1.5e-10),
+    "lags": (2e-8, 2e-8, 3.4e-8),
+    "servo": (G / 100, G / 50, 5e-12),
+}
+
+
+def simulate(model, tmp_path):
+    bench.run_ngspice(bench.biquad_deck(model, 5e3), tmp_path, "biquad")
+    return bench.bandpass(bench.read_table((tmp_path / "bp.txt").read_text(), ["frequency", "bp"]))
+
+
+def test_deck_agrees_with_the_state_matrix(tmp_path):
+    print("running the AC deck of the linear biquad")
+    simulated = simulate(MODEL, tmp_path)
+    predicted = bench.model_pair(MODEL, 5e3)
+    assert passes("f0", predicted[0], simulated[0])
+    assert passes("q", predicted[1], simulated[1])
+
+
+@pytest.mark.parametrize("node", [0, 2])
+def test_loss_left_out_or_reversed_fails(tmp_path, node):
+    print(f"running the AC deck with a loss of {bench.LOSS_SHARE} g on node {node + 1}")
+    lossy = bench.with_loss(MODEL, node, bench.LOSS_SHARE * G)
+    simulated = simulate(lossy, tmp_path)
+    right = bench.model_pair(lossy, 5e3)
+    assert passes("f0", right[0], simulated[0]) and passes("q", right[1], simulated[1])
+    for wrong in (MODEL, bench.with_loss(MODEL, node, -bench.LOSS_SHARE * G)):
+        found = bench.model_pair(wrong, 5e3)
+        assert not (passes("f0", found[0], simulated[0]) and passes("q", found[1], simulated[1]))
+
+
+# Refuse runs that cannot be made
+
+def test_ngspice_error_fails(tmp_path):
+    deck = "* broken\n.include /nonexistent/models.spice\n.control\nop\n.endc\n.end\n"
+    with pytest.raises(bench.CompareError):
+        bench.run_ngspice(deck, tmp_path, "broken")
+
+
+def test_ngspice_control_error_fails(tmp_path):
+    deck = "* control error\nR1 a 0 1\nV1 a 0 1\n.control\nop\nlet x = nosuchvector\n.endc\n.end\n"
+    with pytest.raises(bench.CompareError):
+        bench.run_ngspice(deck, tmp_path, "control")
+
+
+def test_ngspice_missing_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(bench.CompareError, match="not on the PATH"):
+        bench.run_ngspice("* empty\n.end\n", tmp_path, "empty")
+
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(bench.CompareError):
+        bench.read_output(tmp_path, "bp.txt")
+
+
+# Run the whole comparison
+
+def test_whole_script_passes():
+    print("running benches/sizing_compare.py")
+    done = subprocess.run([sys.executable, str(SCRIPT)], capture_output=True, text=True, timeout=60, cwd=ROOT)
+    print(done.stdout)
+    print(done.stderr)
+    assert done.returncode == 0
+    for name in ("gm", "n", "pelgrom", "q"):
+        assert f"compare {name}: pass" in done.stdout.splitlines()
