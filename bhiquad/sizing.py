@@ -18,19 +18,21 @@ VCM = 0.6
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 TEMPERATURES = (-20.0, 27.0, 85.0)
 
-# Drain-source voltage of an input device under its cascode, and of a load above its cascode
+# Drain-source voltage of an input device under its cascode and of a load above its
+# cascode, and the step that measures a load stack's conductance
 PAIR_VDS = 0.15
-LOAD_VSD = 0.25
+LOAD_VSD = 0.2
 STEP = 0.01
 
 # Limits the sizing holds
 GATE_DRIVE_UT = 4.0
+HEADROOM_UT = 4.0
 SIGMA_TARGET = 0.03
 CONDUCTANCE_SHARE = 0.007
 COPY_GAIN_TOLERANCE = 0.02
 LAG_LIMIT = 0.02
 OP_WINDOW = 0.010
-OP_WINDOW_SIGMAS = 3.0
+OP_WINDOW_SIGMAS = 4.0
 AREA_LIMIT = 50000.0
 STABILITY = 1e-6
 
@@ -81,10 +83,11 @@ class Device:
     w: float
     l: float
     series: int = 1      # units of L in series, for channels longer than one unit may be
+    parallel: int = 1    # units side by side, for copies drawn from the diode's own unit
 
     @property
     def area(self):
-        return self.w * self.l * self.series
+        return self.w * self.l * self.series * self.parallel
 
     @property
     def length(self):
@@ -102,14 +105,15 @@ class Device:
 @dataclass(frozen=True)
 class Sizes:
     diode: Device = Device("nfet_01v8_lvt", 8, 16)
-    tail: Device = Device("nfet_01v8_lvt", 16, 16)
-    pair: Device = Device("nfet_01v8_lvt", 16, 4)
+    tail: Device = Device("nfet_01v8_lvt", 8, 16, 1, 2)
+    pair: Device = Device("nfet_01v8_lvt", 12, 2)
     cascode: Device = Device("nfet_01v8_lvt", 1, 1)
     load: Device = Device("pfet_01v8_lvt", 3, 20, 3)
     load_cascode: Device = Device("pfet_01v8_lvt", 1, 1)
     load_diode: Device = Device("pfet_01v8_lvt", 3, 20, 3)
     q_load: Device = Device("pfet_01v8_lvt", 1.5, 20, 3)
     translinear: Device = Device("nfet_01v8_lvt", 8, 8)
+    q_diode: Device = Device("nfet_01v8_lvt", 4, 16)
 
 
 @dataclass
@@ -161,6 +165,7 @@ class Sizing:
     supply: float = 0.0
     servo: dict = field(default_factory=dict)
     largest_real: float = 0.0
+    headroom: tuple = (math.inf, "")
     point: dict = field(default_factory=dict)
     checks: list = field(default_factory=list)
 
@@ -250,12 +255,15 @@ def run_ngspice(deck, needed, timeout=120):
 
 
 def instance(name, d, g, s, b, device):
-    """One device, or a chain of series units from the source up, the first named X<name>."""
-    nodes = [s] + [f"{name}_{k}" for k in range(1, device.series)] + [d]
+    """One device, or its units: chains of series units from the source up, repeated side by
+    side; the first unit is named X<name>."""
     lines = []
-    for k in range(device.series):
-        label = name if k == 0 else f"{name}_{k}"
-        lines.append(f"X{label} {nodes[k + 1]} {g} {nodes[k]} {b} {device.model} w={device.w:g} l={device.l:g}")
+    for column in range(device.parallel):
+        prefix = name if column == 0 else f"{name}p{column}"
+        nodes = [s] + [f"{prefix}_{k}" for k in range(1, device.series)] + [d]
+        for k in range(device.series):
+            label = prefix if k == 0 else f"{prefix}_{k}"
+            lines.append(f"X{label} {nodes[k + 1]} {g} {nodes[k]} {b} {device.model} w={device.w:g} l={device.l:g}")
     return "\n".join(lines)
 
 
@@ -269,10 +277,12 @@ def point_deck(sizes, currents, header, temp):
     """Each stack of a transconductor alone at its current, with the voltages it sees.
 
     currents: main (one side of a g1 or g2 pair), q (one side of a Q pair), ibias (diode).
-    Each input device's drain sits PAIR_VDS above its source and each load's drain LOAD_VSD
-    below VDD; a high-gain source sets each cascode's gate to hold that, with the cascode's
-    drain at VCM. A load may be a series stack, so its conductance comes from a second
-    point with its drain moved by STEP.
+    Each input device's drain sits PAIR_VDS above its source. Each load and its reference
+    sit LOAD_VSD below VDD, the reference's gate set to carry the current, and each tail copy
+    has its drain at the shared diode's voltage, as the replica devices of the design hold
+    them (review finding C1-3), so no copy gains from DIBL. A high-gain source sets each
+    cascode's gate, with the cascode's drain at VCM. A load may be a series stack, so its
+    conductance comes from a second point with its drain moved by STEP.
     """
     lines = ["* Operating points for the sizing", header, f".option temp={temp:g}",
              f"Vdd vdd 0 {VDD}", f"Vcm cm 0 {VCM}"]
@@ -288,9 +298,10 @@ def point_deck(sizes, currents, header, temp):
 
         # pfet load under its bias diode, and its cascode
         load = loads[key]
-        lines += [f"Ig{key} lg{key} 0 {current:.6e}",
-                  instance(f"ld{key}", f"lg{key}", f"lg{key}", "vdd", "vdd", load),
-                  f"Vl{key} vdd ls{key} {LOAD_VSD}",
+        lines += [f"Ig{key} r{key} 0 {current:.6e}",
+                  instance(f"ld{key}", f"r{key}", f"lg{key}", "vdd", "vdd", load),
+                  f"Vr{key} vdd rt{key} {LOAD_VSD}", f"Er{key} lg{key} 0 r{key} rt{key} 1000",
+                  f"Ey{key} y{key} 0 r{key} 0 1", f"Vl{key} ls{key} y{key} 0",
                   instance(f"l{key}", f"ls{key}", f"lg{key}", "vdd", "vdd", load),
                   f"If{key} vdd f{key} {current:.6e}",
                   f"Eh{key} h{key} 0 ls{key} f{key} 1000",
@@ -298,18 +309,23 @@ def point_deck(sizes, currents, header, temp):
 
     # Shared diode and one tail copy with its drain at an input pair's source
     lines += [f"Id 0 gd {currents['ibias']:.6e}", instance("d", "gd", "gd", "0", "0", sizes.diode),
-              "Et st 0 smain 0 1", "Vt st tt 0", instance("t", "tt", "gd", "0", "0", sizes.tail)]
+              "Et st 0 gd 0 1", "Vt st tt 0", instance("t", "tt", "gd", "0", "0", sizes.tail)]
 
     names = []
     prints = []
     probes = [("pmain", sizes.pair), ("pq", sizes.pair), ("cmain", sizes.cascode), ("cq", sizes.cascode),
               ("kmain", sizes.load_cascode), ("kq", sizes.load_cascode), ("lmain", sizes.load), ("lq", sizes.q_load)]
     for key, device in probes:
-        for quantity in ("gm", "id", "gds", "cgg", "cdd"):
+        for quantity in ("gm", "id", "gds", "cgg", "cdd", "cdg"):
             names.append(f"{key}_{quantity}")
             prints.append(f"let {key}_{quantity} = abs({probe(key, device, quantity)})")
     prints += ["let tail_i = i(Vt)", "let diode_v = v(gd)"]
     names += ["tail_i", "diode_v"]
+
+    # Room left to each cascode between its source and the output at VCM
+    for key in ("main", "q"):
+        prints += [f"let room_n_{key} = v(cm) - v(d{key})", f"let room_p_{key} = v(ls{key}) - v(cm)"]
+        names += [f"room_n_{key}", f"room_p_{key}"]
     for key in ("main", "q"):
         prints.append(f"let load0_{key} = i(Vl{key})")
     lines += [".control", "set num_threads=1", "op", *prints]
@@ -317,7 +333,7 @@ def point_deck(sizes, currents, header, temp):
     first = len(names)
 
     # Stack conductances from a second point
-    lines += [f"alter Vl{key} = {LOAD_VSD + STEP}" for key in ("main", "q")]
+    lines += [f"alter Vl{key} = {-STEP}" for key in ("main", "q")]
     lines.append("op")
     for key in ("main", "q"):
         lines.append(f"let load_gds_{key} = abs(i(Vl{key}) - op1.load0_{key}) / {STEP}")
@@ -512,7 +528,8 @@ def size(f0="5k", c="5p", qbias="20n", iref="40n", sizes=None, corner="tt", temp
         ibias = 2 * n1 * ut * g
         tail3 = 2 * ibias * qbias / iref
         deck, needed = point_deck(sizes, {"main": ibias, "q": tail3 / 2, "ibias": ibias}, headers[corner], temp)
-        point = positive(runner(deck, needed), [name for name in needed if not name.endswith("_cdd")])
+        point = positive(runner(deck, needed),
+                         [name for name in needed if not name.endswith("_cdd") and not name.startswith("room_")])
         n1 = point["pmain_id"] / (point["pmain_gm"] * ut)
         gates = {"node1": point["pmain_cgg"], "node2": 2 * point["pmain_cgg"], "node3": 2 * point["pq_cgg"]}
     n3 = point["pq_id"] / (point["pq_gm"] * ut)
@@ -541,9 +558,10 @@ def size(f0="5k", c="5p", qbias="20n", iref="40n", sizes=None, corner="tt", temp
     conductance = [sum(per_output[ota] for ota, _ in NODE_OUTPUTS[node]) for node in nodes]
     result.conductance = dict(zip(nodes, conductance))
 
-    # Excess phase: the cascode's source node in each output path
+    # Excess phase: the cascode's source node in each output path. The input device's
+    # gate-drain transcapacitance counts there too, and it is the largest part.
     def lag_time(key):
-        return (point[f"p{key}_cdd"] + point[f"c{key}_cgg"]) / point[f"c{key}_gm"]
+        return (point[f"p{key}_cdd"] + point[f"p{key}_cdg"] + point[f"c{key}_cgg"]) / point[f"c{key}_gm"]
     lags = (lag_time("main"), lag_time("main"), lag_time("q"))
     w0 = 2 * math.pi * f0
     result.lag = w0 * (lags[0] + lags[1])
@@ -568,6 +586,7 @@ def size(f0="5k", c="5p", qbias="20n", iref="40n", sizes=None, corner="tt", temp
     diodes = [("dmain", sizes.diode, lowest_ibias),
               ("dload", sizes.load_diode, lowest_ibias),
               ("dqload", sizes.q_load, lowest_tail3 / 2),
+              ("dqtail", sizes.q_diode, lowest_tail3 / 2),
               ("dref", sizes.translinear, iref),
               ("dq", sizes.translinear, lowest_q)]
     worst = {}
@@ -584,7 +603,7 @@ def size(f0="5k", c="5p", qbias="20n", iref="40n", sizes=None, corner="tt", temp
     # Area and supply estimates
     gate_area = (sizes.diode.area + 5 * sizes.tail.area + 10 * sizes.pair.area + 10 * sizes.cascode.area
                  + 6 * sizes.load.area + 4 * sizes.q_load.area + 10 * sizes.load_cascode.area
-                 + 2 * sizes.load_diode.area + 4 * sizes.translinear.area)
+                 + 2 * sizes.load_diode.area + 6 * sizes.translinear.area + sizes.q_diode.area)
     mim = (3 * c + SERVO_CAPACITOR) / MIM_DENSITY
     result.area = gate_area * GATE_OVERHEAD + TILES * TILE_AREA + mim * MIM_OVERHEAD
     references = ibias + qbias + iref
@@ -592,6 +611,9 @@ def size(f0="5k", c="5p", qbias="20n", iref="40n", sizes=None, corner="tt", temp
     bias_branches = 2 * ibias + tail3
     result.supply = references + tails + bias_branches + SERVO_SUPPLY * 2 * ibias
 
+    rooms = {name: point[name] for name in point if name.startswith("room_")}
+    tightest = min(rooms, key=lambda name: rooms[name])
+    result.headroom = (rooms[tightest] / ut, tightest)
     largest = max(nodes, key=lambda node: result.conductance[node])
     result.checks = checks(result, (result.conductance[largest] / g, largest), abs(copy - 1), worst)
     if refuse and result.failed:
@@ -603,13 +625,15 @@ def size(f0="5k", c="5p", qbias="20n", iref="40n", sizes=None, corner="tt", temp
 def checks(result, share, copy_error, gate_drive):
     """Every check of a sizing, in a fixed order; share is (largest conductance over g, its node)."""
     found = [
+        Check("headroom", result.headroom[0], HEADROOM_UT, "min",
+              f"cascode drain-source voltage over Ut, {result.headroom[1]}"),
         Check("sigma", result.sigma_f0, SIGMA_TARGET, "max", "relative sigma of f0, tt, 27 C"),
         Check("conductance", share[0], CONDUCTANCE_SHARE, "max", f"largest node conductance over g, {share[1]}"),
         Check("poles", result.largest_real / (2 * math.pi * result.f0), -STABILITY, "max",
               "largest real part of any pole over 2 pi f0"),
         Check("copy_gain", copy_error, COPY_GAIN_TOLERANCE, "max", "tail copy gain error"),
         Check("lag", result.lag, LAG_LIMIT, "max", "excess phase of the g1-g2 loop at f0, rad"),
-        Check("op_window", OP_WINDOW_SIGMAS * result.node_offset, OP_WINDOW, "max", "3 sigma of a node's DC, V"),
+        Check("op_window", OP_WINDOW_SIGMAS * result.node_offset, OP_WINDOW, "max", "4 sigma of a node's DC, V"),
         Check("area", result.area, AREA_LIMIT, "max", "estimate, um2"),
     ]
     for name, (drive, where) in sorted(gate_drive.items()):
@@ -633,10 +657,13 @@ def report(result):
         f"area estimate = {result.area:.0f} um2, supply estimate = {result.supply * 1e9:.4g} nA",
         "devices:",
     ]
-    for name in ("diode", "tail", "pair", "cascode", "load", "q_load", "load_cascode", "load_diode", "translinear"):
+    for name in ("diode", "tail", "pair", "cascode", "load", "q_load", "load_cascode", "load_diode", "translinear",
+                 "q_diode"):
         device = getattr(s, name)
-        series = f" ({device.series} in series)" if device.series > 1 else ""
-        lines.append(f"  {name}: {device.dev} W = {device.w:g} um, L = {device.l:g} um{series}")
+        units = [f"{device.series} in series"] if device.series > 1 else []
+        units += [f"{device.parallel} side by side"] if device.parallel > 1 else []
+        units = f" ({', '.join(units)})" if units else ""
+        lines.append(f"  {name}: {device.dev} W = {device.w:g} um, L = {device.l:g} um{units}")
     lines.append("checks:")
     lines += [f"  {check.line()}" for check in result.checks]
     return "\n".join(lines) + "\n"

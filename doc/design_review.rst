@@ -140,3 +140,50 @@ part is built.
      - The THD bench measures AP at f0/10, f0 and 10 f0, and the THD row and the datasheet's AP
        input for 1 % THD take the worst of the three.
      - Not yet: pending rows ``biquad:spec:thd*`` and ``review:R7``.
+
+Review of Change 1
+------------------
+
+Change 1 of the plan (transconductors without mirrors in the signal path, and a Q tail that
+follows the main bias times the Q bias) was reviewed by a reviewer who had read only the plan, the
+limits and the change. The decks are in ``benches/review_change1`` (``run.sh all``, about
+2 minutes). The change was amended for every finding, as the record of changes to the plan says.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1-1
+     - Four nfets of a mirror tile cannot form the translinear loop. Stacked, body effect makes Q
+       follow (iref/iq) to the power 0.84 (halving errors of 9.9 to 12.1 %), or Q moves 29 to 31 %
+       over the tuning sweep; a shared raised source with a grounded output collapses.
+     - high
+     - The alternating loop with a shared raised source, ibias and iref on grounded diodes and a
+       pfet turn-around of the output (halving 1.2 to 2.8 %, Q over tuning 3.3 to 6.8 %).
+     - Not yet: the loop's sizing (weak inversion at 48 nA against 4 Ut at 1.5 nA) is open, in
+       pending row ``mo_ota:*``.
+   * - C1-2
+     - The input device's gate-drain capacitance (about 75 fF at 64 um2) keeps the loop's excess
+       phase at 0.019 to 0.025 rad at 5 kHz, which breaks the halving row, and a sizing model of
+       gm and junctions alone would predict 2 mrad.
+     - high
+     - Input devices of 24 um2, and the lag computed with cdg and cdd.
+     - ``tests/test_sizing.py`` (the lag check), and the lag comparison of
+       ``benches/sizing_compare.py``; the halving row waits for the biquad.
+   * - C1-3
+     - A load reference chain without Vds matching adds 0.48 to 0.72 nA by DIBL, so 1 to 6 of
+       40 samples leave the 10 mV op window at 85 C.
+     - medium
+     - Vds-matched references for every load and tail copy, and a node DC budget of 4 sigma under
+       10 mV.
+     - The sizing's ``op_window`` check; the op bench waits for the biquad.
+   * - C1-4
+     - The Q tail's diode at 0.66 to 0.75 nA sits at 112 to 125 mV (sf and ff, 85 C), below 4 Ut.
+     - medium
+     - A W = 4 um, L = 16 um diode.
+     - The sizing's ``gate_drive_dqtail`` check (5.9 Ut at the demo point).

@@ -34,22 +34,24 @@ LIMITS = [
     ("lag", 0.02, "max"),
     ("op_window", 0.010, "max"),
     ("area", 50000.0, "max"),
+    ("headroom", 4.0, "min"),
 ]
 
 # Canned tt figures at 27 C, rounded from a run at 5 kHz, 5 pF and a Q bias of 20 nA
-QUANTITIES = ("gm", "id", "gds", "cgg", "cdd")
+QUANTITIES = ("gm", "id", "gds", "cgg", "cdd", "cdg")
 POINT = {
-    "pmain": (3.17e-7, 1.06e-8, 3.11e-9, 1.10e-13, 2.74e-15),
-    "pq": (1.63e-7, 5.28e-9, 1.56e-9, 1.03e-13, 2.13e-15),
-    "cmain": (2.90e-7, 1.06e-8, 6.52e-9, 3.24e-15, 5.69e-17),
-    "cq": (1.49e-7, 5.28e-9, 3.49e-9, 3.04e-15, 6.14e-17),
-    "kmain": (2.07e-7, 1.06e-8, 6.21e-9, 1.91e-15, 3.70e-19),
-    "kq": (1.10e-7, 5.28e-9, 3.26e-9, 1.85e-15, 2.60e-19),
-    "lmain": (1.10e-7, 1.05e-8, 2.16e-7, 1.32e-13, 2.55e-14),
-    "lq": (5.33e-8, 5.25e-9, 1.12e-7, 6.63e-14, 1.34e-14),
+    "pmain": (3.17e-7, 1.06e-8, 3.11e-9, 1.10e-13, 2.74e-15, 2.0e-14),
+    "pq": (1.63e-7, 5.28e-9, 1.56e-9, 1.03e-13, 2.13e-15, 1.9e-14),
+    "cmain": (2.90e-7, 1.06e-8, 6.52e-9, 3.24e-15, 5.69e-17, 1.0e-16),
+    "cq": (1.49e-7, 5.28e-9, 3.49e-9, 3.04e-15, 6.14e-17, 1.0e-16),
+    "kmain": (2.07e-7, 1.06e-8, 6.21e-9, 1.91e-15, 3.70e-19, 1.0e-16),
+    "kq": (1.10e-7, 5.28e-9, 3.26e-9, 1.85e-15, 2.60e-19, 1.0e-16),
+    "lmain": (1.10e-7, 1.05e-8, 2.16e-7, 1.32e-13, 2.55e-14, 1.0e-14),
+    "lq": (5.33e-8, 5.25e-9, 1.12e-7, 6.63e-14, 1.34e-14, 1.0e-14),
 }
 CANNED = {f"{key}_{quantity}": value for key, values in POINT.items() for quantity, value in zip(QUANTITIES, values)}
-CANNED.update(diode_v=0.301, load_gds_main=9.42e-10, load_gds_q=2.92e-10)
+CANNED.update(diode_v=0.301, load_gds_main=9.42e-10, load_gds_q=2.92e-10,
+              room_n_main=0.15, room_n_q=0.16, room_p_main=0.4, room_p_q=0.4)
 DRIVE = 6.0
 
 POINT_NAMES = set(point_deck(Sizes(), {"main": 1e-8, "q": 1e-8, "ibias": 1e-8}, "", 27.0)[1])
@@ -129,6 +131,7 @@ def passing_sizing():
     result = Sizing(f0=F0, c=C, qbias=2e-8, iref=4e-8, sizes=Sizes())
     result.sigma_f0, result.lag, result.node_offset, result.area = 0.02, 0.001, 0.002, 20000.0
     result.largest_real = -0.01 * 2 * math.pi * F0
+    result.headroom = (6.0, "room_n_main")
     return result, {"share": (0.001, "node1"), "copy_error": 0.005, "gate_drive": {"dmain": (6.0, "tt, 27 C")}}
 
 
@@ -138,13 +141,15 @@ def with_value(name, value):
     if name == "gate_drive_dmain":
         figures["gate_drive"] = {"dmain": (value, "ss, 85 C")}
     elif name == "op_window":
-        result.node_offset = value / 3
+        result.node_offset = value / sizing.OP_WINDOW_SIGMAS
     elif name == "sigma":
         result.sigma_f0 = value
     elif name in ("lag", "area"):
         setattr(result, name, value)
     elif name == "conductance":
         figures["share"] = (value, "node1")
+    elif name == "headroom":
+        result.headroom = (value, "room_p_q")
     else:
         figures["copy_error"] = value
     return checks(result, figures["share"], figures["copy_error"], figures["gate_drive"])
@@ -221,13 +226,15 @@ def pushed(name, value):
     if name == "copy_gain":
         return Bench(copy=1 + value), {}
     if name == "lag":
-        cdd = value * figures["cmain_gm"] / (2 * W0) - figures["cmain_cgg"]
+        cdd = value * figures["cmain_gm"] / (2 * W0) - figures["cmain_cgg"] - figures["pmain_cdg"]
         return Bench({"pmain_cdd": cdd}), {}
     if name == "op_window":
         pair = node_offset(Sizes(), n1, math.inf, UT)
         loads = node_offset(Sizes(), n1, n1, UT) ** 2 - pair ** 2
-        n_load = n1 * math.sqrt(loads / ((value / 3) ** 2 - pair ** 2))
+        n_load = n1 * math.sqrt(loads / ((value / sizing.OP_WINDOW_SIGMAS) ** 2 - pair ** 2))
         return Bench({"lmain_gm": figures["lmain_id"] / (n_load * UT)}), {}
+    if name == "headroom":
+        return Bench({"room_p_q": value * UT}), {}
     if name == "area":
         # The area grows linearly with C, so two sizings give the C for the value
         low, high = (size(runner=Bench(), c=c, refuse=False).area for c in (5e-12, 10e-12))
@@ -242,7 +249,7 @@ def test_canned_figures_cover_the_point_deck():
 def test_canned_figures_pass():
     result = size(runner=Bench())
     assert not result.failed
-    assert len(result.checks) == 12
+    assert len(result.checks) == 14
 
 
 @pytest.mark.parametrize("name, limit, kind", LIMITS, ids=[limit[0] for limit in LIMITS])
@@ -295,7 +302,7 @@ def test_gate_drive_takes_the_least(diode, drives, least, where):
     assert found == where
     assert where in check_named(result, f"gate_drive_{diode}").line()
     others = [value for name, (value, _) in result.gate_drive.items() if name != diode]
-    assert others == pytest.approx([DRIVE] * 4)
+    assert others == pytest.approx([DRIVE] * (len(result.gate_drive) - 1))
 
 
 @pytest.mark.parametrize("order", ["failing-first", "failing-last"])
@@ -594,7 +601,7 @@ def test_dry_run_of_the_demo():
     quality = float(re.search(r"Q with losses = (\S+),", run.stdout).group(1))
     assert 1.8 <= quality <= 2.2
     lines = run.stdout.split("checks:\n")[1].splitlines()
-    assert len(lines) == 12
+    assert len(lines) == 14
     assert all(line.endswith(": pass") for line in lines)
 
 
@@ -659,5 +666,5 @@ def test_real_sizing_at_the_demo_point():
     assert 1.1 <= result.n1 <= 1.5
     assert 1.8 <= result.q <= 2.2
     assert result.sigma_f0 < 0.03
-    assert len(result.checks) == 12
+    assert len(result.checks) == 14
     assert not result.failed

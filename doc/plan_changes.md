@@ -75,3 +75,27 @@ rows and limits.
 - The loop's excess phase at f0, from the sizing module's figures, under 0.02 rad (case S1).
 - Every integrator node's DC within the 10 mV op window at every corner and mismatch sample, which
   now also holds the load-against-tail offset currents.
+
+### Review of Change 1
+
+A fresh review of this change against the plan and the limits (decks in `benches/review_change1`,
+`benches/review_change1/run.sh all`, about 2 minutes) found four faults, recorded as C1-1 to C1-4
+in the design review table. The change now reads as follows where they touched it.
+
+- The Q tail's translinear loop is the alternating form: the two raised devices share one source
+  node held by a narrow feedback sink, ibias and iref sit on grounded diodes, and the raised output
+  is turned around through a pfet mirror into the Q tail's diode. In the review's decks it gave
+  halving errors of 1.2 to 2.8 % and moved Q by 3.3 to 6.8 % over the tuning sweep. The four nfets
+  of one mirror tile cannot form the loop, because their sources all sit on VSS. Its devices must be
+  in weak inversion at 48 nA and keep 4 Ut at 1.5 nA, and that sizing is still open.
+- The input devices are small (W = 12 um, L = 2 um), because their gate-drain capacitance, not the
+  cascode's junctions, sets the excess phase (0.019 to 0.025 rad at 5 kHz with 64 um2 devices).
+  The sizing module counts cdg and cdd of the input device in the lag.
+- Every load reference and every tail copy is Vds-matched by a replica to the device it copies,
+  because a plain chain gave 2.9 to 6.6 mV of systematic offset at the nodes. The node DC budget is
+  4 sigma under the 10 mV window.
+- The Q tail's diode is W = 4 um, L = 16 um, so it keeps 4 Ut at the lowest Q tail.
+- The node-1 and node-3 outputs of OTA2 and of OTA3 each come from the two drains of one pair, as
+  the table above has them, which keeps the redundant state's pole at zero and leaves it to the
+  servo. Outputs from separate pairs would push it into the right half plane in half of the
+  mismatch samples.

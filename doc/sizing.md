@@ -33,7 +33,7 @@ A current or a capacitance without its prefix (`--qbias 20`) is refused, because
 | Q ideal | (iref/iq)(n3/n1) |
 | Q and f0 with losses | the pole pair of the linear model: three integrators, their node capacitances and conductances, one lag per transconductor and the servo |
 | node conductance | each output's cascoded pair and cascoded load, gds of the lower device over the cascode's gain |
-| loop excess phase | 2 pi f0 times the cascode source nodes' time constants of g1 and g2 |
+| loop excess phase | 2 pi f0 times the cascode source nodes' time constants of g1 and g2, with the input device's drain and gate-drain capacitance |
 | sigma(f0)/f0 | Pelgrom: the shared diode counts fully, each tail copy through half of f0's logarithm |
 | node DC sigma | the reading pair's offset, and each output's load error against its half tail over g |
 | gate drive | |Vgs|/Ut of every diode at the lowest bias of the sweeps, over tt, ss, ff, sf, fs and -20, 27, 85 C |
@@ -51,12 +51,13 @@ A sizing that fails any check is refused with the check's name.
 
 | check | limit |
 |---|---|
+| `headroom` | every cascode keeps at least 4 Ut between its source and the output at VCM |
 | `sigma` | sigma(f0)/f0 at most 3 % (tt, 27 C) |
 | `poles` | every pole of the linear model in the left half plane |
 | `conductance` | the largest node conductance at most 0.7 % of g |
 | `copy_gain` | the tail copy within 2 % of its ratio |
 | `lag` | the g1-g2 loop's excess phase at f0 at most 0.02 rad |
-| `op_window` | 3 sigma of a node's DC at most 10 mV |
+| `op_window` | 4 sigma of a node's DC at most 10 mV |
 | `area` | the estimate at most 50,000 um2 |
 | `gate_drive_*` | every diode at least 4 Ut, at its worst corner and temperature |
 
@@ -66,32 +67,43 @@ A sizing that fails any check is refused with the check's name.
 
 | figure | value |
 |---|---|
-| g | 166.8 nS |
-| ibias | 10.81 nA (n1 = 1.253) |
-| Q tail | 10.81 nA (n3 = 1.224) |
-| Q ideal, Q with losses | 1.953, 1.972 |
-| f0 with losses | 5001.7 Hz |
-| loop excess phase at f0 | 0.0016 rad |
-| largest node conductance over g | 9.2e-4 (node 1) |
-| largest real part of any pole over 2 pi f0 | -0.0104 |
-| sigma(f0)/f0 | 1.66 % |
-| node DC sigma | 1.88 mV |
-| area and supply estimates | 30,600 um2, 233 nA |
-| least gate drive | 4.60 Ut (Q load diode, fs, 85 C) |
+| g | 160.4 nS |
+| ibias | 10.45 nA (n1 = 1.26) |
+| Q tail | 10.45 nA (n3 = 1.237) |
+| Q ideal, Q with losses | 1.964, 1.972 |
+| f0 with losses | 4981.6 Hz |
+| loop excess phase at f0 | 0.0052 rad |
+| largest node conductance over g | 1.64e-3 (node 1) |
+| largest real part of any pole over 2 pi f0 | -0.0070 |
+| sigma(f0)/f0 | 1.65 % |
+| node DC sigma | 2.26 mV (4 sigma 9.0 mV) |
+| least cascode room | 5.79 Ut (nfet cascode of the Q pair) |
+| area and supply estimates | 29,900 um2, 227 nA |
+| least gate drive | 4.53 Ut (Q load reference, fs, 85 C) |
 
 Every check passed. The devices are listed below.
 
 | device | type | W (um) | L (um) |
 |---|---|---|---|
 | shared diode | nfet_01v8_lvt | 8 | 16 |
-| tail (1:2) | nfet_01v8_lvt | 16 | 16 |
-| input device (each side) | nfet_01v8_lvt | 16 | 4 |
+| tail (1:2) | nfet_01v8_lvt | 2 x 8 side by side | 16 |
+| input device (each side) | nfet_01v8_lvt | 12 | 2 |
 | cascodes | nfet_01v8_lvt, pfet_01v8_lvt | 1 | 1 |
-| main load and its bias diode | pfet_01v8_lvt | 3 | 3 x 20 in series |
+| main load and its reference | pfet_01v8_lvt | 3 | 3 x 20 in series |
 | Q load | pfet_01v8_lvt | 1.5 | 3 x 20 in series |
 | translinear loop | nfet_01v8_lvt | 8 | 8 |
+| Q tail diode | nfet_01v8_lvt | 4 | 16 |
 
-The op window sets the loads' size. A load's current error against its half tail reads at the
-node as 2 n1 Ut times that error, so the loads carry most of the node's DC sigma, and they are
-three units of L = 20 um in series because the kit's models stop at L = 20 um and the loads must
-stay long and narrow (W/L of 0.05, and 0.025 for the Q loads) against leakage at fs and ff, 85 C.
+The input devices are small (24 um2) because their gate-drain capacitance sets the loop's excess
+phase, and their offset only moves the nodes' DC. The op window sets the loads' size. A load's
+current error against its half tail reads at the node as 2 n1 Ut times that error, so the loads
+carry most of the node's DC sigma. They are three units of L = 20 um in series, because the kit's
+models stop at L = 20 um and the loads must stay long and narrow (W/L of 0.05, and 0.025 for the Q
+loads) against leakage at fs and ff, 85 C. Each load and its reference sit 0.2 V below VDD and each
+tail copy at the shared diode's voltage, as the design's replica devices hold them, so the copies
+gain nothing from DIBL.
+
+Note that the sizing refuses f0 = 1 kHz as a nominal point: the Q sweep down from there leaves the
+Q load reference at 2.0 Ut (fs, 85 C). The translinear loop's devices are a first choice; the
+design review of Change 1 found that they must be in weak inversion at 48 nA and keep 4 Ut at
+1.5 nA, which this size does not prove (finding C1-1).
