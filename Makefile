@@ -10,7 +10,7 @@ SOURCES := $(shell find bhiquad -name '*.py') pyproject.toml
 # Matched transistor tiles that must lie inside their guard rings
 RING_TILES := mirror_pfet mirror_nfet pair_nfet pair_pfet
 
-.PHONY: all setup gds views demo test signoff clean
+.PHONY: all setup gds views demo test signoff clean study sizing
 
 all: gds
 
@@ -58,6 +58,14 @@ signoff: gds
 .PHONY: check-ring
 check-ring: $(RING_TILES:%=$(BUILD)/%.gds)
 	$(PY) -m bhiquad.cli check ring $^
+
+# The behavioural study of the biquad: prints its figures, checks and misses
+study:
+	python3 benches/biquad_model/run_study.py
+
+# The demo sizing of the biquad, which fails when a check of the sizing fails
+sizing: setup
+	$(VENV)/bin/bhiquad build biquad --f0 5k --c 5p --qbias 20n --inputs 3 --dry-run
 
 clean:
 	rm -rf build
