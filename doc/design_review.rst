@@ -30,14 +30,18 @@ test or run yet stays in ``signoff/pending`` as ``review:Rn``.
      - high
      - Cascoded or long outputs (copy gain within 2 %, node conductance under 0.7 % of g) and a
        sizing model with losses and copy gains read from ``.op``.
-     - Not yet: the OTA and the Q sweep are not built. The mirror tile's own row shows the effect
-       it guards against (7 to 14 % copy error at L = 2 um, ``signoff run signoff/tiles.toml``).
+     - Partly: the sizing module's ``conductance`` and ``copy_gain`` checks
+       (``tests/test_sizing.py``), with the node conductance at 0.16 % of g at the demo point. The
+       transconductors and the Q sweep are not built. The mirror tile's own row shows the effect it
+       guards against (7 to 14 % copy error at L = 2 um, ``signoff run signoff/tiles.toml``).
    * - R3
      - A passive tie for the floating integrator state needs about 150 nS to hold 20 mV against
        1 nA of offset, as large as g, and an AC tie at f0/20 costs 0.89 dB of LP gain.
      - high
      - A proportional-integral DC servo into node 3.
-     - Not yet: behavioural study and op bench.
+     - Behavioural study (``make study``, checks ``r3`` and the DC steps): the servo holds every
+       node inside +-2 n Ut after a DC step of 0.2 ibias in LP, BP, BR and AP. Waits for
+       transistors: the servo's transistor form (S3) and the op bench.
    * - R4
      - A doubled gm1 leg is trimmed away by the trimmed rows, and a netlister that followed the
        drawing would let LVS pass it.
@@ -49,25 +53,30 @@ test or run yet stays in ``signoff/pending`` as ``review:Rn``.
      - The demo's 20 nA Q bias through a 1:1 Q OTA gives Q of 0.54 at 5 kHz.
      - medium
      - A 1:4 tail copy in the Q OTA, so Q is about 2.
-     - Not yet: sizing module and the demo command.
+     - Superseded by Change 1, whose Q law is (iref/iq)(n3/n1): the dry run gives Q of 1.97 at the
+       demo point (``tests/test_sizing.py``), and the behavioural study's ``r5`` reads 1.996.
    * - R6
      - pfet leakage at fs and ff, 85 C: a W = L = 8 um diode at 0.75 nA sits at 14 mV and its copy
        gives 2.6 times its current.
      - high
      - pfet loads and copies with W/L of 0.1 or less, and a sizing check of 4 Ut of gate drive on
        every diode at the lowest bias.
-     - Not yet: Q sweep at fs and ff 85 C, sizing test.
+     - Partly: the sizing's ``gate_drive_*`` checks over five corners and three temperatures, and
+       their tests. Waits for transistors: the Q sweep at fs and ff 85 C.
    * - R7
      - OTA2 and OTA3 clip at 0.2 Ib below f0 (THD 7.3 % LP, 5.8 % BR, 48 % AP, behavioural).
      - medium
      - The THD bench measures every mode in its passband and takes the worst; the datasheet gives
        each mode's 1 % input.
-     - Not yet: THD bench.
+     - Behavioural study (check ``r7``, a listed miss against the stretch row as the plan expects):
+       THD per mode in its passband, AP at f0/10, f0 and 10 f0 (S4), and each mode's input for 1 %
+       THD. Waits for transistors: the THD bench.
    * - R8
      - BP drifts at DC too, and a tie at f0/20 saturates for DC inputs above Ib/20.
      - high
      - The servo, with an output stage sized for 0.2 Ib.
-     - Not yet: DC step in all five modes.
+     - Behavioural study (check ``r8``): a DC step of 0.2 ibias settles in all five modes at every
+       f0 and Q, with the servo stage limited at 0.5 ibias. Waits for transistors.
    * - R9
      - 864 units of W = L = 2 um put the biquad's benches at 80 to 100 minutes on two cores.
      - high
@@ -78,13 +87,17 @@ test or run yet stays in ``signoff/pending`` as ``review:Rn``.
        50 um2 per device.
      - high
      - All tails on one shared nfet diode, a 3 % target and one 200-sample run outside CI.
-     - Not yet: mc bench.
+     - Partly: the sizing's Pelgrom budget (1.65 % with nfet tails only, Change 1), compared with
+       a 40-sample mismatch run in ``benches/sizing_compare.py``. Waits for the biquad: the mc bench
+       and the 200-sample run.
    * - R11
      - A tie of g/20 against 0.5 nA of offset leaves 63 mV on node 3, and a 20 mV window costs 8.5 %
        of gm.
      - high
      - The servo and a 10 mV op window.
-     - Not yet: op bench over 40 samples.
+     - Partly: the behavioural study's offsets (check ``r11``, a listed miss at 1 kHz, where 2 nA
+       of offset exceeds the servo stage) and the sizing's ``op_window`` check (4 sigma under
+       10 mV). Waits for transistors: the op bench over 40 samples.
 
 Second review
 -------------
