@@ -6,7 +6,7 @@
 .csparam tstop={span/f0}
 
 * The large-signal ring while the servo recovers costs most of the run, so the tolerance is
-* relaxed tenfold here. The return time then moves by under 1 %.
+* relaxed tenfold here. The return time then moves by about 1 % from VDD and 4 % from VSS.
 .options reltol=1e-5
 
 Iin 0 xin dc 0
