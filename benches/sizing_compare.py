@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 # Sizing figures against second simulations
 
+import cmath
 import math
 import re
 import statistics
@@ -36,6 +37,19 @@ GATE_POINTS = 5
 SAMPLES = 40
 REPEAT_SEED = 1
 
+# Output sweep each side of VCM, V, and the AC points from f0/5 to f0
+OUTPUT_STEP = 1e-3
+OUTPUT_POINTS = 10
+PHASE_POINTS = 5
+
+# Node DC samples, and the differential step that finds the reading pair's offset, V
+NODE_SAMPLES = 60
+OFFSET_STEP = 1e-3
+
+# Solver limits of the output stack, whose slope is about 1e-10 S on 10 nA. The default gmin of
+# 1e-12 S across each drain junction at the output would add 2 % to that slope.
+STACK_OPTIONS = "reltol=1e-7 abstol=1e-18 gmin=1e-15"
+
 # Servo point of the plan, and the loss put on one node for each further AC run
 SERVO_INTEGRAL = 1 / 100
 SERVO_PROPORTIONAL = 1 / 50
@@ -47,13 +61,21 @@ LOSS_NODES = {"node3_loss": 2, "node1_loss": 0}
 AC_POINTS_PER_DECADE = 20000
 AC_SPAN = 20.0
 
-# Agreement limits as a share of the sizing's figure, pelgrom's as a factor either way
-TOLERANCES = {"gm": 0.05, "n": 0.02, "pelgrom": 0.35, "f0": 0.005, "q": 0.005, "rebuild": 1e-6}
-LOG_SPREAD = {"pelgrom"}
+# Agreement limits as a share of the sizing's figure, pelgrom's and node's as a factor either way
+TOLERANCES = {"gm": 0.05, "n": 0.02, "pelgrom": 0.35, "f0": 0.005, "q": 0.005, "rebuild": 1e-6,
+              "conductance": 0.2, "lag": 0.25, "node": 0.3}
+LOG_SPREAD = {"pelgrom", "node"}
 
-# Limits on the benches themselves: drains at balance, current at the operating point
+# Limits on the benches themselves: drains at balance, current at the operating point, device
+# voltages of the nominal stack and of a mismatch sample (V), the stack's gain and that of a
+# mismatch sample, whose tail copy may be several percent off, and the stack's phase at f0/5 (rad)
 BALANCE_LIMIT = 1e-3
 OPERATING_LIMIT = 0.01
+BIAS_LIMIT = 0.005
+SAMPLE_BIAS_LIMIT = 0.05
+GAIN_LIMIT = 0.05
+SAMPLE_GAIN_LIMIT = 0.2
+PHASE_LIMIT = 0.1
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(.*?)\s*$")
@@ -311,7 +333,7 @@ def compare_pair(result, folder, ut):
                    [("n", result.n1, simulated_n, "n")])
     gm.figures["source_v"] = levels["source_v"]
     gm.figures["replica_source_v"] = levels["replica_v"]
-    return gm, n, levels["source_v"]
+    return gm, n
 
 
 def read_output(folder, name):
@@ -324,7 +346,7 @@ def read_output(folder, name):
 # Sample the mirror's mismatch
 
 def mirror_deck(result, header, seed, drain_v):
-    """Shared diode at ibias and one tail copy, its drain at the pair's source level."""
+    """Shared diode at ibias and one tail copy, its drain at the diode's voltage as its replica holds it."""
     sizes = result.sizes
     return "\n".join([
         f"* Tail copy mismatch, sample {seed}, written by {GENERATOR}",
@@ -343,7 +365,8 @@ def mirror_deck(result, header, seed, drain_v):
 
 
 def nominal_ratio(sizes):
-    return (sizes.tail.w / sizes.tail.length) / (sizes.diode.w / sizes.diode.length)
+    return (sizes.tail.w * sizes.tail.parallel / sizes.tail.length) / (sizes.diode.w * sizes.diode.parallel
+                                                                       / sizes.diode.length)
 
 
 def mirror_sample(result, header, seed, drain_v, folder):
@@ -390,6 +413,372 @@ def compare_mirror(result, folder, ut, drain_v):
     }, [("pelgrom", predicted, simulated, "pelgrom")])
 
 
+# Sweep one output stack
+
+def stack_deck(result, header):
+    """One main output of the sizing with its output held at VCM.
+
+    Replicas at the sizing's currents set the fixed voltages as the sizing's own point does: the
+    input device's source, the nfet cascode gate that holds the input device at PAIR_VDS, the gate
+    of the load's reference held at LOAD_VSD and the pfet cascode gate that holds the load there.
+    The stack takes them through controlled sources, so they stay put while the output and the
+    input gate move. The Q replicas only bias the node DC samples. The input device alone, with its
+    drain held, splits the stack's lag into its parts, and a copy of the output in its pair on an
+    ideal tail shows what the held source leaves out.
+    """
+    sizes = result.sizes
+    currents = {"main": result.ibias, "q": result.tail3 / 2}
+    references = {"main": sizes.load_diode, "q": sizes.q_load}
+    lines = [
+        f"* One output stack at the sizing's point, written by {GENERATOR}",
+        header.strip(),
+        f".option temp={TEMP:g} {STACK_OPTIONS}",
+        f"Vdd vdd 0 {sizing.VDD}",
+        f"Vcm cm 0 {sizing.VCM}",
+    ]
+    for key, current in currents.items():
+        lines += [
+            f"* replicas at {current:.4g} A",
+            f"Is{key} s{key} 0 {current:.9e}",
+            sizing.instance(f"p{key}", f"d{key}", "cm", f"s{key}", "0", sizes.pair),
+            f"Ex{key} x{key} 0 s{key} 0 1",
+            f"Vd{key} d{key} x{key} {sizing.PAIR_VDS}",
+            f"Ie{key} e{key} 0 {current:.9e}",
+            f"Eb{key} b{key} 0 d{key} e{key} 1000",
+            sizing.instance(f"c{key}", "cm", f"b{key}", f"e{key}", "0", sizes.cascode),
+            f"Ig{key} r{key} 0 {current:.9e}",
+            sizing.instance(f"ld{key}", f"r{key}", f"g{key}", "vdd", "vdd", references[key]),
+            f"Vr{key} vdd rt{key} {sizing.LOAD_VSD}",
+            f"Er{key} g{key} 0 r{key} rt{key} 1000",
+            f"Vl{key} vdd l{key} {sizing.LOAD_VSD}",
+            f"If{key} vdd f{key} {current:.9e}",
+            f"Eh{key} h{key} 0 l{key} f{key} 1000",
+            sizing.instance(f"k{key}", "cm", f"h{key}", f"f{key}", "vdd", sizes.load_cascode),
+        ]
+    lines += [
+        "* main load at LOAD_VSD, its gate stepped from the reference's",
+        "Vstep gmain gstep 0",
+        sizing.instance("lr", "lmain", "gstep", "vdd", "vdd", sizes.load),
+
+        "* the stack, its output held at VCM",
+        "Esrc src 0 smain 0 1",
+        "Vin gate cm 0 ac 1",
+        sizing.instance("n", "dn", "gate", "src", "0", sizes.pair),
+        "Ecas cas 0 bmain 0 1",
+        sizing.instance("c", "on", "cas", "dn", "0", sizes.cascode),
+        "Vn out on 0",
+        "Eload load 0 gmain 0 1",
+        sizing.instance("l", "ln", "load", "vdd", "vdd", sizes.load),
+        "Ekas kas 0 hmain 0 1",
+        sizing.instance("k", "pn", "kas", "ln", "vdd", sizes.load_cascode),
+        "Vp pn out 0",
+        "Vout out cm 0",
+
+        "* input device alone, its drain held",
+        "Ehold hold 0 dmain 0 1",
+        sizing.instance("m", "dm", "gate", "src", "0", sizes.pair),
+        "Vm dm hold 0",
+
+        "* the same output in its pair on an ideal tail, its output following the first",
+        f"Itail ps 0 {result.point['tail_i']:.9e}",
+        sizing.instance("pa", "pda", "gate", "ps", "0", sizes.pair),
+        sizing.instance("pb", "pdb", "cm", "ps", "0", sizes.pair),
+        sizing.instance("pca", "pon", "cas", "pda", "0", sizes.cascode),
+        sizing.instance("pcb", "cm", "cas", "pdb", "0", sizes.cascode),
+        "Vpn pout pon 0",
+        sizing.instance("pl", "pln", "load", "vdd", "vdd", sizes.load),
+        sizing.instance("pk", "ppn", "kas", "pln", "vdd", sizes.load_cascode),
+        "Vpp ppn pout 0",
+        "Efollow follow cm out cm 1",
+        "Vpout pout follow 0",
+    ]
+    names = {
+        "stack_vds": "v(dn) - v(src)",
+        "stack_vsd": "v(vdd) - v(ln)",
+        "pair_vds": "v(pda) - v(ps)",
+        "pair_vsd": "v(vdd) - v(pln)",
+        "cascode_gate_main": "v(bmain)",
+        "cascode_gate_q": "v(bq)",
+        "load_cascode_gate_main": "v(hmain)",
+        "load_cascode_gate_q": "v(hq)",
+        "pair_drain_v": "v(dmain)",
+    }
+    span = OUTPUT_STEP * OUTPUT_POINTS
+    gate_span = GATE_STEP * GATE_POINTS
+    lines += control([
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "op",
+        *[f"let {name} = {expression}" for name, expression in names.items()],
+        *[f'echo "{name} = $&{name}"' for name in names],
+        f"dc Vout {-span:.6g} {span:.6g} {OUTPUT_STEP:.6g}",
+        "let isink = -i(Vout)",
+        "let nfet = i(Vn)",
+        "let pfet = i(Vp)",
+        "wrdata output.txt isink nfet pfet",
+        "let pair_isink = -i(Vpout)",
+        "let pair_nfet = i(Vpn)",
+        "let pair_pfet = i(Vpp)",
+        "wrdata pair_output.txt pair_isink pair_nfet pair_pfet",
+        f"dc Vstep {-gate_span:.6g} {gate_span:.6g} {GATE_STEP:.6g}",
+        "let iload = -i(Vlmain)",
+        "wrdata load.txt iload",
+        f"ac lin {PHASE_POINTS} {result.f0 / PHASE_POINTS:.9g} {result.f0:.9g}",
+        "let path_re = real(-i(Vout))",
+        "let path_im = imag(-i(Vout))",
+        "let device_re = real(-i(Vm))",
+        "let device_im = imag(-i(Vm))",
+        "let pair_re = real(-i(Vpout))",
+        "let pair_im = imag(-i(Vpout))",
+        "wrdata phase.txt path_re path_im device_re device_im pair_re pair_im",
+    ])
+    return "\n".join(lines), list(names)
+
+
+def output_conductance(table, nfet_current, pfet_current, source="output sweep"):
+    """Slope of the current the output draws at VCM, and the nfet and pfet stacks' shares of it."""
+    sweep, isink, nfet, pfet = table
+    index = middle_index(sweep, OUTPUT_POINTS, source)
+    for label, current, expected in (("input device", nfet[index], nfet_current),
+                                     ("load", pfet[index], pfet_current)):
+        if not abs(current / expected - 1) <= OPERATING_LIMIT:
+            raise CompareError(f"{source}: the {label} carries {current:.4g} A, not {expected:.4g} A")
+    return central_slope(sweep, isink, index), central_slope(sweep, nfet, index), -central_slope(sweep, pfet, index)
+
+
+def phase_lag(frequency, real, imag, f0, source):
+    """Phase lag at f0 of a current whose phase grows with frequency, taken against f0/PHASE_POINTS.
+
+    The phase at the lower frequency is not 0, so the difference is scaled by f0/(f0 - f_low).
+    """
+    low = f0 / PHASE_POINTS
+    if len(frequency) != PHASE_POINTS or abs(frequency[0] / low - 1) > 1e-6 or abs(frequency[-1] / f0 - 1) > 1e-6:
+        raise CompareError(f"{source}: the AC points are not {PHASE_POINTS} from {low:g} to {f0:g} Hz")
+    first, last = complex(real[0], imag[0]), complex(real[-1], imag[-1])
+    if not first.real > 0 or abs(cmath.phase(first)) > PHASE_LIMIT:
+        raise CompareError(f"{source}: the current at {low:g} Hz does not follow the gate ({first:.4g} A/V)")
+    return -cmath.phase(last / first) * f0 / (f0 - low), first
+
+
+def compare_stack(result, folder, ut):
+    if [ota for ota, _ in sizing.NODE_OUTPUTS["node2"]] != ["ota1"] or sizing.PAIRS["ota1"] != 1:
+        raise CompareError("node 2 of the sizing no longer takes exactly one main output")
+    progress("sweeping one main output stack and its load, and its AC phase (tt, 27 C)")
+    deck, names = stack_deck(result, model_header(CORNER))
+    bias = read_figures(run_ngspice(deck, folder, "stack"), names)
+    point = result.point
+    for name, target in (("stack_vds", sizing.PAIR_VDS), ("stack_vsd", sizing.LOAD_VSD),
+                         ("pair_vds", sizing.PAIR_VDS), ("pair_vsd", sizing.LOAD_VSD)):
+        if not abs(bias[name] - target) <= BIAS_LIMIT:
+            raise CompareError(f"output stack: {name} is {bias[name]:.4g} V, not {target:g} V")
+
+    # Take the output's slope at VCM against one main output of the sizing
+    columns = ["v-sweep", "isink", "nfet", "pfet"]
+    table = read_table(read_output(folder, "output.txt"), columns, "output sweep")
+    total, nfet, pfet = output_conductance(table, point["pmain_id"], point["lmain_id"])
+    predicted = result.conductance["node2"]
+    conductance = Comparison("conductance", {
+        "predicted_ps": 1e12 * predicted,
+        "simulated_ps": 1e12 * total,
+        "simulated_nfet_ps": 1e12 * nfet,
+        "simulated_pfet_ps": 1e12 * pfet,
+        "share_of_g": total / result.g,
+    }, [("conductance", predicted, total, "conductance")])
+
+    # Take the same output in its pair, whose source follows the drain's pull
+    table = read_table(read_output(folder, "pair_output.txt"), ["v-sweep", *[f"pair_{name}" for name in columns[1:]]],
+                       "pair output sweep")
+    pair_total, pair_nfet, pair_pfet = output_conductance(table, point["tail_i"] / 2, point["lmain_id"],
+                                                          "pair output sweep")
+    conductance_pair = Comparison("conductance_pair", {
+        "predicted_ps": 1e12 * predicted,
+        "simulated_ps": 1e12 * pair_total,
+        "simulated_nfet_ps": 1e12 * pair_nfet,
+        "simulated_pfet_ps": 1e12 * pair_pfet,
+    }, [("conductance_pair", predicted, pair_total, "conductance")])
+
+    # Take one path's phase at f0 against half the sizing's loop figure
+    frequency, *parts = read_table(read_output(folder, "phase.txt"), [
+        "frequency", "path_re", "path_im", "device_re", "device_im", "pair_re", "pair_im"], "AC phase")
+    path, gain = phase_lag(frequency, parts[0], parts[1], result.f0, "AC phase of the stack")
+    device, _ = phase_lag(frequency, parts[2], parts[3], result.f0, "AC phase of the input device")
+    pair, pair_gain = phase_lag(frequency, parts[4], parts[5], result.f0, "AC phase of the pair")
+    g1 = result.copy_gain["tail"] * 2 * result.ibias / (4 * result.n1 * ut)
+    for label, found, expected in (("stack", gain, point["pmain_gm"]), ("pair", pair_gain, g1)):
+        if not abs(abs(found) / expected - 1) <= GAIN_LIMIT:
+            raise CompareError(f"AC phase: the {label} passes {abs(found):.4g} A/V, not {expected:.4g} A/V")
+    lag = Comparison("lag", {
+        "predicted_rad": result.lag / 2,
+        "simulated_rad": path,
+        "input_device_rad": device,
+        "cascode_node_rad": path - device,
+        "pair_rad": pair,
+        "loop_predicted_rad": result.lag,
+        "loop_simulated_rad": 2 * path,
+    }, [("lag", result.lag / 2, path, "lag")])
+
+    # Take the load's slope factor against the one the sizing reads from its point
+    load_table = read_table(read_output(folder, "load.txt"), ["v-sweep", "iload"], "load gate sweep")
+    simulated_n = slope_factor(load_table, point["lmain_id"], ut)
+    predicted_n = load_slope_factor(point, ut)
+    load_n = Comparison("load_n", {"predicted": predicted_n, "simulated": simulated_n},
+                        [("load_n", predicted_n, simulated_n, "n")])
+    return conductance, conductance_pair, lag, load_n, bias
+
+
+def load_slope_factor(point, ut):
+    return point["lmain_id"] / (point["lmain_gm"] * ut)
+
+
+# Sample the node DC
+
+def offset_deck(result, header, seed, bias):
+    """Node 1's two outputs into the node held at VCM.
+
+    OTA2's pair reads node 2 and gives node 1 its main output from drain A, so that pair is the
+    pair that reads the node, and its offset is already in the main output's current. OTA3's pair
+    gives the Q output from drain B with both gates at VCM, where the servo holds node 3. Each pair
+    sits on a tail copy of its own diode (the Q one of the main diode's size, as the sizing counts
+    it), and each load on its own reference. Ideal replicas hold each tail copy's drain at its
+    diode's voltage and each reference's drain at LOAD_VSD, as the design's replicas do, and the
+    cascode gates are the nominal stack's. A second point with OFFSET_STEP on OTA2's gate A gives
+    the slope that the loop works through.
+    """
+    sizes = result.sizes
+    outputs = {"main": (result.ibias, sizes.load_diode, sizes.load, "a", "gamain"),
+               "q": (result.tail3 / 2, sizes.q_load, sizes.q_load, "b", "cm")}
+    lines = [
+        f"* Node DC, sample {seed}, written by {GENERATOR}",
+        header.strip(),
+        f".option temp={TEMP:g} seed={seed}",
+        f"Vdd vdd 0 {sizing.VDD}",
+        f"Vcm cm 0 {sizing.VCM}",
+        "Vnode node cm 0",
+        "Vstep gamain cm 0",
+    ]
+    for key, (current, reference, load, side, gate) in outputs.items():
+        drains = {"a": "cm", "b": "cm"}
+        drains[side] = f"o{key}"
+        lines += [
+            f"* {key} output",
+            f"Id{key} 0 gd{key} {current:.9e}",
+            sizing.instance(f"d{key}", f"gd{key}", f"gd{key}", "0", "0", sizes.diode),
+            f"Et{key} te{key} 0 gd{key} 0 1",
+            f"Vt{key} te{key} td{key} 0",
+            sizing.instance(f"t{key}", f"td{key}", f"gd{key}", "0", "0", sizes.tail),
+            f"Ft{key} s{key} 0 Vt{key} 1",
+            sizing.instance(f"a{key}", f"da{key}", gate, f"s{key}", "0", sizes.pair),
+            sizing.instance(f"b{key}", f"db{key}", "cm", f"s{key}", "0", sizes.pair),
+            f"Vc{key} c{key} 0 {bias[f'cascode_gate_{key}']:.9g}",
+            sizing.instance(f"ca{key}", drains["a"], f"c{key}", f"da{key}", "0", sizes.cascode),
+            sizing.instance(f"cb{key}", drains["b"], f"c{key}", f"db{key}", "0", sizes.cascode),
+            f"Ig{key} r{key} 0 {current:.9e}",
+            sizing.instance(f"lr{key}", f"r{key}", f"g{key}", "vdd", "vdd", reference),
+            f"Vr{key} vdd rt{key} {sizing.LOAD_VSD}",
+            f"Er{key} g{key} 0 r{key} rt{key} 1000",
+            sizing.instance(f"l{key}", f"l{key}", f"g{key}", "vdd", "vdd", load),
+            f"Vk{key} k{key} 0 {bias[f'load_cascode_gate_{key}']:.9g}",
+            sizing.instance(f"k{key}", f"o{key}", f"k{key}", f"l{key}", "vdd", sizes.load_cascode),
+            f"Vo{key} o{key} node 0",
+        ]
+    figures = {
+        "main_a": "i(Vomain)",
+        "q_a": "i(Voq)",
+        "main_vds": "v(damain) - v(smain)",
+        "q_vds": "v(dbq) - v(sq)",
+        "main_vsd": "v(vdd) - v(lmain)",
+        "q_vsd": "v(vdd) - v(lq)",
+        "total": "i(Vomain) + i(Voq)",
+    }
+    lines += control([
+        "op",
+        *[f"let {name} = {expression}" for name, expression in figures.items()],
+        f"alter Vstep = {OFFSET_STEP:.6g}",
+        "op",
+        f"let slope = (i(Vomain) + i(Voq) - op1.total) / {OFFSET_STEP:.6g}",
+        *[f'echo "{name} = $&op1.{name}"' for name in figures if name != "total"],
+        'echo "slope = $&slope"',
+    ])
+    return "\n".join(lines), [*[name for name in figures if name != "total"], "slope"]
+
+
+def offset_sample(result, header, seed, bias, folder):
+    """One sample's figures, with its devices checked to sit near the sizing's voltages."""
+    deck, names = offset_deck(result, header, seed, bias)
+    figures = read_figures(run_ngspice(deck, folder, f"node{seed}"), names)
+    for name, target in (("main_vds", sizing.PAIR_VDS), ("q_vds", sizing.PAIR_VDS),
+                         ("main_vsd", sizing.LOAD_VSD), ("q_vsd", sizing.LOAD_VSD)):
+        if not abs(figures[name] - target) <= SAMPLE_BIAS_LIMIT:
+            raise CompareError(f"node sample {seed}: {name} is {figures[name]:.4g} V, not near {target:g} V")
+
+    # Check that OTA2's gate A pulls the node with its own g and the inverting sign
+    g1 = result.copy_gain["tail"] * result.g
+    if not abs(-figures["slope"] / g1 - 1) <= SAMPLE_GAIN_LIMIT:
+        raise CompareError(f"node sample {seed}: OTA2's gate moves the node's current by {figures['slope']:.4g} A/V, "
+                           f"not -{g1:.4g} A/V")
+    return figures
+
+
+def node_voltage(figures, g):
+    """The DC that balances node 1 in one sample: the outputs' current over g."""
+    return (figures["main_a"] + figures["q_a"]) / g
+
+
+def node_sigma(voltages, repeat, first):
+    """Sigma of the node DC; the seed must repeat and the samples must differ."""
+    if len(voltages) != NODE_SAMPLES:
+        raise CompareError(f"node run: expected {NODE_SAMPLES} samples, found {len(voltages)}")
+    if repeat != first:
+        raise CompareError(f"node run: seed {REPEAT_SEED} gave {first} and then {repeat}")
+    if len(set(voltages)) != len(voltages):
+        raise CompareError("node run: two samples are equal, so the seeds did not take")
+    return statistics.stdev(voltages)
+
+
+def node_parts(result, ut):
+    """The terms of the sizing's node DC sigma, V: the reading pair, the main output and the Q output."""
+    sizes = result.sizes
+    n_load = load_slope_factor(result.point, ut)
+    scale = 2 * result.n1 * ut
+    tail = math.hypot(sizing.sigma_vt(sizes.diode), sizing.sigma_vt(sizes.tail)) / (result.n1 * ut)
+    main = math.sqrt(2) * sizing.sigma_vt(sizes.load) / (n_load * ut)
+    q = math.sqrt(2) * sizing.sigma_vt(sizes.q_load) / (n_load * ut)
+    share = result.tail3 / (2 * result.ibias)
+    return {"pair": math.sqrt(2) * sizing.sigma_vt(sizes.pair),
+            "main": scale * math.hypot(main, tail),
+            "q": scale * share * math.hypot(q, tail)}
+
+
+def compare_node(result, folder, ut, bias):
+    header = model_header(f"{CORNER}_mm")
+    progress(f"running {NODE_SAMPLES} mismatch samples of node 1's outputs ({CORNER}_mm)")
+    samples = []
+    for seed in range(1, NODE_SAMPLES + 1):
+        samples.append(offset_sample(result, header, seed, bias, folder))
+        if seed % 20 == 0:
+            progress(f"  {seed} of {NODE_SAMPLES}")
+    repeat = offset_sample(result, header, REPEAT_SEED, bias, folder)
+    voltages = [node_voltage(sample, result.g) for sample in samples]
+    simulated = node_sigma(voltages, node_voltage(repeat, result.g), voltages[REPEAT_SEED - 1])
+    parts = node_parts(result, ut)
+    rebuilt = math.sqrt(sum(value ** 2 for value in parts.values()))
+
+    # Split the sigma into the main output with its pair, and the Q output
+    main = [sample["main_a"] / result.g for sample in samples]
+    q = [sample["q_a"] / result.g for sample in samples]
+    return Comparison("node", {
+        "samples": NODE_SAMPLES,
+        "mean_mv": 1e3 * statistics.fmean(voltages),
+        "predicted_mv": 1e3 * result.node_offset,
+        "simulated_mv": 1e3 * simulated,
+        "standard_error_pct": 100 / math.sqrt(2 * (NODE_SAMPLES - 1)),
+        "main_predicted_mv": 1e3 * math.hypot(parts["pair"], parts["main"]),
+        "main_simulated_mv": 1e3 * statistics.stdev(main),
+        "q_predicted_mv": 1e3 * parts["q"],
+        "q_simulated_mv": 1e3 * statistics.stdev(q),
+    }, [("node_rebuilt", result.node_offset, rebuilt, "rebuild"), ("node", result.node_offset, simulated, "node")])
+
+
 # Simulate the linear biquad
 
 def linear_model(result, ut, servo):
@@ -401,7 +790,7 @@ def linear_model(result, ut, servo):
     gates = (point["pmain_cgg"], 2 * point["pmain_cgg"], 2 * point["pq_cgg"])
 
     def lag(key):
-        return (point[f"p{key}_cdd"] + point[f"c{key}_cgg"]) / point[f"c{key}_gm"]
+        return (point[f"p{key}_cdd"] + point[f"p{key}_cdg"] + point[f"c{key}_cgg"]) / point[f"c{key}_gm"]
 
     return {
         "g": (g1, g1, g3),
@@ -543,10 +932,12 @@ def compare_all():
     for check in result.failed:
         progress(f"  the sizing fails its own check {check.line()}")
     with tempfile.TemporaryDirectory(prefix="sizing_compare_") as folder:
-        gm, n, source_v = compare_pair(result, folder, ut)
-        mirror = compare_mirror(result, folder, ut, source_v)
+        gm, n = compare_pair(result, folder, ut)
+        mirror = compare_mirror(result, folder, ut, result.point["diode_v"])
         biquad = compare_biquad(result, folder, ut)
-    return [gm, n, mirror, biquad]
+        conductance, conductance_pair, lag, load_n, bias = compare_stack(result, folder, ut)
+        node = compare_node(result, folder, ut, bias)
+    return [gm, n, mirror, biquad, conductance, conductance_pair, lag, load_n, node]
 
 
 def main():

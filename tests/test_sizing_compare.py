@@ -1,7 +1,9 @@
 # Sizing figures against second simulations
 
+import cmath
 import importlib.util
 import math
+import statistics
 import subprocess
 import sys
 from pathlib import Path
@@ -81,6 +83,15 @@ def test_pelgrom_tolerance_against_sampling_error():
         assert passes("pelgrom", 1.0, math.exp(side * 2.5 * error))
         assert not passes("pelgrom", 2.0, math.exp(3 * error))
         assert not passes("pelgrom", 0.5, math.exp(-3 * error))
+
+
+def test_node_tolerance_against_sampling_error():
+    # A 60-sample sigma has a standard error of about 0.092 in its logarithm
+    error = 1 / math.sqrt(2 * (bench.NODE_SAMPLES - 1))
+    for side in (1, -1):
+        assert passes("node", 1.0, math.exp(side * 2.8 * error))
+        assert not passes("node", 2.0, math.exp(4 * error))
+        assert not passes("node", 0.5, math.exp(-4 * error))
 
 
 # Report the verdicts
@@ -265,6 +276,11 @@ def test_mismatch_run_that_did_not_take_fails(values, repeat):
         bench.relative_sigma(values, repeat, values[0])
 
 
+def test_nominal_ratio_counts_units_side_by_side():
+    sizes = Sizes(diode=Device("nfet_01v8_lvt", 8, 16), tail=Device("nfet_01v8_lvt", 8, 16, 1, 2))
+    assert bench.nominal_ratio(sizes) == pytest.approx(2.0)
+
+
 def test_pelgrom_figure_from_the_module_constants():
     sizes = Sizes(diode=Device("nfet_01v8_lvt", 8, 8), tail=Device("nfet_01v8_lvt", 16, 8))
     result = SimpleNamespace(sizes=sizes, n1=1.3)
@@ -372,13 +388,221 @@ def test_missing_table_fails(tmp_path):
         bench.read_output(tmp_path, "bp.txt")
 
 
+# Sweep one output stack
+
+def output_rows(nfet=64e-12, pfet=22e-12, current=10.81e-9, load=10.71e-9, sense=1):
+    rows = []
+    for k in range(-bench.OUTPUT_POINTS, bench.OUTPUT_POINTS + 1):
+        v = k * bench.OUTPUT_STEP
+        sink, source = current + sense * nfet * v, load - sense * pfet * v
+        rows.append([v, sink - source, sink, source])
+    return rows
+
+
+def columns(rows):
+    return [list(column) for column in zip(*rows)]
+
+
+def test_output_conductance_and_its_parts():
+    total, nfet, pfet = bench.output_conductance(columns(output_rows()), 10.81e-9, 10.71e-9)
+    assert total == pytest.approx(86e-12, rel=1e-6)
+    assert nfet == pytest.approx(64e-12, rel=1e-6)
+    assert pfet == pytest.approx(22e-12, rel=1e-6)
+
+
+def test_output_with_swapped_sense_fails():
+    total, _, _ = bench.output_conductance(columns(output_rows(sense=-1)), 10.81e-9, 10.71e-9)
+    assert total < 0
+    assert not passes("conductance", 86e-12, total)
+
+
+@pytest.mark.parametrize("change", ["input device", "load", "short", "offset"])
+def test_output_sweep_off_its_point_fails(change):
+    rows = output_rows()
+    if change == "input device":
+        rows = output_rows(current=1.02 * 10.81e-9)
+    elif change == "load":
+        rows = output_rows(load=0.98 * 10.71e-9)
+    elif change == "short":
+        rows = rows[1:]
+    else:
+        rows = [[row[0] + 0.3 * bench.OUTPUT_STEP, *row[1:]] for row in rows]
+    with pytest.raises(bench.CompareError):
+        bench.output_conductance(columns(rows), 10.81e-9, 10.71e-9)
+
+
+def phase_columns(delay, f0=5e3, gm=3.3e-7, sense=1, points=bench.PHASE_POINTS, stop=None):
+    stop = stop or f0
+    frequency = [stop * k / points for k in range(1, points + 1)]
+    current = [sense * gm * cmath.exp(-2j * math.pi * f * delay) for f in frequency]
+    return frequency, [value.real for value in current], [value.imag for value in current]
+
+
+@pytest.mark.parametrize("delay", [2.5e-8, 2.2e-7])
+def test_phase_lag_is_recovered(delay):
+    lag, gain = bench.phase_lag(*phase_columns(delay), 5e3, "test")
+    assert lag == pytest.approx(2 * math.pi * 5e3 * delay, rel=1e-9)
+    assert abs(gain) == pytest.approx(3.3e-7)
+
+
+def test_phase_lead_fails_the_comparison():
+    lag, _ = bench.phase_lag(*phase_columns(-2.5e-8), 5e3, "test")
+    assert lag < 0
+    assert not passes("lag", 2 * math.pi * 5e3 * 2.5e-8, lag)
+
+
+@pytest.mark.parametrize("table", [
+    phase_columns(2.5e-8, sense=-1),
+    phase_columns(2.5e-8, points=bench.PHASE_POINTS - 1),
+    phase_columns(2.5e-8, stop=6e3),
+    phase_columns(2e-5),
+])
+def test_phase_off_its_points_fails(table):
+    with pytest.raises(bench.CompareError):
+        bench.phase_lag(*table, 5e3, "test")
+
+
+def element_names(deck):
+    return [line.split()[0].lower() for line in deck.splitlines()
+            if line.strip() and line.split()[0][0].isalpha() and not line.startswith((".", "*"))]
+
+
+def test_stack_deck_names_every_element_once():
+    result = SimpleNamespace(sizes=Sizes(), ibias=10.45e-9, tail3=10.45e-9, f0=5e3, point={"tail_i": 20.9e-9})
+    deck, names = bench.stack_deck(result, "* models")
+    elements = element_names(deck.split(".control")[0])
+    assert len(elements) == len(set(elements))
+    assert "ac lin 5 1000 5000" in deck.splitlines()
+    assert "pair_drain_v" in names and "load_cascode_gate_q" in names
+
+
+def test_offset_deck_names_every_element_once():
+    deck, _ = bench.offset_deck(RESULT, "* models", 3, BIAS)
+    elements = element_names(deck.split(".control")[0])
+    assert len(elements) == len(set(elements))
+
+
+def test_node_two_must_take_one_main_output(monkeypatch, tmp_path):
+    monkeypatch.setitem(bench.sizing.NODE_OUTPUTS, "node2", [("ota1", 1), ("ota3", 1)])
+    with pytest.raises(bench.CompareError, match="node 2"):
+        bench.compare_stack(SimpleNamespace(), tmp_path, UT)
+
+
+# Sample the node DC
+
+G = 2 * math.pi * 5e3 * 5e-12
+RESULT = SimpleNamespace(sizes=Sizes(), ibias=10.81e-9, tail3=10.81e-9, g=G, n1=1.253, copy_gain={"tail": 1.005},
+                         point={"lmain_id": 10.71e-9, "lmain_gm": 1.081e-7})
+BIAS = {"cascode_gate_main": 0.87, "cascode_gate_q": 0.868, "load_cascode_gate_main": 0.602,
+        "load_cascode_gate_q": 0.637, "pair_drain_v": 0.432}
+SAMPLE = {"main_a": 1.9e-10, "q_a": -6.2e-11, "main_vds": 0.147, "q_vds": 0.143, "main_vsd": 0.21,
+          "q_vsd": 0.19, "slope": -G * 1.03}
+
+
+def sample_text(figures):
+    return "".join(f"{name} = {value}\n" for name, value in figures.items())
+
+
+def test_node_voltage_is_the_current_over_g():
+    assert bench.node_voltage(SAMPLE, G) == pytest.approx(1.28e-10 / G)
+
+
+def test_offset_deck_has_both_outputs_and_the_stepped_gate():
+    deck, names = bench.offset_deck(RESULT, "* models", 7, BIAS)
+    lines = deck.splitlines()
+    assert ".option temp=27 seed=7" in lines
+    for line in ("Vomain omain node 0", "Voq oq node 0", "Vnode node cm 0", "Vstep gamain cm 0", "Vcq cq 0 0.868"):
+        assert line in lines
+    assert any(line.startswith("Xamain damain gamain smain 0 ") for line in lines)
+    assert any(line.startswith("Xaq daq cm sq 0 ") for line in lines)
+    assert names == ["main_a", "q_a", "main_vds", "q_vds", "main_vsd", "q_vsd", "slope"]
+
+
+def test_offset_sample_reads_its_figures(monkeypatch, tmp_path):
+    monkeypatch.setattr(bench, "run_ngspice", lambda deck, folder, name: sample_text(SAMPLE))
+    assert bench.offset_sample(RESULT, "* models", 1, BIAS, tmp_path) == SAMPLE
+
+
+@pytest.mark.parametrize("name, value", [
+    ("main_vds", bench.sizing.PAIR_VDS + 1.001 * bench.SAMPLE_BIAS_LIMIT),
+    ("q_vsd", bench.sizing.LOAD_VSD - 1.001 * bench.SAMPLE_BIAS_LIMIT),
+    ("slope", -1.005 * G * (1 + 1.001 * bench.SAMPLE_GAIN_LIMIT)),
+    ("slope", -1.005 * G * (1 - 1.001 * bench.SAMPLE_GAIN_LIMIT)),
+    ("slope", 1.005 * G),
+    ("q_a", "nan"),
+    ("main_a", None),
+])
+def test_offset_sample_off_its_point_fails(monkeypatch, tmp_path, name, value):
+    figures = dict(SAMPLE)
+    if value is None:
+        del figures[name]
+    else:
+        figures[name] = value
+    monkeypatch.setattr(bench, "run_ngspice", lambda deck, folder, name: sample_text(figures))
+    with pytest.raises(bench.CompareError):
+        bench.offset_sample(RESULT, "* models", 1, BIAS, tmp_path)
+
+
+def test_node_sigma():
+    values = [1e-4 * k for k in range(bench.NODE_SAMPLES)]
+    assert bench.node_sigma(values, values[0], values[0]) == pytest.approx(statistics.stdev(values))
+
+
+@pytest.mark.parametrize("values, repeat", [
+    ([1e-4 * k for k in range(bench.NODE_SAMPLES - 1)], 0.0),
+    ([1e-4 * k for k in range(bench.NODE_SAMPLES)], 1e-4),
+    ([1e-4 * (k // 2) for k in range(bench.NODE_SAMPLES)], 0.0),
+])
+def test_node_run_that_did_not_take_fails(values, repeat):
+    with pytest.raises(bench.CompareError):
+        bench.node_sigma(values, repeat, values[0])
+
+
+def test_node_parts_rebuild_the_module_figure():
+    parts = bench.node_parts(RESULT, UT)
+    n_load = 10.71e-9 / (1.081e-7 * UT)
+    expected = bench.sizing.node_offset(Sizes(), 1.253, n_load, UT, 0.5)
+    assert math.sqrt(sum(value ** 2 for value in parts.values())) == pytest.approx(expected, rel=1e-12)
+    assert parts["pair"] == pytest.approx(math.sqrt(2) * 5.456e-3 / math.sqrt(Sizes().pair.area))
+
+
 # Run the whole comparison
 
-def test_whole_script_passes():
+COMPARISONS = ["gm", "n", "pelgrom", "q", "conductance", "conductance_pair", "lag", "load_n", "node"]
+MISSES = {
+    "conductance_pair": "miss: the sizing holds the input device's source, so its output conductance is "
+                        "1.8 times that of the output in its pair on a tail",
+    "load_n": "miss: the sizing takes the load's n from the first of its series units (3.81), not from the "
+              "whole load (2.98)",
+}
+
+
+@pytest.fixture(scope="module")
+def whole_run():
     print("running benches/sizing_compare.py")
-    done = subprocess.run([sys.executable, str(SCRIPT)], capture_output=True, text=True, timeout=60, cwd=ROOT)
+    done = subprocess.run([sys.executable, str(SCRIPT)], capture_output=True, text=True, timeout=90, cwd=ROOT)
     print(done.stdout)
     print(done.stderr)
-    assert done.returncode == 0
-    for name in ("gm", "n", "pelgrom", "q"):
-        assert f"compare {name}: pass" in done.stdout.splitlines()
+    return done
+
+
+def test_whole_script_runs(whole_run):
+    assert whole_run.returncode in (0, 1), "the script could not make its comparisons"
+    lines = whole_run.stdout.splitlines()
+    for name in COMPARISONS:
+        assert f"compare {name}: pass" in lines or f"compare {name}: FAIL" in lines
+    run_time = [float(line.split("=")[1]) for line in lines if line.startswith("run_time_s =")]
+    assert len(run_time) == 1 and run_time[0] < 45
+
+
+@pytest.mark.parametrize("name", [
+    pytest.param(name, marks=pytest.mark.xfail(strict=True, reason=MISSES[name])) if name in MISSES else name
+    for name in COMPARISONS
+])
+def test_comparison_agrees(whole_run, name):
+    assert f"compare {name}: pass" in whole_run.stdout.splitlines()
+
+
+@pytest.mark.xfail(strict=True, reason="misses: " + ", ".join(sorted(MISSES)))
+def test_whole_script_exits_with_0(whole_run):
+    assert whole_run.returncode == 0
