@@ -23,6 +23,7 @@ TEMPERATURES = (-20.0, 27.0, 85.0)
 PAIR_VDS = 0.15
 LOAD_VSD = 0.2
 STEP = 0.01
+GATE_STEP = 0.001
 
 # Limits the sizing holds
 GATE_DRIVE_UT = 4.0
@@ -54,9 +55,14 @@ NODE_OUTPUTS = {
 PAIRS = {"ota1": 1, "ota2": 2, "ota3": 2}
 
 # Servo: integral and proportional transconductance as shares of g, and its capacitor
-SERVO_INTEGRAL = 1 / 100
-SERVO_PROPORTIONAL = 1 / 50
+# The behavioural study's chosen point: V3 onto the servo capacitor through the integral
+# stage, and one output stage from V3 and the capacitor's voltage into node 3, limited at
+# SERVO_LIMIT times ibias
+SERVO_INTEGRAL = 1 / 12500
+SERVO_PROPORTIONAL = 1 / 125
+SERVO_OUTPUT = 1 / 10
 SERVO_CAPACITOR = 5e-12
+SERVO_LIMIT = 0.5
 
 # Area estimate: gate area grown for contacts and dummies, a ring per tile, MIM with its dummies
 GATE_OVERHEAD = 3.0
@@ -106,12 +112,12 @@ class Device:
 class Sizes:
     diode: Device = Device("nfet_01v8_lvt", 8, 16)
     tail: Device = Device("nfet_01v8_lvt", 8, 16, 1, 2)
-    pair: Device = Device("nfet_01v8_lvt", 12, 2)
+    pair: Device = Device("nfet_01v8_lvt", 16, 2)
     cascode: Device = Device("nfet_01v8_lvt", 1, 1)
-    load: Device = Device("pfet_01v8_lvt", 3, 20, 3)
+    load: Device = Device("pfet_01v8_lvt", 3, 20, 4)
     load_cascode: Device = Device("pfet_01v8_lvt", 1, 1)
-    load_diode: Device = Device("pfet_01v8_lvt", 3, 20, 3)
-    q_load: Device = Device("pfet_01v8_lvt", 1.5, 20, 3)
+    load_diode: Device = Device("pfet_01v8_lvt", 3, 20, 4)
+    q_load: Device = Device("pfet_01v8_lvt", 1.5, 20, 4)
     translinear: Device = Device("nfet_01v8_lvt", 8, 8)
     q_diode: Device = Device("nfet_01v8_lvt", 4, 16)
 
@@ -166,6 +172,7 @@ class Sizing:
     servo: dict = field(default_factory=dict)
     largest_real: float = 0.0
     headroom: tuple = (math.inf, "")
+    n_load: float = 0.0
     point: dict = field(default_factory=dict)
     checks: list = field(default_factory=list)
 
@@ -296,6 +303,11 @@ def point_deck(sizes, currents, header, temp):
                   f"Eg{key} b{key} 0 d{key} e{key} 1000",
                   instance(f"c{key}", "cm", f"b{key}", f"e{key}", "0", sizes.cascode)]
 
+        # A copy of the load whose gate can be stepped, for the whole stack's gm
+        lines += [f"Ew{key} w{key} 0 lg{key} 0 1", f"Vs{key} ws{key} w{key} 0",
+                  f"Ez{key} z{key} 0 r{key} 0 1", f"Vw{key} lz{key} z{key} 0",
+                  instance(f"lw{key}", f"lz{key}", f"ws{key}", "vdd", "vdd", loads[key])]
+
         # pfet load under its bias diode, and its cascode
         load = loads[key]
         lines += [f"Ig{key} r{key} 0 {current:.6e}",
@@ -316,7 +328,7 @@ def point_deck(sizes, currents, header, temp):
     probes = [("pmain", sizes.pair), ("pq", sizes.pair), ("cmain", sizes.cascode), ("cq", sizes.cascode),
               ("kmain", sizes.load_cascode), ("kq", sizes.load_cascode), ("lmain", sizes.load), ("lq", sizes.q_load)]
     for key, device in probes:
-        for quantity in ("gm", "id", "gds", "cgg", "cdd", "cdg"):
+        for quantity in ("gm", "id", "gds", "cgg", "cdd", "cdg", "gmbs"):
             names.append(f"{key}_{quantity}")
             prints.append(f"let {key}_{quantity} = abs({probe(key, device, quantity)})")
     prints += ["let tail_i = i(Vt)", "let diode_v = v(gd)"]
@@ -327,17 +339,20 @@ def point_deck(sizes, currents, header, temp):
         prints += [f"let room_n_{key} = v(cm) - v(d{key})", f"let room_p_{key} = v(ls{key}) - v(cm)"]
         names += [f"room_n_{key}", f"room_p_{key}"]
     for key in ("main", "q"):
-        prints.append(f"let load0_{key} = i(Vl{key})")
+        prints += [f"let load0_{key} = i(Vl{key})", f"let stack0_{key} = i(Vw{key})"]
     lines += [".control", "set num_threads=1", "op", *prints]
     lines += [f'echo "{name} = $&{name}"' for name in names]
     first = len(names)
 
     # Stack conductances from a second point
     lines += [f"alter Vl{key} = {-STEP}" for key in ("main", "q")]
+    lines += [f"alter Vs{key} = {-GATE_STEP}" for key in ("main", "q")]
     lines.append("op")
     for key in ("main", "q"):
-        lines.append(f"let load_gds_{key} = abs(i(Vl{key}) - op1.load0_{key}) / {STEP}")
-        names.append(f"load_gds_{key}")
+        lines += [f"let load_gds_{key} = abs(i(Vl{key}) - op1.load0_{key}) / {STEP}",
+                  f"let load_gm_{key} = abs(i(Vw{key}) - op1.stack0_{key}) / {GATE_STEP}",
+                  f"let load_id_{key} = abs(op1.stack0_{key})"]
+        names += [f"load_gds_{key}", f"load_gm_{key}", f"load_id_{key}"]
     lines += [f'echo "{name} = $&{name}"' for name in names[first:]]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n", names
@@ -404,7 +419,10 @@ def roots(coefficients, steps=500):
 
 
 def state_matrix(g1, g2, g3, c, conductance=(0.0, 0.0, 0.0), lags=(0.0, 0.0, 0.0), servo=None):
-    """c is one capacitance for all three nodes or a list of three."""
+    """State matrix of the three integrators, with node conductances, one lag per
+    transconductor (time constant, s) and the servo (integral gm onto its capacitor,
+    proportional gm and output gm into node 3, its capacitor). c is one capacitance for all
+    three nodes or a list of three."""
     c = list(c) if isinstance(c, (list, tuple)) else [c, c, c]
     states = ["v1", "v2", "v3"]
     lagged = [k for k in range(3) if lags[k] > 0]
@@ -431,10 +449,10 @@ def state_matrix(g1, g2, g3, c, conductance=(0.0, 0.0, 0.0), lags=(0.0, 0.0, 0.0
         a[row][index[f"v{k + 1}"]] += 1 / lags[k]
         a[row][row] += -1 / lags[k]
     if servo:
-        integral, proportional, capacitor = servo
+        integral, proportional, output, capacitor = servo
         row = index["vs"]
         a[row][2] += integral / capacitor
-        a[2][row] += -integral / c[2]
+        a[2][row] += -output / c[2]
         a[2][2] += -proportional / c[2]
     return a
 
@@ -470,21 +488,22 @@ def sigma_f0(sizes, n1, ut):
     return math.sqrt(diode ** 2 + 0.25 * (tail ** 2 + tail ** 2))
 
 
-def node_offset(sizes, n1, n_load, ut, q_share=0.5):
+def node_offset(sizes, n1, n_load, ut, q_share=0.5, q_gain=0.5):
     """Sigma of an integrator node's DC, V.
 
     The pair that reads the node adds its input offset. Each output on the node adds its
     offset current, the load's error against its half tail, which the loop of g1 and g2
     turns into a voltage over g = ibias/(2 n1 Ut). A node takes one main output, whose side
     carries ibias, and one output of the Q transconductor, whose side carries q_share times
-    ibias (iq/iref).
+    ibias (iq/iref). The Q pair's own input offset reaches the node as a current through g3,
+    so it counts q_gain (g3/g) times.
     """
     pair = math.sqrt(2) * sigma_vt(sizes.pair)
     tail = math.sqrt(sigma_vt(sizes.diode) ** 2 + sigma_vt(sizes.tail) ** 2) / (n1 * ut)
     main = math.sqrt(2) * sigma_vt(sizes.load) / (n_load * ut)
     q = math.sqrt(2) * sigma_vt(sizes.q_load) / (n_load * ut)
     scale = 2 * n1 * ut
-    return math.sqrt(pair ** 2 + (scale * math.hypot(main, tail)) ** 2
+    return math.sqrt(pair ** 2 + (q_gain * pair) ** 2 + (scale * math.hypot(main, tail)) ** 2
                      + (scale * q_share * math.hypot(q, tail)) ** 2)
 
 
@@ -548,10 +567,12 @@ def size(f0="5k", c="5p", qbias="20n", iref="40n", sizes=None, corner="tt", temp
     g3 = copy * tail3 / (4 * n3 * ut)
     result.q_ideal = (iref / qbias) * (n3 / n1)
 
-    # Output conductance: each cascode divides its stack's conductance by its own gain
+    # Output conductance: each cascode divides its stack's conductance by its own gain, with
+    # its body transconductance. In a pair on a tail the other side takes back half of the
+    # input device's part.
     def output(key):
-        nfet = point[f"p{key}_gds"] * point[f"c{key}_gds"] / point[f"c{key}_gm"]
-        pfet = point[f"load_gds_{key}"] * point[f"k{key}_gds"] / point[f"k{key}_gm"]
+        nfet = 0.5 * point[f"p{key}_gds"] * point[f"c{key}_gds"] / (point[f"c{key}_gm"] + point[f"c{key}_gmbs"])
+        pfet = point[f"load_gds_{key}"] * point[f"k{key}_gds"] / (point[f"k{key}_gm"] + point[f"k{key}_gmbs"])
         return nfet + pfet
     per_output = {"ota1": output("main"), "ota2": output("main"), "ota3": output("q")}
     nodes = ("node1", "node2", "node3")
@@ -568,15 +589,17 @@ def size(f0="5k", c="5p", qbias="20n", iref="40n", sizes=None, corner="tt", temp
 
     # Q and f0 with losses, lags, the servo and the input gates on each node
     capacitance = [c + gates[node] for node in nodes]
-    servo = (SERVO_INTEGRAL * g, SERVO_PROPORTIONAL * g, SERVO_CAPACITOR)
+    servo = (SERVO_INTEGRAL * g, SERVO_PROPORTIONAL * g, SERVO_OUTPUT * g, SERVO_CAPACITOR)
     matrix = state_matrix(g1, g2, g3, capacitance, conductance, lags, servo)
     result.f0_losses, result.q, result.largest_real = dominant_pair(matrix, w0)
-    result.servo = {"integral_s": servo[0], "proportional_s": servo[1], "capacitor_f": servo[2]}
+    result.servo = {"integral_s": servo[0], "proportional_s": servo[1], "output_s": servo[2],
+                    "capacitor_f": servo[3], "limit_a": SERVO_LIMIT * ibias}
 
     # Mismatch
-    n_load = point["lmain_id"] / (point["lmain_gm"] * ut)
+    n_load = point["load_id_main"] / (point["load_gm_main"] * ut)
+    result.n_load = n_load
     result.sigma_f0 = sigma_f0(sizes, n1, ut)
-    result.node_offset = node_offset(sizes, n1, n_load, ut, tail3 / (2 * ibias))
+    result.node_offset = node_offset(sizes, n1, n_load, ut, tail3 / (2 * ibias), g3 / g1)
 
     # Gate drive of every diode at the lowest bias of the sweeps, every corner and temperature
     cold = thermal_voltage(TEMPERATURES[0]) / ut
@@ -586,7 +609,7 @@ def size(f0="5k", c="5p", qbias="20n", iref="40n", sizes=None, corner="tt", temp
     diodes = [("dmain", sizes.diode, lowest_ibias),
               ("dload", sizes.load_diode, lowest_ibias),
               ("dqload", sizes.q_load, lowest_tail3 / 2),
-              ("dqtail", sizes.q_diode, lowest_tail3 / 2),
+              ("dqtail", sizes.q_diode, lowest_tail3),
               ("dref", sizes.translinear, iref),
               ("dq", sizes.translinear, lowest_q)]
     worst = {}
@@ -601,9 +624,9 @@ def size(f0="5k", c="5p", qbias="20n", iref="40n", sizes=None, corner="tt", temp
     result.gate_drive = worst
 
     # Area and supply estimates
-    gate_area = (sizes.diode.area + 5 * sizes.tail.area + 10 * sizes.pair.area + 10 * sizes.cascode.area
+    gate_area = (sizes.diode.area + 3 * sizes.tail.area + 10 * sizes.pair.area + 10 * sizes.cascode.area
                  + 6 * sizes.load.area + 4 * sizes.q_load.area + 10 * sizes.load_cascode.area
-                 + 2 * sizes.load_diode.area + 6 * sizes.translinear.area + sizes.q_diode.area)
+                 + 2 * sizes.load_diode.area + 6 * sizes.translinear.area + 3 * sizes.q_diode.area)
     mim = (3 * c + SERVO_CAPACITOR) / MIM_DENSITY
     result.area = gate_area * GATE_OVERHEAD + TILES * TILE_AREA + mim * MIM_OVERHEAD
     references = ibias + qbias + iref

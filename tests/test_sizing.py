@@ -38,19 +38,20 @@ LIMITS = [
 ]
 
 # Canned tt figures at 27 C, rounded from a run at 5 kHz, 5 pF and a Q bias of 20 nA
-QUANTITIES = ("gm", "id", "gds", "cgg", "cdd", "cdg")
+QUANTITIES = ("gm", "id", "gds", "cgg", "cdd", "cdg", "gmbs")
 POINT = {
-    "pmain": (3.17e-7, 1.06e-8, 3.11e-9, 1.10e-13, 2.74e-15, 2.0e-14),
-    "pq": (1.63e-7, 5.28e-9, 1.56e-9, 1.03e-13, 2.13e-15, 1.9e-14),
-    "cmain": (2.90e-7, 1.06e-8, 6.52e-9, 3.24e-15, 5.69e-17, 1.0e-16),
-    "cq": (1.49e-7, 5.28e-9, 3.49e-9, 3.04e-15, 6.14e-17, 1.0e-16),
-    "kmain": (2.07e-7, 1.06e-8, 6.21e-9, 1.91e-15, 3.70e-19, 1.0e-16),
-    "kq": (1.10e-7, 5.28e-9, 3.26e-9, 1.85e-15, 2.60e-19, 1.0e-16),
-    "lmain": (1.10e-7, 1.05e-8, 2.16e-7, 1.32e-13, 2.55e-14, 1.0e-14),
-    "lq": (5.33e-8, 5.25e-9, 1.12e-7, 6.63e-14, 1.34e-14, 1.0e-14),
+    "pmain": (3.17e-7, 1.06e-8, 3.11e-9, 1.10e-13, 2.74e-15, 2.0e-14, 6.0e-8),
+    "pq": (1.63e-7, 5.28e-9, 1.56e-9, 1.03e-13, 2.13e-15, 1.9e-14, 3.0e-8),
+    "cmain": (2.90e-7, 1.06e-8, 6.52e-9, 3.24e-15, 5.69e-17, 1.0e-16, 6.0e-8),
+    "cq": (1.49e-7, 5.28e-9, 3.49e-9, 3.04e-15, 6.14e-17, 1.0e-16, 3.0e-8),
+    "kmain": (2.07e-7, 1.06e-8, 6.21e-9, 1.91e-15, 3.70e-19, 1.0e-16, 5.0e-8),
+    "kq": (1.10e-7, 5.28e-9, 3.26e-9, 1.85e-15, 2.60e-19, 1.0e-16, 2.5e-8),
+    "lmain": (1.10e-7, 1.05e-8, 2.16e-7, 1.32e-13, 2.55e-14, 1.0e-14, 2.0e-8),
+    "lq": (5.33e-8, 5.25e-9, 1.12e-7, 6.63e-14, 1.34e-14, 1.0e-14, 1.0e-8),
 }
 CANNED = {f"{key}_{quantity}": value for key, values in POINT.items() for quantity, value in zip(QUANTITIES, values)}
 CANNED.update(diode_v=0.301, load_gds_main=9.42e-10, load_gds_q=2.92e-10,
+              load_gm_main=1.37e-7, load_id_main=1.05e-8, load_gm_q=6.9e-8, load_id_q=5.25e-9,
               room_n_main=0.15, room_n_q=0.16, room_p_main=0.4, room_p_q=0.4)
 DRIVE = 6.0
 
@@ -105,8 +106,8 @@ def n_of(figures, key):
 
 def output(figures, key):
     """Output conductance of one transconductor output, each stack divided by its cascode's gain."""
-    nfet = figures[f"p{key}_gds"] * figures[f"c{key}_gds"] / figures[f"c{key}_gm"]
-    pfet = figures[f"load_gds_{key}"] * figures[f"k{key}_gds"] / figures[f"k{key}_gm"]
+    nfet = 0.5 * figures[f"p{key}_gds"] * figures[f"c{key}_gds"] / (figures[f"c{key}_gm"] + figures[f"c{key}_gmbs"])
+    pfet = figures[f"load_gds_{key}"] * figures[f"k{key}_gds"] / (figures[f"k{key}_gm"] + figures[f"k{key}_gmbs"])
     return nfet + pfet
 
 
@@ -220,8 +221,8 @@ def pushed(name, value):
     if name == "conductance":
         g = size(runner=Bench(), refuse=False).g
         main = value * g - output(figures, "q")
-        nfet = figures["pmain_gds"] * figures["cmain_gds"] / figures["cmain_gm"]
-        load = (main - nfet) * figures["kmain_gm"] / figures["kmain_gds"]
+        nfet = 0.5 * figures["pmain_gds"] * figures["cmain_gds"] / (figures["cmain_gm"] + figures["cmain_gmbs"])
+        load = (main - nfet) * (figures["kmain_gm"] + figures["kmain_gmbs"]) / figures["kmain_gds"]
         return Bench({"load_gds_main": load}), {}
     if name == "copy_gain":
         return Bench(copy=1 + value), {}
@@ -229,10 +230,12 @@ def pushed(name, value):
         cdd = value * figures["cmain_gm"] / (2 * W0) - figures["cmain_cgg"] - figures["pmain_cdg"]
         return Bench({"pmain_cdd": cdd}), {}
     if name == "op_window":
-        pair = node_offset(Sizes(), n1, math.inf, UT)
-        loads = node_offset(Sizes(), n1, n1, UT) ** 2 - pair ** 2
+        # The Q pair's offset reaches the node through g3/g1, which the canned figures set
+        q_gain = 0.5 * n1 / n_of(figures, "pq")
+        pair = node_offset(Sizes(), n1, math.inf, UT, 0.5, q_gain)
+        loads = node_offset(Sizes(), n1, n1, UT, 0.5, q_gain) ** 2 - pair ** 2
         n_load = n1 * math.sqrt(loads / ((value / sizing.OP_WINDOW_SIGMAS) ** 2 - pair ** 2))
-        return Bench({"lmain_gm": figures["lmain_id"] / (n_load * UT)}), {}
+        return Bench({"load_gm_main": figures["load_id_main"] / (n_load * UT)}), {}
     if name == "headroom":
         return Bench({"room_p_q": value * UT}), {}
     if name == "area":
@@ -488,7 +491,7 @@ def test_positive_feedback_gives_a_pole_in_the_right_half():
 
 
 def test_servo_moves_every_pole_into_the_left_half():
-    servo = (G / 100, G / 50, 5e-12)
+    servo = (G / 12500, G / 125, G / 10, 5e-12)
     _, quality, largest = dominant_pair(state_matrix(G, G, G / 2, C, servo=servo), W0)
     assert largest < 0
     assert quality == pytest.approx(2, rel=0.02)
