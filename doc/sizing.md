@@ -32,16 +32,17 @@ A current or a capacitance without its prefix (`--qbias 20`) is refused, because
 | Q tail | 2 ibias iq/iref, the translinear loop's output |
 | Q ideal | (iref/iq)(n3/n1) |
 | Q and f0 with losses | the pole pair of the linear model: three integrators, their node capacitances and conductances, one lag per transconductor and the servo |
-| node conductance | each output's cascoded pair and cascoded load, gds of the lower device over the cascode's gain |
+| node conductance | each output's cascoded input device (half of it, as the pair's other side takes back the rest) and cascoded load, the lower device's conductance over the cascode's gm + gmbs |
 | loop excess phase | 2 pi f0 times the cascode source nodes' time constants of g1 and g2, with the input device's drain and gate-drain capacitance |
 | sigma(f0)/f0 | Pelgrom: the shared diode counts fully, each tail copy through half of f0's logarithm |
-| node DC sigma | the reading pair's offset, and each output's load error against its half tail over g |
+| node DC sigma | the reading pair's offset, the Q pair's offset through g3/g, and each output's load error against its half tail over g |
 | gate drive | |Vgs|/Ut of every diode at the lowest bias of the sweeps, over tt, ss, ff, sf, fs and -20, 27, 85 C |
 | area, supply | estimates from the device list, the tile overheads and the MIM density |
 
 The threshold mismatch comes from the kit's tt_mm section (sw_mm_vth0 of 5.456 mV um for the nfet
-and 10.89 mV um for the pfet). The servo enters the linear model as an integral transconductance of
-g/100 on 5 pF and a proportional g/50 into node 3. Its transistor form is still open (case S3 of the
+and 10.89 mV um for the pfet). The servo enters the linear model at the behavioural study's chosen point: an integral
+transconductance of g/12500 from V3 onto a 5 pF capacitor, and one output stage into node 3 of g/125
+from V3 and g/10 from the capacitor's voltage, limited at 0.5 ibias. Its transistor form is still open (case S3 of the
 second review), so its devices are not in the list and its supply is taken as two pairs at the main
 tail.
 
@@ -67,19 +68,19 @@ A sizing that fails any check is refused with the check's name.
 
 | figure | value |
 |---|---|
-| g | 160.4 nS |
-| ibias | 10.45 nA (n1 = 1.26) |
-| Q tail | 10.45 nA (n3 = 1.237) |
-| Q ideal, Q with losses | 1.964, 1.972 |
-| f0 with losses | 4981.6 Hz |
-| loop excess phase at f0 | 0.0052 rad |
-| largest node conductance over g | 1.64e-3 (node 1) |
-| largest real part of any pole over 2 pi f0 | -0.0070 |
-| sigma(f0)/f0 | 1.65 % |
-| node DC sigma | 2.26 mV (4 sigma 9.0 mV) |
-| least cascode room | 5.79 Ut (nfet cascode of the Q pair) |
-| area and supply estimates | 29,900 um2, 227 nA |
-| least gate drive | 4.53 Ut (Q load reference, fs, 85 C) |
+| g | 161.4 nS |
+| ibias | 10.43 nA (n1 = 1.249) |
+| Q tail | 10.43 nA (n3 = 1.229) |
+| Q ideal, Q with losses | 1.968, 1.993 |
+| f0 with losses | 4997.7 Hz |
+| loop excess phase at f0 | 0.0064 rad |
+| largest node conductance over g | 9.6e-4 (node 1) |
+| largest real part of any pole over 2 pi f0 | -0.00104 (the servo's slow pole) |
+| sigma(f0)/f0 | 1.67 % |
+| node DC sigma | 2.23 mV (4 sigma 8.9 mV) |
+| least cascode room | 5.48 Ut (nfet cascode of the Q pair) |
+| area and supply estimates | 30,800 um2, 227 nA |
+| least gate drive | 5.09 Ut (Q load reference, fs, 85 C) |
 
 Every check passed. The devices are listed below.
 
@@ -87,18 +88,18 @@ Every check passed. The devices are listed below.
 |---|---|---|---|
 | shared diode | nfet_01v8_lvt | 8 | 16 |
 | tail (1:2) | nfet_01v8_lvt | 2 x 8 side by side | 16 |
-| input device (each side) | nfet_01v8_lvt | 12 | 2 |
+| input device (each side) | nfet_01v8_lvt | 16 | 2 |
 | cascodes | nfet_01v8_lvt, pfet_01v8_lvt | 1 | 1 |
-| main load and its reference | pfet_01v8_lvt | 3 | 3 x 20 in series |
-| Q load | pfet_01v8_lvt | 1.5 | 3 x 20 in series |
+| main load and its reference | pfet_01v8_lvt | 3 | 4 x 20 in series |
+| Q load | pfet_01v8_lvt | 1.5 | 4 x 20 in series |
 | translinear loop | nfet_01v8_lvt | 8 | 8 |
-| Q tail diode | nfet_01v8_lvt | 4 | 16 |
+| Q tail diode and the Q tails | nfet_01v8_lvt | 4 | 16 |
 
-The input devices are small (24 um2) because their gate-drain capacitance sets the loop's excess
+The input devices are small (32 um2) because their gate-drain capacitance sets the loop's excess
 phase, and their offset only moves the nodes' DC. The op window sets the loads' size. A load's
 current error against its half tail reads at the node as 2 n1 Ut times that error, so the loads
-carry most of the node's DC sigma. They are three units of L = 20 um in series, because the kit's
-models stop at L = 20 um and the loads must stay long and narrow (W/L of 0.05, and 0.025 for the Q
+carry most of the node's DC sigma. They are four units of L = 20 um in series, because the kit's
+models stop at L = 20 um and the loads must stay long and narrow (W/L of 0.0375, and 0.019 for the Q
 loads) against leakage at fs and ff, 85 C. Each load and its reference sit 0.2 V below VDD and each
 tail copy at the shared diode's voltage, as the design's replica devices hold them, so the copies
 gain nothing from DIBL.
