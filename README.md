@@ -114,7 +114,7 @@ document *Guard-ring rule* describes how devices and rings are found and what th
     bhiquad build biquad --f0 5k --c 5p --qbias 20n --inputs 3 --dry-run
 
 prints the biases, the device sizes and the checks of the sizing module for the biquad, from
-ngspice operating points of the kit's models. At the demo point it gives ibias of 10.8 nA and Q of
+ngspice operating points of the kit's models. At the demo point it gives ibias of 10.4 nA and Q of
 about 1.99. The biquad's layout is not built yet, so the command needs `--dry-run`. The guide
 *Sizing the biquad* under `doc/` lists what it computes and checks.
 
