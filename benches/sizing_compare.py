@@ -47,13 +47,18 @@ NODE_SAMPLES = 60
 OFFSET_STEP = 1e-3
 
 # Solver limits of the output stack, whose slope is about 1e-10 S on 10 nA. The default gmin of
-# 1e-12 S across each drain junction at the output would add 2 % to that slope.
-STACK_OPTIONS = "reltol=1e-7 abstol=1e-18 gmin=1e-15"
+# 1e-12 S across each drain junction at the output would add 2 % to that slope. With four series
+# units in each load, a sweep point at these limits took more than the default 50 iterations.
+STACK_OPTIONS = "reltol=1e-7 abstol=1e-18 gmin=1e-15 itl2=1000"
 
-# Servo point of the plan, and the loss put on one node for each further AC run
-SERVO_INTEGRAL = 1 / 100
-SERVO_PROPORTIONAL = 1 / 50
-SERVO_CAPACITOR = 5e-12
+# The behavioural study's model, whose servo point the AC deck takes, and the loss put on one node
+# for each further AC run
+STUDY_MODEL = ROOT / "benches" / "biquad_model" / "biquad.cir"
+STUDY_SERVO_LINES = {
+    "gains": ".param gp={g/kp} gi={g/ki} go={g/ko} isl={slim*ib}",
+    "integral": "Gsi 0 ns n3 cm {gi}",
+    "output": "Bso n3 0 I = isl*tanh((gp*(v(n3)-v(cm)) + go*(v(ns)-v(cm)))/isl)",
+}
 LOSS_SHARE = 0.05
 LOSS_NODES = {"node3_loss": 2, "node1_loss": 0}
 
@@ -572,20 +577,25 @@ def compare_stack(result, folder, ut):
         if not abs(bias[name] - target) <= BIAS_LIMIT:
             raise CompareError(f"output stack: {name} is {bias[name]:.4g} V, not {target:g} V")
 
-    # Take the output's slope at VCM against one main output of the sizing
+    # Take the output's slope at VCM with the source held, against the sizing's stacks without the
+    # other side's share
+    predicted = result.conductance["node2"]
+    parts = conductance_parts(point)
+    held = 2 * parts["nfet"] + parts["pfet"]
     columns = ["v-sweep", "isink", "nfet", "pfet"]
     table = read_table(read_output(folder, "output.txt"), columns, "output sweep")
     total, nfet, pfet = output_conductance(table, point["pmain_id"], point["lmain_id"])
-    predicted = result.conductance["node2"]
     conductance = Comparison("conductance", {
-        "predicted_ps": 1e12 * predicted,
+        "predicted_ps": 1e12 * held,
         "simulated_ps": 1e12 * total,
+        "predicted_nfet_ps": 2e12 * parts["nfet"],
         "simulated_nfet_ps": 1e12 * nfet,
+        "predicted_pfet_ps": 1e12 * parts["pfet"],
         "simulated_pfet_ps": 1e12 * pfet,
-        "share_of_g": total / result.g,
-    }, [("conductance", predicted, total, "conductance")])
+    }, [("conductance_rebuilt", predicted, parts["nfet"] + parts["pfet"], "rebuild"),
+        ("conductance", held, total, "conductance")])
 
-    # Take the same output in its pair, whose source follows the drain's pull
+    # Take the same output in its pair, whose source follows the drain's pull, against the sizing's figure
     table = read_table(read_output(folder, "pair_output.txt"), ["v-sweep", *[f"pair_{name}" for name in columns[1:]]],
                        "pair output sweep")
     pair_total, pair_nfet, pair_pfet = output_conductance(table, point["tail_i"] / 2, point["lmain_id"],
@@ -593,8 +603,11 @@ def compare_stack(result, folder, ut):
     conductance_pair = Comparison("conductance_pair", {
         "predicted_ps": 1e12 * predicted,
         "simulated_ps": 1e12 * pair_total,
+        "predicted_nfet_ps": 1e12 * parts["nfet"],
         "simulated_nfet_ps": 1e12 * pair_nfet,
+        "predicted_pfet_ps": 1e12 * parts["pfet"],
         "simulated_pfet_ps": 1e12 * pair_pfet,
+        "share_of_g": predicted / result.g,
     }, [("conductance_pair", predicted, pair_total, "conductance")])
 
     # Take one path's phase at f0 against half the sizing's loop figure
@@ -617,17 +630,30 @@ def compare_stack(result, folder, ut):
         "loop_simulated_rad": 2 * path,
     }, [("lag", result.lag / 2, path, "lag")])
 
-    # Take the load's slope factor against the one the sizing reads from its point
+    # Take the whole load's slope factor against the sizing's
     load_table = read_table(read_output(folder, "load.txt"), ["v-sweep", "iload"], "load gate sweep")
-    simulated_n = slope_factor(load_table, point["lmain_id"], ut)
-    predicted_n = load_slope_factor(point, ut)
-    load_n = Comparison("load_n", {"predicted": predicted_n, "simulated": simulated_n},
-                        [("load_n", predicted_n, simulated_n, "n")])
+    simulated_n = slope_factor(load_table, point["load_id_main"], ut)
+    load_n = Comparison("load_n", {"predicted": result.n_load, "simulated": simulated_n,
+                                   "first_unit": point["lmain_id"] / (point["lmain_gm"] * ut)},
+                        [("load_n_rebuilt", result.n_load, load_slope_factor(point, ut), "rebuild"),
+                         ("load_n", result.n_load, simulated_n, "n")])
     return conductance, conductance_pair, lag, load_n, bias
 
 
+def conductance_parts(point, key="main"):
+    """One output's conductance as the sizing counts it: the nfet stack in its pair, and the pfet stack.
+
+    Each cascode divides its stack's conductance by its gm + gmbs, and the other input device of
+    the pair takes back half of the input device's part.
+    """
+    nfet = 0.5 * point[f"p{key}_gds"] * point[f"c{key}_gds"] / (point[f"c{key}_gm"] + point[f"c{key}_gmbs"])
+    pfet = point[f"load_gds_{key}"] * point[f"k{key}_gds"] / (point[f"k{key}_gm"] + point[f"k{key}_gmbs"])
+    return {"nfet": nfet, "pfet": pfet}
+
+
 def load_slope_factor(point, ut):
-    return point["lmain_id"] / (point["lmain_gm"] * ut)
+    """n of the whole series load, from the gate step of the sizing's point."""
+    return point["load_id_main"] / (point["load_gm_main"] * ut)
 
 
 # Sample the node DC
@@ -637,16 +663,19 @@ def offset_deck(result, header, seed, bias):
 
     OTA2's pair reads node 2 and gives node 1 its main output from drain A, so that pair is the
     pair that reads the node, and its offset is already in the main output's current. OTA3's pair
-    gives the Q output from drain B with both gates at VCM, where the servo holds node 3. Each pair
-    sits on a tail copy of its own diode (the Q one of the main diode's size, as the sizing counts
-    it), and each load on its own reference. Ideal replicas hold each tail copy's drain at its
-    diode's voltage and each reference's drain at LOAD_VSD, as the design's replicas do, and the
-    cascode gates are the nominal stack's. A second point with OFFSET_STEP on OTA2's gate A gives
-    the slope that the loop works through.
+    gives the Q output from drain B with both gates at VCM, where the servo holds node 3, so its
+    offset is in the Q output's current. The main pair sits on a tail copy of a shared diode at
+    ibias, the Q pair on a 1:1 copy of the Q tail diode at the whole Q tail, and each load on its own
+    reference. Ideal replicas hold each tail copy's drain at its diode's voltage and each
+    reference's drain at LOAD_VSD, as the design's replicas do, and the cascode gates are the
+    nominal stack's. A second point with OFFSET_STEP on OTA2's gate A gives the slope that the loop
+    works through.
     """
     sizes = result.sizes
     outputs = {"main": (result.ibias, sizes.load_diode, sizes.load, "a", "gamain"),
                "q": (result.tail3 / 2, sizes.q_load, sizes.q_load, "b", "cm")}
+    tails = {"main": (result.ibias, sizes.diode, sizes.tail),
+             "q": (result.tail3, sizes.q_diode, sizes.q_diode)}
     lines = [
         f"* Node DC, sample {seed}, written by {GENERATOR}",
         header.strip(),
@@ -659,13 +688,14 @@ def offset_deck(result, header, seed, bias):
     for key, (current, reference, load, side, gate) in outputs.items():
         drains = {"a": "cm", "b": "cm"}
         drains[side] = f"o{key}"
+        diode_current, diode, tail = tails[key]
         lines += [
             f"* {key} output",
-            f"Id{key} 0 gd{key} {current:.9e}",
-            sizing.instance(f"d{key}", f"gd{key}", f"gd{key}", "0", "0", sizes.diode),
+            f"Id{key} 0 gd{key} {diode_current:.9e}",
+            sizing.instance(f"d{key}", f"gd{key}", f"gd{key}", "0", "0", diode),
             f"Et{key} te{key} 0 gd{key} 0 1",
             f"Vt{key} te{key} td{key} 0",
-            sizing.instance(f"t{key}", f"td{key}", f"gd{key}", "0", "0", sizes.tail),
+            sizing.instance(f"t{key}", f"td{key}", f"gd{key}", "0", "0", tail),
             f"Ft{key} s{key} 0 Vt{key} 1",
             sizing.instance(f"a{key}", f"da{key}", gate, f"s{key}", "0", sizes.pair),
             sizing.instance(f"b{key}", f"db{key}", "cm", f"s{key}", "0", sizes.pair),
@@ -736,7 +766,8 @@ def node_sigma(voltages, repeat, first):
 
 
 def node_parts(result, ut):
-    """The terms of the sizing's node DC sigma, V: the reading pair, the main output and the Q output."""
+    """The terms of the sizing's node DC sigma, V: the reading pair, the main output, the Q pair
+    through g3/g1, and the Q output."""
     sizes = result.sizes
     n_load = load_slope_factor(result.point, ut)
     scale = 2 * result.n1 * ut
@@ -744,8 +775,11 @@ def node_parts(result, ut):
     main = math.sqrt(2) * sizing.sigma_vt(sizes.load) / (n_load * ut)
     q = math.sqrt(2) * sizing.sigma_vt(sizes.q_load) / (n_load * ut)
     share = result.tail3 / (2 * result.ibias)
-    return {"pair": math.sqrt(2) * sizing.sigma_vt(sizes.pair),
+    pair = math.sqrt(2) * sizing.sigma_vt(sizes.pair)
+    q_gain = result.tail3 * result.n1 / (2 * result.ibias * result.n3)
+    return {"pair": pair,
             "main": scale * math.hypot(main, tail),
+            "q_pair": q_gain * pair,
             "q": scale * share * math.hypot(q, tail)}
 
 
@@ -763,7 +797,7 @@ def compare_node(result, folder, ut, bias):
     parts = node_parts(result, ut)
     rebuilt = math.sqrt(sum(value ** 2 for value in parts.values()))
 
-    # Split the sigma into the main output with its pair, and the Q output
+    # Split the sigma into the main output and the Q output, each with its own pair
     main = [sample["main_a"] / result.g for sample in samples]
     q = [sample["q_a"] / result.g for sample in samples]
     return Comparison("node", {
@@ -774,7 +808,7 @@ def compare_node(result, folder, ut, bias):
         "standard_error_pct": 100 / math.sqrt(2 * (NODE_SAMPLES - 1)),
         "main_predicted_mv": 1e3 * math.hypot(parts["pair"], parts["main"]),
         "main_simulated_mv": 1e3 * statistics.stdev(main),
-        "q_predicted_mv": 1e3 * parts["q"],
+        "q_predicted_mv": 1e3 * math.hypot(parts["q_pair"], parts["q"]),
         "q_simulated_mv": 1e3 * statistics.stdev(q),
     }, [("node_rebuilt", result.node_offset, rebuilt, "rebuild"), ("node", result.node_offset, simulated, "node")])
 
@@ -801,6 +835,42 @@ def linear_model(result, ut, servo):
     }
 
 
+def study_servo(text):
+    """The study's servo point: integral, proportional and output gm as shares of g, and Cs in F.
+
+    The AC deck copies the study's servo, so the run stops when the study's servo lines read
+    otherwise, rather than compare a servo the study no longer has.
+    """
+    lines = {"".join(line.split()).lower() for line in text.splitlines()}
+    for label, expected in STUDY_SERVO_LINES.items():
+        if "".join(expected.split()).lower() not in lines:
+            raise CompareError(f"study model: the servo's {label} line is not {expected!r}")
+    values = {}
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".param":
+            for word in words[1:]:
+                name, _, value = word.partition("=")
+                values.setdefault(name.lower(), []).append(value)
+    point = {}
+    for name in ("kp", "ki", "ko", "cs"):
+        found = values.get(name, [])
+        if len(found) != 1:
+            raise CompareError(f"study model: expected one .param {name}, found {len(found)}")
+        try:
+            point[name] = sizing.parse_quantity(found[0], name, "F" if name == "cs" else "", prefixed=name == "cs")
+        except BadInput as error:
+            raise CompareError(f"study model: cannot read .param {name}={found[0]}") from error
+    return {"integral": 1 / point["ki"], "proportional": 1 / point["kp"], "output": 1 / point["ko"],
+            "capacitor": point["cs"]}
+
+
+def read_study_servo(path=STUDY_MODEL):
+    if not path.is_file():
+        raise CompareError(f"no study model at {path}")
+    return study_servo(path.read_text())
+
+
 def model_pair(model, f0):
     """f0 and Q of the sizing's own state matrix for these inputs."""
     matrix = sizing.state_matrix(*model["g"], list(model["c"]), model["conductance"], model["lags"],
@@ -812,11 +882,13 @@ def model_pair(model, f0):
 def biquad_deck(model, f0):
     """The plan's three integrators as VCCS and capacitors, BP mode (input into node 3).
 
-    Each transconductor reads its node through its lag (x_k, a 1 S and tau_k F pole), the servo
-    reads node 3 directly, and out is held at 0 through Vout, whose current is the output.
+    Each transconductor reads its node through its lag (x_k, a 1 S and tau_k F pole), and out is
+    held at 0 through Vout, whose current is the output. The servo is the study's, linear: an
+    integral stage from node 3 onto Cs, and an output stage that draws proportional times V3 plus
+    output times Vs out of node 3.
     """
     (g1, g2, g3), (c1, c2, c3) = model["g"], model["c"]
-    integral, proportional, capacitor = model["servo"]
+    integral, proportional, output, capacitor = model["servo"]
     lines = [
         f"* BP response of the sizing's linear biquad, written by {GENERATOR}",
         "Iin 0 n3 dc 0 ac 1",
@@ -841,7 +913,7 @@ def biquad_deck(model, f0):
         "* servo into node 3",
         f"Gsi 0 ns n3 0 {integral:.9e}",
         f"Cs ns 0 {capacitor:.9e}",
-        f"Gso n3 0 ns 0 {integral:.9e}",
+        f"Gso n3 0 ns 0 {output:.9e}",
         f"Gsp n3 0 n3 0 {proportional:.9e}",
         "Vout out 0 0",
     ]
@@ -888,20 +960,29 @@ def with_loss(model, node, conductance):
 def compare_biquad(result, folder, ut):
     # Rebuild the sizing's inputs with its own servo; they must give its own f0 and Q
     own = result.servo
-    model = linear_model(result, ut, (own["integral_s"], own["proportional_s"], own["capacitor_f"]))
+    model = linear_model(result, ut, (own["integral_s"], own["proportional_s"], own["output_s"], own["capacitor_f"]))
     rebuilt = model_pair(model, result.f0)
     checks = [("q_rebuilt_f0", result.f0_losses, rebuilt[0], "rebuild"),
               ("q_rebuilt_q", result.q, rebuilt[1], "rebuild")]
 
-    # Simulate with the plan's servo point, against the sizing's model at the same node conductances
-    plan = linear_model(result, ut, (SERVO_INTEGRAL * result.g, SERVO_PROPORTIONAL * result.g, SERVO_CAPACITOR))
-    runs = {"sizing": (plan, (result.f0_losses, result.q))}
+    # Simulate with the study's servo point, against the sizing's model at the same node conductances.
+    # The servo moves f0 and Q by 0.2 % at most here, inside the AC tolerance, so its gains are also
+    # held to the study's.
+    servo = read_study_servo()
+    study = linear_model(result, ut, (servo["integral"] * result.g, servo["proportional"] * result.g,
+                                      servo["output"] * result.g, servo["capacitor"]))
+    for index, name in enumerate(("integral", "proportional", "output", "capacitor")):
+        checks.append((f"q_servo_{name}", model["servo"][index], study["servo"][index], "rebuild"))
+    runs = {"sizing": (study, (result.f0_losses, result.q))}
     for label, node in LOSS_NODES.items():
         loss = LOSS_SHARE * result.g
-        runs[label] = (with_loss(plan, node, loss), model_pair(with_loss(model, node, loss), result.f0))
+        runs[label] = (with_loss(study, node, loss), model_pair(with_loss(model, node, loss), result.f0))
     figures = {"g1_ns": 1e9 * model["g"][0], "g3_ns": 1e9 * model["g"][2],
                "node3_share": model["conductance"][2] / result.g,
-               "servo_integral_ns": 1e9 * own["integral_s"], "servo_proportional_ns": 1e9 * own["proportional_s"]}
+               "servo_integral_ns": 1e9 * own["integral_s"], "servo_proportional_ns": 1e9 * own["proportional_s"],
+               "servo_output_ns": 1e9 * own["output_s"], "servo_capacitor_pf": 1e12 * own["capacitor_f"],
+               "study_integral_ns": 1e9 * study["servo"][0], "study_proportional_ns": 1e9 * study["servo"][1],
+               "study_output_ns": 1e9 * study["servo"][2], "study_capacitor_pf": 1e12 * study["servo"][3]}
     for label, (inputs, (predicted_f0, predicted_q)) in runs.items():
         progress(f"running the AC deck of the linear biquad ({label.replace('_', ' ')})")
         run_ngspice(biquad_deck(inputs, result.f0), folder, f"biquad_{label}")

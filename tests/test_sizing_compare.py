@@ -6,12 +6,13 @@ import math
 import statistics
 import subprocess
 import sys
+from fractions import Fraction
 from pathlib import Path
 from types import SimpleNamespace
 
 import pytest
 
-from bhiquad.sizing import Device, Sizes
+from bhiquad.sizing import Device, Sizes, characteristic, dominant_pair, node_offset, state_matrix
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "benches" / "sizing_compare.py"
@@ -334,8 +335,11 @@ MODEL = {
     "c": (5.1e-12, 5.2e-12, 5.2e-12),
     "conductance": (1.5e-10, 1e-10, 1.5e-10),
     "lags": (2e-8, 2e-8, 3.4e-8),
-    "servo": (G / 100, G / 50, 5e-12),
+    "servo": (G / 12500, G / 125, G / 10, 5e-12),
 }
+
+# A servo strong enough to move Q by 2 % against its old form, whose output gain was the integral's
+STRONG = dict(MODEL, servo=(G / 20, G / 20, G / 2, 5e-12))
 
 
 def simulate(model, tmp_path):
@@ -361,6 +365,105 @@ def test_loss_left_out_or_reversed_fails(tmp_path, node):
     for wrong in (MODEL, bench.with_loss(MODEL, node, -bench.LOSS_SHARE * G)):
         found = bench.model_pair(wrong, 5e3)
         assert not (passes("f0", found[0], simulated[0]) and passes("q", found[1], simulated[1]))
+
+
+def test_servo_of_the_deck_is_the_state_matrix_servo(tmp_path):
+    print("running the AC deck with a strong servo")
+    simulated = simulate(STRONG, tmp_path)
+    right = bench.model_pair(STRONG, 5e3)
+    assert passes("f0", right[0], simulated[0]) and passes("q", right[1], simulated[1])
+    integral, proportional, output, capacitor = STRONG["servo"]
+    for servo in ((integral, proportional, integral, capacitor), (integral, proportional, -output, capacitor),
+                  (integral, -proportional, output, capacitor), None):
+        found = bench.model_pair(dict(STRONG, servo=servo), 5e3)
+        assert not (passes("f0", found[0], simulated[0]) and passes("q", found[1], simulated[1]))
+
+
+def exact_determinant(matrix):
+    rows = [[Fraction(value) for value in row] for row in matrix]
+    result = Fraction(1)
+    for i in range(len(rows)):
+        pivot = next(r for r in range(i, len(rows)) if rows[r][i] != 0)
+        if pivot != i:
+            rows[i], rows[pivot] = rows[pivot], rows[i]
+            result = -result
+        result *= rows[i][i]
+        for r in range(i + 1, len(rows)):
+            factor = rows[r][i] / rows[i][i]
+            rows[r] = [a - factor * b for a, b in zip(rows[r], rows[i])]
+    return result
+
+
+@pytest.mark.xfail(strict=True, reason="miss: with lags 1600 times faster than w0 the module's characteristic "
+                                       "polynomial loses its constant term (-494 against 17,196 exactly), so "
+                                       "dominant_pair reports a real pole at +0.80 rad/s that the model does not have")
+def test_pole_figures_with_fast_lags():
+    w0 = 2 * math.pi * 5e3
+    matrix = state_matrix(*MODEL["g"], list(MODEL["c"]), MODEL["conductance"], MODEL["lags"], MODEL["servo"])
+    scaled = [[value / w0 for value in row] for row in matrix]
+    exact = exact_determinant([[-value for value in row] for row in scaled])
+    assert characteristic(scaled)[-1] == pytest.approx(float(exact), rel=1e-3)
+    assert dominant_pair(matrix, w0)[2] < 0
+
+
+def test_servo_deck_lines():
+    lines = bench.biquad_deck(STRONG, 5e3).splitlines()
+    for line in (f"Gsi 0 ns n3 0 {G / 20:.9e}", "Cs ns 0 5.000000000e-12", f"Gso n3 0 ns 0 {G / 2:.9e}",
+                 f"Gsp n3 0 n3 0 {G / 20:.9e}"):
+        assert line in lines
+
+
+# Read the study's servo point
+
+STUDY = """* Behavioural biquad with a PI DC servo into node 3
+.param vdd=1.2 vcm=0.6 c=5p f0=5k q=2
+.param kp=125 ki=12500 ko=10 cs=5p slim=0.5
+.param gp={g/kp} gi={g/ki} go={g/ko} isl={slim*ib}
+Cs ns 0 {cs}
+Gsi 0 ns n3 cm {gi}
+Bso n3 0 I = isl*tanh((gp*(v(n3)-v(cm)) + go*(v(ns)-v(cm)))/isl)
+"""
+
+
+def test_study_servo_parses():
+    servo = bench.study_servo(STUDY)
+    assert servo == pytest.approx({"integral": 1 / 12500, "proportional": 1 / 125, "output": 1 / 10,
+                                   "capacitor": 5e-12})
+
+
+def test_study_servo_ignores_spacing_and_case():
+    assert bench.study_servo(STUDY.replace("Gsi 0 ns", "GSI  0  ns").replace(" + go", "+go")) == \
+        bench.study_servo(STUDY)
+
+
+def test_study_model_servo_is_the_module_servo():
+    servo = bench.read_study_servo()
+    assert servo == pytest.approx({"integral": bench.sizing.SERVO_INTEGRAL,
+                                   "proportional": bench.sizing.SERVO_PROPORTIONAL,
+                                   "output": bench.sizing.SERVO_OUTPUT, "capacitor": bench.sizing.SERVO_CAPACITOR})
+
+
+@pytest.mark.parametrize("old, new", [
+    ("Gsi 0 ns n3 cm {gi}\n", ""),
+    ("Gsi 0 ns n3 cm {gi}", "Gsi ns 0 n3 cm {gi}"),
+    ("+ go*(v(ns)", "- go*(v(ns)"),
+    ("gp*(v(n3)-v(cm))", "gp*(v(ns)-v(cm))"),
+    ("go={g/ko}", "go={g/ki}"),
+    (" cs=5p", ""),
+    ("cs=5p", "cs=5"),
+    ("ki=12500", "ki={2*kp}"),
+    ("ko=10", "ko=-10"),
+    ("kp=125", "kp=12x5"),
+    (".param vdd=1.2", ".param ki=100 vdd=1.2"),
+])
+def test_garbled_study_servo_fails(old, new):
+    with pytest.raises(bench.CompareError):
+        bench.study_servo(garble(STUDY, old, new))
+
+
+def test_missing_study_model_fails(tmp_path):
+    with pytest.raises(bench.CompareError, match="no study model"):
+        bench.read_study_servo(tmp_path / "biquad.cir")
 
 
 # Refuse runs that cannot be made
@@ -482,6 +585,37 @@ def test_offset_deck_names_every_element_once():
     assert len(elements) == len(set(elements))
 
 
+POINT = {"pmain_gds": 4.0e-9, "cmain_gds": 2.0e-9, "cmain_gm": 3.0e-7, "cmain_gmbs": 5.0e-8,
+         "load_gds_main": 1.2e-9, "kmain_gds": 1.0e-8, "kmain_gm": 2.0e-7, "kmain_gmbs": 5.0e-8}
+
+
+def test_conductance_parts_halve_the_input_device_and_count_gmbs():
+    parts = bench.conductance_parts(POINT)
+    assert parts["nfet"] == pytest.approx(0.5 * 4.0e-9 * 2.0e-9 / 3.5e-7)
+    assert parts["pfet"] == pytest.approx(1.2e-9 * 1.0e-8 / 2.5e-7)
+
+
+@pytest.mark.parametrize("first, second", [("cmain_gm", "cmain_gmbs"), ("kmain_gm", "kmain_gmbs")])
+def test_conductance_parts_take_gm_and_gmbs_in_either_order(first, second):
+    swapped = dict(POINT, **{first: POINT[second], second: POINT[first]})
+    assert bench.conductance_parts(swapped) == pytest.approx(bench.conductance_parts(POINT))
+
+
+@pytest.mark.parametrize("name", sorted(POINT))
+def test_conductance_parts_without_a_figure_fail(name):
+    point = dict(POINT)
+    del point[name]
+    with pytest.raises(KeyError):
+        bench.conductance_parts(point)
+
+
+def test_load_n_is_the_whole_stack_not_its_first_unit():
+    point = {"lmain_id": 10.4e-9, "lmain_gm": 9.4e-8, "load_id_main": 10.4e-9, "load_gm_main": 1.26e-7}
+    assert bench.load_slope_factor(point, UT) == pytest.approx(10.4e-9 / (1.26e-7 * UT))
+    swapped = dict(point, lmain_gm=1.26e-7, load_gm_main=9.4e-8)
+    assert bench.load_slope_factor(swapped, UT) == pytest.approx(10.4e-9 / (9.4e-8 * UT))
+
+
 def test_node_two_must_take_one_main_output(monkeypatch, tmp_path):
     monkeypatch.setitem(bench.sizing.NODE_OUTPUTS, "node2", [("ota1", 1), ("ota3", 1)])
     with pytest.raises(bench.CompareError, match="node 2"):
@@ -491,8 +625,8 @@ def test_node_two_must_take_one_main_output(monkeypatch, tmp_path):
 # Sample the node DC
 
 G = 2 * math.pi * 5e3 * 5e-12
-RESULT = SimpleNamespace(sizes=Sizes(), ibias=10.81e-9, tail3=10.81e-9, g=G, n1=1.253, copy_gain={"tail": 1.005},
-                         point={"lmain_id": 10.71e-9, "lmain_gm": 1.081e-7})
+RESULT = SimpleNamespace(sizes=Sizes(), ibias=10.43e-9, tail3=10.43e-9, g=G, n1=1.249, n3=1.229,
+                         copy_gain={"tail": 1.005}, point={"load_id_main": 10.43e-9, "load_gm_main": 1.26e-7})
 BIAS = {"cascode_gate_main": 0.87, "cascode_gate_q": 0.868, "load_cascode_gate_main": 0.602,
         "load_cascode_gate_q": 0.637, "pair_drain_v": 0.432}
 SAMPLE = {"main_a": 1.9e-10, "q_a": -6.2e-11, "main_vds": 0.147, "q_vds": 0.143, "main_vsd": 0.21,
@@ -516,6 +650,17 @@ def test_offset_deck_has_both_outputs_and_the_stepped_gate():
     assert any(line.startswith("Xamain damain gamain smain 0 ") for line in lines)
     assert any(line.startswith("Xaq daq cm sq 0 ") for line in lines)
     assert names == ["main_a", "q_a", "main_vds", "q_vds", "main_vsd", "q_vsd", "slope"]
+
+
+def test_offset_deck_takes_the_q_tail_from_the_q_tail_diode():
+    deck, _ = bench.offset_deck(RESULT, "* models", 7, BIAS)
+    lines = deck.splitlines()
+    assert "Idq 0 gdq 1.043000000e-08" in lines
+    assert "Idmain 0 gdmain 1.043000000e-08" in lines
+    assert "Xdq gdq gdq 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=16" in lines
+    assert "Xtq tdq gdq 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=16" in lines
+    assert not any(line.startswith("Xtqp1 ") for line in lines)
+    assert "Xtmainp1 tdmain gdmain 0 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=16" in lines
 
 
 def test_offset_sample_reads_its_figures(monkeypatch, tmp_path):
@@ -560,21 +705,34 @@ def test_node_run_that_did_not_take_fails(values, repeat):
 
 def test_node_parts_rebuild_the_module_figure():
     parts = bench.node_parts(RESULT, UT)
-    n_load = 10.71e-9 / (1.081e-7 * UT)
-    expected = bench.sizing.node_offset(Sizes(), 1.253, n_load, UT, 0.5)
+    n_load = 10.43e-9 / (1.26e-7 * UT)
+    q_gain = 1.249 / (2 * 1.229)
+    expected = node_offset(Sizes(), 1.249, n_load, UT, 0.5, q_gain)
     assert math.sqrt(sum(value ** 2 for value in parts.values())) == pytest.approx(expected, rel=1e-12)
     assert parts["pair"] == pytest.approx(math.sqrt(2) * 5.456e-3 / math.sqrt(Sizes().pair.area))
+    assert parts["q_pair"] == pytest.approx(q_gain * parts["pair"])
+
+
+@pytest.mark.parametrize("n1, n3", [(1.249, 1.229), (1.229, 1.249)])
+def test_node_parts_take_the_q_pair_through_g3_over_g1(n1, n3):
+    parts = bench.node_parts(SimpleNamespace(**dict(vars(RESULT), n1=n1, n3=n3, tail3=2 * RESULT.ibias)), UT)
+    assert parts["q_pair"] / parts["pair"] == pytest.approx(n1 / n3)
+
+
+@pytest.mark.xfail(strict=True, reason="miss: node_offset takes the Q tails' mismatch from the shared diode and "
+                                       "the main tail copy, not from the Q tail diode and its 1:1 copies (W = 4 um, "
+                                       "L = 16 um), so the Q output's term is 1.06 mV instead of 1.31 mV")
+def test_node_offset_counts_the_q_tail_diode():
+    sizes = Sizes()
+    smaller = Sizes(q_diode=Device("nfet_01v8_lvt", 2, 16))
+    n_load = 10.43e-9 / (1.26e-7 * UT)
+    assert node_offset(smaller, 1.249, n_load, UT, 0.5, 0.5) > node_offset(sizes, 1.249, n_load, UT, 0.5, 0.5)
 
 
 # Run the whole comparison
 
 COMPARISONS = ["gm", "n", "pelgrom", "q", "conductance", "conductance_pair", "lag", "load_n", "node"]
-MISSES = {
-    "conductance_pair": "miss: the sizing holds the input device's source, so its output conductance is "
-                        "1.8 times that of the output in its pair on a tail",
-    "load_n": "miss: the sizing takes the load's n from the first of its series units (3.81), not from the "
-              "whole load (2.98)",
-}
+MISSES = {}
 
 
 @pytest.fixture(scope="module")
@@ -603,6 +761,5 @@ def test_comparison_agrees(whole_run, name):
     assert f"compare {name}: pass" in whole_run.stdout.splitlines()
 
 
-@pytest.mark.xfail(strict=True, reason="misses: " + ", ".join(sorted(MISSES)))
 def test_whole_script_exits_with_0(whole_run):
     assert whole_run.returncode == 0
