@@ -767,20 +767,21 @@ def node_sigma(voltages, repeat, first):
 
 def node_parts(result, ut):
     """The terms of the sizing's node DC sigma, V: the reading pair, the main output, the Q pair
-    through g3/g1, and the Q output."""
+    through g3/g1, and the Q output on its 1:1 copy of the Q tail diode."""
     sizes = result.sizes
     n_load = load_slope_factor(result.point, ut)
     scale = 2 * result.n1 * ut
     tail = math.hypot(sizing.sigma_vt(sizes.diode), sizing.sigma_vt(sizes.tail)) / (result.n1 * ut)
     main = math.sqrt(2) * sizing.sigma_vt(sizes.load) / (n_load * ut)
     q = math.sqrt(2) * sizing.sigma_vt(sizes.q_load) / (n_load * ut)
+    q_tail = math.sqrt(2) * sizing.sigma_vt(sizes.q_diode) / (result.n1 * ut)
     share = result.tail3 / (2 * result.ibias)
     pair = math.sqrt(2) * sizing.sigma_vt(sizes.pair)
     q_gain = result.tail3 * result.n1 / (2 * result.ibias * result.n3)
     return {"pair": pair,
             "main": scale * math.hypot(main, tail),
             "q_pair": q_gain * pair,
-            "q": scale * share * math.hypot(q, tail)}
+            "q": scale * share * math.hypot(q, q_tail)}
 
 
 def compare_node(result, folder, ut, bias):

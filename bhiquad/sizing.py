@@ -6,6 +6,7 @@ import shutil
 import subprocess
 import tempfile
 from dataclasses import dataclass, field
+from fractions import Fraction
 from pathlib import Path
 
 from .errors import BadInput
@@ -385,17 +386,22 @@ def diode_deck(sizes, currents, header):
 # Linear model: poles of the biquad with losses, lags and the servo
 
 def characteristic(matrix):
-    """Coefficients of det(sI - A), highest power first (Faddeev-LeVerrier)."""
+    """Coefficients of det(sI - A), highest power first (Faddeev-LeVerrier).
+
+    The recursion runs in exact fractions of the matrix's floats, because fast lag poles
+    spread the entries over several decades and the float recursion then cancels away the
+    low-order coefficients.
+    """
     size = len(matrix)
-    identity = [[float(i == j) for j in range(size)] for i in range(size)]
-    coefficients = [1.0]
-    m = [[0.0] * size for _ in range(size)]
+    exact = [[Fraction(value) for value in row] for row in matrix]
+    coefficients = [Fraction(1)]
+    m = [[Fraction(0)] * size for _ in range(size)]
     for k in range(1, size + 1):
-        product = [[sum(matrix[i][x] * m[x][j] for x in range(size)) for j in range(size)] for i in range(size)]
-        m = [[product[i][j] + coefficients[-1] * identity[i][j] for j in range(size)] for i in range(size)]
-        trace = sum(sum(matrix[i][x] * m[x][i] for x in range(size)) for i in range(size))
+        product = [[sum(exact[i][x] * m[x][j] for x in range(size)) for j in range(size)] for i in range(size)]
+        m = [[product[i][j] + (coefficients[-1] if i == j else 0) for j in range(size)] for i in range(size)]
+        trace = sum(sum(exact[i][x] * m[x][i] for x in range(size)) for i in range(size))
         coefficients.append(-trace / k)
-    return coefficients
+    return [float(value) for value in coefficients]
 
 
 def roots(coefficients, steps=500):
@@ -495,16 +501,17 @@ def node_offset(sizes, n1, n_load, ut, q_share=0.5, q_gain=0.5):
     offset current, the load's error against its half tail, which the loop of g1 and g2
     turns into a voltage over g = ibias/(2 n1 Ut). A node takes one main output, whose side
     carries ibias, and one output of the Q transconductor, whose side carries q_share times
-    ibias (iq/iref). The Q pair's own input offset reaches the node as a current through g3,
-    so it counts q_gain (g3/g) times.
+    ibias (iq/iref), on a tail that is a 1:1 copy of the Q tail diode. The Q pair's own input
+    offset reaches the node as a current through g3, so it counts q_gain (g3/g) times.
     """
     pair = math.sqrt(2) * sigma_vt(sizes.pair)
     tail = math.sqrt(sigma_vt(sizes.diode) ** 2 + sigma_vt(sizes.tail) ** 2) / (n1 * ut)
+    q_tail = math.sqrt(2) * sigma_vt(sizes.q_diode) / (n1 * ut)
     main = math.sqrt(2) * sigma_vt(sizes.load) / (n_load * ut)
     q = math.sqrt(2) * sigma_vt(sizes.q_load) / (n_load * ut)
     scale = 2 * n1 * ut
     return math.sqrt(pair ** 2 + (q_gain * pair) ** 2 + (scale * math.hypot(main, tail)) ** 2
-                     + (scale * q_share * math.hypot(q, tail)) ** 2)
+                     + (scale * q_share * math.hypot(q, q_tail)) ** 2)
 
 
 # The sizing

@@ -394,9 +394,6 @@ def exact_determinant(matrix):
     return result
 
 
-@pytest.mark.xfail(strict=True, reason="miss: with lags 1600 times faster than w0 the module's characteristic "
-                                       "polynomial loses its constant term (-494 against 17,196 exactly), so "
-                                       "dominant_pair reports a real pole at +0.80 rad/s that the model does not have")
 def test_pole_figures_with_fast_lags():
     w0 = 2 * math.pi * 5e3
     matrix = state_matrix(*MODEL["g"], list(MODEL["c"]), MODEL["conductance"], MODEL["lags"], MODEL["servo"])
@@ -719,9 +716,6 @@ def test_node_parts_take_the_q_pair_through_g3_over_g1(n1, n3):
     assert parts["q_pair"] / parts["pair"] == pytest.approx(n1 / n3)
 
 
-@pytest.mark.xfail(strict=True, reason="miss: node_offset takes the Q tails' mismatch from the shared diode and "
-                                       "the main tail copy, not from the Q tail diode and its 1:1 copies (W = 4 um, "
-                                       "L = 16 um), so the Q output's term is 1.06 mV instead of 1.31 mV")
 def test_node_offset_counts_the_q_tail_diode():
     sizes = Sizes()
     smaller = Sizes(q_diode=Device("nfet_01v8_lvt", 2, 16))

@@ -167,7 +167,7 @@ no sign-off run was made.
 | conductance of one main output, pS (in its pair) | 104.69 | 105.96 | 1.012 |
 | lag of one output path at f0, mrad | 3.195 | 3.775 | 1.182 |
 | n of the main load | 3.204 | 3.218 | 1.004 |
-| node DC sigma, mV | 2.233 | 2.117 | 0.948 |
+| node DC sigma, mV | 2.233 (2.360 after the Q tail fix below) | 2.117 | 0.948 (0.897) |
 
 The servo figures of the module and of the study's model were equal (integral 0.0129 nS,
 proportional 1.291 nS, output 16.14 nS, capacitor 5 pF). The parts that the script prints with the
@@ -228,7 +228,7 @@ of the load's four units, which the module used before commit cae0173, is 4.282.
 | gate drive of every diode, copy gain, cascode headroom | They are read straight from .op runs of the kit's models. A second simulation would repeat the same .op |
 | sigma(f0)/f0 | Only the Pelgrom figure of one mirror is compared. The way the sizing combines the mirrors (the shared diode fully, each tail copy through half of f0's logarithm) needs a mismatch run of the biquad's f0 |
 | n3 and Q ideal | n3 comes from the same .op probes as n1, which `n` compares. Q ideal = (iref/iq)(n3/n1) rests on the translinear loop, which is not sized yet |
-| largest real part of any pole | It comes from the same state matrix whose f0 and Q the `q` comparison checks. The AC deck does not read the real poles (see Misses) |
+| largest real part of any pole | It comes from the same state matrix whose f0 and Q the `q` comparison checks. The AC deck does not read the real poles |
 
 ## Misses
 
@@ -237,13 +237,12 @@ with gm + gmbs (`conductance_pair`, ratio 1.012, was 0.556) and takes the load's
 series stack (`load_n`, ratio 1.004, was 0.781). Their expected-failure marks were removed, and the
 test that the script exits with 0 now passes.
 
-Two weaknesses of the module remain. No comparison of the script shows them, so each is a test of
-the module's own functions, listed as an expected failure (`pytest.mark.xfail` with `strict=True`)
-with its reason. Neither is fixed in the module.
-
-| test | failing case | cause in the sizing module | effect |
-|---|---|---|---|
-| `test_node_offset_counts_the_q_tail_diode` | `node_offset` gives the same figure with a Q tail diode of half the area | The Q output's term takes the tail's mismatch from the shared diode (8/16) and the main tail copy (2 x 8/16). The Q tails are 1:1 copies of the Q tail diode (4/16), and that mirror's mismatch is 1.6 times the main mirror's | The Q output's term is 1.06 mV instead of 1.31 mV, and the node DC sigma 2.23 mV instead of 2.36 mV. 4 sigma becomes 9.44 mV against the 10 mV op window, which the `op_window` check still passes. The sampled Q term (1.21 mV, standard error 9 %) lies between the two, so the run cannot separate them |
-| `test_pole_figures_with_fast_lags` | the linear model of the tests, with lags of 20 ns and 34 ns at 5 kHz (up to 1600 times faster than w0) | `characteristic()` (Faddeev-LeVerrier in floating point) loses the constant coefficient to cancellation, -494 against 17,196 from an exact determinant | `dominant_pair` reports a real pole at +0.80 rad/s that the model does not have, so the `poles` check would refuse a stable sizing. f0 and Q are not affected. At the demo point the lag poles lie 180 to 310 times above w0, and the constant term is right within 1e-4 |
-
-The corrected node DC sigma above is a calculation with the module's functions, not a simulation.
+Two weaknesses that no comparison of the script shows were then found with tests of the module's
+own functions, and both are fixed in the module. `node_offset` now takes the Q output's tail
+mismatch from the Q tail diode and its 1:1 copies (W = 4 um, L = 16 um), which raises the node DC
+sigma from 2.23 to 2.36 mV (4 sigma 9.44 mV against the 10 mV window), and `characteristic()` now
+runs its recursion in exact fractions, so lags up to 1600 times faster than w0 no longer cancel the
+constant coefficient (`test_node_offset_counts_the_q_tail_diode`, `test_pole_figures_with_fast_lags`).
+With the first fix the node comparison reads 2.360 mV from the sizing against 2.117 mV from the
+60-sample run (ratio 0.897, inside the factor of 1.3), from `build/venv/bin/python
+benches/sizing_compare.py` after that commit.
