@@ -77,7 +77,7 @@ A sizing that fails any check is refused with the check's name.
 | largest node conductance over g | 9.6e-4 (node 1) |
 | largest real part of any pole over 2 pi f0 | -0.00104 (the servo's slow pole) |
 | sigma(f0)/f0 | 1.67 % |
-| node DC sigma | 2.23 mV (4 sigma 8.9 mV) |
+| node DC sigma | 2.36 mV (4 sigma 9.4 mV) |
 | least cascode room | 5.48 Ut (nfet cascode of the Q pair) |
 | area and supply estimates | 30,800 um2, 227 nA |
 | least gate drive | 5.09 Ut (Q load reference, fs, 85 C) |
