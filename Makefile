@@ -22,7 +22,13 @@ $(VENV)/installed: pyproject.toml
 	$(PY) -m pip install --quiet -e '.[test]'
 	touch $@
 
-gds: $(TILES:%=$(BUILD)/%.gds)
+BLOCKS_DIR := build/blocks
+BLOCKS := mo_ota
+
+gds: $(TILES:%=$(BUILD)/%.gds) $(BLOCKS:%=$(BLOCKS_DIR)/%.gds)
+
+$(BLOCKS_DIR)/mo_ota.gds: $(SOURCES) | setup
+	$(PY) -m bhiquad.cli build mo-ota --outputs +2,-2 --ib 20n --name mo_ota --out $(BLOCKS_DIR)
 
 $(BUILD)/mirror_pfet.gds: $(SOURCES) | setup
 	$(PY) -m bhiquad.cli tile mirror --dev pfet_01v8_lvt --w 2 --l 2 --ratio 1:1:1:1 --dummies 1 --ring nwell --name mirror_pfet --out $(BUILD)
@@ -42,6 +48,7 @@ $(BUILD)/caps_8p8.gds: $(SOURCES) | setup
 # Refresh the committed views from a fresh build
 views: gds
 	for tile in $(TILES); do cp $(BUILD)/$$tile.spice $(BUILD)/$$tile.lef views/; done
+	for block in $(BLOCKS); do cp $(BLOCKS_DIR)/$$block.spice $(BLOCKS_DIR)/$$block.lef views/; done
 
 # The demo block, as a new user would draw it
 demo: setup
@@ -56,7 +63,7 @@ signoff: gds
 
 # Check the guard rings of the matched tiles
 .PHONY: check-ring
-check-ring: $(RING_TILES:%=$(BUILD)/%.gds)
+check-ring: $(RING_TILES:%=$(BUILD)/%.gds) $(BLOCKS:%=$(BLOCKS_DIR)/%.gds)
 	$(PY) -m bhiquad.cli check ring $^
 
 # The behavioural study of the biquad: prints its figures, checks and misses

@@ -61,6 +61,12 @@ def build_biquad(args):
     return []
 
 
+def build_mo_ota(args):
+    from .circuits import mo_ota
+    block = mo_ota(outputs=args.outputs, ib=args.ib, name=args.name, pdk_root=args.pdk_root, pdk=args.pdk)
+    return block.write(args.out)
+
+
 def parser():
     top = argparse.ArgumentParser(prog="bhiquad", description="Matched analog tiles and blocks on SKY130.")
     commands = top.add_subparsers(dest="command", required=True)
@@ -120,6 +126,15 @@ def parser():
     biquad.add_argument("--pdk", default=None, help="kit name (default $PDK, else sky130A)")
     biquad.add_argument("--pdk-root", default=None, help="kit folder (default $PDK_ROOT)")
     biquad.set_defaults(run=build_biquad)
+
+    ota = blocks.add_parser("mo-ota", help="multi-output transconductor of pairs with current-source loads")
+    ota.add_argument("--outputs", default="+2,-2", help="non-inverting and inverting outputs, e.g. +2,-2")
+    ota.add_argument("--ib", default="20n", help="bias current into ib, A (each tail carries twice it)")
+    ota.add_argument("--name", default="mo_ota", help="cell and file name")
+    ota.add_argument("--out", default=".", help="output folder")
+    ota.add_argument("--pdk", default=None, help="kit name (default $PDK, else sky130A)")
+    ota.add_argument("--pdk-root", default=None, help="kit folder (default $PDK_ROOT)")
+    ota.set_defaults(run=build_mo_ota)
 
     check = commands.add_parser("check", help="run a layout rule of the project")
     rules = check.add_subparsers(dest="rule", required=True)

@@ -65,7 +65,8 @@ def unit_mos(layout, dev, w, l):
     for terminal, x in columns.items():
         cut_row(cell, "licon", x, RULES["licon.5c"], x + LICON, w - RULES["licon.5c"], LICON, RULES["licon.2"])
         draw(cell, "li", x, bottom, x + LICON, top)
-        cut_row(cell, "mcon", x, bottom, x + LICON, top, RULES["ct.1"], RULES["ct.2"])
+        inset = RULES["m1.4"]
+        cut_row(cell, "mcon", x, bottom + inset, x + LICON, top - inset, RULES["ct.1"], RULES["ct.2"])
         draw(cell, "met1", *terminals[terminal])
 
     # Gate head: poly contacts in the middle of the gate, under npc

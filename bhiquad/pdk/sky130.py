@@ -50,7 +50,9 @@ RULES = {
     "difftap.8": 0.18,    # nwell enclosure of p+ diff
     "difftap.9": 0.34,    # n+ diff to nwell spacing
     "difftap.10": 0.18,   # nwell enclosure of n+ tap
+    "difftap.11": 0.13,   # p+ tap to nwell spacing
     "nwell.1": 0.84,      # nwell width
+    "nwell.2a": 1.27,     # nwell spacing
     "poly.1a": 0.15,      # poly width
     "poly.2": 0.21,       # poly spacing
     "poly.4": 0.075,      # poly to diff spacing
@@ -67,6 +69,7 @@ RULES = {
     "npc.1": 0.27,        # npc width
     "nsd.5a": 0.125,      # implant enclosure of diff
     "nsd.1": 0.38,        # implant width and spacing
+    "nsd.2": 0.38,        # implant spacing
     "lvtn.4b": 0.18,      # lvtn enclosure of gate
     "li.1": 0.17,         # li width
     "li.3": 0.17,         # li spacing
@@ -75,6 +78,7 @@ RULES = {
     "ct.2": 0.19,         # mcon spacing
     "m1.1": 0.14,         # met1 width
     "m1.2": 0.14,         # met1 spacing
+    "m1.4": 0.03,         # met1 enclosure of mcon
     "m1.5": 0.06,         # met1 enclosure of mcon, one direction
     "via.1a": 0.15,       # via size
     "via.2": 0.17,        # via spacing
@@ -89,6 +93,7 @@ RULES = {
     "m3.1": 0.30,         # met3 width
     "m3.2": 0.30,         # met3 spacing
     "m3.3cd": 0.40,       # met3 spacing to met3 wider than 3 um
+    "m3.6": 0.24,         # met3 area, um2
     "via3.1": 0.20,       # via3 size
     "via3.2": 0.20,       # via3 spacing
     "via3.4": 0.06,       # met3 enclosure of via3

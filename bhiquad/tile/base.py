@@ -27,10 +27,16 @@ def check_kit(pdk_root=None, pdk=None):
         raise BadInput("--pdk-root", str(error)) from None
 
 
+# Names the leaf cells take; a tile of such a name would place itself
+UNIT_NAMES = re.compile(r"(?:nfet|pfet)_01v8_lvt_w.*|cap_mim.*", re.IGNORECASE)
+
+
 def check_name(name):
-    """A cell name must also be a SPICE subcircuit name and a file name."""
+    """A cell name must also be a SPICE subcircuit name and a file name, and no leaf cell's."""
     if not isinstance(name, str) or not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", name):
         raise BadInput("--name", f"{name!r} is not a cell name (letters, digits and _, not starting with a digit)")
+    if UNIT_NAMES.fullmatch(name):
+        raise BadInput("--name", f"{name!r} is the name a unit cell takes; choose another")
 
 
 def on_grid(value):

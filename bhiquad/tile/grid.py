@@ -4,11 +4,11 @@ from dataclasses import dataclass, field
 
 import klayout.db as db
 
-from ..leaf import draw, draw_box, layer_index, um_box, via_stack
+from ..leaf import cut_row, draw, draw_box, layer_index, um_box, via_stack
 from ..leaf.mos import END_CAP, HEAD, SOURCE_DRAIN, frame, unit_mos
 from ..leaf.ring import KINDS, WIDTH as RING_WIDTH, guard_ring, margin
 from ..pdk.sky130 import DBU, DEVICES, RULES, snap
-from .pattern import DUMMY, check_centroids
+from .pattern import DUMMY, check_centroids, group_positions
 
 # Spacing between units, track sizes and clearances, in um
 UNIT_GAP = 0.40
@@ -21,6 +21,14 @@ ROW_GAP = 0.40
 IMPLANT_GROW = 0.20
 RING_CLEAR = 0.60
 TERMINALS = ("d", "g", "s")
+
+# Tap strips between rows. Magic's LU.2 and LU.3 allow 15 um from diffusion to a tap, so a
+# tile with diffusion farther than LATCH_REACH from its ring gets a strip under every row
+# but the first. TAP_CLEAR keeps the strip's implant off the row's implant and lvtn.
+LATCH_REACH = 12.0
+TAP_CLEAR = 0.40
+TAP_GAP = 0.20
+TAP_PITCH = RING_WIDTH + TAP_CLEAR + TAP_GAP - ROW_GAP - END_CAP
 
 
 @dataclass
@@ -48,6 +56,8 @@ class Plan:
     ring: str
     units: list = field(default_factory=list)
     tracks: list = field(default_factory=list)   # per row: {net: centre y}
+    groups: dict = None  # group -> letters of one device; None keeps every letter apart
+    taps: bool = False   # a tap strip under every row but the first
 
     @property
     def model(self):
@@ -62,26 +72,51 @@ class Plan:
                     (snap(unit.x) + snap(self.l) // 2, snap(unit.y) + snap(self.w) // 2))
         return centres
 
+    def group_centres(self):
+        """Gate centres gathered per group, the units the centroid check compares."""
+        return group_positions(self.gate_centres(), self.groups)
+
 
 def unit_names(rows):
-    """Stable names: a device's units are numbered in slot order, dummies apart."""
+    """Stable names: a device's units are numbered in slot order, dummies apart.
+
+    SPICE folds case, so a lower-case letter's units are named a_1, a_2 ... to keep them
+    apart from A1, A2 ...
+    """
     counters = {}
     names = []
     for row in rows:
         for letter in row:
-            key = "dummy" if letter == DUMMY else letter
+            if letter == DUMMY:
+                key = "dummy"
+            else:
+                key = letter if letter.isupper() else f"{letter}_"
             counters[key] = counters.get(key, 0) + 1
             names.append((f"{key}{counters[key]}", counters[key]))
     return names
 
 
-def place(cell, dev, w, l, rows, nets, rail, ports, ring):
+def place(cell, dev, w, l, rows, nets, rail, ports, ring, groups=None):
     """Plan a tile. nets maps each device letter to its terminal nets; dummies go to the rail.
 
     Every row gets the same pitch, taken from the row with the most tracks, so the drawn
-    slots form a regular grid and a pattern's centroids carry over to the drawing.
+    slots form a regular grid and a pattern's centroids carry over to the drawing. With
+    groups, the centroids are compared per group of letters instead of per letter.
     """
-    plan = Plan(cell=cell, dev=dev, w=w, l=l, rows=rows, ports=ports, rail=rail, ring=ring)
+    plan = lay_out(Plan(cell=cell, dev=dev, w=w, l=l, rows=rows, ports=ports, rail=rail, ring=ring,
+                        groups=groups), nets)
+
+    # Redo a tile that is too large for its ring alone with tap strips
+    if tap_reach(plan) > LATCH_REACH:
+        plan = lay_out(Plan(cell=cell, dev=dev, w=w, l=l, rows=rows, ports=ports, rail=rail, ring=ring,
+                            groups=groups, taps=True), nets)
+    check_centroids(plan.group_centres())
+    return plan
+
+
+def lay_out(plan, nets):
+    """Fill an empty plan's units and tracks."""
+    rows, rail, ports, w, l = plan.rows, plan.rail, plan.ports, plan.w, plan.l
     pitch_x = l + 2 * SOURCE_DRAIN + UNIT_GAP
 
     # Nets of every slot, and the track order of every row
@@ -95,6 +130,8 @@ def place(cell, dev, w, l, rows, nets, rail, ports, ring):
         slots.append(row_slots)
     band = w + HEAD + BAND_GAP + TRACK_WIDTH / 2
     pitch_y = band + (max(len(order) for order in orders) - 1) * TRACK_PITCH + TRACK_WIDTH / 2 + ROW_GAP + END_CAP
+    if plan.taps:
+        pitch_y += TAP_PITCH
 
     # Units and tracks, row by row
     names = iter(unit_names(rows))
@@ -105,8 +142,52 @@ def place(cell, dev, w, l, rows, nets, rail, ports, ring):
             plan.units.append(Unit(name, letter, row_index, column, column * pitch_x, y,
                                    slots[row_index][column], index))
         plan.tracks.append({net: y + band + index * TRACK_PITCH for index, net in enumerate(orders[row_index])})
-    check_centroids(plan.gate_centres())
     return plan
+
+
+def ring_inner(plan):
+    """Inner edge of the ring's tap around units, tracks and strap columns, in um."""
+    left = min(unit.x for unit in plan.units) - SOURCE_DRAIN
+    right = max(unit.x for unit in plan.units) + plan.l + SOURCE_DRAIN
+    top_y = max(centre for tracks in plan.tracks for centre in tracks.values()) + TRACK_WIDTH / 2
+    return (left - RING_CLEAR, -END_CAP - RING_CLEAR, right + RING_CLEAR + len(straps(plan)) * STRAP_PITCH,
+            top_y + RING_CLEAR)
+
+
+def tap_strips(plan):
+    """Bottom and top of every tap strip, in um; a strip spans the ring's inner width."""
+    if not plan.taps:
+        return []
+    spans = []
+    for row_index in range(1, len(plan.rows)):
+        top = min(unit.y for unit in plan.units if unit.row == row_index) - TAP_CLEAR
+        spans.append((top - RING_WIDTH, top))
+    return spans
+
+
+def tap_reach(plan):
+    """Largest distance from any unit's diffusion to the ring's tap or a strip, in um.
+
+    The ring's sides and the strips are straight, so the distance from a point is the least
+    of its distances in x and in y, and each axis can be taken apart: the deepest point of a
+    diffusion lies nearest the middle between the taps on either side of it.
+    """
+    x0, y0, x1, y1 = ring_inner(plan)
+    strips = tap_strips(plan)
+    floors = [y0] + [top for _, top in strips]
+    ceilings = [y1] + [bottom for bottom, _ in strips]
+
+    def deepest(low, high, inner_low, inner_high):
+        point = min(max((inner_low + inner_high) / 2, low), high)
+        return min(point - inner_low, inner_high - point)
+
+    reach = 0.0
+    for unit in plan.units:
+        below = max(floor for floor in floors if floor <= unit.y)
+        above = min(ceiling for ceiling in ceilings if ceiling >= unit.y + plan.w)
+        reach = max(reach, min(deepest(unit.x - SOURCE_DRAIN, unit.x + plan.l + SOURCE_DRAIN, x0, x1),
+                               deepest(unit.y, unit.y + plan.w, below, above)))
+    return reach
 
 
 def straps(plan):
@@ -159,12 +240,22 @@ def draw_plan(plan):
         draw(top, "lvtn", left - grow, y - END_CAP - grow, right + grow, y + plan.w + HEAD + grow)
 
     # Ring around units and tracks
-    top_y = max(centre for tracks in plan.tracks for centre in tracks.values()) + TRACK_WIDTH / 2
     joined = straps(plan)
     columns = {net: right + RING_CLEAR + index * STRAP_PITCH for index, net in enumerate(joined)}
-    inner = (left - RING_CLEAR, -END_CAP - RING_CLEAR, right + RING_CLEAR + len(joined) * STRAP_PITCH,
-             top_y + RING_CLEAR)
+    inner = ring_inner(plan)
     ring, outline = guard_ring(top, plan.ring, *inner)
+
+    # Tap strips under the upper rows, merged with the ring's sides
+    enclosure = RULES["licon.7"]
+    grow = RULES["nsd.5a"]
+    for y0, y1 in tap_strips(plan):
+        for name in ("tap", "li", "met1"):
+            draw(top, name, inner[0] - RING_WIDTH, y0, inner[2] + RING_WIDTH, y1)
+        cuts = (inner[0] + enclosure, y0 + enclosure, inner[2] - enclosure, y1 - enclosure)
+        cut_row(top, "licon", *cuts, RULES["licon.1"], RULES["licon.2"])
+        cut_row(top, "mcon", *cuts, RULES["ct.1"], RULES["ct.2"])
+        draw(top, KINDS[plan.ring]["implant"], inner[0] - RING_WIDTH - grow, y0 - grow,
+             inner[2] + RING_WIDTH + grow, y1 + grow)
 
     # Tracks: the rail reaches the ring on both sides, the others span their straps
     pins = {}

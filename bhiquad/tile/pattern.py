@@ -9,6 +9,7 @@ from ..errors import BadInput
 
 DUMMY = "."
 LETTERS = string.ascii_uppercase
+ARRAY_LETTERS = string.ascii_uppercase + string.ascii_lowercase
 MAX_UNITS = 64
 
 
@@ -36,8 +37,12 @@ def ratio_row(terms):
     return half + half[::-1]
 
 
-def parse_pattern(text):
-    """Split 'ABBA/BAAB' into rows and check the letters; raise BadInput on a bad pattern."""
+def parse_pattern(text, letters=LETTERS, in_order=True):
+    """Split 'ABBA/BAAB' into rows and check the letters; raise BadInput on a bad pattern.
+
+    The tiles with fixed roles take upper-case letters in order from A. An array names its
+    devices itself, so it passes ARRAY_LETTERS and in_order=False.
+    """
     if not isinstance(text, str) or not text.strip():
         raise BadInput("--pattern", "the pattern is empty")
     rows = text.strip().split("/")
@@ -46,11 +51,14 @@ def parse_pattern(text):
     if len({len(row) for row in rows}) != 1:
         raise BadInput("--pattern", f"the rows of {text!r} are not all of one length")
     used = sorted(set("".join(rows)) - {DUMMY})
-    bad = [char for char in used if char not in LETTERS]
+    bad = [char for char in used if char not in letters]
     if bad:
-        raise BadInput("--pattern", f"{text!r} holds {bad[0]!r}; use A, B, C ... and '.' for a dummy")
+        allowed = "A, B, C ..." if letters == LETTERS else "A to Z, a to z"
+        raise BadInput("--pattern", f"{text!r} holds {bad[0]!r}; use {allowed} and '.' for a dummy")
     if not used:
         raise BadInput("--pattern", f"{text!r} has no device")
+    if not in_order:
+        return rows
     expected = list(LETTERS[:len(used)])
     if used != expected:
         missing = sorted(set(expected) - set(used))[0]
@@ -104,6 +112,15 @@ def check_centroids(positions, tolerance=1, argument="--pattern"):
         listed = ", ".join(f"{letter} at ({float(x):.1f}, {float(y):.1f})" for letter, (x, y) in sorted(found.items()))
         raise BadInput(argument, f"centroids do not coincide ({spread:.1f} dbu apart): {listed}")
     return spread
+
+
+def group_positions(positions, groups):
+    """Merge the positions of {letter: points} into {group: points}; a letter in no group is its own."""
+    owner = {letter: group for group, letters in (groups or {}).items() for letter in letters}
+    merged = {}
+    for letter, points in positions.items():
+        merged.setdefault(owner.get(letter, letter), []).extend(points)
+    return merged
 
 
 def grid_positions(rows, pitch_x=1000, pitch_y=1000):

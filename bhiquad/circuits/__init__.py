@@ -1,0 +1,5 @@
+# Blocks assembled from tiles
+
+from .mo_ota import mo_ota
+
+__all__ = ["mo_ota"]
