@@ -697,3 +697,21 @@ def report(result):
     lines.append("checks:")
     lines += [f"  {check.line()}" for check in result.checks]
     return "\n".join(lines) + "\n"
+
+
+def output_gm(ib, corner="tt", temp=27.0, sizes=None, pdk_root=None, pdk=None, runner=run_ngspice):
+    """The predicted transconductance of one output of a pair whose tail is 2 ib, and the n it
+    rests on: ib/(2 n Ut) times the tail copy's gain, from an operating point at the corner."""
+    sizes = sizes or Sizes()
+    current = parse_quantity(ib, "--ib", "A", prefixed=True)
+    try:
+        header = model_header(corner, pdk_root, pdk)
+    except ValueError as error:
+        raise BadInput("--pdk-root", str(error)) from None
+    ut = thermal_voltage(temp)
+    deck, needed = point_deck(sizes, {"main": current, "q": current, "ibias": current}, header, temp)
+    point = positive(runner(deck, needed),
+                     [name for name in needed if not name.endswith("_cdd") and not name.startswith("room_")])
+    n = point["pmain_id"] / (point["pmain_gm"] * ut)
+    copy = point["tail_i"] / (2 * current)
+    return copy * 2 * current / (4 * n * ut), n
