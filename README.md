@@ -109,6 +109,18 @@ um. The command exits with 0 when every file passes, 1 when a tile fails and 2 w
 missing or can't be read. A file without a transistor, or with other than one top cell, fails. The
 document *Guard-ring rule* describes how devices and rings are found and what the rule leaves out.
 
+## Transconductor bank
+
+    bhiquad build mo-ota --outputs +2,-2 --ib 20n
+
+writes mo_ota.gds, mo_ota.spice and mo_ota.lef: a bank of nfet pairs whose drains reach the
+outputs through nfet cascodes, with cascoded pfet loads of half the tail, every tail a 1:2 copy of
+one shared nfet diode fed by `ib`. Each output's gm is ib/(2 n Ut). `--outputs` gives the counts of
+non-inverting and inverting outputs (`+1`, `+1,-2`, `+3,-0`); a drain that no output uses goes to
+`vcm`. The ports are `vdd vss vcm vcn vcp ib inp inn outp1.. outn1..`, where `vcn` and `vcp` are the
+cascodes' gate biases. It is assembled only from the project's tiles (array, pair), stacked with a
+routing channel beside them. From Python, `bhiquad.circuits.mo_ota(outputs="+2,-2", ib="20n")`.
+
 ## Sizing the biquad
 
     bhiquad build biquad --f0 5k --c 5p --qbias 20n --inputs 3 --dry-run
