@@ -6,6 +6,11 @@ machine. Renew a row whenever a bench or a cell of its configuration changes.
 | configuration | cells | benches | wall time (s) | run |
 |---|---|---|---|---|
 | `signoff/tiles.toml` | `mirror_pfet`, `mirror_nfet`, `pair_nfet`, `pair_pfet`, `caps_8p8` | `mirror`, `caps_ratio` (3 corners), `pair` (3 corners and 200 mismatch samples at tt) | 45.0 | `taskset -c 0,1 signoff run signoff/tiles.toml` |
+| `signoff/mo_ota.toml` | `mo_ota` | `dc` with its post script (5 corners at 3 biases and 3 temperatures, and 40 mismatch samples at tt) | 199.3 | `taskset -c 0,1 signoff run signoff/mo_ota.toml` |
 
 The mirror tiles alone took 4.9 s before the pair and the array were added. The pair's 200 mismatch
 samples take most of the present time.
+
+The transconductor bank's time goes almost wholly to its 85 runs of the deck, about 2.5 s each,
+and their post script, about 0.5 s each, which runs the sizing's operating point for the
+prediction. The mo_ota run was timed while other runs shared the machine.
