@@ -1,6 +1,6 @@
 * Transconductor bank DC figures
 .param ib=11n
-.param vcm=0.6
+.param vcm=0.7
 
 * Feed the supplies and the bias current
 Vdd vdd 0 {vdd}

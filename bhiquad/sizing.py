@@ -15,7 +15,7 @@ from .pdk.sky130 import DEVICES, model_header
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 VDD = 1.2
-VCM = 0.6
+VCM = 0.7
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 TEMPERATURES = (-20.0, 27.0, 85.0)
 

@@ -136,7 +136,7 @@ part is built.
        (a weak-inversion translinear loop), and a project row holds Q at a fixed Q bias over the
        tuning sweep. This changes the plan's Q OTA, so it gets its own design review when it is
        drawn.
-     - Not yet: pending rows ``mo_ota:*`` and ``biquad:spec:*``.
+     - Not yet: the Q transconductor is part of the biquad, pending row ``biquad:spec:*``.
    * - S3
      - At fs, 85 C a W/L = 0.1 pfet leaks 243 pA at Vgs = 0, 19 times one side of the plan's
        servo at 1 kHz (12.6 pA). Its diode sits at 1.7 mV and copies 20 times its input.
@@ -179,7 +179,7 @@ limits and the change. The decks are in ``benches/review_change1`` (``run.sh all
      - The alternating loop with a shared raised source, ibias and iref on grounded diodes and a
        pfet turn-around of the output (halving 1.2 to 2.8 %, Q over tuning 3.3 to 6.8 %).
      - Not yet: the loop's sizing (weak inversion at 48 nA against 4 Ut at 1.5 nA) is open, in
-       pending row ``mo_ota:*``.
+       pending row ``biquad:spec:*``.
    * - C1-2
      - The input device's gate-drain capacitance (about 75 fF at 64 um2) keeps the loop's excess
        phase at 0.019 to 0.025 rad at 5 kHz, which breaks the halving row, and a sizing model of

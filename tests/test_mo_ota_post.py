@@ -178,9 +178,9 @@ def test_error_is_measured_over_predicted(measured, predicted, expected):
 STAND_IN = """.subckt mo_ota vdd vss vcm vcn vcp ib inp inn outp1 outp2 outn1 outn2
 Vsource s1 vss 0.3
 Vreference vdd x {drop}
-Vdrain da1 vss 0.45
+Vdrain da1 vss 0.55
 Vload la1 vss 1.0
-Vmid mid vss 0.6
+Vmid mid vss 0.7
 Rbias ib vss {bias_ohm}
 Bp1 vss outp1 I = {offset} + {amp[0]} * tanh((v(inp) - v(inn)) / {width[0]})
 Bp2 vss outp2 I = {offset} + {amp[1]} * tanh((v(inp) - v(inn)) / {width[1]})

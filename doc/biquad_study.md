@@ -15,7 +15,7 @@ I tanh(V/(2 n Ut)), so its gm is I/(2 n Ut) and its largest current is I. The mo
 | quantity | value |
 |---|---|
 | slope factor n, temperature | 1.3, 27 C (Ut = 25.87 mV, 2 n Ut = 67.25 mV) |
-| VDD, VCM | 1.2 V, 0.6 V |
+| VDD, VCM | 1.2 V, 0.6 V (the transistor design uses 0.7 V; in this model VCM only sets the rail margins) |
 | C1 = C2 = C3, servo capacitor Cs | 5 pF each |
 | g1 = g2 = g | 2 pi f0 C (157.1 nS at 5 kHz) |
 | ibias | 2 n Ut g (10.56 nA at 5 kHz), the limit of every OTA1 and OTA2 output |

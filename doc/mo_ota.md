@@ -17,7 +17,7 @@ taken from the node. A drain of gate B gives a non-inverting output (`outp`).
 |---|---|---|
 | `vdd` | supply | 1.2 V, pfet loads, their cascodes and their n-well |
 | `vss` | supply | ground, nfet body and guard rings |
-| `vcm` | input | common mode of 0.6 V, on the replicas' gates and any unused drain |
+| `vcm` | input | common mode of 0.7 V, on the replicas' gates and any unused drain |
 | `vcn` | input | gate bias of the nfet cascodes |
 | `vcp` | input | gate bias of the pfet cascodes |
 | `ib` | input | bias current into the shared diode (gate and replica drain) |
@@ -58,11 +58,11 @@ held at VCM by 0 V sources that read their currents.
 | condition | value |
 |---|---|
 | bias | `ib` from VDD into the `ib` port |
-| common mode | 0.6 V on `vcm` |
+| common mode | 0.7 V on `vcm` |
 | inputs | inp = VCM + vd/2, inn = VCM - vd/2 |
 | `vcn` | a diode of two nfet units (0.5/1) at ib, its source held 0.15 V above v(xdut.s1) |
 | `vcp` | a diode of two pfet units (0.5/1) at ib, its source at VDD - 0.2 V |
-| outputs | 0.6 V through 0 V sources |
+| outputs | 0.7 V through 0 V sources |
 
 Each cascode bias comes from a kit device of the cascode's own size at the cascode's current, so it
 follows corner, temperature and body effect. The nfet diode's source is set from an operating point
@@ -123,33 +123,36 @@ outp1, and the other outputs' figures are printed beside it.
 
 ## Results
 
-The figures below come from `taskset -c 0,1 signoff run signoff/mo_ota.toml`, on the extracted
-netlist. It passed drc, lvs, pex, lef and rebuilt, met six rows and missed `gout`, which is
-pending. Each cell gives the least and the greatest value over the nine points of ib and
-temperature at that corner, and over the four outputs where the figure has one line per output.
+The figures below come from `signoff run signoff/mo_ota.toml` with VCM at 0.7 V, on the extracted
+netlist. It passed drc, lvs, pex, lef and rebuilt and met all seven rows. Each cell gives the least
+and the greatest value over the nine points of ib and temperature at that corner, and over the four
+outputs where the figure has one line per output (from the run's `spec/values.csv`).
 
 | figure | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| `gm_err_pct` (%) | -2.51 to 1.00 | -2.55 to 0.18 | -2.46 to 1.88 | -2.41 to 2.33 | -2.63 to -0.18 |
-| `gm_spread_pct` (%) | 2.0e-5 to 5.9e-4 | 2.0e-5 to 5.3e-4 | 2.3e-5 to 4.4e-4 | 2.6e-5 to 4.4e-4 | 1.8e-5 to 5.9e-4 |
-| `offset_pct` (%) | 0.08 to 0.17 | 0.02 to 0.11 | 0.13 to 0.33 | -0.04 to 0.06 | 0.21 to 1.16 |
-| `gout_pct` (%) | 0.046 to 0.244 | 0.044 to 0.150 | 0.048 to **0.416** | 0.048 to **0.507** | 0.044 to 0.166 |
-| `linear_mv` (mV) | 5.4 to 8.0 | 5.4 to 8.0 | 5.4 to 8.0 | 5.4 to 8.0 | 5.4 to 8.0 |
-| `drive_ut` (Ut) | 6.88 to 18.3 | 7.51 to 19.2 | 6.25 to 17.4 | 6.01 to 17.1 | 5.92 to 19.5 |
-| `drive_ib_ut` (Ut) | 6.88 to 18.3 | 7.51 to 19.2 | 6.25 to 17.4 | 6.01 to 17.1 | 7.75 to 19.5 |
-| `drive_x_ut` (Ut) | 10.5 to 31.7 | 13.2 to 35.4 | 7.85 to 28.1 | 15.0 to 37.7 | 5.92 to 25.7 |
-| `ncascode_room_ut` (Ut) | 2.11 to 10.7 | 2.63 to 11.5 | 1.63 to 9.90 | 1.46 to 9.57 | 2.84 to 11.8 |
-| `full_scale_pct` (%) | 85.9 to 96.5 | 85.5 to 96.5 | 86.5 to 96.8 | 86.4 to 97.1 | 85.6 to 96.3 |
+| `gm_err_pct` (%) | -2.35 to 2.65 | -2.42 to 1.86 | -2.26 to 3.49 | -2.24 to 3.92 | -2.46 to 1.49 |
+| `gm_spread_pct` (%) | 3.1e-5 to 8.2e-4 | 1.8e-5 to 5.6e-4 | 4.0e-5 to 6.8e-4 | 4.4e-5 to 1.1e-3 | 3.8e-5 to 7.9e-4 |
+| `offset_pct` (%) | -0.04 to 0.08 | -0.11 to 0.06 | 0.03 to 0.25 | -0.21 to -0.02 | 0.10 to 1.10 |
+| `gout_pct` (%) | 0.047 to 0.188 | 0.045 to 0.168 | 0.049 to 0.260 | 0.048 to 0.319 | 0.046 to 0.192 |
+| `linear_mv` (mV) | 5.4 to 7.9 | 5.4 to 7.9 | 5.4 to 7.9 | 5.4 to 7.9 | 5.4 to 7.9 |
+| `drive_ut` (Ut) | 6.88 to 18.3 | 7.51 to 19.2 | 6.25 to 17.4 | 6.01 to 17.0 | 5.96 to 19.5 |
 
 The least gate drive at every corner, the greatest offset and the greatest conductance all fall
-at 2 nA and 85 C. The linear range is least at -20 C and 2 nA, where n Ut is smallest, and the same
-at every corner, as a weak-inversion pair should be. Without mismatch the four outputs agree to
-under 0.001 %, so any spread of gm comes from mismatch. The greatest systematic offset, 1.16 % at
-fs, 2 nA, 85 C, comes where the load reference has its least gate drive (5.9 Ut).
+at 2 nA and 85 C. The output conductance at sf, 2 nA, 85 C (0.319 %) is the row nearest its limit
+(0.35 %), because the nfet cascode has the least room there. The linear range is least at -20 C
+and 2 nA, where n Ut is smallest, and the same at every corner, as a weak-inversion pair should be.
+Without mismatch the four outputs agree to about 0.001 %, so any spread of gm comes from mismatch.
+The greatest systematic offset, 1.10 % at fs, 2 nA, 85 C, comes where the load reference has its
+least gate drive.
 
-The `matching` row read a sigma of 2.61 % of ib on outp1 over the 40 samples (limit 3.9 %), with a
-mean of 0.23 %. The same samples gave 2.49 % (outp2), 2.65 % (outn1) and 3.10 % (outn2), all
-within two standard errors of the hand estimate.
+The `matching` row read a sigma of 2.64 % of ib on outp1 over the 40 samples (limit 3.9 %).
+
+An earlier run with VCM at 0.6 V (`taskset -c 0,1 signoff run signoff/mo_ota.toml`, 199.3 s) missed
+`gout` at sf and ff, 2 nA, 85 C, with 0.507 % and 0.416 %. There the pair's source rises as the
+input device's Vgs falls at high temperature and low current, and with its drain 0.15 V above the
+source the nfet cascode kept only 1.5 to 1.6 Ut below the output, so its gain collapsed. VCM was
+raised to 0.7 V for the whole design (Changes to the plan, VCM), which gives the cascode 0.1 V
+more. The other rows moved by a few tenths of a percent between the two runs.
 
 ### gm against the hand calculation
 
@@ -170,20 +173,14 @@ points where the nfet cascode has the least room.
 
 ## Misses
 
-The `gout` row is missed at sf and ff, 2 nA, 85 C, with 0.507 % and 0.416 % of gm on every output
-against 0.35 %. It is listed in `signoff/pending` as `mo_ota:spec:gout`. The cause is the nfet
-cascode's room. The pair's source rises as the input device's Vgs falls at high temperature and low
-current, and with the drain 0.15 V above the source, the cascode is left with 45 to 50 mV (1.5 to
-1.6 Ut) below the output at VCM. The cascode is then near its linear region and its gain collapses.
-The conductance is greatest where the room is least. At 11 nA, 85 C the room is 3.0 to 4.5 Ut
-and the conductance 0.10 to 0.15 %. Note that the sizing holds 4 Ut of cascode room at its design
-point only, while this bench reads under 4 Ut at 85 C at every corner for 2 nA, and at tt, ff
-and sf for 11 nA.
+None of the rows is missed. Note that the sizing holds 4 Ut of cascode room at its design point
+only, so the low-bias, hot corners are held by this bench's `gout` row, which has 9 % to spare at
+sf, 2 nA, 85 C.
 
 ## Run time
 
-`taskset -c 0,1 signoff run signoff/mo_ota.toml` took 199.3 s of wall time, with other runs
-sharing the machine. An ngspice run of the deck takes about 2.5 s and the post script about 0.5 s.
+`taskset -c 0,1 signoff run signoff/mo_ota.toml` took 199.3 s of wall time at VCM = 0.6 V, with
+other runs sharing the machine; the clean-clone CI run records the present time. An ngspice run of the deck takes about 2.5 s and the post script about 0.5 s.
 
 ## Not run
 

@@ -99,3 +99,11 @@ in the design review table. The change now reads as follows where they touched i
   the table above has them, which keeps the redundant state's pole at zero and leaves it to the
   servo. Outputs from separate pairs would push it into the right half plane in half of the
   mismatch samples.
+
+### VCM
+
+The bank of Change 1 puts the input device, its nfet cascode and the output between the pair's
+source and VCM. At VCM = 0.6 V the cascode kept only 1.5 Ut at 2 nA and 85 C, and the output
+conductance missed its limit at sf and ff, so VCM is 0.7 V, which leaves 0.5 V to the pfet load
+and its cascode. The behavioural study's model keeps 0.6 V; in that ideal model VCM only sets how
+far the rails are, and its rail margins are the only figures that would move.

@@ -64,23 +64,23 @@ A sizing that fails any check is refused with the check's name.
 
 ## The demo point
 
-`bhiquad build biquad --f0 5k --c 5p --qbias 20n --inputs 3 --dry-run` printed:
+`bhiquad build biquad --f0 5k --c 5p --qbias 20n --inputs 3 --dry-run` printed, with VCM at 0.7 V:
 
 | figure | value |
 |---|---|
-| g | 161.4 nS |
-| ibias | 10.43 nA (n1 = 1.249) |
-| Q tail | 10.43 nA (n3 = 1.229) |
+| g | 161.3 nS |
+| ibias | 10.37 nA (n1 = 1.242) |
+| Q tail | 10.37 nA (n3 = 1.222) |
 | Q ideal, Q with losses | 1.968, 1.993 |
 | f0 with losses | 4997.7 Hz |
 | loop excess phase at f0 | 0.0064 rad |
-| largest node conductance over g | 9.6e-4 (node 1) |
-| largest real part of any pole over 2 pi f0 | -0.00104 (the servo's slow pole) |
-| sigma(f0)/f0 | 1.67 % |
+| largest node conductance over g | 1.0e-3 (node 1) |
+| largest real part of any pole over 2 pi f0 | -0.00103 (the servo's slow pole) |
+| sigma(f0)/f0 | 1.68 % |
 | node DC sigma | 2.36 mV (4 sigma 9.4 mV) |
-| least cascode room | 5.48 Ut (nfet cascode of the Q pair) |
-| area and supply estimates | 30,800 um2, 227 nA |
-| least gate drive | 5.09 Ut (Q load reference, fs, 85 C) |
+| least cascode room | 6.06 Ut (nfet cascode of the Q pair) |
+| area and supply estimates | 30,800 um2, 226 nA |
+| least gate drive | 5.08 Ut (Q load reference, fs, 85 C) |
 
 Every check passed. The devices are listed below.
 
@@ -108,3 +108,12 @@ Note that the sizing refuses f0 = 1 kHz as a nominal point: the Q sweep down fro
 Q load reference at 2.0 Ut (fs, 85 C). The translinear loop's devices are a first choice; the
 design review of Change 1 found that they must be in weak inversion at 48 nA and keep 4 Ut at
 1.5 nA, which this size does not prove (finding C1-1).
+
+## Common-mode voltage
+
+The integrator nodes and the outputs sit at VCM = 0.7 V. At 0.6 V the transconductor bank's nfet
+cascode kept only 1.5 Ut of room at 2 nA and 85 C (sf and ff), and its output conductance read
+0.51 % of gm against the 0.35 % limit (`signoff sim signoff/mo_ota.toml dc --corner sf --at temp=85
+--at ib=2n`); at 0.7 V the same point reads 0.32 %. The pfet side keeps 0.5 V for its load and
+cascode. Note that the `headroom` check runs at the design point only, so the sweeps' low-bias,
+hot corners are checked by the bank's own rows, not by the sizing.
