@@ -31,8 +31,9 @@ test or run yet stays in ``signoff/pending`` as ``review:Rn``.
      - Cascoded or long outputs (copy gain within 2 %, node conductance under 0.7 % of g) and a
        sizing model with losses and copy gains read from ``.op``.
      - Partly: the sizing module's ``conductance`` and ``copy_gain`` checks
-       (``tests/test_sizing.py``), with the node conductance at 0.16 % of g at the demo point. The
-       transconductors and the Q sweep are not built. The mirror tile's own row shows the effect it
+       (``tests/test_sizing.py``), and the transconductor bank's rows ``gout`` (at most 0.35 % of
+       gm per output, met with 0.319 % at worst) and ``gm_spread`` (2 %) over five corners, three
+       temperatures and 2 to 22 nA (``signoff run signoff/mo_ota.toml``). The Q sweep is not built. The mirror tile's own row shows the effect it
        guards against (7 to 14 % copy error at L = 2 um, ``signoff run signoff/tiles.toml``).
    * - R3
      - A passive tie for the floating integrator state needs about 150 nS to hold 20 mV against
@@ -62,7 +63,8 @@ test or run yet stays in ``signoff/pending`` as ``review:Rn``.
      - pfet loads and copies with W/L of 0.1 or less, and a sizing check of 4 Ut of gate drive on
        every diode at the lowest bias.
      - Partly: the sizing's ``gate_drive_*`` checks over five corners and three temperatures, and
-       their tests. Waits for transistors: the Q sweep at fs and ff 85 C.
+       the bank's ``drive`` row (at least 4 Ut at 2 nA, 85 C at every corner; 5.96 Ut at worst).
+       Waits for the biquad: the Q sweep at fs and ff 85 C.
    * - R7
      - OTA2 and OTA3 clip at 0.2 Ib below f0 (THD 7.3 % LP, 5.8 % BR, 48 % AP, behavioural).
      - medium
@@ -81,7 +83,8 @@ test or run yet stays in ``signoff/pending`` as ``review:Rn``.
      - 864 units of W = L = 2 um put the biquad's benches at 80 to 100 minutes on two cores.
      - high
      - Few large units, one trim per condition, short transients, a table of measured run times.
-     - Not yet for the biquad. The tiles' run time is recorded in ``doc/run_times.md``.
+     - Partly: the transconductor bank extracts to 122 transistors, dummies included, and the
+       run times of the tiles and the bank are in ``doc/run_times.md``. Not yet for the biquad.
    * - R10
      - With pfet output copies and a pfet turn-around in the bias path, sigma(f0) is 5.9 % at
        50 um2 per device.

@@ -246,3 +246,6 @@ constant coefficient (`test_node_offset_counts_the_q_tail_diode`, `test_pole_fig
 With the first fix the node comparison reads 2.360 mV from the sizing against 2.117 mV from the
 60-sample run (ratio 0.897, inside the factor of 1.3), from `build/venv/bin/python
 benches/sizing_compare.py` after that commit.
+
+The figures above were made with VCM at 0.6 V. VCM is now 0.7 V (Changes to the plan, VCM); the
+comparisons still pass in the test suite, whose run prints the present figures.
