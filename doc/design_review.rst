@@ -84,7 +84,7 @@ test or run yet stays in ``signoff/pending`` as ``review:Rn``.
      - high
      - Few large units, one trim per condition, short transients, a table of measured run times.
      - Partly: the transconductor bank extracts to 122 transistors, dummies included, and the
-       run times of the tiles and the bank are in ``doc/run_times.md``. Not yet for the biquad.
+       run times of the tiles and the bank are in *Sign-off run times*. Not yet for the biquad.
    * - R10
      - With pfet output copies and a pfet turn-around in the bias path, sigma(f0) is 5.9 % at
        50 um2 per device.
@@ -107,7 +107,7 @@ Second review
 
 A second reading of the plan raised four cases. Each was run on the shortest bench that shows it
 (``python3 benches/review/run_review.py``, about 20 s, decks in ``benches/review``), and all four
-held. The runs and their figures are in ``doc/second_review.md``. None of the parts they concern is
+held. The runs and their figures are in *Second review of the biquad plan*. None of the parts they concern is
 built yet, so each rule below is written into the pending row of that part and is checked when the
 part is built.
 

@@ -41,7 +41,7 @@ netlists at 27 C, and all three outputs of each cell gave the same figure.
 | `mirror_pfet` (%) | 10.29 | 7.16 | 14.31 |
 | `mirror_nfet` (%) | 11.99 | 11.03 | 12.96 |
 
-`doc/mirror_copy_gain.md` compares the tt figures with a hand calculation from one unit's DIBL
+The note *Mirror copy gain by hand* compares the tt figures with a hand calculation from one unit's DIBL
 slope. Note that a copy error of this size is what an output of the biquad's OTAs must not have,
 which is why their outputs are cascoded or long (finding R2 of the design review).
 
