@@ -67,6 +67,15 @@ def build_mo_ota(args):
     return block.write(args.out)
 
 
+def output_options(command, name=None):
+    """The cell name, output folder and kit options that every drawing command takes."""
+    if name is not None:
+        command.add_argument("--name", default=name, help="cell and file name")
+    command.add_argument("--out", default=".", help="output folder")
+    command.add_argument("--pdk", default=None, help="kit name (default $PDK, else sky130A)")
+    command.add_argument("--pdk-root", default=None, help="kit folder (default $PDK_ROOT)")
+
+
 def parser():
     top = argparse.ArgumentParser(prog="bhiquad", description="Matched analog tiles and blocks on SKY130.")
     commands = top.add_subparsers(dest="command", required=True)
@@ -82,10 +91,7 @@ def parser():
     shape.add_argument("--pattern", help="one common-centroid row, e.g. ABBA")
     mirror.add_argument("--dummies", type=int, default=1, help="dummy columns at each end")
     mirror.add_argument("--ring", help="guard ring: psub (nfet) or nwell (pfet)")
-    mirror.add_argument("--name", default="mirror", help="cell and file name")
-    mirror.add_argument("--out", default=".", help="output folder")
-    mirror.add_argument("--pdk", default=None, help="kit name (default $PDK, else sky130A)")
-    mirror.add_argument("--pdk-root", default=None, help="kit folder (default $PDK_ROOT)")
+    output_options(mirror, "mirror")
     mirror.set_defaults(run=tile_mirror)
 
     pair = kinds.add_parser("pair", help="differential pair: A and B share the source")
@@ -95,10 +101,7 @@ def parser():
     pair.add_argument("--pattern", default="ABBA/BAAB", help="common-centroid rows, e.g. ABBA/BAAB")
     pair.add_argument("--dummies", type=int, default=1, help="dummy rows and columns at each side")
     pair.add_argument("--ring", help="guard ring: psub (nfet) or nwell (pfet)")
-    pair.add_argument("--name", default="pair", help="cell and file name")
-    pair.add_argument("--out", default=".", help="output folder")
-    pair.add_argument("--pdk", default=None, help="kit name (default $PDK, else sky130A)")
-    pair.add_argument("--pdk-root", default=None, help="kit folder (default $PDK_ROOT)")
+    output_options(pair, "pair")
     pair.set_defaults(run=tile_pair)
 
     caps = kinds.add_parser("caps", help="grounded MIM capacitors: A, B ... are c1, c2 ..., bottom plates on vss")
@@ -107,10 +110,7 @@ def parser():
     caps.add_argument("--centroid", action=argparse.BooleanOptionalAction, default=True,
                       help="give every capacitor its centroid at the array centre (default)")
     caps.add_argument("--dummies", type=int, default=1, help="rings of dummy units around the array")
-    caps.add_argument("--name", default="caps", help="cell and file name")
-    caps.add_argument("--out", default=".", help="output folder")
-    caps.add_argument("--pdk", default=None, help="kit name (default $PDK, else sky130A)")
-    caps.add_argument("--pdk-root", default=None, help="kit folder (default $PDK_ROOT)")
+    output_options(caps, "caps")
     caps.set_defaults(run=tile_caps)
 
     build = commands.add_parser("build", help="size and build a block")
@@ -122,18 +122,13 @@ def parser():
     biquad.add_argument("--iref", default="40n", help="fixed reference of the Q transconductor, A")
     biquad.add_argument("--inputs", type=int, default=3, help="current inputs (3)")
     biquad.add_argument("--dry-run", action="store_true", help="print the sizing and build nothing")
-    biquad.add_argument("--out", default=".", help="output folder")
-    biquad.add_argument("--pdk", default=None, help="kit name (default $PDK, else sky130A)")
-    biquad.add_argument("--pdk-root", default=None, help="kit folder (default $PDK_ROOT)")
+    output_options(biquad)
     biquad.set_defaults(run=build_biquad)
 
     ota = blocks.add_parser("mo-ota", help="multi-output transconductor of pairs with current-source loads")
     ota.add_argument("--outputs", default="+2,-2", help="non-inverting and inverting outputs, e.g. +2,-2")
     ota.add_argument("--ib", default="20n", help="bias current into ib, A (each tail carries twice it)")
-    ota.add_argument("--name", default="mo_ota", help="cell and file name")
-    ota.add_argument("--out", default=".", help="output folder")
-    ota.add_argument("--pdk", default=None, help="kit name (default $PDK, else sky130A)")
-    ota.add_argument("--pdk-root", default=None, help="kit folder (default $PDK_ROOT)")
+    output_options(ota, "mo_ota")
     ota.set_defaults(run=build_mo_ota)
 
     check = commands.add_parser("check", help="run a layout rule of the project")

@@ -359,6 +359,13 @@ def point_deck(sizes, currents, header, temp):
     return "\n".join(lines) + "\n", names
 
 
+def operating_point(sizes, currents, header, temp, runner):
+    """Run point_deck and refuse a figure that must be above 0 and is not."""
+    deck, needed = point_deck(sizes, currents, header, temp)
+    return positive(runner(deck, needed),
+                    [name for name in needed if not name.endswith("_cdd") and not name.startswith("room_")])
+
+
 def diode_deck(sizes, currents, header):
     """Every diode of the design alone at its lowest current, at every temperature."""
     lines = ["* Gate drive of every diode", header, f"Vdd vdd 0 {VDD}"]
@@ -553,9 +560,8 @@ def size(f0="5k", c="5p", qbias="20n", iref="40n", sizes=None, corner="tt", temp
         g = 2 * math.pi * f0 * math.sqrt((c + gates["node1"]) * (c + gates["node2"]))
         ibias = 2 * n1 * ut * g
         tail3 = 2 * ibias * qbias / iref
-        deck, needed = point_deck(sizes, {"main": ibias, "q": tail3 / 2, "ibias": ibias}, headers[corner], temp)
-        point = positive(runner(deck, needed),
-                         [name for name in needed if not name.endswith("_cdd") and not name.startswith("room_")])
+        point = operating_point(sizes, {"main": ibias, "q": tail3 / 2, "ibias": ibias}, headers[corner], temp,
+                                runner)
         n1 = point["pmain_id"] / (point["pmain_gm"] * ut)
         gates = {"node1": point["pmain_cgg"], "node2": 2 * point["pmain_cgg"], "node3": 2 * point["pq_cgg"]}
     n3 = point["pq_id"] / (point["pq_gm"] * ut)
@@ -709,9 +715,7 @@ def output_gm(ib, corner="tt", temp=27.0, sizes=None, pdk_root=None, pdk=None, r
     except ValueError as error:
         raise BadInput("--pdk-root", str(error)) from None
     ut = thermal_voltage(temp)
-    deck, needed = point_deck(sizes, {"main": current, "q": current, "ibias": current}, header, temp)
-    point = positive(runner(deck, needed),
-                     [name for name in needed if not name.endswith("_cdd") and not name.startswith("room_")])
+    point = operating_point(sizes, {"main": current, "q": current, "ibias": current}, header, temp, runner)
     n = point["pmain_id"] / (point["pmain_gm"] * ut)
     copy = point["tail_i"] / (2 * current)
     return copy * 2 * current / (4 * n * ut), n

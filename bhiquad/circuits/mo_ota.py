@@ -46,9 +46,9 @@ def bias_tile(sizes, pairs, name, **kit):
     sink = chr(ord("B") + pairs)
     first = "A" + "".join(tails) + sink + "".join(reversed(tails))
     rows = [f".{first}.", f".{first[::-1]}."]
-    nets = {"A": {"d": "z", "g": "y", "s": "vss"}, sink: {"d": "q1", "g": "y", "s": "vss"}}
-    nets.update({letter: {"d": f"s{k + 1}", "g": "y", "s": "vss"} for k, letter in enumerate(tails)})
-    ports = ["vss", "y", "z", *[f"s{k + 1}" for k in range(pairs)], "q1"]
+    nets = {"A": {"d": "z", "g": "ib", "s": "vss"}, sink: {"d": "q1", "g": "ib", "s": "vss"}}
+    nets.update({letter: {"d": f"s{k + 1}", "g": "ib", "s": "vss"} for k, letter in enumerate(tails)})
+    ports = ["vss", "ib", "z", *[f"s{k + 1}" for k in range(pairs)], "q1"]
     unit = sizes.diode
     return array(dev=unit.dev, w=unit.w / 2, l=unit.l, rows=rows, nets=nets, ports=ports,
                  name=name, dummies=0, **kit)
@@ -57,10 +57,10 @@ def bias_tile(sizes, pairs, name, **kit):
 def replica_tile(sizes, name, **kit):
     """Devices like the input devices that hold the diode's and the sink's drains at a pair's
     source voltage."""
-    nets = {"A": {"d": "y", "g": "vcm", "s": "z"}, "B": {"d": "q2", "g": "vcm", "s": "q1"}}
+    nets = {"A": {"d": "ib", "g": "vcm", "s": "z"}, "B": {"d": "q2", "g": "vcm", "s": "q1"}}
     unit = sizes.pair
     return array(dev=unit.dev, w=unit.w / 2, l=unit.l, rows="ABBA", nets=nets,
-                 ports=["vss", "vcm", "y", "z", "q1", "q2"], name=name, dummies=DUMMIES, **kit)
+                 ports=["vss", "vcm", "ib", "z", "q1", "q2"], name=name, dummies=DUMMIES, **kit)
 
 
 def output_nets(pairs, plus, minus):
@@ -163,7 +163,5 @@ def mo_ota(outputs="+2,-2", ib="20n", name="mo_ota", sizes=None, pdk_root=None, 
 
     ports = ["vdd", "vss", "vcm", "vcn", "vcp", "ib", "inp", "inn"]
     ports += [f"outp{k + 1}" for k in range(plus)] + [f"outn{k + 1}" for k in range(minus)]
-    parts = [(tile, {port: ("ib" if net == "y" else net) for port, net in connections.items()})
-             for tile, connections in parts]
     command = f"bhiquad build mo-ota --outputs {outputs} --ib {ib} --name {name}"
     return assemble(name, parts, ports, command)

@@ -104,12 +104,16 @@ class Tile:
 
     def write(self, out=".", stem=None):
         """Write STEM.gds, STEM.spice and STEM.lef into out; return their paths."""
-        stem = stem or self.plan.cell
-        spice, abstract = self.spice(), self.lef()
-        folder = Path(out)
-        folder.mkdir(parents=True, exist_ok=True)
-        paths = [folder / f"{stem}.{ending}" for ending in ("gds", "spice", "lef")]
-        self.drawn.layout.write(str(paths[0]))
-        paths[1].write_text(spice)
-        paths[2].write_text(abstract)
-        return paths
+        return write_views(self, out, stem or self.plan.cell)
+
+
+def write_views(cell, out, stem):
+    """Write a tile's or a block's GDS, SPICE and LEF; the views are made before any file is."""
+    spice, abstract = cell.spice(), cell.lef()
+    folder = Path(out)
+    folder.mkdir(parents=True, exist_ok=True)
+    paths = [folder / f"{stem}.{ending}" for ending in ("gds", "spice", "lef")]
+    cell.drawn.layout.write(str(paths[0]))
+    paths[1].write_text(spice)
+    paths[2].write_text(abstract)
+    return paths

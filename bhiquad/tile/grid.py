@@ -1,6 +1,6 @@
 # Grid tiler: slots, tracks and ring
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 import klayout.db as db
 
@@ -108,8 +108,7 @@ def place(cell, dev, w, l, rows, nets, rail, ports, ring, groups=None):
 
     # Redo a tile that is too large for its ring alone with tap strips
     if tap_reach(plan) > LATCH_REACH:
-        plan = lay_out(Plan(cell=cell, dev=dev, w=w, l=l, rows=rows, ports=ports, rail=rail, ring=ring,
-                            groups=groups, taps=True), nets)
+        plan = lay_out(replace(plan, units=[], tracks=[], taps=True), nets)
     check_centroids(plan.group_centres())
     return plan
 

@@ -2,7 +2,6 @@
 
 import re
 from dataclasses import dataclass, field
-from pathlib import Path
 
 import klayout.db as db
 
@@ -10,6 +9,7 @@ from .. import lef, netlist
 from ..errors import BadInput
 from ..leaf import draw_box, layer_index, via_stack
 from ..pdk.sky130 import DBU, GRID, RULES, snap
+from .base import write_views
 from .grid import Drawn
 
 # Trunk channel, in um
@@ -62,15 +62,7 @@ class Block:
 
     def write(self, out=".", stem=None):
         """Write STEM.gds, STEM.spice and STEM.lef into out; return their paths."""
-        stem = stem or self.name
-        spice, abstract = self.spice(), self.lef()
-        folder = Path(out)
-        folder.mkdir(parents=True, exist_ok=True)
-        paths = [folder / f"{stem}.{ending}" for ending in ("gds", "spice", "lef")]
-        self.drawn.layout.write(str(paths[0]))
-        paths[1].write_text(spice)
-        paths[2].write_text(abstract)
-        return paths
+        return write_views(self, out, stem or self.name)
 
 
 # Argument checks
