@@ -1,7 +1,8 @@
 Design review
 =============
 
-The plan was reviewed before any design work. Each finding below has a failing case, a severity
+The findings R1 to R11 come from the plan's own design review (Design review of the architecture),
+made before any design work. Each finding below has a failing case, a severity
 (high breaks a binding row or the flow, medium breaks a project row, a stretch row or a planted
 fault), the fix that the plan took, and the test or run that covers it. A finding without a covering
 test or run yet stays in ``signoff/pending`` as ``review:Rn``.
@@ -32,7 +33,8 @@ test or run yet stays in ``signoff/pending`` as ``review:Rn``.
        sizing model with losses and copy gains read from ``.op``.
      - Partly: the sizing module's ``conductance`` and ``copy_gain`` checks
        (``tests/test_sizing.py``), and the transconductor bank's rows ``gout`` (at most 0.35 % of
-       gm per output, met with 0.319 % at worst) and ``gm_spread`` (2 %) over five corners, three
+       gm per output, met with 0.319 % at worst in ``signoff run signoff/mo_ota.toml``) and
+       ``gm_spread`` (2 %) over five corners, three
        temperatures and 2 to 22 nA (``signoff run signoff/mo_ota.toml``). The Q sweep is not built. The mirror tile's own row shows the effect it
        guards against (7 to 14 % copy error at L = 2 um, ``signoff run signoff/tiles.toml``).
    * - R3
@@ -54,8 +56,8 @@ test or run yet stays in ``signoff/pending`` as ``review:Rn``.
      - The demo's 20 nA Q bias through a 1:1 Q OTA gives Q of 0.54 at 5 kHz.
      - medium
      - A 1:4 tail copy in the Q OTA, so Q is about 2.
-     - Superseded by Change 1, whose Q law is (iref/iq)(n3/n1): the dry run gives Q of 1.97 at the
-       demo point (``tests/test_sizing.py``), and the behavioural study's ``r5`` reads 1.996.
+     - Superseded by Change 1, whose Q law is (iref/iq)(n3/n1): the demo dry run gives Q of 1.99 (with losses) at the
+       demo point (``tests/test_sizing.py`` checks 1.8 to 2.2), and the behavioural study's ``r5`` reads 1.996 (``make study``).
    * - R6
      - pfet leakage at fs and ff, 85 C: a W = L = 8 um diode at 0.75 nA sits at 14 mV and its copy
        gives 2.6 times its current.
@@ -63,7 +65,7 @@ test or run yet stays in ``signoff/pending`` as ``review:Rn``.
      - pfet loads and copies with W/L of 0.1 or less, and a sizing check of 4 Ut of gate drive on
        every diode at the lowest bias.
      - Partly: the sizing's ``gate_drive_*`` checks over five corners and three temperatures, and
-       the bank's ``drive`` row (at least 4 Ut at 2 nA, 85 C at every corner; 5.96 Ut at worst).
+       the bank's ``drive`` row (at least 4 Ut at 2 nA, 85 C at every corner; 5.96 Ut at worst in ``signoff run signoff/mo_ota.toml``).
        Waits for the biquad: the Q sweep at fs and ff 85 C.
    * - R7
      - OTA2 and OTA3 clip at 0.2 Ib below f0 (THD 7.3 % LP, 5.8 % BR, 48 % AP, behavioural).
@@ -83,14 +85,15 @@ test or run yet stays in ``signoff/pending`` as ``review:Rn``.
      - 864 units of W = L = 2 um put the biquad's benches at 80 to 100 minutes on two cores.
      - high
      - Few large units, one trim per condition, short transients, a table of measured run times.
-     - Partly: the transconductor bank extracts to 122 transistors, dummies included, and the
+     - Partly: the transconductor bank holds 122 transistors, dummies included (``make check-ring``), and the
        run times of the tiles and the bank are in *Sign-off run times*. Not yet for the biquad.
    * - R10
      - With pfet output copies and a pfet turn-around in the bias path, sigma(f0) is 5.9 % at
        50 um2 per device.
      - high
      - All tails on one shared nfet diode, a 3 % target and one 200-sample run outside CI.
-     - Partly: the sizing's Pelgrom budget (1.65 % with nfet tails only, Change 1), compared with
+     - Partly: the sizing's Pelgrom budget (1.68 % with nfet tails only, Change 1, from the demo
+       dry run ``bhiquad build biquad --f0 5k --c 5p --qbias 20n --inputs 3 --dry-run``), compared with
        a 40-sample mismatch run in ``benches/sizing_compare.py``. Waits for the biquad: the mc bench
        and the 200-sample run.
    * - R11
@@ -161,8 +164,8 @@ Review of Change 1
 ------------------
 
 Change 1 of the plan (transconductors without mirrors in the signal path, and a Q tail that
-follows the main bias times the Q bias) was reviewed by a reviewer who had read only the plan, the
-limits and the change. The decks are in ``benches/review_change1`` (``run.sh all``, about
+follows the main bias times the Q bias) went to a fresh review session that had read only the
+plan, the limits and the change, and that ran the decks below. The decks are in ``benches/review_change1`` (``run.sh all``, about
 2 minutes). The change was amended for every finding, as the record of changes to the plan says.
 
 .. list-table::
