@@ -10,7 +10,8 @@ from fractions import Fraction
 from pathlib import Path
 
 from .errors import BadInput
-from .pdk.sky130 import DEVICES, model_header
+from .inputs import BIAS_RANGE, parse_quantity
+from .pdk.sky130 import DEVICES, MIM_DENSITY, MISMATCH, model_header
 
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
@@ -42,10 +43,6 @@ STABILITY = 1e-6
 F0_RANGE = (1e3, 10e3)
 F0_NOMINAL = 5e3
 Q_RANGE = (1.0, 8.0)
-BIAS_RANGE = (0.5e-9, 1e-6)
-
-# Threshold mismatch of the kit's tt_mm section (sw_mm_vth0), V um
-MISMATCH = {"nfet_01v8_lvt": 5.456e-3, "pfet_01v8_lvt": 10.89e-3}
 
 # Outputs on each node: (transconductor, sign); the servo adds its own on node 3
 NODE_OUTPUTS = {
@@ -69,7 +66,6 @@ SERVO_LIMIT = 0.5
 GATE_OVERHEAD = 3.0
 TILES = 16
 TILE_AREA = 200.0
-MIM_DENSITY = 2.0e-15    # F/um2
 MIM_OVERHEAD = 1.5
 
 # The servo's transistor form is open; its supply is taken as two pairs at the main tail
@@ -184,29 +180,6 @@ class Sizing:
 
 def thermal_voltage(temp):
     return BOLTZMANN * (temp + 273.15) / CHARGE
-
-
-def parse_quantity(text, argument, unit="", prefixed=False):
-    """Read '5k', '20n', '20nA' or '5p' as a positive number.
-
-    With prefixed, a plain number such as '20' is refused, because a current or a capacitance
-    given without its prefix is almost always a slip (20 A, 5 F).
-    """
-    prefixes = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "": 1.0}
-    if isinstance(text, (int, float)) and not isinstance(text, bool):
-        value = float(text)
-    else:
-        pattern = r"\s*([0-9]*\.?[0-9]+)([eE][-+]?[0-9]+)?\s*(meg|[fpnumk]?)" + f"(?:{re.escape(unit)})?" + r"\s*"
-        match = re.fullmatch(pattern, text) if isinstance(text, str) else None
-        if not match:
-            raise BadInput(argument, f"{text!r} is not a quantity such as 5k, 20n or 5p")
-        if prefixed and not match.group(2) and not match.group(3):
-            example = {"A": "20n", "F": "5p"}.get(unit, "5k")
-            raise BadInput(argument, f"{text!r} has no unit prefix; write it as, for example, {example}")
-        value = float(match.group(1) + (match.group(2) or "")) * prefixes[match.group(3)]
-    if not math.isfinite(value) or value <= 0:
-        raise BadInput(argument, f"{text!r} must be above 0")
-    return value
 
 
 # ngspice runs

@@ -3,7 +3,8 @@
 import re
 
 from ..errors import BadInput
-from ..sizing import BIAS_RANGE, Sizes, parse_quantity
+from ..inputs import BIAS_RANGE, parse_quantity
+from ..sizing import Sizes
 from ..tile import array, pair
 from ..tile.base import check_kit, check_name
 from ..tile.route import assemble

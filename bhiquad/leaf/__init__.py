@@ -61,9 +61,9 @@ def via_stack(cell, x0, y0, x1, y1, bottom="met1", top="met2"):
     The narrow side of the region takes the small enclosure and the long side the large one.
     """
     order = ["met1", "met2", "met3", "met4"]
-    cuts = {"met1": ("via", RULES["via.1a"], RULES["via.2"], 0.055, RULES["via.5a"]),
+    cuts = {"met1": ("via", RULES["via.1a"], RULES["via.2"], RULES["via.4a"], RULES["via.5a"]),
             "met2": ("via2", RULES["via2.1a"], RULES["via2.2"], RULES["m3.4"], RULES["via2.4a"]),
-            "met3": ("via3", RULES["via3.1"], RULES["via3.2"], 0.065, 0.09)}
+            "met3": ("via3", RULES["via3.1"], RULES["via3.2"], max(RULES["via3.4"], RULES["m4.3"]), RULES["via3.5"])}
     levels = order[order.index(bottom):order.index(top) + 1]
     for lower, upper in zip(levels, levels[1:]):
         name, size, space, small, large = cuts[lower]

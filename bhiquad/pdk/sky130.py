@@ -82,6 +82,7 @@ RULES = {
     "m1.5": 0.06,         # met1 enclosure of mcon, one direction
     "via.1a": 0.15,       # via size
     "via.2": 0.17,        # via spacing
+    "via.4a": 0.055,      # met1 enclosure of via
     "via.5a": 0.085,      # met1 enclosure of via, one direction
     "m2.1": 0.14,         # met2 width
     "m2.2": 0.14,         # met2 spacing
@@ -96,6 +97,7 @@ RULES = {
     "m3.6": 0.24,         # met3 area, um2
     "via3.1": 0.20,       # via3 size
     "via3.2": 0.20,       # via3 spacing
+    "via3.4": 0.06,       # met3 enclosure of via3
     "via3.4": 0.06,       # met3 enclosure of via3
     "via3.5": 0.09,       # met3 enclosure of via3 on one of two adjacent sides
     "m4.1": 0.30,         # met4 width
@@ -116,6 +118,12 @@ DEVICES = {
     "nfet_01v8_lvt": {"model": "sky130_fd_pr__nfet_01v8_lvt", "polarity": "n", "min_w": 0.42, "min_l": 0.15},
     "pfet_01v8_lvt": {"model": "sky130_fd_pr__pfet_01v8_lvt", "polarity": "p", "min_w": 0.42, "min_l": 0.35},
 }
+
+# Threshold mismatch of the tt_mm section (sw_mm_vth0), V um
+MISMATCH = {"nfet_01v8_lvt": 5.456e-3, "pfet_01v8_lvt": 10.89e-3}
+
+# MIM capacitance per area of cap_mim_m3_1 at typical, F/um2
+MIM_DENSITY = 2.0e-15
 
 
 def snap(value):
