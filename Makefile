@@ -59,7 +59,7 @@ test: setup
 	$(PY) -m pytest -q
 
 signoff: gds
-	signoff run signoff/tiles.toml
+	for config in signoff/tiles.toml signoff/mo_ota.toml signoff/biquad.toml; do signoff run $$config || exit 1; done
 
 # Check the guard rings of the matched tiles
 .PHONY: check-ring
