@@ -1,7 +1,5 @@
 # SPICE of a placement plan
 
-from .tile.pattern import DUMMY
-
 
 def fmt(value):
     return f"{value:.4f}".rstrip("0").rstrip(".")
@@ -16,7 +14,7 @@ def subckt(plan, command):
     lines = header(command)
     lines.append(f".subckt {plan.cell} {' '.join(plan.ports)}")
     body = plan.rail
-    units = sorted(plan.units, key=lambda unit: (unit.device == DUMMY, unit.device, unit.index))
+    units = sorted(plan.units, key=lambda unit: (unit.dummy, unit.device, unit.index))
     for unit in units:
         nets = unit.nets
         lines.append(f"X{unit.name} {nets['d']} {nets['g']} {nets['s']} {body} {plan.model} "
@@ -29,7 +27,7 @@ def caps_subckt(plan, command):
     """A capacitor array: one X line per unit, top plate first, capacitors before dummies."""
     lines = header(command)
     lines.append(f".subckt {plan.cell} {' '.join(plan.ports)}")
-    units = sorted(plan.units, key=lambda unit: (unit.device == DUMMY, unit.device, unit.index))
+    units = sorted(plan.units, key=lambda unit: (unit.dummy, unit.device, unit.index))
     for unit in units:
         lines.append(f"X{unit.name} {unit.top} {unit.bottom} {plan.model} w={fmt(plan.w)} l={fmt(plan.h)}")
     lines.append(".ends")

@@ -118,11 +118,99 @@ def test_empty_slots_become_dummies():
     assert all(unit.top == unit.bottom == "vss" for unit in dummies)
 
 
-@pytest.mark.parametrize("count", ["3+3", "1+1", "3+5+2", "1+1+1"])
-def test_uncentred_count_refused(count):
+# Odd counts past the first take the two triples around the centre: (column, row) offsets
+TRIPLE = ((-1, 0), (0, 1), (1, -1))
+MIRROR = ((1, 0), (0, -1), (-1, 1))
+
+
+@pytest.mark.parametrize("dummies", DUMMY_COUNTS)
+@pytest.mark.parametrize("count, centre, first, second", [
+    ("3+3", ".", "A", "B"),
+    ("5+3", ".", "A", "B"),
+    ("1+3", "A", "B", "."),
+    ("3+1", "B", "A", "."),
+    ("7+5+3", "C", "A", "B"),
+    ("3+5+2", ".", "A", "B"),
+    ("2+3+1+5", "C", "B", "D"),
+])
+def test_odd_counts_take_the_triples(count, centre, first, second, dummies, tmp_path):
+    tile = caps(unit=SMALL, count=count, dummies=dummies)
+    print(f"{count} with {dummies} dummy rings:\n{tile.plan.picture()}")
+    rows = tile.plan.rows
+    assert len(rows) % 2 == 1 and len(rows[0]) % 2 == 1
+    assert len(rows) >= 3 + 2 * dummies and len(rows[0]) >= 3 + 2 * dummies
+    middle_row, middle_column = len(rows) // 2, len(rows[0]) // 2
+    assert rows[middle_row][middle_column] == centre
+    for offsets, letter in ((TRIPLE, first), (MIRROR, second)):
+        assert [rows[middle_row + row][middle_column + column] for column, row in offsets] == [letter] * 3
+
+    # Check the unit counts, then the drawn centroids against the array centre
+    groups, boxes = drawn_capm(tile.plan, tile.drawn, tmp_path)
+    groups.pop("vss", None)
+    assert [len(groups[f"c{index}"]) for index in range(1, len(groups) + 1)] == [int(term) for term in count.split("+")]
+    centres = {net: mean(points) for net, points in groups.items()}
+    centres["array"] = array_centre(boxes)
+    assert spread(centres) <= 1, centres
+
+
+@pytest.mark.parametrize("count", ["3+3", "7+5+3"])
+def test_rows_around_the_centre_are_evenly_spaced(count):
+    plan = caps(unit=SMALL, count=count, dummies=1).plan
+    bottoms = sorted({unit.y for unit in plan.units})
+    middle = len(bottoms) // 2
+    assert bottoms[middle] - bottoms[middle - 1] == pytest.approx(bottoms[middle + 1] - bottoms[middle], abs=1e-9)
+
+
+@pytest.mark.parametrize("count, says", [
+    ("1+1", "A, B have one unit each"),
+    ("1+1+1", "A, B, C have one unit each"),
+    ("1+4+1", "A, C have one unit each"),
+    ("3+3+3+3", "at most 3 odd counts"),
+    ("3+5+7+1", "at most 3 odd counts"),
+])
+def test_uncentred_count_refused(count, says):
     with pytest.raises(BadInput) as caught:
         caps(count=count)
+    print(caught.value)
     assert caught.value.argument == "--count"
+    assert "this placer" in str(caught.value)
+    assert says in str(caught.value)
+
+
+@pytest.mark.parametrize("count", ["3+3+3", "1+3+3", "3+3+1"])
+def test_three_odd_counts_at_the_limit_accepted(count):
+    plan = caps(unit=SMALL, count=count, dummies=0).plan
+    assert check_centroids(plan.centres(array=True)) <= 1
+
+
+# Limits of the unit's side and of the units in one array
+
+@pytest.mark.parametrize("side", ["30", "30.0"])
+def test_side_of_30_accepted(side):
+    plan = caps(unit=f"cap_mim_m3_1:{side}x{side}", count="2+2", dummies=0).plan
+    assert (plan.w, plan.h) == (30, 30)
+
+
+@pytest.mark.parametrize("unit", ["cap_mim_m3_1:30.005x10", "cap_mim_m3_1:10x30.005"])
+def test_side_of_30_005_refused(unit):
+    with pytest.raises(BadInput) as caught:
+        caps(unit=unit, count="2+2")
+    assert caught.value.argument == "--unit"
+    assert "above the 30 um" in str(caught.value)
+
+
+@pytest.mark.parametrize("count", ["128+128", "255+1"])
+def test_256_units_accepted(count):
+    plan = caps(unit=SMALL, count=count, dummies=0).plan
+    assert sum(unit.device != "." for unit in plan.units) == 256
+
+
+@pytest.mark.parametrize("count", ["129+128", "128+129"])
+def test_257_units_refused(count):
+    with pytest.raises(BadInput) as caught:
+        caps(unit=SMALL, count=count)
+    assert caught.value.argument == "--count"
+    assert "257 units, more than the 256" in str(caught.value)
 
 
 def test_uncentred_count_drawn_without_centroid():
@@ -179,6 +267,14 @@ def test_swapped_units_seen_in_the_drawing(order, tmp_path):
     groups.pop("vss", None)
     assert sorted(len(points) for points in groups.values()) == [4, 8]
     assert spread({net: mean(points) for net, points in groups.items()}) > 1
+
+
+def test_centroid_refusal_gives_um():
+    plan = caps(**SWAP_TILE).plan
+    with pytest.raises(BadInput) as caught:
+        check_centroids(swapped(plan, *swap_pairs()[0]).centres(), argument="--count")
+    print(caught.value)
+    assert re.search(r"centroids do not coincide \([0-9.]+ um apart\): .* um$", str(caught.value))
 
 
 # Netlist and LEF
@@ -306,8 +402,8 @@ ERRORS = [
     ("count-letters", caps_words(count="a+b"), {}, "--count"),
     ("count-colon", caps_words(count="8:8"), {}, "--count"),
     ("count-empty", caps_words(count=""), {}, "--count"),
-    ("count-two-odd", caps_words(count="3+3"), {}, "--count"),
-    ("count-three-odd", caps_words(count="3+5+1"), {}, "--count"),
+    ("count-two-single", caps_words(count="1+1"), {}, "--count"),
+    ("count-four-odd", caps_words(count="3+5+7+1"), {}, "--count"),
     ("count-too-many", caps_words(count="+".join(["2"] * 27)), {}, "--count"),
     ("dummies-negative", caps_words(dummies="-1"), {}, "--dummies"),
     ("dummies-garbled", caps_words(dummies="one"), {}, "--dummies"),

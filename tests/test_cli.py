@@ -1,6 +1,7 @@
 # Command line of the mirror tile
 
 import os
+from pathlib import Path
 
 import pytest
 
@@ -184,3 +185,103 @@ def test_missing_kit_root_blames_pdk_root(tmp_path):
     run = run_cli(command("--out", str(tmp_path / "out"), "--pdk-root", str(tmp_path / "kit")))
     assert run.returncode == 2
     assert run.stderr.startswith("bhiquad: error: --pdk-root: ")
+
+
+# Output folder: every drawing command writes all three views or none
+
+DRAWING = {
+    "tile-mirror": (["tile", "mirror", *EXACT_ARGS], "mirror"),
+    "tile-pair": (["tile", "pair"], "pair"),
+    "tile-caps": (["tile", "caps", "--unit", "cap_mim_m3_1:2x2", "--count", "2+2"], "caps"),
+    "build-mo-ota": (["build", "mo-ota"], "mo_ota"),
+}
+
+
+def contents(folder):
+    """Every path under folder, relative to it."""
+    return sorted(str(path.relative_to(folder)) for path in folder.rglob("*"))
+
+
+def refused_out(run):
+    print(run.stderr.strip())
+    assert run.returncode == 2, run.stderr
+    assert run.stderr.startswith("bhiquad: error: --out: ")
+    assert "Traceback" not in run.stderr
+    assert run.stdout == ""
+
+
+@pytest.mark.parametrize("words, stem", DRAWING.values(), ids=DRAWING.keys())
+def test_out_that_is_a_file_refused(words, stem, tmp_path):
+    target = tmp_path / "target"
+    target.write_text("keep\n")
+    refused_out(run_cli([*words, "--out", str(target)]))
+    assert target.read_text() == "keep\n"
+    assert contents(tmp_path) == ["target"]
+
+
+@pytest.mark.parametrize("words, stem", DRAWING.values(), ids=DRAWING.keys())
+def test_out_below_a_file_refused(words, stem, tmp_path):
+    (tmp_path / "target").write_text("keep\n")
+    refused_out(run_cli([*words, "--out", str(tmp_path / "target" / "views")]))
+    assert contents(tmp_path) == ["target"]
+
+
+@pytest.mark.parametrize("ending", ENDINGS)
+@pytest.mark.parametrize("words, stem", DRAWING.values(), ids=DRAWING.keys())
+def test_view_name_taken_by_a_folder_refused(words, stem, ending, tmp_path):
+    (tmp_path / "d" / f"{stem}.{ending}").mkdir(parents=True)
+    refused_out(run_cli([*words, "--out", str(tmp_path / "d")]))
+    assert contents(tmp_path) == ["d", f"d/{stem}.{ending}"]
+
+
+def test_views_written_again_over_their_files(tmp_path):
+    for _ in range(2):
+        run = run_cli(command("--out", str(tmp_path)))
+        assert run.returncode == 0, run.stderr
+    assert contents(tmp_path) == sorted(f"mirror.{ending}" for ending in ENDINGS)
+
+
+def failing(monkeypatch, method, when):
+    """Make a Path method raise OSError on the call that when(path, arguments) picks."""
+    original = getattr(Path, method)
+
+    def replaced(self, *args, **kwargs):
+        if when(self, args):
+            raise OSError(28, "No space left on device")
+        return original(self, *args, **kwargs)
+
+    monkeypatch.setattr(Path, method, replaced)
+
+
+@pytest.mark.parametrize("method, when", [
+    ("write_text", lambda path, args: path.suffix == ".lef"),
+    ("replace", lambda path, args: path.name.startswith(".mirror.lef")),
+    ("replace", lambda path, args: path.name.startswith(".mirror.spice")),
+], ids=["lef-not-written", "lef-not-renamed", "spice-not-renamed"])
+def test_failed_view_leaves_nothing(method, when, tmp_path, monkeypatch, capsys):
+    failing(monkeypatch, method, when)
+    out = tmp_path / "new" / "out"
+    assert cli.main([*command(), "--out", str(out)]) == 2
+    error = capsys.readouterr().err
+    print(error.strip())
+    assert error.startswith("bhiquad: error: --out: views can't be written into ")
+    assert "No space left on device" in error
+    assert contents(tmp_path) == []
+
+
+def test_failed_view_keeps_earlier_files_of_other_names(tmp_path, monkeypatch, capsys):
+    (tmp_path / "notes.txt").write_text("keep\n")
+    failing(monkeypatch, "write_text", lambda path, args: path.suffix == ".lef")
+    assert cli.main([*command(), "--out", str(tmp_path)]) == 2
+    assert contents(tmp_path) == ["notes.txt"]
+
+
+def test_gds_that_klayout_cannot_write_leaves_nothing(tmp_path, capsys):
+    # A folder in the way of the temporary GDS makes KLayout's writer fail
+    blocker = tmp_path / f".mirror.gds.{os.getpid()}.part.gds"
+    blocker.mkdir()
+    assert cli.main([*command(), "--out", str(tmp_path)]) == 2
+    error = capsys.readouterr().err
+    print(error.strip())
+    assert error.startswith("bhiquad: error: --out: views can't be written into ")
+    assert contents(tmp_path) == [blocker.name]

@@ -96,6 +96,46 @@ def test_pattern_near_centre_refused_by_placement():
     refused("--pattern", pattern="AABBBABA")
 
 
+def um(value):
+    return f"{value:.4f}".rstrip("0").rstrip(".")
+
+
+@pytest.mark.parametrize("l", [2.0, 1.0, 1.005])
+def test_refusal_gives_the_drawn_distance_in_um(l):
+    # A of AABBBB centres on slot 0.5 and B on slot 3.5
+    plan = mirror(dev="pfet_01v8_lvt", l=l, ratio="1:1", ring="nwell").plan
+    pitch = plan.units[1].x - plan.units[0].x
+    message = refused("--pattern", pattern="AABBBB", dummies=1, l=l)
+    print(message)
+    assert f"centroids do not coincide ({um(3 * pitch)} um apart)" in message
+    assert "dbu" not in message
+
+
+# A pattern of 64 units and one of 65, both centred
+ROW_64 = "AB" * 16 + "BA" * 16
+ROW_65 = "AB" * 16 + "." + "BA" * 16
+
+
+def test_pattern_of_64_units_accepted():
+    tile = mirror(dev="pfet_01v8_lvt", w=2, l=1, pattern=ROW_64, dummies=1, ring="nwell")
+    assert len(tile.plan.rows[0]) == 66
+    assert check_centroids(tile.plan.gate_centres()) <= 1
+
+
+def test_pattern_of_65_units_refused():
+    assert "more than 64 units" in refused("--pattern", dev="pfet_01v8_lvt", w=2, l=1, pattern=ROW_65, dummies=1)
+
+
+@pytest.mark.parametrize("pattern, odd", [("ABBBA", "B"), ("BAAAB", "A")])
+def test_odd_half_width_count_refused(pattern, odd):
+    assert f"device {odd} has an odd count" in refused("--pattern", pattern=pattern)
+
+
+@pytest.mark.parametrize("pattern", ["ABBA", "BAAB"])
+def test_even_half_width_count_accepted(pattern):
+    assert mirror(dev="pfet_01v8_lvt", pattern=pattern, ring="nwell").plan.rows == [f".{pattern}."]
+
+
 def test_valid_pattern_accepted(tmp_path):
     tile = built(pattern="BAAB", dummies=0)
     assert tile.plan.rows == ["BAAB"]

@@ -1,10 +1,12 @@
 # Mirror netlist and LEF
 
 import re
+import subprocess
+import sys
 
 import pytest
 
-from conftest import DUMMY_COUNTS, EXACT, RATIOS, built, read_gds, x_lines
+from conftest import DUMMY_COUNTS, EXACT, RATIOS, ROOT, built, cli_env, read_gds, x_lines
 
 MODELS = {"pfet_01v8_lvt": "sky130_fd_pr__pfet_01v8_lvt", "nfet_01v8_lvt": "sky130_fd_pr__nfet_01v8_lvt"}
 RAILS = {"pfet_01v8_lvt": "vdd", "nfet_01v8_lvt": "vss"}
@@ -189,3 +191,33 @@ def test_ports_labelled_on_met2(tmp_path):
     metal = top.shapes(layout.layer(69, 20))
     for port, point in labels.items():
         assert any(shape.bbox().contains(point) for shape in metal.each()), port
+
+
+# The netlister runs without KLayout
+
+def fresh_import(script):
+    """Run script in a new interpreter that imports the project from this checkout; return its stdout."""
+    run = subprocess.run([sys.executable, "-c", script], capture_output=True, text=True, env=cli_env(),
+                         cwd=ROOT, timeout=60)
+    assert run.returncode == 0, run.stderr
+    return run.stdout.split()
+
+
+def test_netlister_imports_no_klayout():
+    # Load the package without its __init__, so only what bhiquad.netlist itself imports is loaded
+    loaded = fresh_import(f"""
+import sys, types
+package = types.ModuleType("bhiquad")
+package.__path__ = [{str(ROOT / "bhiquad")!r}]
+sys.modules["bhiquad"] = package
+import bhiquad.netlist
+print(" ".join(sorted(name for name in sys.modules if name.split(".")[0] in ("bhiquad", "klayout"))))
+""")
+    print(loaded)
+    assert "bhiquad.netlist" in loaded
+    assert not [name for name in loaded if name.startswith("klayout")]
+    assert "bhiquad.tile" not in loaded
+
+
+def test_netlist_import_loads_no_klayout():
+    assert fresh_import("import sys, bhiquad.netlist; print('klayout' in sys.modules)") == ["False"]

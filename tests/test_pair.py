@@ -148,6 +148,50 @@ def test_pattern_refused(pattern, says):
     assert says in refused("--pattern", pattern=pattern)
 
 
+def test_refusal_gives_the_drawn_distance_in_um():
+    # B's two units sit one slot right of A's in every row
+    tile = pair(pattern="AB/BA")
+    pitch_x = tile.plan.units[1].x - tile.plan.units[0].x
+    message = refused("--pattern", pattern="AB/AB")
+    print(message)
+    assert f"centroids do not coincide ({pitch_x:g} um apart)" in message
+    assert "dbu" not in message
+
+
+def test_pattern_refused_before_its_units_are_judged():
+    # Three units of 4/3 um are off the grid, and the pattern's centroids are the fault named
+    assert "centroids" in refused("--pattern", pattern="AAB/BBA", w=4)
+    assert "off the 5 nm grid" in refused("--w", pattern="AB/BA", w=4.002)
+
+
+# 16 and 17 rows, 64 and 65 units in a row, every pattern centred
+
+ROWS_16 = "/".join(["AB", "BA"] * 8)
+ROWS_17 = "/".join(["AB", "BA"] * 4 + [".."] + ["AB", "BA"] * 4)
+ROW_64 = "AB" * 16 + "BA" * 16
+ROW_65 = "AB" * 16 + "." + "BA" * 16
+
+
+def test_sixteen_rows_accepted():
+    tile = pair(pattern=ROWS_16, w=8, dummies=0)
+    assert len(tile.plan.rows) == 16
+    assert check_centroids(tile.plan.gate_centres()) <= 1
+
+
+def test_seventeen_rows_refused():
+    assert "more than 16 rows" in refused("--pattern", pattern=ROWS_17, w=8, dummies=0)
+
+
+def test_sixty_four_units_in_a_row_accepted():
+    tile = pair(pattern=ROW_64, w=16, dummies=0)
+    assert len(tile.plan.rows[0]) == 64
+    assert check_centroids(tile.plan.gate_centres()) <= 1
+
+
+def test_sixty_five_units_in_a_row_refused():
+    assert "64 units in a row" in refused("--pattern", pattern=ROW_65, w=16, dummies=0)
+
+
 def test_unit_width_from_the_device_width():
     assert "units of 0.4 um" in refused("--w", w=1.6, pattern="ABBA/BAAB")
     assert pair(w=1.68, pattern="ABBA/BAAB").plan.w == pytest.approx(0.42)

@@ -5,8 +5,12 @@ from fractions import Fraction
 import pytest
 
 from bhiquad import BadInput
-from bhiquad.tile.pattern import (add_dummies, centroid_spread, check_centroids, grid_positions, parse_pattern,
-                                  parse_ratio, ratio_row, unit_counts)
+from bhiquad.tile.pattern import (DUMMY, add_dummies, centroid_spread, check_centroids, parse_pattern, parse_ratio,
+                                  ratio_row, unit_counts)
+
+# Slot pitch of a unit of W = 1 um and L = 2 um in the grid tiler, in database units
+PITCH_X = 3060
+PITCH_Y = 5000
 
 
 def refused(call, argument, *args):
@@ -129,19 +133,45 @@ def test_negative_dummies_refused():
 
 # Centroid check
 
+def slot_centres(rows):
+    """Slot corners of every device of a pattern, bottom row first, in database units."""
+    positions = {}
+    for row_index, row in enumerate(rows):
+        for column, letter in enumerate(row):
+            if letter != DUMMY:
+                positions.setdefault(letter, []).append((column * PITCH_X, row_index * PITCH_Y))
+    return positions
+
+
 def test_common_centroid_patterns_pass():
     for text in ["ABBA", "ABCDDCBA", "ABBBBA", "AABBBBBBAA", "ABBA/BAAB", "A.BB.A"]:
-        assert check_centroids(grid_positions(parse_pattern(text))) == 0
+        assert check_centroids(slot_centres(parse_pattern(text))) == 0
 
 
 @pytest.mark.parametrize("text", ["AABB", "ABAB", "ABBAB", "AABB/AABB"])
 def test_unequal_pattern_refused(text):
-    assert "centroids do not coincide" in refused(check_centroids, "--pattern", grid_positions(parse_pattern(text)))
+    assert "centroids do not coincide" in refused(check_centroids, "--pattern", slot_centres(parse_pattern(text)))
 
 
 @pytest.mark.parametrize("text", ["AABBBABA", "AB/BA/AB"])
 def test_pattern_off_by_part_of_a_slot_refused(text):
-    refused(check_centroids, "--pattern", grid_positions(parse_pattern(text)))
+    refused(check_centroids, "--pattern", slot_centres(parse_pattern(text)))
+
+
+@pytest.mark.parametrize("order", ["A first", "B first"])
+def test_refusal_gives_um(order):
+    devices = {"A": [(0, 0), (2 * PITCH_X, 0)], "B": [(PITCH_X, 0), (2 * PITCH_X, 0), (3 * PITCH_X, 0)]}
+    if order == "B first":
+        devices = dict(reversed(list(devices.items())))
+    message = refused(check_centroids, "--pattern", devices)
+    print(message)
+    assert message == "--pattern: centroids do not coincide (3.06 um apart): A at (3.06, 0), B at (6.12, 0) um"
+
+
+def test_refusal_just_past_the_tolerance_gives_um():
+    message = refused(lambda: check_centroids({"A": [(0, 0), (3, 0)], "B": [(0, 0)]}, argument="--count"), "--count")
+    assert "(0.0015 um apart): A at (0.0015, 0), B at (0, 0) um" in message
+    assert "dbu" not in message
 
 
 def test_spread_at_one_dbu_passes_in_both_orders():

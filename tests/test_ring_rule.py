@@ -456,3 +456,65 @@ def test_fault_ring_removed_is_caught(tmp_path):
     assert planted.returncode == 1, planted.stdout + planted.stderr
     assert says in planted.stdout
     assert planted.stdout.startswith("ring: mirror_nfet: device at (")
+
+
+# A lone device in a ring of the right implant on the wrong side of the well, drawn from scratch
+
+RING_INNER = db.Box(0, 0, 3000, 3000)
+RING_WIDTH = 300
+
+
+def lone_device(path, kind, ring_implant, well):
+    """Write one device at the middle of a square tap ring under ring_implant.
+
+    well is where nwell is drawn: "device" (around the device only), "ring" (an annulus under
+    the ring only), "all" (over device and ring) or "none".
+    """
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("lone")
+    outer = RING_INNER.enlarged(RING_WIDTH, RING_WIDTH)
+    ring_shape = db.Region(outer) - db.Region(RING_INNER)
+    top.shapes(layer(layout, TAP)).insert(ring_shape)
+    top.shapes(layer(layout, ring_implant)).insert(ring_shape.sized(IMPLANT_BEYOND))
+    centre = RING_INNER.center()
+    gate = db.Box(centre.x - GATE_L // 2, centre.y - GATE_W // 2, centre.x + GATE_L // 2, centre.y + GATE_W // 2)
+    add_device(layout, top, gate, kind, well=well in ("device", "all"))
+    if well == "ring":
+        top.shapes(layer(layout, NWELL)).insert(ring_shape.sized(WELL_BEYOND))
+    if well == "all":
+        top.shapes(layer(layout, NWELL)).insert(outer.enlarged(WELL_BEYOND, WELL_BEYOND))
+    layout.write(str(path))
+    return path, in_um(gate)
+
+
+@pytest.mark.parametrize("kind, ring_implant, well, passes", [
+    ("pfet", NSDM, "all", True),
+    ("pfet", NSDM, "device", False),
+    ("nfet", PSDM, "none", True),
+    ("nfet", PSDM, "ring", False),
+], ids=["pfet-n+-in-nwell", "pfet-n+-outside-nwell", "nfet-p+-outside-nwell", "nfet-p+-in-nwell"])
+def test_ring_on_the_wrong_side_of_the_well(tmp_path, kind, ring_implant, well, passes):
+    path, gate = lone_device(tmp_path / "lone.gds", kind, ring_implant, well)
+    result = ring.check(path)
+    print(result.line())
+    assert result.devices == 1
+    assert result.passed == passes
+    if not passes:
+        label = "n+" if kind == "pfet" else "p+"
+        side = "outside" if kind == "pfet" else "in"
+        assert result.outside == pytest.approx(gate)
+        assert result.message.endswith(f"outside every closed {label} ring (every {label} tap of the tile lies {side} nwell)")
+
+
+def test_pfet_ring_half_outside_its_well_fails(tmp_path):
+    path, gate = lone_device(tmp_path / "lone.gds", "pfet", NSDM, "all")
+
+    # Cut the well back off the ring's left side
+    layout, top = read_gds(path)
+    clear_region(layout, top, NWELL, db.Box(-2000, -2000, RING_INNER.left + 100, 5000))
+    layout.write(str(path))
+    result = ring.check(path)
+    print(result.line())
+    assert not result.passed
+    assert result.outside == pytest.approx(gate)

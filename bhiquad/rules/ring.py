@@ -82,12 +82,12 @@ def check_cell(layout, top):
     # Find the rings of both kinds and their holes
     rings = {}
     for kind, ring in RINGS.items():
-        taps = layers["tap"] & layers[ring["implant"]]
-        taps = (taps & nwell) if ring["in_well"] else (taps - nwell)
+        implanted = layers["tap"] & layers[ring["implant"]]
+        taps = (implanted & nwell) if ring["in_well"] else (implanted - nwell)
         polygons = list(taps.merged().each())
         holes = [db.Polygon(list(polygon.each_point_hole(index)))
                  for polygon in polygons for index in range(polygon.holes())]
-        rings[kind] = {"taps": len(polygons), "holes": holes}
+        rings[kind] = {"taps": len(polygons), "holes": holes, "astray": not (implanted - taps).is_empty()}
 
     # Judge the gates in order, lowest left corner first
     used = set()
@@ -133,6 +133,9 @@ def why_outside(gate, kind, rings):
     for other, ring in rings.items():
         if other != kind and any(inside(gate, hole) for hole in ring["holes"]):
             return f" (it lies in a closed {RINGS[other]['label']} ring)"
+    if rings[kind]["taps"] == 0 and rings[kind]["astray"]:
+        side = "outside" if RINGS[kind]["in_well"] else "in"
+        return f" (every {label} tap of the tile lies {side} nwell)"
     if rings[kind]["taps"] == 0:
         return f" (the tile has no {label} tap)"
     if not rings[kind]["holes"]:

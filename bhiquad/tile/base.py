@@ -1,5 +1,6 @@
 # Tile results and argument checks
 
+import math
 import os
 import re
 from pathlib import Path
@@ -45,31 +46,41 @@ def on_grid(value):
 
 def check_device(dev, w, l, unit_w, ring):
     """Refuse an unknown device, a size off its limits, or a ring of the wrong kind."""
+    check_sizes(dev, w, l, ring)
+    check_unit_width(dev, w, unit_w)
+
+
+def check_sizes(dev, w, l, ring):
+    """Refuse an unknown device, a W or L that is no size, an L off its limits, or a ring of the wrong kind."""
     if dev not in DEVICES:
         raise BadInput("--dev", f"unknown device {dev!r}; use {' or '.join(DEVICES)}")
     for argument, value in (("--w", w), ("--l", l)):
-        if not isinstance(value, (int, float)) or isinstance(value, bool) or value != value:
+        if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value):
             raise BadInput(argument, f"{value!r} is not a number of um")
         if value <= 0:
             raise BadInput(argument, f"{value:g} um must be above 0")
     if not on_grid(l):
         raise BadInput("--l", f"L of {l:g} um is off the {GRID * 1000:g} nm grid")
-    if not on_grid(unit_w):
-        raise BadInput("--w", f"W of {w:g} um gives units of {unit_w:g} um, off the {GRID * 1000:g} nm grid")
     if l < MIN_L:
         raise BadInput("--l", f"L of {l:g} um is below the {MIN_L:g} um minimum")
     if l > MAX_L:
         raise BadInput("--l", f"L of {l:g} um is above the {MAX_L:g} um that one unit may have")
-    minimum = DEVICES[dev]["min_w"]
-    if unit_w < minimum:
-        raise BadInput("--w", f"W of {w:g} um gives units of {unit_w:g} um, below the {minimum:g} um minimum")
-    if unit_w > MAX_UNIT_W:
-        raise BadInput("--w", f"W of {w:g} um gives units of {unit_w:g} um, above the {MAX_UNIT_W:g} um of one finger")
     if ring not in KINDS:
         raise BadInput("--ring", f"unknown ring {ring!r}; use {' or '.join(KINDS)}")
     wanted = RING_OF[DEVICES[dev]["polarity"]]
     if ring != wanted:
         raise BadInput("--ring", f"{dev} needs --ring {wanted}")
+
+
+def check_unit_width(dev, w, unit_w):
+    """Refuse a unit width off the grid or outside one finger's limits."""
+    if not on_grid(unit_w):
+        raise BadInput("--w", f"W of {w:g} um gives units of {unit_w:g} um, off the {GRID * 1000:g} nm grid")
+    minimum = DEVICES[dev]["min_w"]
+    if unit_w < minimum:
+        raise BadInput("--w", f"W of {w:g} um gives units of {unit_w:g} um, below the {minimum:g} um minimum")
+    if unit_w > MAX_UNIT_W:
+        raise BadInput("--w", f"W of {w:g} um gives units of {unit_w:g} um, above the {MAX_UNIT_W:g} um of one finger")
 
 
 def check_dummies(dummies):
@@ -108,12 +119,66 @@ class Tile:
 
 
 def write_views(cell, out, stem):
-    """Write a tile's or a block's GDS, SPICE and LEF; the views are made before any file is."""
-    spice, abstract = cell.spice(), cell.lef()
+    """Write a tile's or a block's GDS, SPICE and LEF into out, all three or none; return their paths.
+
+    The views are made first and written under temporary names in the folder, then renamed.
+    On a failure every view written so far and every folder made for them are removed.
+    """
+    layout, spice, abstract = cell.drawn.layout, cell.spice(), cell.lef()
     folder = Path(out)
-    folder.mkdir(parents=True, exist_ok=True)
     paths = [folder / f"{stem}.{ending}" for ending in ("gds", "spice", "lef")]
-    cell.drawn.layout.write(str(paths[0]))
-    paths[1].write_text(spice)
-    paths[2].write_text(abstract)
+
+    # Refuse an output that is no folder, or a view name taken by other than a file
+    if folder.exists() and not folder.is_dir():
+        raise BadInput("--out", f"{out} exists and is not a folder")
+    for path in paths:
+        if path.exists() and not path.is_file():
+            raise BadInput("--out", f"{path} exists and is not a file")
+
+    # Write under temporary names, then rename; the suffix keeps KLayout writing GDS
+    made = make_folder(folder)
+    temporary = [folder / f".{path.name}.{os.getpid()}.part{path.suffix}" for path in paths]
+    renamed = []
+    try:
+        layout.write(str(temporary[0]))
+        temporary[1].write_text(spice)
+        temporary[2].write_text(abstract)
+        for source, target in zip(temporary, paths):
+            source.replace(target)
+            renamed.append(target)
+    except BaseException as error:
+        remove(temporary + renamed, made)
+        if isinstance(error, (OSError, RuntimeError)):
+            reason = getattr(error, "strerror", None) or str(error).split("\n")[0]
+            raise BadInput("--out", f"views can't be written into {out} ({reason})") from None
+        raise
     return paths
+
+
+def make_folder(folder):
+    """Make a folder and its missing parents; return those made, innermost first."""
+    missing = []
+    for path in (folder, *folder.parents):
+        if path.exists():
+            break
+        missing.append(path)
+    try:
+        folder.mkdir(parents=True, exist_ok=True)
+    except OSError as error:
+        remove([], missing)
+        raise BadInput("--out", f"{folder} can't be made ({error.strerror or error})") from None
+    return missing
+
+
+def remove(files, folders):
+    """Remove written files, then the folders made for them."""
+    for path in files:
+        try:
+            path.unlink(missing_ok=True)
+        except OSError:
+            pass
+    for path in folders:
+        try:
+            path.rmdir()
+        except OSError:
+            pass

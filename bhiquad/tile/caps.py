@@ -80,15 +80,20 @@ def parse_count(text):
 
 # Placement as letters
 
-def shape(total, centre):
-    """Rows and columns of the squarest grid that holds total units.
+# Slots around the centre, as (column, row) offsets, that an odd capacitor of three or more
+# units can take. Each triple sums to zero, and the second is the point mirror of the first.
+TRIPLES = (((-1, 0), (0, 1), (1, -1)), ((1, 0), (0, -1), (-1, 1)))
+
+
+def shape(total, centre, least=1):
+    """Rows and columns of the squarest grid that holds total units, with no side below least.
 
     Rows come in pairs that share a routing channel, so the count of rows is even unless
     a capacitor needs the centre slot of an odd by odd grid (or there is one unit).
     """
     best = None
-    for rows in range(1, total + 1):
-        columns = -(-total // rows)
+    for rows in range(least, max(total, least) + 1):
+        columns = max(-(-total // rows), least)
         if centre:
             if rows % 2 == 0:
                 continue
@@ -114,38 +119,75 @@ def interleave(pairs):
     return order
 
 
+def odd_places(letters, counts):
+    """The odd capacitor that takes the centre slot (or None) and those that take the triples.
+
+    A single unit can only take the centre. Any other odd count can take a triple, so the
+    placer centres at most three odd counts, and at most one of them a single unit.
+    """
+    odd = [letter for letter, count in zip(letters, counts) if count % 2]
+    singles = [letter for letter, count in zip(letters, counts) if count == 1]
+    if len(singles) > 1:
+        raise BadInput("--count", f"capacitors {', '.join(singles)} have one unit each; this placer centres "
+                                  "only one such capacitor, in the centre slot")
+    if len(odd) > 1 + len(TRIPLES):
+        raise BadInput("--count", f"capacitors {', '.join(odd)} have odd counts; this placer centres at most "
+                                  f"{1 + len(TRIPLES)} odd counts (the centre slot and two triples around it)")
+    if len(odd) == 1:
+        return odd[0], []
+    if singles:
+        return singles[0], [letter for letter in odd if letter != singles[0]]
+    if len(odd) > len(TRIPLES):
+        return odd[-1], odd[:-1]
+    return None, odd
+
+
 def arrange(counts, centroid=True):
     """Rows of letters, bottom row first: A, B ... per capacitor and '.' for an empty slot.
 
     Common-centroid: every slot is paired with its point mirror about the array centre and
     the pairs are handed out interleaved, in snake order from the bottom-left corner. Empty
-    pairs go first, to the corners. Only one capacitor may have an odd count; it takes the
-    centre slot.
+    pairs go first, to the corners. One odd capacitor takes the centre slot of an odd by odd
+    grid, and up to two more odd capacitors take the two triples around it.
     """
     letters = LETTERS[:len(counts)]
-    odd = [letter for letter, count in zip(letters, counts) if count % 2]
-    if centroid and len(odd) > 1:
-        raise BadInput("--count", f"capacitors {', '.join(odd)} have odd counts; "
-                                  "a common-centroid array takes at most one")
     total = sum(counts)
-    rows, columns = shape(total, centroid and bool(odd))
-    grid = [[DUMMY] * columns for _ in range(rows)]
 
     # Fill row by row when no centroid is asked for
     if not centroid:
+        rows, columns = shape(total, False)
+        grid = [[DUMMY] * columns for _ in range(rows)]
         letters_in_order = "".join(letter * count for letter, count in zip(letters, counts))
         for index, letter in enumerate(letters_in_order):
             grid[index // columns][index % columns] = letter
         return ["".join(row) for row in grid]
 
-    # Give the centre slot to the odd capacitor
+    # Size the grid for the units and the reserved slots left empty
+    centre, triples = odd_places(letters, counts)
+    reserved = 1 + sum(len(triple) for triple in TRIPLES) if triples else int(centre is not None)
+    used = 3 * len(triples) + int(centre is not None)
+    rows, columns = shape(total + reserved - used, centre is not None or bool(triples), 3 if triples else 1)
+    grid = [[DUMMY] * columns for _ in range(rows)]
+
+    # Give the centre slot and the triples to the odd capacitors
+    middle = (rows // 2, columns // 2)
+    taken = {middle} if reserved else set()
     pairs = {letter: count // 2 for letter, count in zip(letters, counts)}
-    if odd:
-        grid[rows // 2][columns // 2] = odd[0]
+    if centre is not None:
+        grid[middle[0]][middle[1]] = centre
+    for index, triple in enumerate(TRIPLES if triples else ()):
+        letter = triples[index] if index < len(triples) else DUMMY
+        for column, row in triple:
+            slot = (middle[0] + row, middle[1] + column)
+            taken.add(slot)
+            grid[slot[0]][slot[1]] = letter
+        if letter != DUMMY:
+            pairs[letter] -= 1
 
     # Hand out point-symmetric pairs in snake order
     snake = [(row, column) for row in range(rows)
-             for column in (range(columns) if row % 2 == 0 else reversed(range(columns)))]
+             for column in (range(columns) if row % 2 == 0 else reversed(range(columns)))
+             if (row, column) not in taken]
     position = {slot: index for index, slot in enumerate(snake)}
     firsts = [(row, column) for row, column in snake
               if position[(row, column)] < position[(rows - 1 - row, columns - 1 - column)]]
@@ -199,6 +241,10 @@ class Unit:
     index: int = 0       # ordinal among the capacitor's units (or the dummies)
     channel: int = None  # channel reached, by the core row below it
     up: bool = True      # channel above the unit
+
+    @property
+    def dummy(self):
+        return self.device == DUMMY
 
 
 @dataclass

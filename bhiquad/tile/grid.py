@@ -42,6 +42,10 @@ class Unit:
     nets: dict           # terminal -> net
     index: int = 0       # ordinal among the device's units (or the dummies)
 
+    @property
+    def dummy(self):
+        return self.device == DUMMY
+
 
 @dataclass
 class Plan:

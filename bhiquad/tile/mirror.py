@@ -4,7 +4,7 @@ from ..errors import BadInput
 from ..pdk.sky130 import DEVICES
 from .base import Tile, check_device, check_dummies, check_kit, check_name
 from .grid import place
-from .pattern import MAX_UNITS, add_dummies, check_centroids, grid_positions, parse_pattern, parse_ratio, ratio_row, unit_counts
+from .pattern import MAX_UNITS, add_dummies, parse_pattern, parse_ratio, ratio_row, unit_counts
 
 RAILS = {"n": "vss", "p": "vdd"}
 
@@ -24,16 +24,16 @@ def mirror(dev="nfet_01v8_lvt", w=2.0, l=2.0, ratio="1:1", dummies=1, ring=None,
     check_device(dev, w, l, w / 2 if isinstance(w, (int, float)) else w, ring)
     check_dummies(dummies)
 
+    # A pattern's centroids are checked by the placement, on the slots as drawn
     if pattern is not None:
         rows = parse_pattern(pattern)
         if len(rows) != 1:
             raise BadInput("--pattern", "a mirror takes one row")
-        check_centroids(grid_positions(rows))
+        if len(rows[0]) > MAX_UNITS:
+            raise BadInput("--pattern", f"more than {MAX_UNITS} units in one row")
         odd = [letter for letter, count in unit_counts(rows).items() if count % 2]
         if odd:
             raise BadInput("--pattern", f"device {odd[0]} has an odd count of half-width units")
-        if len(rows[0]) > MAX_UNITS:
-            raise BadInput("--pattern", f"more than {MAX_UNITS} units in one row")
     else:
         rows = [ratio_row(parse_ratio(ratio))]
     rows = add_dummies(rows, dummies)

@@ -6,6 +6,7 @@ import string
 from fractions import Fraction
 
 from ..errors import BadInput
+from ..pdk.sky130 import DBU
 
 DUMMY = "."
 LETTERS = string.ascii_uppercase
@@ -104,13 +105,21 @@ def centroid_spread(positions):
     return max(math.hypot(x0 - x1, y0 - y1) for x0, y0 in points for x1, y1 in points)
 
 
+def in_um(value):
+    return f"{float(value) * DBU:.4f}".rstrip("0").rstrip(".")
+
+
 def check_centroids(positions, tolerance=1, argument="--pattern"):
-    """Refuse a placement whose device centroids do not coincide within tolerance (dbu)."""
+    """Refuse a placement whose device centroids do not coincide within tolerance (dbu).
+
+    The message gives the distances in um of the drawn tile, so positions must be the
+    slots' real places in database units.
+    """
     spread = centroid_spread(positions)
     if spread > tolerance:
         found = centroids(positions)
-        listed = ", ".join(f"{letter} at ({float(x):.1f}, {float(y):.1f})" for letter, (x, y) in sorted(found.items()))
-        raise BadInput(argument, f"centroids do not coincide ({spread:.1f} dbu apart): {listed}")
+        listed = ", ".join(f"{letter} at ({in_um(x)}, {in_um(y)})" for letter, (x, y) in sorted(found.items()))
+        raise BadInput(argument, f"centroids do not coincide ({in_um(spread)} um apart): {listed} um")
     return spread
 
 
@@ -121,16 +130,3 @@ def group_positions(positions, groups):
     for letter, points in positions.items():
         merged.setdefault(owner.get(letter, letter), []).extend(points)
     return merged
-
-
-def grid_positions(rows, pitch_x=1000, pitch_y=1000):
-    """Slot centres of every device on a plain grid, for checking a pattern before drawing.
-
-    The pitch is far above the one-unit tolerance of check_centroids, as a drawn slot is.
-    """
-    positions = {}
-    for row_index, row in enumerate(rows):
-        for column, letter in enumerate(row):
-            if letter != DUMMY:
-                positions.setdefault(letter, []).append((column * pitch_x, row_index * pitch_y))
-    return positions

@@ -20,6 +20,12 @@ enough for the rest. Each command below installs the package, klayout and pytest
 Other targets: `make gds` draws every signed-off tile into `build/tiles`, `make views` refreshes the
 committed `views/` from that build, and `make signoff` runs the sign-off.
 
+The package is installed into `build/venv`, not into the system Python, so the command is
+`build/venv/bin/bhiquad` and the Python examples run with `build/venv/bin/python`. The examples in this
+guide type `bhiquad` and `python`, which work after you activate the environment in your shell:
+
+    . build/venv/bin/activate
+
 ## Sign-off
 
 bhiquad needs the machine's `signoff` command, which judges what the project builds (DRC in KLayout
@@ -29,13 +35,19 @@ netlists, LEF and the committed views). Only a run whose last line is `SIGNOFF P
 the list of what is not met or not built yet.
 
     signoff run signoff/tiles.toml
+    signoff run signoff/mo_ota.toml
+    signoff run signoff/biquad.toml
+
+The first two sign off the tiles and the transconductor bank. The biquad's configuration holds the
+locked specification; it has no netlist, layout or benches yet, so every row of it is open and its
+run ends with `SIGNOFF OPEN`.
 
 ## Drawing a tile
 
     bhiquad tile mirror --dev pfet_01v8_lvt --w 2 --l 2 --ratio 1:1:1:1 --dummies 1 --ring nwell
 
 writes mirror.gds, mirror.spice and mirror.lef into `--out` (default: the current folder). The same
-from Python:
+from Python (`python` of the activated environment, or `build/venv/bin/python`):
 
 ```python
 import bhiquad
@@ -56,8 +68,11 @@ m.write("out")
 Every device is drawn as units of half the reference width in a mirror-symmetric row, so all
 centroids coincide: `1:1:1:1` gives `ABCDDCBA` and `1:2` gives `ABBBBA`. Device A is the
 diode-connected reference. The ports are the rail (vdd or vss), `in`, and `out1`, `out2` ... in
-order. A pattern whose centroids do not coincide is refused. Bad input is refused with a message that
-names the argument, exit status 2, and nothing written.
+order. A pattern whose centroids do not coincide is refused, and the message gives their distance in
+um of the drawn tile. Bad input is refused with a message that names the argument, exit status 2,
+and nothing written. This includes an `--out` that is a file, or that holds a folder named like one
+of the views. Every drawing command writes its three views together, and when one of them can't be
+written it removes those already written and exits with 2.
 
 ## Differential pair
 
@@ -91,9 +106,24 @@ writes caps.gds, caps.spice and caps.lef: two grounded MIM capacitors of 8 units
 placed common-centroid inside a ring of dummy units. From Python,
 `bhiquad.tile.caps(unit="cap_mim_m3_1:10x10", count="8+8", centroid=True)`. The ports are `vss` (every
 bottom plate and the dummies) and `c1`, `c2` ... (the top plates of A, B ...), and each SPICE line
-names the top plate first. Counts such as `8+4` and `4+4+8` work. A count that cannot be centred
-(two odd terms, such as `3+3`), a unit of an unknown kind or below the 1 um capm minimum, and a count
-of 0 are refused. The guide *MIM capacitor array* under `doc/` describes the placement and routing.
+names the top plate first.
+
+| option | meaning |
+|---|---|
+| `--unit` | unit kind and capm size W x H in um (`cap_mim_m3_1:10x10`), each side from 1 to 30 um |
+| `--count` | units per capacitor, A first (`8+8`, `8+4`, `4+4+8`), at most 256 in all |
+| `--centroid` | every capacitor's centroid at the array centre; this is the default, so the command above gives the same tile without it |
+| `--no-centroid` | fill the grid row by row, A first, with no centroid check |
+| `--dummies` | rings of dummy units around the array (default 1) |
+| `--name`, `--out` | cell and file name, output folder |
+
+With `--centroid`, the units are placed in pairs mirrored about the array centre. One capacitor of
+an odd count takes the centre slot, and up to two more odd counts of at least 3 units take two
+mirrored triples of slots around it, so `3+3`, `5+3`, `1+3` and `7+5+3` are centred. The placer
+can't centre more than three odd counts, or more than one capacitor of a single unit (`1+1`), and
+refuses such a count with a message that says so. Such a count can still be drawn with
+`--no-centroid`. A unit of an unknown kind or below the 1 um capm minimum, and a count of 0, are
+refused too. The guide *MIM capacitor array* under `doc/` describes the placement and routing.
 
 ## Guard-ring rule
 

@@ -38,8 +38,9 @@ The ports come in this order in the SPICE view. Each is a vertical met3 strap wi
 label in the top cell: `vss` on the left of the array, the top nets side by side on the right.
 
 Bad input is refused with exit status 2, a message that names the argument, and nothing written.
-This covers an unknown unit kind, a garbled unit, a side below the capm minimum of 1 um (capm.1), a
-count of 0 or a garbled count, a count that cannot be centred, and a missing or wrong kit.
+This covers an unknown unit kind, a garbled unit, a side below the capm minimum of 1 um (capm.1) or
+above 30 um, a count of 0, a garbled count or one of more than 256 units, a count that the placer
+can't centre, an `--out` that is a file, and a missing or wrong kit.
 
 ## Placement
 
@@ -55,12 +56,31 @@ the top row first, and `.` is a dummy. For the signed-off cell `caps_8p8`:
 
 With `--centroid`, every slot is paired with its point mirror about the array centre, and the pairs
 are handed out in snake order from the bottom-left corner, interleaved so that each capacitor is
-spread as evenly as its share allows. The grid is the squarest one that holds the units. If one
-capacitor has an odd count, the grid is odd by odd and that capacitor takes the centre slot. Two or
-more odd counts (such as `3+3`) cannot be centred and are refused. Slots left over become dummies,
-and their pairs are placed first, at the corners. The tile checks that the centroid of every
-capacitor lies within one database unit of the array centre, on the plan and again on the drawn
-units, and refuses a plan that fails.
+spread as evenly as its share allows. The grid is the squarest one that holds the units. Slots left
+over become dummies, and their pairs are placed first, at the corners.
+
+Odd counts need the grid to be odd by odd. With one odd count, that capacitor takes the centre slot.
+Two further slot triples lie around the centre, at (column, row) offsets (-1, 0), (0, 1), (1, -1) and
+at their point mirror (1, 0), (0, -1), (-1, 1). Each triple sums to zero, so a capacitor of an odd
+count of 3 or more can take one and pair off the rest of its units. Two or three odd counts take the
+triples first, and a third odd count, or a capacitor of one unit, takes the centre:
+
+| count | `plan.picture()` without the dummy ring, rows top first |
+|---|---|
+| `3+3` | `BA.` / `A.B` / `.BA` |
+| `5+3` | `BAA` / `A.B` / `ABA` |
+| `1+3` | `.B.` / `BA.` / `..B` |
+| `7+5+3` | `CBABA` / `AACBA` / `ABBAC` |
+
+A grid with triples is at least 3 x 3, and a triple that no capacitor takes is left to dummies. The
+triples rely on equal row spacing on both sides of the centre row, which the channels give (see
+Routing). This placer centres at most three odd counts, and at most one capacitor of a single unit,
+because a single unit can only take the centre. It refuses other counts (`1+1`, `3+3+3+3`) with a
+message saying so, and `--no-centroid` still draws them.
+
+The tile checks that the centroid of every capacitor lies within one database unit of the array
+centre, on the plan and again on the drawn units, and refuses a plan that fails. The message gives
+the distance in um.
 
 ## Routing
 
@@ -178,3 +198,8 @@ schematic row differs from the hand figure by the two models alone.
 - Only `caps_8p8` was run through the bench. Arrays of other counts and units passed DRC, LVS and
   LEF on scratch configurations (8+4, 4+4+8, 8+5, 3, 2, 5+20, nine capacitors, 3+3 without centroid,
   and units from 1 x 1 to 30 x 30 um), with 0, 1 and 2 dummy rings among them.
+- Of the placements with triples, `3+3` (10 x 10 um units, one dummy ring), `7+5+3` (5 x 5 um, one
+  ring) and `1+3` (5 x 5 um, no ring) passed DRC in KLayout and Magic with no violation, LVS and LEF
+  with `signoff run CONFIG --only drc,lvs,lef` on an uncommitted scratch configuration of tt, ss and
+  ff at 1.2 V and 27 C. They were not extracted or simulated, and none of them is in the tiles
+  configuration.

@@ -60,6 +60,7 @@ A failing line ends with a note in parentheses when the rule can tell why the ga
 |---|---|
 | `(it crosses the edge of a closed p+ ring)` | the gate overlaps a ring's tap |
 | `(it lies in a closed n+ ring)` | the gate is inside a ring of the other kind |
+| `(every n+ tap of the tile lies outside nwell)` | the taps of that implant are all on the wrong side of the well, such as an n+ ring drawn without nwell around a pfet |
 | `(the tile has no p+ tap)` | no tap of that kind at all |
 | `(no p+ tap of the tile closes a ring)` | the ring is open, for example cut on one side |
 
@@ -95,4 +96,7 @@ four pass (10, 10, 24 and 24 devices). `signoff run signoff/tiles.toml --only fa
 command had passed on a clean copy. The tests build both mirror tiles and cover a ring cut on each
 side, a gate one database unit over, on and inside each edge of the hole, devices of the wrong kind
 and of no kind, two failing devices in both drawing orders, missing and garbled files, an empty
-cell, two top cells, the exit codes of the command and the planted fault.
+cell, two top cells, the exit codes of the command and the planted fault. Small cells drawn in the
+tests add a pfet in an n+ ring outside nwell, an nfet in a p+ ring inside nwell, and a pfet whose
+ring lies half outside its well, which all fail, next to the same rings on the right side of the
+well, which pass.

@@ -147,7 +147,8 @@ is in the tiles configuration yet.
 ## Capacitor array
 
 The array tile draws grounded MIM capacitors as equal units of `cap_mim_m3_1`, placed in
-point-symmetric pairs about the array centre with a ring of dummy units. The signed-off cell
+point-symmetric pairs about the array centre with a ring of dummy units. Odd counts also take the
+centre slot and two slot triples around it. The signed-off cell
 `caps_8p8` holds two capacitors of 8 units of 10 x 10 um (4997.7 um2, C1/C2 error of 0.05 %). The
 note *MIM capacitor array* under `doc/` gives its placement, routing, bench and hand check.
 
