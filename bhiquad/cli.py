@@ -54,10 +54,15 @@ def build_biquad(args):
         raise BadInput("--dry-run", "the biquad's layout is not built yet; only the sizing (--dry-run) is")
     try:
         result = sizing.size(f0=args.f0, c=args.c, qbias=args.qbias, iref=args.iref,
-                             pdk_root=args.pdk_root, pdk=args.pdk)
+                             pdk_root=args.pdk_root, pdk=args.pdk, refuse=False)
     except sizing.SizingError as error:
         raise BadInput("sizing", str(error)) from None
-    print(sizing.report(result), end="")
+
+    # Print the figures before refusing, so a failed check can be read beside them
+    print(sizing.report(result), end="", flush=True)
+    if result.failed:
+        first = result.failed[0]
+        raise BadInput(first.name, first.line(named=False))
     return []
 
 

@@ -9,9 +9,10 @@ from dataclasses import dataclass, field
 from fractions import Fraction
 from pathlib import Path
 
+from .area import biquad_area
 from .errors import BadInput
 from .inputs import BIAS_RANGE, parse_quantity
-from .pdk.sky130 import DEVICES, MIM_DENSITY, MISMATCH, model_header
+from .pdk.sky130 import DEVICES, MISMATCH, model_header
 
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
@@ -62,14 +63,13 @@ SERVO_OUTPUT = 1 / 10
 SERVO_CAPACITOR = 5e-12
 SERVO_LIMIT = 0.5
 
-# Area estimate: gate area grown for contacts and dummies, a ring per tile, MIM with its dummies
-GATE_OVERHEAD = 3.0
-TILES = 16
-TILE_AREA = 200.0
-MIM_OVERHEAD = 1.5
+# Figures of the bank's supply deck, and the share of the VDD current that its branches may miss
+SUPPLY_FIGURES = ("bank_a", "bias_input_a", "vcn_a", "vcp_a", "total_a")
+SUPPLY_BALANCE = 1e-3
 
-# The servo's transistor form is open; its supply is taken as two pairs at the main tail
-SERVO_SUPPLY = 2
+# The servo's transistor form is open; its area and supply are taken as a bank of two pairs on the
+# main diode
+SERVO_PAIRS = 2
 
 
 class SizingError(Exception):
@@ -165,7 +165,9 @@ class Sizing:
     node_offset: float = 0.0
     gate_drive: dict = field(default_factory=dict)
     area: float = 0.0
+    area_parts: object = None
     supply: float = 0.0
+    supply_parts: dict = field(default_factory=dict)
     servo: dict = field(default_factory=dict)
     largest_real: float = 0.0
     headroom: tuple = (math.inf, "")
@@ -512,7 +514,7 @@ def check_design_inputs(f0, c, qbias, iref):
 
 
 def size(f0="5k", c="5p", qbias="20n", iref="40n", sizes=None, corner="tt", temp=27.0,
-         pdk_root=None, pdk=None, runner=run_ngspice, refuse=True):
+         pdk_root=None, pdk=None, runner=run_ngspice, floorplan=biquad_area, refuse=True):
     """Size the biquad for f0, C and the Q bias; refuse a sizing that fails a check."""
     f0, c, qbias, iref = check_design_inputs(f0, c, qbias, iref)
     sizes = sizes or Sizes()
@@ -541,7 +543,7 @@ def size(f0="5k", c="5p", qbias="20n", iref="40n", sizes=None, corner="tt", temp
     result.g = g
     q_design = (iref / qbias) * (n3 / n1)
     if not Q_RANGE[0] / 2 <= q_design <= Q_RANGE[1] * 2:
-        raise BadInput("--qbias", f"{qbias:g} A gives Q of {q_design:.3g}, outside {Q_RANGE[0] / 2:g} to "
+        raise BadInput("--qbias", f"{qbias:g} A gives Q of {q_design:.4g}, outside {Q_RANGE[0] / 2:g} to "
                        f"{Q_RANGE[1] * 2:g} (the Q sweep's range with a factor of 2 to spare)")
     result.ibias, result.tail3, result.n1, result.n3 = ibias, tail3, n1, n3
     result.point = point
@@ -610,15 +612,10 @@ def size(f0="5k", c="5p", qbias="20n", iref="40n", sizes=None, corner="tt", temp
     result.gate_drive = worst
 
     # Area and supply estimates
-    gate_area = (sizes.diode.area + 3 * sizes.tail.area + 10 * sizes.pair.area + 10 * sizes.cascode.area
-                 + 6 * sizes.load.area + 4 * sizes.q_load.area + 10 * sizes.load_cascode.area
-                 + 2 * sizes.load_diode.area + 6 * sizes.translinear.area + 3 * sizes.q_diode.area)
-    mim = (3 * c + SERVO_CAPACITOR) / MIM_DENSITY
-    result.area = gate_area * GATE_OVERHEAD + TILES * TILE_AREA + mim * MIM_OVERHEAD
-    references = ibias + qbias + iref
-    tails = 3 * 2 * ibias + 2 * tail3
-    bias_branches = 2 * ibias + tail3
-    result.supply = references + tails + bias_branches + SERVO_SUPPLY * 2 * ibias
+    result.area_parts = floorplan(sizes, c, SERVO_CAPACITOR, pdk_root, pdk)
+    result.area = result.area_parts.area
+    result.supply_parts = biquad_supply(ibias, tail3, qbias, iref)
+    result.supply = sum(result.supply_parts.values())
 
     rooms = {name: point[name] for name in point if name.startswith("room_")}
     tightest = min(rooms, key=lambda name: rooms[name])
@@ -629,6 +626,46 @@ def size(f0="5k", c="5p", qbias="20n", iref="40n", sizes=None, corner="tt", temp
         first = result.failed[0]
         raise SizingRefused(first.name, first.line(named=False))
     return result
+
+
+def bank_supply(ib, pairs, diode=True):
+    """Supply current of one bank at ib by branch: the bias input into its diode (left out where
+    the diode is shared), the load reference, a tail of 2 ib per pair and the two cascode-bias
+    diodes (vcn and vcp), each at ib."""
+    return {"bias_input": ib if diode else 0.0, "reference": ib, "tails": 2 * pairs * ib, "cascode_bias": 2 * ib}
+
+
+def measured_bank_supply(deck, netlist, corner="tt", pdk_root=None, pdk=None, runner=run_ngspice):
+    """Supply current of a drawn bank by branch, from its supply deck run with the kit's models and
+    the bank's netlist, which go in after the deck's title line. Every branch drawn from VDD must
+    be read: their sum must match the VDD source's current."""
+    for path in (deck, netlist):
+        if not Path(path).is_file():
+            raise SizingError(f"no file {path}")
+    try:
+        header = model_header(corner, pdk_root, pdk)
+    except ValueError as error:
+        raise BadInput("--pdk-root", str(error)) from None
+    title, _, body = Path(deck).read_text().partition("\n")
+    text = f"{title}\n{header}\n.include {Path(netlist).resolve()}\n{body}"
+    figures = positive(runner(text, SUPPLY_FIGURES), SUPPLY_FIGURES)
+    branches = {"bank": figures["bank_a"], "bias_input": figures["bias_input_a"],
+                "cascode_bias": figures["vcn_a"] + figures["vcp_a"]}
+    read = sum(branches.values())
+    if abs(read / figures["total_a"] - 1) > SUPPLY_BALANCE:
+        raise SizingError(f"the branches read {read:.4g} A of the {figures['total_a']:.4g} A drawn from VDD")
+    return branches
+
+
+def biquad_supply(ibias, tail3, qbias, iref):
+    """Supply current of the biquad by branch: every transconductor as a bank (OTA1, OTA2 and the
+    servo on the shared main diode, OTA3 at half its tail), and the Q tail's bias inputs with the
+    Q tail diode's own current."""
+    banks = [bank_supply(ibias, PAIRS["ota1"]), bank_supply(ibias, PAIRS["ota2"], diode=False),
+             bank_supply(ibias, SERVO_PAIRS, diode=False), bank_supply(tail3 / 2, PAIRS["ota3"], diode=False)]
+    parts = {name: sum(bank[name] for bank in banks) for name in banks[0]}
+    parts["q_tail"] = qbias + iref + tail3
+    return parts
 
 
 def checks(result, share, copy_error, gate_drive):
@@ -664,6 +701,10 @@ def report(result):
         "node conductance over g: " + ", ".join(f"{k} {v / result.g:.3e}" for k, v in result.conductance.items()),
         f"sigma(f0)/f0 = {result.sigma_f0 * 100:.3g} %, node DC sigma = {result.node_offset * 1e3:.3g} mV",
         f"area estimate = {result.area:.0f} um2, supply estimate = {result.supply * 1e9:.4g} nA",
+        f"area: transistor tiles packed {result.area_parts.transistors:.0f} um2, MIM array over them "
+        f"{result.area_parts.mim:.0f} um2",
+        "supply by branch: " + ", ".join(f"{name.replace('_', ' ')} {value * 1e9:.4g} nA"
+                                         for name, value in result.supply_parts.items()),
         "devices:",
     ]
     for name in ("diode", "tail", "pair", "cascode", "load", "q_load", "load_cascode", "load_diode", "translinear",

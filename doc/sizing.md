@@ -8,9 +8,11 @@ so n, the copy gain and the conductances are the devices' own at their bias and 
 
     bhiquad build biquad --f0 5k --c 5p --qbias 20n --inputs 3 --dry-run
 
-prints the sizing and builds nothing. The biquad's layout is not built yet, so the command refuses
+prints the sizing and builds nothing. When a check fails, the whole sizing is printed first, and
+the command then exits with status 2 and the failed check's line. The biquad's layout is not built yet, so the command refuses
 to run without `--dry-run`. From Python, `bhiquad.sizing.size(f0="5k", c="5p", qbias="20n")`
-returns the result, and `bhiquad.sizing.report(result)` gives the same text.
+returns the result, and `bhiquad.sizing.report(result)` gives the same text. With `refuse=False`,
+`size` returns a sizing that fails a check too, so you can read all of its figures.
 
 | option | meaning |
 |---|---|
@@ -37,14 +39,15 @@ A current or a capacitance without its prefix (`--qbias 20`) is refused, because
 | sigma(f0)/f0 | Pelgrom: the shared diode counts fully, each tail copy through half of f0's logarithm |
 | node DC sigma | the reading pair's offset, the Q pair's offset through g3/g, and each output's load error against its half tail over g |
 | gate drive | |Vgs|/Ut of every diode at the lowest bias of the sweeps, over tt, ss, ff, sf, fs and -20, 27, 85 C |
-| area, supply | estimates from the device list, the tile overheads and the MIM density |
+| area | the planned outlines of the floorplan's tiles, packed, with the MIM array over them (see below) |
+| supply | every transconductor counted as a bank, with its cascode-bias diodes, and the Q tail (see below) |
 
 The threshold mismatch comes from the kit's tt_mm section (sw_mm_vth0 of 5.456 mV um for the nfet
 and 10.89 mV um for the pfet). The servo enters the linear model at the behavioural study's chosen point: an integral
 transconductance of g/12500 from V3 onto a 5 pF capacitor, and one output stage into node 3 of g/125
 from V3 and g/10 from the capacitor's voltage, limited at 0.5 ibias. Its transistor form is still open (case S3 of the
-second review), so its devices are not in the list and its supply is taken as two pairs at the main
-tail.
+second review), so its area and supply are taken as those of a bank of two pairs on the main
+diode.
 
 ## Checks
 
@@ -64,7 +67,11 @@ A sizing that fails any check is refused with the check's name.
 
 ## The demo point
 
-`bhiquad build biquad --f0 5k --c 5p --qbias 20n --inputs 3 --dry-run` printed, with VCM at 0.7 V:
+At the demo point the dry run fails on its `area` check alone, and ends with
+
+    bhiquad: error: area: 9.861e+04 against at most 5e+04 (estimate, um2): FAIL
+
+The figures below are those that the same dry run printed before that line. VCM is 0.7 V.
 
 | figure | value |
 |---|---|
@@ -79,10 +86,11 @@ A sizing that fails any check is refused with the check's name.
 | sigma(f0)/f0 | 1.68 % |
 | node DC sigma | 2.36 mV (4 sigma 9.4 mV) |
 | least cascode room | 6.06 Ut (nfet cascode of the Q pair) |
-| area and supply estimates | 30,800 um2, 226 nA |
+| area estimate | 98,612 um2 (fails the 50,000 um2 limit) |
+| supply estimate | 314 nA |
 | least gate drive | 5.08 Ut (Q load reference, fs, 85 C) |
 
-Every check passed. The devices are listed below.
+Every other check passed. The devices are listed below.
 
 | device | type | W (um) | L (um) |
 |---|---|---|---|
@@ -108,6 +116,80 @@ Note that the sizing refuses f0 = 1 kHz as a nominal point: the Q sweep down fro
 Q load reference at 2.0 Ut (fs, 85 C). The translinear loop's devices are a first choice; the
 design review of Change 1 found that they must be in weak inversion at 48 nA and keep 4 Ut at
 1.5 nA, which this size does not prove (finding C1-1).
+
+## Area estimate
+
+The biquad is not a stack of banks. Its floorplan holds one array a device kind across every
+transconductor, and the MIM capacitors lie over the transistor arrays. The estimate plans each of
+these tiles with the project's own tile functions at the sizing's sizes, draws it, and takes its
+outline. The tiles are then packed by width, and the area is the larger of the packed transistor
+tiles with their routing and the MIM array.
+
+| tile | devices | unit (W/L, um) |
+|---|---|---|
+| `biquad_tails` | the shared main diode, every main tail, the Q tail diode and the Q tails, and the sink of every load reference, in two rows, the second reversed | nfet 4/16 |
+| `biquad_replica` | the replicas of both diodes and of every reference sink, one mirrored row | nfet 8/2 |
+| `biquad_translinear` | the six devices of the Q tail's translinear loop, one mirrored row | nfet 4/8 |
+| `biquad_ncascode`, `biquad_pcascode` | a cascode per pair drain and per reference branch, and each transconductor's cascode-bias diode, one mirrored row | nfet 0.5/1, pfet 0.5/1 |
+| `biquad_loads` | the main loads and their references, chains of 4 series units | pfet 3/20 |
+| `biquad_qloads` | the Q loads and their reference, chains of 4 series units | pfet 1.5/20 |
+| `ota1_pair1` ... `servo_pair2` | one pair tile per pair (`ABBA/BAAB`) | nfet 4/2 |
+| `biquad_caps` | the three integrator capacitors and the servo's, common-centroid, each rounded up to an even count of square units (10 um at 5 pF) | MIM |
+
+The transconductors are OTA1 (one pair), OTA2 and OTA3 (two pairs each) and the servo (two pairs).
+Each one has the bank's own reference branch and its own two cascode-bias diodes. A device is
+counted in units of the array's unit gate area, rounded up. A device of a single unit appears once
+in each row of `biquad_tails`, so the Q tail diode, the Q tails and the Q load reference's sink are
+drawn at twice their gate area. The pfet mirror that turns the translinear loop's output into the Q
+tail diode is not counted, because its sizes are not chosen yet.
+
+The packing follows the bank's own routing rule. Tiles sit in rows, tallest first, with the ring gap
+of 1.27 um between outlines. A tile that another tile follows in its row gets a channel on its right
+with one met3 trunk per net of its ports, because its met2 tracks cannot cross the next tile. The
+block's trunk channel, with one trunk per port and per net that joins two tiles, runs along the
+right side, as `route.assemble` draws it for the bank. Of the row widths between the widest tile and
+all tiles in one row, the one that gives the least area is taken. The MIM array counts only by its
+area, so a transistor block of another shape than the array is assumed to lie under it. Note that no
+met3 route may pass under a cap, and the estimate does not place the trunks apart from the array.
+
+The bank is the only drawing the estimator can be held against, because the biquad is not drawn
+yet. For one +2,-2 bank, `bhiquad.area.bank_area("+2,-2")` stacks the bank's own planned tiles with
+the ring gap and the trunk channel, without assembling the bank. It gives 35,058 um2 against the
+drawn outline of 35,058 um2 (`build/venv/bin/python -m pytest -q -s tests/test_area.py`), and the
+test holds it within 20 %.
+
+At the demo point the transistor tiles alone cover 69,978 um2, packed with their channels into
+426.6 um by 231.2 um, or 98,612 um2. The MIM array is 148.2 um by 160.2 um (23,731 um2), so the
+estimate is 98,612 um2, about twice the limit. `biquad_loads` (36,306 um2 for 3,120 um2 of gate)
+and `biquad_tails` (12,325 um2) take most of it.
+
+## Supply estimate
+
+Each transconductor draws its supply as a bank does at its own ib: the bias input into its diode,
+the load reference at ib, a tail of 2 ib per pair, and two cascode-bias diodes (vcn and vcp) at ib
+each. `bhiquad.sizing.bank_supply(ib, pairs)` gives these branches, and the biquad's estimate is
+their sum over the transconductors with the Q tail's own branches.
+
+| transconductor | ib | pairs | bias input |
+|---|---|---|---|
+| OTA1 | ibias | 1 | ibias, into the shared main diode |
+| OTA2 | ibias | 2 | none (shared diode) |
+| servo | ibias | 2 | none (shared diode) |
+| OTA3 | Q tail / 2 | 2 | none (the Q tail diode) |
+| Q tail | | | the Q bias, the reference and the Q tail diode's current |
+
+At the demo point this gives 314 nA: 10.4 nA of main bias input, 36.3 nA of load references,
+124.4 nA of tails, 72.6 nA of cascode-bias diodes and 70.4 nA for the Q tail. The translinear
+loop's inner branches (its copy of ibias and its feedback sink) are not counted.
+
+The bank formula is held against the drawn +2,-2 bank. The deck `benches/mo_ota_supply.sp` biases
+`views/mo_ota.spice` as `benches/mo_ota_dc.sp` does, at tt, 27 C and ib = 11 nA, and reads the
+current into the bank's vdd port, the bias input and both cascode-bias branches, each drawn from
+VDD. Their sum must match the VDD source's current within 0.1 %, or the run is refused. The run
+read 55.58 nA at the bank's pin, 11.0 nA of bias input and 22.0 nA of cascode bias, 88.58 nA
+against an estimate of 88.0 nA (`build/venv/bin/python -m pytest -q -s tests/test_supply.py`).
+The test allows 5 % on each branch and on the sum. The smallest branch is an eighth of the
+whole, so a branch left out or a factor of 2 fails it.
 
 ## Common-mode voltage
 
