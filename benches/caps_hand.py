@@ -11,6 +11,11 @@ import tempfile
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from bhiquad import spice  # noqa: E402
+
 BENCH = ROOT / "benches" / "caps_ratio.py"
 VIEW = ROOT / "views" / "caps_8p8.spice"
 KIT = "sky130A"
@@ -24,9 +29,6 @@ HEIGHT = 10.0
 
 # The extracted wiring adds about 8 % to c1, so 10 % still catches a factor of 2 with room
 TOLERANCE = 0.10
-
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 
 
 class HandCheckError(Exception):
@@ -73,7 +75,7 @@ def parameter(texts, name):
     if len(words) > 1:
         raise HandCheckError(f"{name} is set to {', '.join(sorted(words))} in the {CORNER} section")
     word = words.pop()
-    if not re.fullmatch(NUMBER, word):
+    if not re.fullmatch(spice.NUMBER, word):
         raise HandCheckError(f"{name} = {word!r} is not a number")
     return float(word)
 
@@ -117,19 +119,10 @@ def run_bench(library, netlist, folder):
 
 def parse_bench(text):
     """c1 in pF and its unit count from the bench's printed figures."""
-    figures = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            figures.setdefault(match.group(1), []).append(match.group(2))
-    values = {}
-    for name in ("caps_c1_pf", "caps_c1_units"):
-        words = figures.get(name, [])
-        if len(words) != 1:
-            raise HandCheckError(f"{name}: expected one value, found {len(words)}")
-        if not re.fullmatch(NUMBER, words[0]) or not math.isfinite(float(words[0])):
-            raise HandCheckError(f"{name}: cannot read {words[0]!r}")
-        values[name] = float(words[0])
+    try:
+        values = spice.figures(text, ["caps_c1_pf", "caps_c1_units"])
+    except spice.SpiceError as error:
+        raise HandCheckError(str(error)) from None
     if values["caps_c1_pf"] <= 0:
         raise HandCheckError(f"caps_c1_pf: {values['caps_c1_pf']} pF is not a capacitance")
     if values["caps_c1_units"] != UNITS:

@@ -4,15 +4,19 @@
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from bhiquad import spice  # noqa: E402
 
 CELL = "caps_8p8"
 MODEL = "sky130_fd_pr__cap_mim_m3_1"
 BOTTOM = "vss"
 FREQUENCY = 1e6
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
 class BenchError(Exception):
@@ -86,39 +90,20 @@ def deck(header, netlist, ports, cell=CELL, frequency=FREQUENCY):
 
 
 def run_ngspice(text, folder):
-    path = Path(folder) / "caps_ratio.sp"
-    path.write_text(text)
     try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=300)
-    except FileNotFoundError:
-        raise BenchError("ngspice not found on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise BenchError("ngspice timed out after 300 s") from None
-    (Path(folder) / "caps_ratio.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise BenchError(f"ngspice exited with {done.returncode}: {done.stderr.strip()[-300:]}")
-    if re.search(r"^\s*Error|could not find|no such vector", done.stdout + done.stderr, re.I | re.M):
-        raise BenchError(f"ngspice reported an error; see {path.with_suffix('.log')}")
-    return done.stdout
+        return spice.run_text(text, folder, "caps_ratio", timeout=300)
+    except spice.SpiceError as error:
+        raise BenchError(str(error)) from None
 
 
 def parse_charges(text, tops):
     """Capacitance in F for every (driven, other) pair of top nets."""
-    found = {}
-    for name, word in re.findall(rf"^\s*q_(\w+)\s*=\s*({NUMBER})\s*$", text, re.M):
-        if name in found:
-            raise BenchError(f"q_{name} printed twice")
-        found[name] = float(word)
-    result = {}
-    for driven in tops:
-        for net in tops:
-            key = f"{driven}_{net}"
-            if key not in found:
-                raise BenchError(f"q_{key} was not printed")
-            if not math.isfinite(found[key]):
-                raise BenchError(f"q_{key} is not finite")
-            result[(driven, net)] = found[key]
-    return result
+    pairs = [(driven, net) for driven in tops for net in tops]
+    try:
+        found = spice.figures(text, [f"q_{driven}_{net}" for driven, net in pairs])
+    except spice.SpiceError as error:
+        raise BenchError(str(error)) from None
+    return {(driven, net): found[f"q_{driven}_{net}"] for driven, net in pairs}
 
 
 # Figures

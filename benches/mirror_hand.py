@@ -4,12 +4,16 @@
 import math
 import os
 import re
-import subprocess
 import sys
 import tempfile
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from bhiquad import spice  # noqa: E402
+
 BENCH = ROOT / "benches" / "mirror_copy.sp"
 VIEWS = ROOT / "views"
 KIT = "sky130A"
@@ -27,9 +31,6 @@ DEVICES = {
     "pfet": "sky130_fd_pr__pfet_01v8_lvt",
     "nfet": "sky130_fd_pr__nfet_01v8_lvt",
 }
-
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-FIGURE = re.compile(rf"^\s*(\w+)\s*=\s*(\S+)\s*$")
 
 
 class HandCheckError(Exception):
@@ -74,26 +75,15 @@ def bench_deck(library, views=VIEWS, bench=BENCH):
     ])
 
 
-def parse_figures(text):
-    figures = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            figures.setdefault(match.group(1), []).append(match.group(2))
-    return figures
-
-
 def to_number(name, word):
-    if not re.fullmatch(NUMBER, word):
-        raise HandCheckError(f"{name}: cannot read {word!r}")
-    value = float(word)
-    if not math.isfinite(value):
-        raise HandCheckError(f"{name}: not finite ({word})")
-    return value
+    try:
+        return spice.number(name, word)
+    except spice.SpiceError as error:
+        raise HandCheckError(str(error)) from None
 
 
 def parse_bench(text):
-    figures = parse_figures(text)
+    figures = spice.printed(text)
     result = {}
     for polarity in DEVICES:
         name = f"{polarity}_copy_err_pct"
@@ -205,18 +195,10 @@ def compare(predicted, simulated, tolerance=TOLERANCE):
 # Run ngspice
 
 def run_ngspice(deck, folder, name):
-    path = Path(folder) / f"{name}.sp"
-    path.write_text(deck)
     try:
-        done = subprocess.run(
-            ["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, check=False
-        )
-    except FileNotFoundError as error:
-        raise HandCheckError("ngspice not found on PATH") from error
-    (Path(folder) / f"{name}.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise HandCheckError(f"ngspice {name} exited with {done.returncode}: {done.stderr.strip()[-500:]}")
-    return done.stdout
+        return spice.run_text(deck, folder, name, timeout=300)
+    except spice.SpiceError as error:
+        raise HandCheckError(str(error)) from None
 
 
 def progress(message):

@@ -3,7 +3,6 @@
 
 import math
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -11,11 +10,12 @@ ROOT = Path(__file__).resolve().parents[1]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
+from bhiquad import spice  # noqa: E402
 from bhiquad.errors import BadInput  # noqa: E402
+from bhiquad.inputs import parse_quantity  # noqa: E402
 from bhiquad.sizing import SizingError, output_gm  # noqa: E402
 
 OUTPUTS = ("outp1", "outp2", "outn1", "outn2")
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
 class PostError(Exception):
@@ -27,26 +27,12 @@ def progress(message):
 
 
 def read_gm(text, outputs=OUTPUTS):
-    """gm in nS of each output from the deck's 'gm_OUTPUT_ns = value' lines.
-
-    A line that names one of these figures must hold exactly one finite number, and each
-    figure must be printed exactly once.
-    """
-    found = {}
-    for line in text.splitlines():
-        match = re.match(r"^\s*gm_(\w+?)_ns\s*=(.*)$", line)
-        if not match or match.group(1) not in outputs:
-            continue
-        output, word = match.group(1), match.group(2).strip()
-        if not re.fullmatch(NUMBER, word) or not math.isfinite(float(word)):
-            raise PostError(f"garbled line {line.strip()!r}")
-        if output in found:
-            raise PostError(f"gm_{output}_ns is printed twice")
-        found[output] = float(word)
-    missing = [output for output in outputs if output not in found]
-    if missing:
-        raise PostError(f"no figure gm_{missing[0]}_ns in the deck's output")
-    return found
+    """gm in nS of each output from the deck's 'gm_OUTPUT_ns = value' lines, each printed once."""
+    try:
+        figures = spice.figures(text, [f"gm_{output}_ns" for output in outputs])
+    except spice.SpiceError as error:
+        raise PostError(f"garbled or missing figure in the deck's output: {error}") from None
+    return {output: figures[f"gm_{output}_ns"] for output in outputs}
 
 
 def gm_error_pct(measured, predicted):
@@ -63,10 +49,17 @@ def conditions(environment):
     if absent:
         raise PostError(f"{absent[0]} is not set")
     try:
-        temp = float(environment["SIGNOFF_TEMP"])
-    except ValueError:
+        temp = spice.number("SIGNOFF_TEMP", environment["SIGNOFF_TEMP"])
+    except spice.SpiceError:
         raise PostError(f"SIGNOFF_TEMP {environment['SIGNOFF_TEMP']!r} is not a temperature") from None
-    return Path(environment["SIGNOFF_DIR"]), environment["SIGNOFF_PROCESS"], temp, environment["SIGNOFF_IB"]
+
+    # Read the bias here, so that a garbled one is refused with its own name
+    ib = environment["SIGNOFF_IB"]
+    try:
+        parse_quantity(ib, "SIGNOFF_IB", "A", prefixed=True)
+    except BadInput:
+        raise PostError(f"SIGNOFF_IB {ib!r} is not a current such as 11n") from None
+    return Path(environment["SIGNOFF_DIR"]), environment["SIGNOFF_PROCESS"], temp, ib
 
 
 def main(environment=None, predict=output_gm):

@@ -5,12 +5,16 @@ import math
 import os
 import re
 import statistics
-import subprocess
 import sys
 import tempfile
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from bhiquad import spice  # noqa: E402
+
 BENCH = ROOT / "benches" / "pair_offset.sp"
 VIEWS = ROOT / "views"
 KIT = "sky130A"
@@ -32,9 +36,6 @@ DEVICES = {
 }
 CELLS = {"nfet": "pair_nfet", "pfet": "pair_pfet"}
 
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
-
 
 class HandCheckError(Exception):
     """The comparison could not be made, or it failed."""
@@ -45,12 +46,10 @@ def progress(message):
 
 
 def to_number(name, word):
-    if not re.fullmatch(NUMBER, word):
-        raise HandCheckError(f"{name}: cannot read {word!r}")
-    value = float(word)
-    if not math.isfinite(value):
-        raise HandCheckError(f"{name}: not finite ({word})")
-    return value
+    try:
+        return spice.number(name, word)
+    except spice.SpiceError as error:
+        raise HandCheckError(str(error)) from None
 
 
 # Read the kit
@@ -186,18 +185,14 @@ def sample_deck(models, seed, bench=None, views=None):
 
 
 def parse_sample(text):
-    figures = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            figures.setdefault(match.group(1), []).append(match.group(2))
+    try:
+        figures = spice.figures(text, [f"{polarity}_offset_mv" for polarity in DEVICES])
+    except spice.SpiceError as error:
+        raise HandCheckError(str(error)) from None
     offsets = {}
     for polarity in DEVICES:
         name = f"{polarity}_offset_mv"
-        words = figures.get(name, [])
-        if len(words) != 1:
-            raise HandCheckError(f"{name}: expected one value, found {len(words)}")
-        value = to_number(name, words[0])
+        value = figures[name]
         if abs(value) >= SWEEP_MV:
             raise HandCheckError(f"{name}: {value} mV is outside the sweep")
         offsets[polarity] = value
@@ -205,23 +200,10 @@ def parse_sample(text):
 
 
 def run_ngspice(deck, folder, name):
-    path = Path(folder) / f"{name}.sp"
-    path.write_text(deck)
     try:
-        done = subprocess.run(
-            ["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, check=False, timeout=120
-        )
-    except FileNotFoundError as error:
-        raise HandCheckError("ngspice not found on PATH") from error
-    except subprocess.TimeoutExpired as error:
-        raise HandCheckError(f"ngspice {name} timed out") from error
-    (Path(folder) / f"{name}.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise HandCheckError(f"ngspice {name} exited with {done.returncode}: {done.stderr.strip()[-500:]}")
-    # ngspice exits with 0 after a failed measure, so its messages are read too.
-    if re.search(r"(?im)^\s*error\b|\bfailed!", done.stdout + done.stderr):
-        raise HandCheckError(f"ngspice {name} reported an error: {(done.stderr or done.stdout).strip()[-300:]}")
-    return done.stdout
+        return spice.run_text(deck, folder, name, timeout=120)
+    except spice.SpiceError as error:
+        raise HandCheckError(str(error)) from None
 
 
 def run_samples(models, samples, folder):

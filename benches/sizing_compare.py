@@ -5,7 +5,6 @@ import cmath
 import math
 import re
 import statistics
-import subprocess
 import sys
 import tempfile
 import time
@@ -16,7 +15,7 @@ ROOT = Path(__file__).resolve().parents[1]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from bhiquad import sizing  # noqa: E402
+from bhiquad import sizing, spice  # noqa: E402
 from bhiquad.errors import BadInput  # noqa: E402
 from bhiquad.pdk.sky130 import model_header  # noqa: E402
 
@@ -82,8 +81,9 @@ GAIN_LIMIT = 0.05
 SAMPLE_GAIN_LIMIT = 0.2
 PHASE_LIMIT = 0.1
 
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(.*?)\s*$")
+# Refuse a run in which any stepping method failed as well, so that every compared point
+# converged without help
+ERRORS = re.compile(spice.ERRORS.pattern + r"|^.*\bfailed\s*$", re.I | re.M)
 
 
 class CompareError(Exception):
@@ -145,28 +145,18 @@ def agreement(predicted, simulated, key):
 # Read ngspice output
 
 def to_number(name, word):
-    if not re.fullmatch(NUMBER, word.strip()):
-        raise CompareError(f"{name}: cannot read {word!r}")
-    value = float(word)
-    if not math.isfinite(value):
-        raise CompareError(f"{name}: not finite ({word})")
-    return value
+    try:
+        return spice.number(name, word)
+    except spice.SpiceError as error:
+        raise CompareError(str(error)) from None
 
 
 def read_figures(text, names):
     """Each named 'name = value' line exactly once, as a finite number."""
-    found = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if match and match.group(1) in names:
-            found.setdefault(match.group(1), []).append(match.group(2))
-    figures = {}
-    for name in names:
-        words = found.get(name, [])
-        if len(words) != 1:
-            raise CompareError(f"{name}: expected one value, found {len(words)}")
-        figures[name] = to_number(name, words[0])
-    return figures
+    try:
+        return spice.figures(text, names)
+    except spice.SpiceError as error:
+        raise CompareError(str(error)) from None
 
 
 def read_table(text, columns, source="table"):
@@ -205,24 +195,10 @@ def central_slope(xs, ys, index):
 # Run ngspice
 
 def run_ngspice(deck, folder, name, timeout=120):
-    path = Path(folder) / f"{name}.sp"
-    path.write_text(deck)
     try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
-                              timeout=timeout, check=False)
-    except FileNotFoundError as error:
-        raise CompareError("ngspice is not on the PATH") from error
-    except subprocess.TimeoutExpired as error:
-        raise CompareError(f"ngspice {name} did not finish within {timeout} s") from error
-    if done.returncode != 0:
-        raise CompareError(f"ngspice {name} exited with {done.returncode}: {done.stderr.strip()[-300:]}")
-
-    # Read the messages too, because ngspice exits with 0 after an error in its control block.
-    text = done.stdout + done.stderr
-    found = re.search(r"(?im)^\s*error\b.*$|^.*\bfailed!?\s*$|^.*singular matrix.*$", text)
-    if found:
-        raise CompareError(f"ngspice {name} reported: {found.group(0).strip()}")
-    return done.stdout
+        return spice.run_text(deck, folder, name, timeout=timeout, log=False, errors=ERRORS)
+    except spice.SpiceError as error:
+        raise CompareError(str(error)) from None
 
 
 def control(lines):

@@ -46,7 +46,7 @@ def test_figures_parsed_and_padded_lines_ignored():
 
 
 @pytest.mark.parametrize("line", ["lp_dc_gain = abc", "lp_dc_gain = nan", "lp_dc_gain = 1 2",
-                                  "lp_dc_gain = inf"])
+                                  "lp_dc_gain = inf", "lp_dc_gain = 1_0"])
 def test_garbled_figure_fails(line):
     with pytest.raises(study.StudyError, match="lp_dc_gain"):
         study.parse_figures(f"f0_hz = 5000\n{line}\n", "deck")
@@ -60,14 +60,6 @@ def test_figure_printed_twice_fails():
 def test_missing_figure_fails():
     with pytest.raises(study.StudyError, match="bp_q"):
         study.require({"bp_f0_hz": 5e3}, ["bp_f0_hz", "bp_q"], "deck")
-
-
-def test_tool_errors_found_and_notes_ignored():
-    text = ("Note: Starting dynamic gmin stepping\nWarning: source stepping failed\n"
-            "Error: no such vector v(n9)\ndoAnalyses: TRAN:  Timestep too small\n"
-            "tran simulation(s) aborted\n")
-    assert len(study.tool_errors(text)) == 3
-    assert study.tool_errors("Note: Transient op finished successfully\n") == []
 
 
 def test_condition_not_applied_fails():
@@ -242,6 +234,14 @@ def test_ngspice_error_fails(tmp_path):
     deck = tmp_path / "broken.sp"
     deck.write_text("* broken\nR1 1 0 1\n.control\nop\nlet x = v(n9)\necho \"x = $&x\"\n.endc\n.end\n")
     with pytest.raises(study.StudyError, match="broken.sp"):
+        study.run_deck(deck)
+
+
+def test_deck_without_ngspice_fails(tmp_path, monkeypatch):
+    deck = tmp_path / "empty.sp"
+    deck.write_text("* empty\n.end\n")
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(study.StudyError, match="not on the PATH"):
         study.run_deck(deck)
 
 

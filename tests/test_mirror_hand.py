@@ -172,7 +172,7 @@ def test_ngspice_error_fails(tmp_path):
 
 def test_ngspice_missing_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
-    with pytest.raises(hand.HandCheckError, match="not found"):
+    with pytest.raises(hand.HandCheckError, match="not on the PATH"):
         hand.run_ngspice("* empty\n.end\n", tmp_path, "empty")
 
 

@@ -6,7 +6,7 @@ import pytest
 
 from bhiquad import BadInput
 from bhiquad.circuits import mo_ota
-from bhiquad.circuits.mo_ota import output_nets, parse_outputs
+from bhiquad.circuits.mo_ota import MAX_OUTPUTS, output_nets, parse_outputs
 from bhiquad.rules import ring
 
 from conftest import cli_env, run_cli
@@ -47,6 +47,13 @@ def test_output_lists(text, counts):
 @pytest.mark.parametrize("text", ["", "2,2", "+2,+1", "+0", "+0,-0", "+2;-2", "+a", "+9", None, "+2,-2,+1"])
 def test_bad_output_lists_refused(text):
     with pytest.raises(BadInput) as caught:
+        parse_outputs(text)
+    assert caught.value.argument == "--outputs"
+
+
+@pytest.mark.parametrize("text", ["+7", "-7", "+7,-6", "+6,-7"])
+def test_one_output_past_the_limit_refused(text):
+    with pytest.raises(BadInput, match="more than 6 outputs of one sense") as caught:
         parse_outputs(text)
     assert caught.value.argument == "--outputs"
 
@@ -102,6 +109,25 @@ def test_other_output_lists_build(outputs, tmp_path):
     assert ring.check(tmp_path / "bank.gds").passed
 
 
+@pytest.mark.parametrize("outputs", ["+6", "-6", "+6,-6"])
+def test_most_outputs_build(outputs, tmp_path):
+    print(f"building the {outputs} bank at the output limit")
+    assert MAX_OUTPUTS == 6
+    block = mo_ota(outputs=outputs, ib="10n", name="bank")
+    block.write(tmp_path)
+    plus, minus = parse_outputs(outputs)
+    ports = subcircuits(block.spice())["bank"]["ports"]
+    assert ports[8:] == [f"outp{k + 1}" for k in range(plus)] + [f"outn{k + 1}" for k in range(minus)]
+    assert len([part for part in block.parts if part.tile.name.startswith("bank_pair")]) == 6
+    assert ring.check(tmp_path / "bank.gds").passed
+
+
+@pytest.mark.parametrize("ib", ["0.5n", "1u", "500p", "1000n"])
+def test_bias_at_its_limits_accepted(ib):
+    print(f"planning the bank at ib = {ib}")
+    assert mo_ota(outputs="+1", ib=ib, name="bank").ports[-1] == "outp1"
+
+
 # Command line
 
 ERRORS = [
@@ -112,6 +138,10 @@ ERRORS = [
     ("bias-no-unit", ["--ib", "20"], {}, "--ib"),
     ("bias-garbled", ["--ib", "twenty"], {}, "--ib"),
     ("bias-too-large", ["--ib", "2u"], {}, "--ib"),
+    ("bias-just-below", ["--ib", "0.499n"], {}, "--ib"),
+    ("bias-just-above", ["--ib", "1.001u"], {}, "--ib"),
+    ("outputs-plus-past-limit", ["--outputs", "+7"], {}, "--outputs: '+7' has more than 6 outputs"),
+    ("outputs-minus-past-limit", ["--outputs", "-7"], {}, "--outputs: '-7' has more than 6 outputs"),
     ("name-unit-cell", ["--name", "nfet_01v8_lvt_w4_l16"], {}, "--name"),
     ("kit-wrong", ["--pdk", "nokit"], {}, "--pdk"),
 ]
@@ -132,3 +162,9 @@ def test_exact_command_writes_three_files(tmp_path):
     run = run_cli(["build", "mo-ota", "--outputs", "+2,-2", "--ib", "20n", "--out", str(tmp_path)])
     assert run.returncode == 0, run.stderr
     assert sorted(path.name for path in tmp_path.iterdir()) == ["mo_ota.gds", "mo_ota.lef", "mo_ota.spice"]
+
+
+def test_most_outputs_from_the_command_line(tmp_path):
+    run = run_cli(["build", "mo-ota", "--outputs", "+6,-6", "--ib", "1u", "--name", "bank", "--out", str(tmp_path)])
+    assert run.returncode == 0, run.stderr
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["bank.gds", "bank.lef", "bank.spice"]

@@ -12,7 +12,9 @@ from pathlib import Path
 
 import pytest
 
+from bhiquad import spice
 from bhiquad.pdk.sky130 import model_header
+from bhiquad.sizing import output_gm
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
@@ -118,9 +120,32 @@ def test_missing_condition_exits_with_1(name, tmp_path):
     assert post.main(environment, stub()) == 1
 
 
-def test_unreadable_temperature_exits_with_1(tmp_path):
-    environment = write_run(tmp_path, DECK_OUTPUT) | {"SIGNOFF_TEMP": "warm"}
+@pytest.mark.parametrize("temp", ["warm", "nan", "inf", "27C"])
+def test_unreadable_temperature_exits_with_1(temp, tmp_path, capsys):
+    environment = write_run(tmp_path, DECK_OUTPUT) | {"SIGNOFF_TEMP": temp}
     assert post.main(environment, stub()) == 1
+    assert "SIGNOFF_TEMP" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("ib", ["11x", "abc", "", "-11n", "11", "1.1.1n"])
+def test_garbled_bias_exits_with_1(ib, tmp_path, capsys):
+    print(f"running with SIGNOFF_IB = {ib!r}")
+    environment = write_run(tmp_path, DECK_OUTPUT) | {"SIGNOFF_IB": ib}
+    assert post.main(environment, stub()) == 1
+    captured = capsys.readouterr()
+    assert "SIGNOFF_IB" in captured.err
+    assert "gm_err_pct" not in captured.out
+
+
+@pytest.mark.parametrize("ib", ["2n", "11n", "22nA", "1.1e-8"])
+def test_readable_bias_is_passed_on(ib, tmp_path):
+    seen = []
+
+    def predict(bias, corner, temp):
+        seen.append(bias)
+        return PREDICTED, 1.25
+    assert post.main(write_run(tmp_path, DECK_OUTPUT) | {"SIGNOFF_IB": ib}, predict) == 0
+    assert seen == [ib]
 
 
 def test_failed_prediction_exits_with_1(tmp_path, capsys):
@@ -133,6 +158,16 @@ def test_failed_prediction_exits_with_1(tmp_path, capsys):
 @pytest.mark.parametrize("predicted", [0.0, -1e-9, math.nan])
 def test_prediction_that_is_no_gm_exits_with_1(predicted, tmp_path):
     assert post.main(write_run(tmp_path, DECK_OUTPUT), stub(predicted)) == 1
+
+
+def test_script_exits_with_1_on_a_garbled_bias(tmp_path):
+    print("running the script with SIGNOFF_IB = 11x")
+    environment = dict(os.environ) | write_run(tmp_path, DECK_OUTPUT) | {"SIGNOFF_IB": "11x"}
+    done = subprocess.run([sys.executable, str(BENCHES / "mo_ota_post.py")], env=environment, cwd=ROOT,
+                          capture_output=True, text=True, timeout=60)
+    assert done.returncode == 1
+    assert "SIGNOFF_IB '11x' is not a current" in done.stderr
+    assert done.stdout == ""
 
 
 def test_script_exits_non_zero_on_a_garbled_log(tmp_path):
@@ -230,10 +265,12 @@ def test_deck_reads_an_ideal_bank(tmp_path):
         + [pytest.approx(100 * math.tanh(0.1 / width) - 100 * 0.2e-9 / IB, rel=1e-3)] * 2
 
 
+@pytest.mark.parametrize("factor", [1.03, 0.97])
 @pytest.mark.parametrize("outlier", [0, 3])
-def test_deck_takes_the_widest_spread(outlier, tmp_path):
+def test_deck_takes_the_widest_spread(outlier, factor, tmp_path):
+    print(f"output {outlier + 1} at {factor} of the others' gm")
     amp = [IB] * 4
-    amp[outlier] = 1.03 * IB
+    amp[outlier] = factor * IB
     figures = run_deck(tmp_path, amp=tuple(amp))
     gms = [value / 0.065 for value in amp]
     mean = sum(gms) / 4
@@ -256,3 +293,19 @@ def test_deck_takes_the_least_drive(drop, bias_ohm, tmp_path):
     assert figures["drive_ut"][0] == pytest.approx(expected, rel=1e-4)
     assert figures["drive_ib_ut"][0] == pytest.approx(IB * bias_ohm / UT, rel=1e-4)
     assert figures["drive_x_ut"][0] == pytest.approx(drop / UT, rel=1e-4)
+
+
+# Compare one pair unit's slope factor with the whole input device's
+
+def test_unit_deck_holds_the_sizing_device(tmp_path):
+    deck = (BENCHES / "mo_ota_unit_n.sp").read_text()
+    library = ".lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt\n"
+    assert deck.count(library) == 1
+    path = tmp_path / "unit_n.sp"
+    path.write_text(deck.replace(library, model_header("tt") + "\n"))
+    print("running the unit deck with the tt section written out")
+    figures = spice.figures(spice.run(path), ["n_device", "n_unit", "unit_excess_pct"])
+    print(figures)
+    assert figures["n_device"] == pytest.approx(output_gm("11n", corner="tt", temp=27.0)[1], rel=1e-4)
+    assert figures["unit_excess_pct"] == pytest.approx(100 * (figures["n_unit"] / figures["n_device"] - 1), abs=1e-3)
+    assert figures["unit_excess_pct"] == pytest.approx(1.005, abs=0.01)

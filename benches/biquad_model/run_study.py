@@ -3,22 +3,24 @@
 
 import argparse
 import math
-import os
 import re
 import shutil
-import subprocess
 import sys
 import time
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from bhiquad import spice  # noqa: E402
+
 MODEL = HERE / "biquad.cir"
 DEFAULT_OUT = ROOT / "build" / "biquad_study"
 
 FIGURE = re.compile(r"^([a-z][\w.]*) = (\S+)$")
 FIGURE_START = re.compile(r"^[a-z][\w.]* = ")
-TOOL_ERROR = re.compile(r"^\s*error\b|simulation\(s\) aborted|timestep too small", re.IGNORECASE)
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 PARAMETER = re.compile(r"^([a-z]\w*)=([-+]?[0-9.]+(?:e[-+]?\d+)?)(meg|[fpnumkg])?$", re.IGNORECASE)
 
@@ -273,19 +275,13 @@ def parse_figures(text, where):
         if not match:
             raise StudyError(f"{where}: unparsed line '{line}'")
         try:
-            value = float(match.group(2))
-        except ValueError:
+            value = spice.number(match.group(1), match.group(2))
+        except spice.SpiceError:
             raise StudyError(f"{where}: unparsed value in '{line}'") from None
-        if not math.isfinite(value):
-            raise StudyError(f"{where}: value not finite in '{line}'")
         if match.group(1) in figures:
             raise StudyError(f"{where}: {match.group(1)} printed twice")
         figures[match.group(1)] = value
     return figures
-
-
-def tool_errors(text):
-    return [line.strip() for line in text.splitlines() if TOOL_ERROR.search(line)]
 
 
 def require(figures, names, where):
@@ -315,21 +311,13 @@ def write_wrapper(folder, bench, f0, q, servo):
 
 
 def run_deck(path, timeout=600):
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
     started = time.monotonic()
     try:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, capture_output=True,
-                                text=True, timeout=timeout, env=environment)
-    except subprocess.TimeoutExpired:
-        raise StudyError(f"{path.name}: ngspice ran past {timeout} s") from None
+        text = spice.run(path, timeout=timeout)
+    except spice.SpiceError as error:
+        raise StudyError(str(error)) from None
     elapsed = time.monotonic() - started
-    (path.parent / (path.stem + ".log")).write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise StudyError(f"{path.name}: ngspice exited with {result.returncode}")
-    errors = tool_errors(result.stdout + "\n" + result.stderr)
-    if errors:
-        raise StudyError(f"{path.name}: ngspice reported '{errors[0]}'")
-    return parse_figures(result.stdout, path.name), elapsed
+    return parse_figures(text, path.name), elapsed
 
 
 def check_condition(figures, f0, q, where):

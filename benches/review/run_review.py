@@ -1,14 +1,18 @@
 #!/usr/bin/env python3
 """Second-review benches of the biquad plan"""
 
-import math
 import re
 import shutil
-import subprocess
 import sys
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
+ROOT = HERE.parents[1]
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+from bhiquad import spice  # noqa: E402
+
 FIGURE = re.compile(r"^([a-z][\w.]*) = (\S+)$")
 SI = {"k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12}
 
@@ -20,18 +24,19 @@ def fail(message):
 
 def run(deck, needed):
     print(f"running {deck}", file=sys.stderr, flush=True)
-    result = subprocess.run(["ngspice", "-b", deck], cwd=HERE, capture_output=True, text=True)
-    if result.returncode != 0:
-        fail(f"{deck}: ngspice exited with {result.returncode}")
+    try:
+        text = spice.run(HERE / deck, timeout=600, log=False)
+    except spice.SpiceError as error:
+        fail(f"{deck}: {error}")
 
     figures = {}
-    for line in result.stdout.splitlines():
+    for line in text.splitlines():
         match = FIGURE.match(line.strip())
         if match:
             try:
-                figures[match.group(1)] = float(match.group(2))
-            except ValueError:
-                fail(f"{deck}: unreadable value in '{line.strip()}'")
+                figures[match.group(1)] = spice.number(match.group(1), match.group(2))
+            except spice.SpiceError as error:
+                fail(f"{deck}: {error} in '{line.strip()}'")
 
     missing = [name for name in needed if name not in figures]
     if missing:
@@ -71,9 +76,8 @@ def main():
             fail(f"lag_biquad.sp: {param} = {used:g} Hz, but the mirror run gives {pole:g} Hz")
 
     cases = [f"lag_q{q}_loop{a}_qota{b}" for q in (2, 8) for a in (0, 1) for b in (0, 1)]
+    # A ringing case without a decrement prints a value that is not finite, which run() refuses
     lag = run("lag_biquad.sp", [f"{c}_{k}" for c in cases for k in ("q", "f0_hz")])
-    if not all(math.isfinite(value) for value in lag.values()):
-        fail("lag_biquad.sp: a ringing case gave no decrement")
     show(lag)
 
     # compare with 1/Q = gb/g - (lag1 + lag2) and size the halving budget

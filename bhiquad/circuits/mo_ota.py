@@ -9,8 +9,9 @@ from ..tile import array, pair
 from ..tile.base import check_kit, check_name
 from ..tile.route import assemble
 
-MAX_OUTPUTS = 8
-SERIES_ROWS = "ABCD"
+# The load tile's pattern letters name 52 units, so it holds 13 chains of four series units,
+# which are the reference and two loads for each of six pairs
+MAX_OUTPUTS = 6
 DUMMIES = 1
 
 
@@ -102,7 +103,9 @@ def load_tile(sizes, pairs, name, **kit):
     devices = ["ref"] + [f"{side}{k + 1}" for k in range(pairs) for side in ("la", "lb")]
     symbols = [chr(ord("A") + k) for k in range(26)] + [chr(ord("a") + k) for k in range(26)]
     if len(devices) * load.series > len(symbols):
-        raise BadInput("--outputs", f"{pairs} pairs need more load units than one tile holds")
+        most = (len(symbols) // load.series - 1) // 2
+        raise BadInput("--outputs", f"{pairs} pairs need more load units than one tile holds, which is "
+                       f"{most} pairs with chains of {load.series}")
     nets = {}
     groups = {}
     rows = []

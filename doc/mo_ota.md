@@ -37,6 +37,11 @@ writes mo_ota.gds, mo_ota.spice and mo_ota.lef. `make gds` runs it with `--name 
 build/blocks`, and the committed views are `views/mo_ota.spice` and `views/mo_ota.lef`. The
 block is assembled from the project's tiles only.
 
+`--outputs` accepts up to six outputs of each sense (`+6,-6`), because the load tile names its
+units with 52 letters, which hold the reference and two loads per pair as chains of four series
+units for six pairs. `--ib` must lie between 0.5 nA and 1 uA. A value past either limit is refused
+with a message that names the argument, exit status 2, and no file written.
+
 | tile | kind | devices | unit (W/L, um) |
 |---|---|---|---|
 | `mo_ota_bias` | array, two rows, the second reversed | shared diode (2 units), tails of pairs 1 and 2 (4 units each), reference sink (2 units), 4 dummies | nfet 4/16 |
@@ -90,10 +95,12 @@ because past about 35 mV ngspice needs gmin stepping at every point under sign-o
 The post script `benches/mo_ota_post.py` runs after each run of the deck. It reads the four gm
 figures from the run's log and prints `gm_err_pct`, 100 (gm/predicted - 1) for each output, where
 the prediction is `bhiquad.sizing.output_gm` at the run's process corner, temperature and ib. It
-also prints `gm_predicted_ns` and `slope_factor`. A missing run log, a missing or garbled gm line, a
-missing condition or a failed prediction makes it exit with 1. Its tests are in
+also prints `gm_predicted_ns` and `slope_factor`. A missing run log, a missing, garbled or repeated
+gm line, a missing or unreadable condition (such as `SIGNOFF_IB` of `11x` or `11` without its
+prefix) or a failed prediction makes it exit with 1. Its tests are in
 `tests/test_mo_ota_post.py`, which also runs the deck on a stand-in bank of ideal tanh outputs to
-check how it takes the worst output.
+check how it takes the worst output. For `gm_spread_pct`, the stand-in's first or last output has
+a gm 3 % above or 3 % below the others.
 
 You can print every figure of the bench with
 `signoff sim signoff/mo_ota.toml dc --corner tt --at ib=11n --samples 0`.
@@ -156,20 +163,25 @@ more. The other rows moved by a few tenths of a percent between the two runs.
 
 ### gm against the hand calculation
 
-At tt, 27 C and ib = 11 nA, the sizing's operating point gives n = 1.2513 for the input device,
-and Ut = kT/q = 25.865 mV, so ib/(2 n Ut) = 11 nA / 64.73 mV = 169.94 nS. The bank measured
-165.76 nS on every output, 2.46 % less. The schematic netlist gives the same gm as the extracted
-one. Two effects that the prediction leaves out account for it:
+At tt, 27 C and ib = 11 nA, the sizing's operating point (`bhiquad.sizing.output_gm("11n")`) gives
+n = 1.2444 for the input device, and Ut = kT/q = 25.865 mV, so ib/(2 n Ut) = 11 nA / 64.37 mV =
+170.89 nS. The bank measured 168.31 nS on every output, 1.50 % less. The extracted and the
+schematic netlist give the same gm (`signoff sim signoff/mo_ota.toml dc --corner tt --at ib=11n
+--samples 0`, with and without `--schematic`). The prediction leaves out two effects, and both
+lower gm:
 
 - The cascode lets the input device's drain move with its current. The input device's gds over
-  the cascode's gm + gmbs is 1.50 % in the sizing's own operating point (5.24 nS over 348.7 nS),
+  the cascode's gm + gmbs is 1.51 % in the sizing's own operating point (5.27 nS over 348.8 nS),
   which lowers each output's gm by that share.
 - The sizing models each input device as one device of W = 16 um, while the pair tile draws four
-  units of W = 4 um. In a one-off operating point, which is not kept, a lone unit of W = 4 um at
-  2.75 nA had n = 1.2644, 1.05 % above the W = 16 um device.
+  units of W = 4 um. The deck `benches/mo_ota_unit_n.sp` holds a lone unit of W = 4 um at 2.75 nA
+  beside the W = 16 um device at 11 nA, each with its gate at VCM and its drain 0.15 V above its
+  source. Run from the project's root with `ngspice -b benches/mo_ota_unit_n.sp`, it gives
+  n = 1.2569 for the unit, 1.01 % above the device's 1.2444.
 
-Together these give 2.5 %. At 2 nA and 85 C the error turns positive (up to 2.33 % at sf), at the
-points where the nfet cascode has the least room.
+Together these would lower gm by 2.5 %, which is 1.0 % more than the bank shows. What raises the
+bank's gm by that 1.0 % was not traced. At 2 nA and 85 C the error turns positive, up to 3.92 % at
+sf, at the points where the nfet cascode has the least room.
 
 ## Misses
 
@@ -179,12 +191,13 @@ sf, 2 nA, 85 C.
 
 ## Run time
 
-`taskset -c 0,1 signoff run signoff/mo_ota.toml` took 199.3 s of wall time at VCM = 0.6 V, with
-other runs sharing the machine; the clean-clone CI run records the present time. An ngspice run of the deck takes about 2.5 s and the post script about 0.5 s.
+`taskset -c 0,1 signoff run signoff/mo_ota.toml` took 383 s of wall time, 382 s of it in the
+spec rows, with other runs sharing the machine. The clean-clone CI run records its own time. An
+ngspice run of the deck takes about 2.5 s and the post script about 0.5 s.
 
 ## Not run
 
 Mismatch was run at tt, 11 nA and 27 C only, with 40 samples. The rows run on the extracted
-netlist only, and the schematic was compared at one point (tt, 11 nA, 27 C). The bank was
+netlist only, and the schematic was compared at tt and 11 nA only (at -20, 27 and 85 C). The bank was
 measured with its outputs held at VCM and its cascodes biased by the bench's diodes. A bias
 generator for `vcn` and `vcp` is not part of the block and was not run.
