@@ -2,13 +2,12 @@
 
 import math
 import re
-import shutil
-import subprocess
 import tempfile
 from dataclasses import dataclass, field
 from fractions import Fraction
 from pathlib import Path
 
+from . import spice
 from .area import biquad_area
 from .errors import BadInput
 from .inputs import BIAS_RANGE, parse_quantity
@@ -219,22 +218,12 @@ def positive(figures, names):
 
 def run_ngspice(deck, needed, timeout=120):
     """Run one deck in a fresh folder and return its figures."""
-    if shutil.which("ngspice") is None:
-        raise SizingError("ngspice is not on the PATH")
     with tempfile.TemporaryDirectory(prefix="bhiquad-sizing-") as folder:
-        path = Path(folder) / "op.sp"
-        path.write_text(deck)
         try:
-            result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True,
-                                    text=True, timeout=timeout)
-        except subprocess.TimeoutExpired:
-            raise SizingError(f"ngspice did not finish within {timeout} s") from None
-    if result.returncode != 0:
-        raise SizingError(f"ngspice exited with {result.returncode}: {result.stderr.strip()[-300:]}")
-    errors = [line for line in result.stdout.splitlines() if line.lower().startswith("error")]
-    if errors:
-        raise SizingError(f"ngspice reported {errors[0].strip()}")
-    return parse_figures(result.stdout, needed)
+            text = spice.run_text(deck, folder, "op", timeout=timeout, log=False)
+        except spice.SpiceError as error:
+            raise SizingError(str(error)) from None
+    return parse_figures(text, needed)
 
 
 def instance(name, d, g, s, b, device):

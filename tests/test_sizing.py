@@ -464,6 +464,12 @@ def test_run_ngspice_fails_on_an_unknown_model():
 
 def test_run_ngspice_fails_on_a_missing_vector():
     deck = "* missing vector\nV1 a 0 1\nR1 a 0 1k\n.control\nop\necho \"x = $&nosuch\"\n.endc\n.end\n"
+    with pytest.raises(SizingError, match="no such variable"):
+        run_ngspice(deck, ["x"])
+
+
+def test_run_ngspice_fails_on_a_figure_not_printed():
+    deck = "* no figure\nV1 a 0 1\nR1 a 0 1k\n.control\nop\necho \"y = 1\"\n.endc\n.end\n"
     with pytest.raises(SizingError, match="no figure for x"):
         run_ngspice(deck, ["x"])
 

@@ -146,7 +146,7 @@ document *Guard-ring rule* describes how devices and rings are found and what th
 writes mo_ota.gds, mo_ota.spice and mo_ota.lef: a bank of nfet pairs whose drains reach the
 outputs through nfet cascodes, with cascoded pfet loads of half the tail, every tail a 1:2 copy of
 one shared nfet diode fed by `ib`. Each output's gm is ib/(2 n Ut). `--outputs` gives the counts of
-non-inverting and inverting outputs (`+1`, `+1,-2`, `+3,-0`); a drain that no output uses goes to
+non-inverting and inverting outputs (`+1`, `+1,-2`, `+3,-0`), at most six of each sense; a drain that no output uses goes to
 `vcm`. The ports are `vdd vss vcm vcn vcp ib inp inn outp1.. outn1..`, where `vcn` and `vcp` are the
 cascodes' gate biases. It is assembled only from the project's tiles (array, pair), stacked with a
 routing channel beside them. From Python, `bhiquad.circuits.mo_ota(outputs="+2,-2", ib="20n")`.
