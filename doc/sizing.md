@@ -156,7 +156,8 @@ The bank is the only drawing the estimator can be held against, because the biqu
 yet. For one +2,-2 bank, `bhiquad.area.bank_area("+2,-2")` stacks the bank's own planned tiles with
 the ring gap and the trunk channel, without assembling the bank. It gives 35,058 um2 against the
 drawn outline of 35,058 um2 (`build/venv/bin/python -m pytest -q -s tests/test_area.py`), and the
-test holds it within 20 %.
+test holds it within 20 %. The sign-off (`signoff run signoff/mo_ota.toml`) reports 34,982 um2 for
+the same bank, the extent of its drawn shapes without the outline's margin.
 
 At the demo point the transistor tiles alone cover 69,978 um2, packed with their channels into
 426.6 um by 231.2 um, or 98,612 um2. The MIM array is 148.2 um by 160.2 um (23,731 um2), so the
