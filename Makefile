@@ -56,7 +56,7 @@ demo: setup
 	cd build/demo && ../../$(VENV)/bin/bhiquad tile mirror --dev pfet_01v8_lvt --w 2 --l 2 --ratio 1:1:1:1 --dummies 1 --ring nwell
 
 test: setup
-	$(PY) -m pytest -q
+	$(PY) -m pytest -q -rx
 
 signoff: gds
 	for config in signoff/tiles.toml signoff/mo_ota.toml signoff/biquad.toml; do signoff run $$config || exit 1; done
