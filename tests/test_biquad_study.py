@@ -140,6 +140,7 @@ def test_startup_limits(worst, vs, passed):
         figures.update({f"startup_{rail}_start_v": 0.0, f"startup_{rail}_worst_mv": 0.0,
                         f"startup_{rail}_vs_mv": 0.0, f"startup_{rail}_drift_mv": 0.0,
                         f"startup_{rail}_return_s": 0.5})
+    figures["startup_rest_v3_mv"] = -0.95
     figures["startup_vss_worst_mv"] = worst
     figures["startup_vss_vs_mv"] = vs
     ledger = study.Ledger(out=lambda line: None)
@@ -160,16 +161,273 @@ def test_thd_takes_the_worst_ap_point_in_both_orders(order):
     assert summary["ap"]["input"] == 0.02 and summary["ap"]["limit_at"] == "ap_0.1"
 
 
-@pytest.mark.parametrize("v1,v3,passed", [(-6.385, 0.1, True), (-6.385 * 1.0499, 0.0, True),
-                                          (-6.385 * 1.0501, 0.0, False), (-6.385, 0.1001, False)])
-def test_offset_limits(v1, v3, passed):
-    ib = 10.5632e-9
-    vlin = 67.2488e-3
-    expected = 1e3 * vlin * math.atanh(1e-9 / ib)
-    figures = {"offset_na": 1.0, "offset_v1_mv": v1 * expected / 6.385, "offset_v2_mv": expected,
-               "offset_v3_mv": v3, "offset_vs_mv": 138.0, "offset_servo_balance": 0.0}
-    summary = study.evaluate_offset(figures, ib, vlin, study.Ledger(out=lambda line: None), "t", "offset")
-    assert summary["passed"] == passed
+def offset_figures(f0, q, leak_pa=10.0, v3=None, v1_scale=1.0, leak_v3=None):
+    values = model()
+    vlin = study.linear_range(values)
+    ib = 2 * math.pi * f0 * values["c"] * vlin
+    shift = study.leak_shift(values, f0, leak_pa * 1e-12)
+    v1 = -1e3 * vlin * math.atanh(1e-9 / ib)
+    v2 = 1e3 * vlin * math.atanh((1e-9 + ib / q * math.tanh(shift / vlin)) / ib)
+    held = 1e3 * shift
+    return {"offset_na": 1.0, "leak_pa": leak_pa, "offset_servo_balance": 0.0,
+            "leak_v1_mv": 0.0, "leak_v2_mv": held / q, "leak_v3_mv": held if leak_v3 is None else leak_v3,
+            "leak_vs_mv": 0.7, "offset_v1_mv": v1 * v1_scale, "offset_v2_mv": v2,
+            "offset_v3_mv": held if v3 is None else held + v3, "offset_vs_mv": 100.0}
+
+
+@pytest.mark.parametrize("v1_scale,v3,passed", [(1.0, 0.1, True), (1.0499, 0.0, True), (1.0501, 0.0, False),
+                                                (1.0, 0.1001, False), (1.0, -0.1001, False), (-1.0, 0.0, False)])
+def test_offset_limits(v1_scale, v3, passed):
+    figures = offset_figures(5e3, 2, v3=v3, v1_scale=v1_scale)
+    summary = study.evaluate_offset(figures, model(), 5e3, 2, study.Ledger(out=lambda line: None), "t", "offset")
+    assert summary["passed"] == passed and summary["leak_passed"]
+
+
+def test_leak_hand_value():
+    # 10 pA against g/15 at 1 kHz
+    values = model()
+    gi = 2 * math.pi * 1e3 * values["c"] / values["ki"]
+    assert study.leak_shift(values, 1e3, 10e-12) == pytest.approx(-10e-12 / gi)
+    assert 1e3 * abs(study.leak_shift(values, 1e3, 10e-12)) == pytest.approx(4.775, rel=1e-3)
+
+
+@pytest.mark.parametrize("leak_v3,passed", [(None, True), (-0.9549 * 1.0499, True), (-0.9549 * 1.0501, False),
+                                            (0.9549, False)])
+def test_leak_against_its_hand_value(leak_v3, passed):
+    figures = offset_figures(5e3, 8, leak_v3=leak_v3)
+    ledger = study.Ledger(out=lambda line: None)
+    summary = study.evaluate_offset(figures, model(), 5e3, 8, ledger, "t", "offset")
+    assert summary["leak_passed"] == passed
+
+
+def test_leak_past_its_bound_misses():
+    # the hand value itself past 5 mV: a smaller integral gain at 1 kHz
+    values = model(ki=16.5)
+    figures = offset_figures(1e3, 8)
+    figures["leak_v3_mv"] = 1e3 * study.leak_shift(values, 1e3, 10e-12)
+    ledger = study.Ledger(out=lambda line: None)
+    summary = study.evaluate_offset(figures, values, 1e3, 8, ledger, "t", "offset")
+    assert abs(figures["leak_v3_mv"]) > study.LEAK_V3_MV and not summary["leak_passed"]
+    assert "t.leak" in ledger.misses
+
+
+@pytest.mark.parametrize("leak_v3,passed", [(0.0, True), (0.1, True), (0.1 * (1 + 1e-9), False)])
+def test_leak_of_zero(leak_v3, passed):
+    figures = offset_figures(5e3, 2, leak_pa=0.0, leak_v3=leak_v3)
+    summary = study.evaluate_offset(figures, model(), 5e3, 2, study.Ledger(out=lambda line: None), "t", "offset")
+    assert summary["leak_passed"] == passed
+
+
+def test_leak_option_reaches_the_decks(tmp_path):
+    options = study.arguments(["--leak", "0"])
+    assert options.leak == 0.0
+    values = dict(study.read_model(), ileak=2e-12)
+    servo = {key: values[key] for key in study.SERVO_KEYS}
+    runs = study.plan_runs(tmp_path, [(5e3, 2.0)], values, servo)
+    step = next(path for key, path, *_ in runs if key == ("f5k_q2", "step"))
+    assert "ileak=2e-12" in step.read_text()
+    assert {leak for key, _, _, _, leak in runs if key[0].endswith("reversed")} == {-2.0}
+
+
+def test_offset_missing_figure_fails():
+    figures = offset_figures(5e3, 2)
+    del figures["leak_v3_mv"]
+    with pytest.raises(study.StudyError, match="leak_v3_mv"):
+        study.evaluate_offset(figures, model(), 5e3, 2, study.Ledger(out=lambda line: None), "t", "offset")
+
+
+def test_leak_sign_not_applied_fails():
+    with pytest.raises(study.StudyError, match="leak of 10 pA instead of -10 pA"):
+        study.check_condition({"f0_hz": 5e3, "q": 2, "leak_pa": 10.0}, 5e3, 2, "deck", -10.0)
+    with pytest.raises(study.StudyError, match="leak_pa"):
+        study.check_condition({"f0_hz": 5e3, "q": 2}, 5e3, 2, "deck", 10.0)
+
+
+# Passband and the tails' leak
+
+def pass_figures(levels, low=1e-3, high=0.1, f0=5e3):
+    count = len(levels)
+    figures = {"lp_pass_points": count}
+    for j, level in enumerate(levels):
+        figures[f"lp_pass_hz_{j}"] = f0 * low * (high / low) ** (j / (count - 1))
+        figures[f"lp_pass_db_{j}"] = level
+    return figures
+
+
+@pytest.mark.parametrize("worst,passed", [(0.2, True), (-0.2, True), (0.2 * (1 + 1e-9), False),
+                                          (-0.2 * (1 + 1e-9), False)])
+def test_passband_limit(worst, passed):
+    levels = [0.0] * 41
+    levels[20] = worst
+    (frequency, deviation), _ = study.passband(pass_figures(levels), 5e3, "modes")
+    assert deviation == worst and frequency == pytest.approx(5e3 * 1e-2)
+    assert (abs(deviation) <= study.DB_BOUND) == passed
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_passband_takes_the_worst_in_both_orders(order):
+    levels = ([0.05] * 10 + [-0.3] + [0.25] + [0.0] * 29)[::order]
+    (_, deviation), _ = study.passband(pass_figures(levels), 5e3, "modes")
+    assert deviation == -0.3
+
+
+@pytest.mark.parametrize("levels,low,high,match", [([0.0] * 40, 1e-3, 0.1, "fewer than 20"),
+                                                   ([0.0] * 41, 2e-3, 0.1, "swept from"),
+                                                   ([0.0] * 41, 1e-3, 0.05, "swept from")])
+def test_passband_grid_refused(levels, low, high, match):
+    with pytest.raises(study.StudyError, match=match):
+        study.passband(pass_figures(levels, low, high), 5e3, "modes")
+
+
+def test_passband_missing_point_fails():
+    figures = pass_figures([0.0] * 41)
+    del figures["lp_pass_db_7"]
+    with pytest.raises(study.StudyError, match="lp_pass_db_7"):
+        study.passband(figures, 5e3, "modes")
+
+
+def test_expected_miss_counts_apart_and_a_pass_there_is_a_miss():
+    ledger = study.Ledger(out=lambda line: None)
+    assert not ledger.at_most("leak", 5.0, 0.2, " dB", expect_miss=True)
+    assert ledger.at_most("quiet", 0.1, 0.2, " dB", expect_miss=True)
+    assert ledger.expected == ["leak"] and ledger.misses == ["quiet"] and ledger.count == 2
+
+
+def test_tail_leak_matches_the_hand_dip():
+    # well below f0, LP = (1 - 2 e)(sC + Y) / (sC + Y + G), G = 2 (e gb + gc3), e = gc2 / g, which
+    # leaves out terms of order f/f0
+    f0, q = 5e3, 2
+    values = model(gleak=0.0, **study.TAIL_LEAK)
+    c, cs = values["c"], values["cs"]
+    g = 2 * math.pi * f0 * c
+    gp, gi, go = g / values["kp"], g / values["ki"], g / values["ko"]
+    share, gc3 = values["tail2"], values["tail3"] * g
+    conductance = 2 * (share * g / q + gc3)
+    for frequency in (f0 / 1000, f0 / 200, f0 / 40):
+        s = 2j * math.pi * frequency
+        servo = s * c + gp + gi * go / (s * cs)
+        hand = (1 - 2 * share) * servo / (servo + conductance)
+        assert abs(study.model_response(values, "lp", frequency, f0, q)) == pytest.approx(abs(hand), rel=0.02)
+
+
+def test_tail_cases_and_the_fix_ratio():
+    servo = {"kp": 32.0}
+    (leak, leaky, miss), (fix, fixed, pass_) = study.tail_cases(servo, 30)
+    assert leak == "tail" and miss and fix == "tailfix" and not pass_
+    assert leaky["tail2"] == pytest.approx(2.1 / 157.1) and leaky["tail3"] == pytest.approx(leaky["tail2"] / 2)
+    assert fixed == {"tail2": pytest.approx(1 / 960), "tail3": pytest.approx(1 / 960)}
+
+
+def tail_figures(values, level):
+    figures = pass_figures([level] + [0.0] * 40)
+    figures.update({"kp": values["kp"], "ki": values["ki"], "ko": values["ko"], "cs": values["cs"],
+                    "servo_limit": values["slim"], "tail2": values["tail2"], "tail3": values["tail3"],
+                    "lp_op_n1_mv": 0.0, "lp_op_n2_mv": 0.0, "lp_op_n3_mv": 0.0, "lp_op_ns_mv": 0.0})
+    return figures
+
+
+def test_tail_case_judges_the_passband_and_the_deck():
+    values = model(**study.TAIL_LEAK)
+    ledger = study.Ledger(out=lambda line: None)
+    figures = tail_figures(values, 0.0)
+    for j in range(41):
+        hz = figures[f"lp_pass_hz_{j}"]
+        figures[f"lp_pass_db_{j}"] = study.db(study.model_response(values, "lp", hz, 5e3, 2))
+    summary = study.evaluate_tail(figures, values, 5e3, 2, ledger, "t.tail", "modes", True)
+    assert summary["passband"] < -3
+    assert ledger.expected == ["t.tail.lp.passband"] and ledger.misses == []
+
+
+def test_tail_case_at_the_wrong_leak_fails():
+    values = model(**study.TAIL_LEAK)
+    figures = tail_figures(values, 0.0)
+    figures["tail3"] = values["tail2"]
+    with pytest.raises(study.StudyError, match="tail3"):
+        study.evaluate_tail(figures, values, 5e3, 2, study.Ledger(out=lambda line: None), "t", "modes", True)
+
+
+# Servo range, limit and off-current floor
+
+def range_figures(**ranges):
+    figures = {}
+    for mode in study.MODES:
+        figures[f"{mode}_dc_range"] = ranges.get(mode, 0.79)
+        figures[f"{mode}_dc_range_edge"] = 0
+    return figures
+
+
+@pytest.mark.parametrize("ranges,passed", [({"bp": 0.76}, True), ({"br": 0.76 * (1 - 1e-9)}, False),
+                                           ({"ap": 0.38}, True), ({"ap": 0.38 * (1 - 1e-9)}, False),
+                                           ({"lp": 0.5, "hp": 0.5}, True)])
+def test_servo_range_limit(ranges, passed):
+    ledger = study.Ledger(out=lambda line: None)
+    study.evaluate_range(range_figures(**ranges), ledger, "t", "range")
+    assert (ledger.misses == []) == passed
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_servo_range_takes_the_least_in_both_orders(order):
+    pairs = [("bp", 0.78), ("ap", 0.385)][::order]
+    lines = []
+    study.evaluate_range(range_figures(**dict(pairs)), study.Ledger(out=lines.append), "t", "range")
+    assert "t.servo_range_ibias = 0.77" in lines
+    assert any("at the edge of ap's range" in line for line in lines)
+
+
+@pytest.mark.parametrize("slim,passed", [(0.76 / math.tanh(1), True), (0.76 / math.tanh(1) * (1 - 1e-9), False)])
+def test_limit_inside_the_linear_range(slim, passed):
+    ledger = study.Ledger(out=lambda line: None)
+    study.evaluate_point(model(slim=slim), [5e3], [2], ledger)
+    assert (ledger.misses == []) == passed
+
+
+def floor_figures(**changes):
+    figures = {"floor_temp_c": 85.0, "floor_vds_v": 1.2, "floor_nfet_off_a": 3.185e-12, "floor_pfet_off_a": 90.7e-12}
+    figures.update(changes)
+    return figures
+
+
+def test_floor_hand_value():
+    lines = []
+    study.evaluate_floor(floor_figures(), model(), study.Ledger(out=lines.append), "floor")
+    # 10 x 3.185 pA over n Ut at 85 C, 1.3 x 30.863 mV
+    found = [float(line.split(" = ")[1]) for line in lines if line.startswith("floor.nfet_gm_s = ")]
+    assert found == [pytest.approx(31.85e-12 / (1.3 * 30.863e-3), rel=1e-4)]
+
+
+@pytest.mark.parametrize("kp,ki,passed,smallest", [(None, None, True, "gp"), (39.5, None, True, "gp"),
+                                                   (39.6, None, False, "gp"), (10.0, 39.6, False, "gi")])
+def test_floor_limit_and_the_smallest_gain(kp, ki, passed, smallest):
+    nfet = 10 * 3.185e-12 / (1.3 * study.thermal_voltage(85.0))
+    g = 2 * math.pi * 1e3 * 5e-12
+    changes = {key: value for key, value in (("kp", kp), ("ki", ki)) if value}
+    lines = []
+    ledger = study.Ledger(out=lines.append)
+    study.evaluate_floor(floor_figures(), model(**changes), ledger, "floor")
+    assert (ledger.misses == []) == passed
+    assert any(f"smallest gain {smallest} =" in line for line in lines)
+    assert (g / 39.5 >= nfet) and (g / 39.6 < nfet)
+
+
+@pytest.mark.parametrize("changes,match", [({"floor_temp_c": 27.0}, "instead of 85 C"),
+                                           ({"floor_nfet_off_a": 0.0}, "off-current"),
+                                           ({"floor_pfet_off_a": -1e-12}, "off-current")])
+def test_floor_refuses_a_bad_run(changes, match):
+    with pytest.raises(study.StudyError, match=match):
+        study.evaluate_floor(floor_figures(**changes), model(), study.Ledger(out=lambda line: None), "floor")
+
+
+def test_floor_missing_figure_fails():
+    figures = floor_figures()
+    del figures["floor_pfet_off_a"]
+    with pytest.raises(study.StudyError, match="floor_pfet_off_a"):
+        study.evaluate_floor(figures, model(), study.Ledger(out=lambda line: None), "floor")
+
+
+def test_floor_without_the_kit_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(study.StudyError, match="kit models"):
+        study.kit_header("fs")
 
 
 # Formulas, the linear model and its poles
@@ -207,14 +465,17 @@ def test_poles_of_the_biquad_and_the_servo():
     for pole in fast:
         assert abs(pole) / w0 == pytest.approx(1, rel=0.01)
         assert -abs(pole) / (2 * pole.real) == pytest.approx(q, rel=0.01)
-    slow = study.servo_poles(model(), f0, q)
-    assert all(abs(p.imag) < 1e-6 * abs(p) and p.real < 0 for p in slow)
+    # servo pair near sqrt(gi go / (C Cs)), damped by gp
+    values = model()
+    corner = w0 / math.sqrt(values["ki"] * values["ko"] * values["cs"] / values["c"])
+    for pole in study.servo_poles(values, f0, q):
+        assert pole.real < 0 and abs(pole) == pytest.approx(corner, rel=0.1)
 
 
 def test_reversed_integral_gives_a_right_half_plane_pole():
     ledger = study.Ledger(out=lambda line: None)
     assert study.evaluate_poles(model(), 5e3, 2, ledger, "good") < 0
-    assert study.evaluate_poles(model(ki=-12500.0), 5e3, 2, ledger, "bad") > 0
+    assert study.evaluate_poles(model(ki=-15.0), 5e3, 2, ledger, "bad") > 0
     assert ledger.misses == ["bad.poles"]
 
 
@@ -254,11 +515,31 @@ def test_garbled_deck_value_fails(tmp_path):
 
 def test_wrapper_sets_the_condition(tmp_path):
     servo = {key: study.read_model()[key] for key in study.SERVO_KEYS}
-    wrapper = study.write_wrapper(tmp_path, "offset", 1e3, 8, servo)
-    assert wrapper.read_text().startswith("* offset at f0 = 1000 Hz, Q = 8, generated by")
+    wrapper = study.write_wrapper(tmp_path, "offset", 5e3, 8, servo, "reversed", {"lsign": -1})
+    assert wrapper.name == "offset_f5k_q8_reversed.sp"
+    assert wrapper.read_text().startswith("* offset at f0 = 5000 Hz, Q = 8, reversed, generated by")
     figures, _ = study.run_deck(wrapper)
-    study.check_condition(figures, 1e3, 8, wrapper.name)
+    study.check_condition(figures, 5e3, 8, wrapper.name, -10.0)
     values = study.read_model()
     vlin = study.linear_range(values)
-    hand = 1e3 * vlin * math.atanh(1e-9 / (2 * math.pi * 1e3 * values["c"] * vlin))
+    hand = 1e3 * vlin * math.atanh(1e-9 / (2 * math.pi * 5e3 * values["c"] * vlin))
     assert figures["offset_v1_mv"] == pytest.approx(-hand, rel=0.01)
+    assert figures["leak_v3_mv"] == pytest.approx(1e3 * study.leak_shift(values, 5e3, -10e-12), rel=0.01)
+
+
+def test_plan_names_every_deck_once(tmp_path):
+    values = study.read_model()
+    servo = {key: values[key] for key in study.SERVO_KEYS}
+    runs = study.plan_runs(tmp_path, [(5e3, 2.0), (1e3, 8.0)], values, servo)
+    keys = [key for key, *_ in runs]
+    assert len(keys) == len(set(keys)) == 2 * (6 + 4 + 2)
+    assert len({path for _, path, *_ in runs}) == len(runs)
+    assert (("f1k_q8.reversed", "step"), -10.0) in [(key, leak) for key, _, _, _, leak in runs]
+
+
+def test_slopes_at_the_operating_point():
+    values = model()
+    assert study.slopes(values, 5e3) == {"ota1": 1.0, "ota2": 1.0, "ota3": 1.0, "servo": 1.0}
+    vlin_mv = 1e3 * study.linear_range(values)
+    found = study.slopes(values, 5e3, {"n1": 0.0, "n2": vlin_mv, "n3": 0.0, "ns": 0.0})
+    assert found["ota2"] == pytest.approx(1 / math.cosh(1) ** 2) and found["ota1"] == 1.0

@@ -7,8 +7,18 @@
 .param g={tau*f0*c} gb={g/q} ib={g*vl} ibq={gb*vl}
 
 * servo point, each gain a fraction of g
-.param kp=125 ki=12500 ko=10 cs=5p slim=0.5
+.param kp=32 ki=15 ko=7 cs=80p slim=1.05
 .param gp={g/kp} gi={g/ki} go={g/ko} isl={slim*ib}
+
+* servo capacitor's clamp, where go alone drives the output stage to its limit
+.param vclamp={isl/go}
+
+* leak into the servo capacitor and into node 3, lsign -1 draws it out
+.param ileak=10p lsign=1
+
+* common-mode conductance of the tails into every output of OTA2 and OTA3, fractions of g
+.param tail2=0 tail3=0
+.param gc2={tail2*g} gc3={tail3*g}
 
 * mode weights of the input, offset current per node, rail clamp, leak
 .param m1=0 m2=1 m3=0 ioff=0
@@ -17,6 +27,7 @@
 * hand the condition to the control section
 .csparam f0hz={f0} qset={q} ibias={ib} vlin={vl} vmid={vcm} vtop={vdd}
 .csparam kpset={kp} kiset={ki} koset={ko} slimset={slim} ilimit={isl} gprop={gp} gout={go}
+.csparam csset={cs} gint={gi} leak={lsign*ileak} clampv={vclamp} tail2set={tail2} tail3set={tail3}
 
 * currents reach femtoamperes, so the default abstol of 1 pA would hide them
 * Without the 1e-18 S shunt on every node the operating point at a large DC input lands on a
@@ -44,6 +55,14 @@ B3a 0 n1 I = ibq*tanh((v(n3)-v(cm))/vl)
 B3b n3 0 I = ibq*tanh((v(n3)-v(cm))/vl)
 B3c out 0 I = ibq*tanh((v(n3)-v(cm))/vl)
 
+* tail leak, each output of OTA2 and OTA3 draws its tail's share of the input's common mode
+Gc2a n1 0 n2 cm {gc2}
+Gc2b n3 0 n2 cm {gc2}
+Gc2c out 0 n2 cm {gc2}
+Gc3a n1 0 n3 cm {gc3}
+Gc3b n3 0 n3 cm {gc3}
+Gc3c out 0 n3 cm {gc3}
+
 * servo, integral stage onto Cs and one limited output stage into node 3
 Gsi 0 ns n3 cm {gi}
 Bso n3 0 I = isl*tanh((gp*(v(n3)-v(cm)) + go*(v(ns)-v(cm)))/isl)
@@ -62,9 +81,13 @@ Ioff1 0 n1 {ioff}
 Ioff2 0 n2 {ioff}
 Ioff3 0 n3 {ioff}
 
+* leaks of the servo's devices
+Ileaks 0 ns {lsign*ileak}
+Ileak3 0 n3 {lsign*ileak}
+
 * leak every high-impedance node to VCM
 * Without a path to VCM the operating point of nodes 1, 2 and s is singular for ngspice. 1 fS
-* is three decades under the smallest servo gain, gi at 1 kHz.
+* is six decades under the smallest servo gain, gp at 1 kHz.
 Rl1 n1 cm {1/gleak}
 Rl2 n2 cm {1/gleak}
 Rl3 n3 cm {1/gleak}
@@ -79,6 +102,13 @@ X1 n1 rails
 X2 n2 rails
 X3 n3 rails
 Xs ns rails
+
+* servo capacitor held inside the output stage's range, a soft clamp with a 1 mV knee
+.subckt clamp x
+Bhigh x 0 I = gclamp*(max(v(x)-vcm-vclamp,0) + 1m*ln(1+exp(-abs(v(x)-vcm-vclamp)/1m)))
+Blow 0 x I = gclamp*(max(vcm-vclamp-v(x),0) + 1m*ln(1+exp(-abs(vcm-vclamp-v(x))/1m)))
+.ends clamp
+Xc ns clamp
 
 * start the operating point at VCM, where every tanh is zero
 .nodeset v(n1)={vcm} v(n2)={vcm} v(n3)={vcm} v(ns)={vcm}

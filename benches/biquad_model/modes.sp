@@ -16,6 +16,9 @@ echo "kp = $&kpset"
 echo "ki = $&kiset"
 echo "ko = $&koset"
 echo "servo_limit = $&slimset"
+echo "cs = $&csset"
+echo "tail2 = $&tail2set"
+echo "tail3 = $&tail3set"
 
 let k = 1
 repeat 5
@@ -32,6 +35,10 @@ repeat 5
   op
   let gain = i(vout) / (dcfrac * ibias)
   echo "{$mode}_dc_gain = $&gain"
+  foreach node n1 n2 n3 ns
+    let away = 1e3 * (v($node) - vmid)
+    echo "{$mode}_op_{$node}_mv = $&away"
+  end
   destroy all
 
   * read the gain at fixed fractions of f0
@@ -60,6 +67,26 @@ repeat 5
     let j = j + 1
   end
   destroy all
+
+  * sweep the low-pass band from f0/1000 to f0/10
+  if k = 1
+    let low = 1e-3 * f0hz
+    let high = 0.1 * f0hz
+    ac dec 20 $&low $&high
+    let level = db(i(vout))
+    let hz = frequency
+    let points = length(hz)
+    echo "lp_pass_points = $&points"
+    let j = 0
+    while j < points
+      let fj = real(hz[j])
+      let lj = level[j]
+      echo "lp_pass_hz_$&j = $&fj"
+      echo "lp_pass_db_$&j = $&lj"
+      let j = j + 1
+    end
+    destroy all
+  end
 
   * measure f0 and Q from the band-pass -3 dB points
   if k = 3

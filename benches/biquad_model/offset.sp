@@ -1,4 +1,4 @@
-* Biquad model: 1 nA offset current on every integrator node
+* Biquad model: the servo's leaks alone, then 1 nA offset current on every integrator node
 .include biquad.cir
 
 .param ioff=1n
@@ -10,17 +10,36 @@ Iin 0 xin dc 0
 set num_threads=1
 echo "f0_hz = $&f0hz"
 echo "q = $&qset"
-let nanoamps = 1e9 * offset
+let each = offset
+let nanoamps = 1e9 * each
+let picoamps = 1e12 * leak
 echo "offset_na = $&nanoamps"
+echo "leak_pa = $&picoamps"
 
-* read each node's DC in mV from VCM
+* read the nodes with the leaks alone, in mV from VCM
+alterparam ioff = 0
+reset
+op
+let d1 = 1e3 * (v(n1) - vmid)
+let d2 = 1e3 * (v(n2) - vmid)
+let d3 = 1e3 * (v(n3) - vmid)
+let ds = 1e3 * (v(ns) - vmid)
+echo "leak_v1_mv = $&d1"
+echo "leak_v2_mv = $&d2"
+echo "leak_v3_mv = $&d3"
+echo "leak_vs_mv = $&ds"
+destroy all
+
+* add the offsets and read each node again
+alterparam ioff = $&each
+reset
 op
 let d1 = 1e3 * (v(n1) - vmid)
 let d2 = 1e3 * (v(n2) - vmid)
 let d3 = 1e3 * (v(n3) - vmid)
 let ds = 1e3 * (v(ns) - vmid)
 let drive = (gprop * (v(n3) - vmid) + gout * (v(ns) - vmid)) / ilimit
-let balance = (2 * offset - ilimit * tanh(drive)) / offset
+let balance = (2 * each + leak - ilimit * tanh(drive)) / each
 echo "offset_v1_mv = $&d1"
 echo "offset_v2_mv = $&d2"
 echo "offset_v3_mv = $&d3"

@@ -9,6 +9,8 @@ Iin 0 xin dc {level*ib}
 set num_threads=1
 echo "f0_hz = $&f0hz"
 echo "q = $&qset"
+let picoamps = 1e12 * leak
+echo "leak_pa = $&picoamps"
 
 * bisection bracket and step count, inputs as fractions of ibias
 let bottom = 0
@@ -35,7 +37,7 @@ repeat 5
     op
 
     * a point passes with every node inside +-2 n Ut, the servo inside its linear range,
-    * both nodes clear of the rails, and the servo current balancing the input
+    * every node clear of the rails, and the servo current balancing the input and the leak
     * The balance catches an operating point that ngspice returns without converging.
     let worst = 0
     let margin = vtop
@@ -55,7 +57,7 @@ repeat 5
       end
     end
     let drive = (gprop * (v(n3) - vmid) + gout * (v(ns) - vmid)) / ilimit
-    let balance = (demand * a * ibias - ilimit * tanh(drive)) / (a * ibias)
+    let balance = (demand * a * ibias + leak - ilimit * tanh(drive)) / (a * ibias)
     let fits = (worst le vlin) * (abs(drive) le 1) * (margin ge 0.1) * (abs(balance) le 1e-3)
     set verdict = $&fits
     destroy all

@@ -2,7 +2,7 @@
 .include biquad.cir
 
 * step height as a fraction of ibias, run length in periods of f0
-.param level=0.2 span=8000
+.param level=0.2 span=400
 .csparam stepfrac={level} tstop={span/f0}
 
 * relax the tolerance tenfold, as in the start-up deck
@@ -15,6 +15,8 @@ Iin 0 xin dc {level*ib} pwl(0 0 {0.01/f0} {level*ib})
 set num_threads=1
 echo "f0_hz = $&f0hz"
 echo "q = $&qset"
+let picoamps = 1e12 * leak
+echo "leak_pa = $&picoamps"
 echo "step_level = $&stepfrac"
 echo "step_stop_s = $&tstop"
 
@@ -79,7 +81,7 @@ repeat 5
   let gain = final / height
   let drive = (gprop * (v(n3)[last] - vmid) + gout * (v(ns)[last] - vmid)) / ilimit
   let peak = 1e3 * maximum(abs(v(n3) - vmid))
-  let balance = (stepfrac * ($weight1[$&k] + $weight2[$&k]) * ibias - ilimit * tanh(drive)) / height
+  let balance = (stepfrac * ($weight1[$&k] + $weight2[$&k]) * ibias + leak - ilimit * tanh(drive)) / height
   echo "{$mode}_step_settle_s = $&settle"
   echo "{$mode}_step_window_s = $&enter"
   echo "{$mode}_step_gain = $&gain"

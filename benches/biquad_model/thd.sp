@@ -6,12 +6,29 @@
 
 * cosine input, so the floating state C1 V1 + C3 V3 gets no mean
 Iin 0 xin dc 0 sin(0 {amp*ib} {fin} 0 0 90)
-.ic v(n1)={vcm} v(n2)={vcm} v(n3)={vcm} v(ns)={vcm}
+
+* start every node at the operating point that the leaks set
+.param start1={vcm} start2={vcm} start3={vcm} starts={vcm}
+.ic v(n1)={start1} v(n2)={start2} v(n3)={start3} v(ns)={starts}
 
 .control
 set num_threads=1
 echo "f0_hz = $&f0hz"
 echo "q = $&qset"
+
+* read the operating point without input, which the transients start from
+* The leaks hold V3 off VCM (4.8 mV at 1 kHz), and a start at VCM would leave the servo's
+* answer to that shift in the window.
+op
+set rest1 = $&v(n1)
+set rest2 = $&v(n2)
+set rest3 = $&v(n3)
+set rests = $&v(ns)
+destroy all
+alterparam start1 = $rest1
+alterparam start2 = $rest2
+alterparam start3 = $rest3
+alterparam starts = $rests
 
 * passband points, each a mode and a fraction of f0
 set names = ( lp_0.1 br_0.1 bp_1 hp_10 ap_0.1 ap_1 ap_10 )
@@ -39,6 +56,14 @@ repeat 7
   let settle = period * ceil(3 * qset * freq / f0hz)
   if settle < 2 * period
     let settle = 2 * period
+  end
+
+  * settle at least 30 / f0 at and below f0, where the servo's own transient still shows
+  * 30 periods are three time constants of the servo's pair of poles at the chosen point.
+  if freq < 1.01 * f0hz
+    if settle < 30 / f0hz
+      let settle = period * ceil(30 * freq / f0hz)
+    end
   end
   let window = ceil(freq / f0hz)
   if window < 2

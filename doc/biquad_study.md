@@ -3,7 +3,9 @@
 The biquad is three lossless integrators on grounded 5 pF capacitors with a DC servo that senses
 node 3 and injects into it (bhiquad: architecture, section 6). Before any transistor is drawn, its
 equations, mode table, servo and large-signal limits are checked here on an ideal model in ngspice.
-The model is a bench of the plan and never a signed-off block.
+The model is a bench of the plan and never a signed-off block. The servo point is chosen here with
+the leaks and the off-current floor of real devices (bhiquad: architecture, section 12, Servo in
+transistors).
 
 ## The model
 
@@ -15,13 +17,16 @@ I tanh(V/(2 n Ut)), so its gm is I/(2 n Ut) and its largest current is I. The mo
 | quantity | value |
 |---|---|
 | slope factor n, temperature | 1.3, 27 C (Ut = 25.87 mV, 2 n Ut = 67.25 mV) |
-| VDD, VCM | 1.2 V, 0.6 V (the transistor design uses 0.7 V; in this model VCM only sets the rail margins) |
-| C1 = C2 = C3, servo capacitor Cs | 5 pF each |
+| VDD, VCM | 1.2 V, 0.6 V (the transistor design uses 0.7 V, and in this model VCM only sets the rail margins) |
+| C1 = C2 = C3 | 5 pF each |
 | g1 = g2 = g | 2 pi f0 C (157.1 nS at 5 kHz) |
 | ibias | 2 n Ut g (10.56 nA at 5 kHz), the limit of every OTA1 and OTA2 output |
 | gb = g/Q | Q transconductor, biased at ibias/Q, which is also the limit of its outputs |
 | rails | a soft clamp of 10 uS with a 2 mV knee below VSS and above VDD on nodes 1, 2, 3 and s |
-| leak | 1 fS from nodes 1, 2, 3 and s to VCM, and 1e-18 S from every node to ground |
+| servo capacitor clamp | a soft clamp of 10 uS with a 1 mV knee at VCM +- Ilim/go on node s |
+| servo leaks | 10 pA into the servo capacitor and 10 pA into node 3 (`ileak`, `lsign`) |
+| tail leak | a current tail2 g V2 drawn from every output of OTA2 and tail3 g V3 from every output of OTA3, 0 unless a case sets it |
+| solver leak | 1 fS from nodes 1, 2, 3 and s to VCM, and 1e-18 S from every node to ground |
 
 The input is one current source whose copies go into node 3 (in1), node 1 (in2) and the output
 (in3) with the weights of the mode table. The output is held at VCM by a 0 V source whose current
@@ -35,60 +40,93 @@ is read.
 | BR | 1 | 0 | 1 | 1 |
 | AP | 2 | 0 | 1 | 1 |
 
-The servo has an integral stage of transconductance gi from V3 onto Cs, and one output stage into
-node 3 that sums a proportional path gp from V3 and a path go from the servo capacitor's voltage Vs.
-The output stage carries Ilim tanh((gp V3 + go Vs)/Ilim), where the limit Ilim is 0.5 ibias (`slim`
-in the model). AP draws twice its DC input from the servo, so a DC input of 0.2 ibias needs exactly
-0.4 ibias (Second review of the biquad plan, case 3). The limit is set above that need to give the
-stage margin.
+The servo has an integral stage of transconductance gi from V3 onto the servo capacitor Cs, and one
+output stage into node 3 that sums a proportional path gp from V3 and a path go from the capacitor's
+voltage Vs. The output stage carries Ilim tanh((gp V3 + go Vs)/Ilim), where the limit Ilim is
+`slim` ibias. The clamp on Vs is an ideal soft clamp, not a model of a transistor clamp. It sits where
+go alone drives the output stage to the edge of its linear range (go Vs = Ilim, 494 mV from VCM at
+the chosen point), so Vs never winds up past the voltage that the stage can use. A transistor clamp
+must hold Vs there with less than a few pA of current inside that range, as this one does.
 
-The leaks are there for the solver. Without a path to VCM the operating point of nodes 1, 2 and s
+The servo leaks stand for the off-currents of the servo's devices. In the plain run they flow into
+the servo capacitor and into node 3. The reversed case (`lsign=-1`) draws them out. The integral
+stage holds the servo capacitor's leak by moving V3 to -Ileak/gi, and the Q transconductor then holds
+V2 at V3/Q. The output stage absorbs the leak into node 3 through a small shift of Vs, so that leak moves no
+integrator node.
+
+The tail leak is review finding P1. Each pair is driven single-ended, so its source follows half the
+node voltage, and the tail's drain conductance adds a common-mode current to both sides of the pair.
+Every output of the OTA, of either sense, therefore loses the same current. The model takes the
+assembled biquad's values per output, tail2 = 2.1 nS/157.1 nS and tail3 = 1.05 nS/157.1 nS.
+
+The solver leak is there for ngspice. Without a path to VCM the operating point of nodes 1, 2 and s
 is singular, and without the small shunt the operating point at a large DC input lands on a rail.
-The leak moves V3 by Vs times 1 fS/gi. After a DC step of 0.2 ibias at 1 kHz this is 0.057 mV in LP,
-BP and BR and 0.147 mV in AP.
 
 ## Servo point
 
-The plan states the servo as an integral transconductance of g/100 on 5 pF plus a proportional
-g/50, and gives no gain for the stage that turns the capacitor's voltage into current. The second
-review's estimate of an integral gm near g/4000 behind an output stage of 0.4 g (Second review of
-the biquad plan, case 3) keeps gi go = (g/100)^2, so the plan's point is taken here as go = g/100,
-with the output stage limited at 0.4 ibias. The study ran that point first (run B) and it missed the
-checks described below. The chosen gains were then tried at the same limit (run C), and the chosen
-point keeps those gains and raises the limit to 0.5 ibias (run A).
+Four requirements bound the point before any response is read.
 
-| | plan's point | first try | chosen point |
+| requirement | rule | bound at the chosen point |
+|---|---|---|
+| leak | 10 pA on Cs moves V3 by at most 5 mV at 1 kHz, half the op window | gi at least g/15.7 |
+| device floor | no servo gain below the gm of an nfet 4/16 um at ten times its fs, 85 C off-current | every gain at least g/39.6 |
+| output limit | 0.76 ibias (0.4 ibias for AP at a DC input of 0.2 ibias, plus 4 sigma of 4.5 % of ibias on each of nodes 1 and 3) inside tanh(1) | Ilim at least 0.998 ibias |
+| servo range | that current, plus the leak, with Vs 0.1 V clear of the rails | Ilim/go at most about 0.5 V |
+
+The leak bound keeps the other half of the 10 mV op window for the servo pair's own offset. The floor
+is set at 1 kHz, where g is smallest (31.4 nS). The range bound is the model's, with VCM at 0.6 V.
+
+Within these bounds the servo's two poles lie near w0/sqrt(ki ko Cs/C), and ki ko can be at most
+about 120. The proportional path moves f0 and Q by about -gp/(2 g Q) and lifts AP by about twice the
+LP error below f0, while the floor keeps gp at g/39.6 or more. Only Cs is left to slow the servo,
+and it costs area. No point inside the bounds passes every response check at Q = 1, as the runs
+below show.
+
+| | plan's point (run B) | chosen point (run A) | slow point (run C) |
 |---|---|---|---|
-| gp (proportional, V3 into node 3) | g/50 | g/125 | g/125 |
-| gi (integral, V3 onto Cs) | g/100 | g/12500 | g/12500 |
-| go (Vs into node 3) | g/100 | g/10 | g/10 |
-| Cs, output limit | 5 pF, 0.4 ibias | 5 pF, 0.4 ibias | 5 pF, 0.5 ibias |
-| servo corners at 5 kHz, Q = 2 (real) | 46.8 and 54.0 Hz | 5.86 and 34.3 Hz | 5.86 and 34.3 Hz |
-| run, misses over the 12 conditions | B, 76 | C, 20 | A, 6 |
+| gp (proportional, V3 into node 3) | g/20 | g/32 | g/100 |
+| gi (integral, V3 onto Cs) | g/16 | g/15 | g/15 |
+| go (Vs into node 3) | g/8 | g/7 | g/7 |
+| Cs | 20 pF (4 C) | 80 pF (16 C) | 640 pF (128 C) |
+| output limit Ilim, clamp | 1.05 ibias, 565 mV | 1.05 ibias, 494 mV | 1.05 ibias, 494 mV |
+| servo corners at 5 kHz, Q = 2 | 224 Hz, damping 0.56 | 123 Hz, damping 0.64 | 43 Hz, damping 0.58 |
+| V3 from the leak at 1 kHz | 5.09 mV (miss) | 4.77 mV | 4.77 mV |
+| smallest gain at 1 kHz against the floor | 1.57 nS, pass | 0.98 nS, pass | 0.31 nS, miss |
+| worst AP response error at Q = 1, 2 | 0.97, 0.52 dB | 0.55, 0.33 dB | 0.17, 0.10 dB |
+| BP f0 and Q at Q = 1 | -2.66 %, 0.974 | -1.62 %, 0.984 | -0.51 %, 0.995 |
+| LP passband at Q = 1, 2 | 0.55, 0.33 dB | 0.33, 0.22 dB | 0.13, 0.12 dB |
+| start-up return at 5 kHz, Q = 2 | 7.0 ms | 15.6 ms | not returned within 400 periods |
+| misses (expected) over the 12 conditions | 148 (12) | 75 (12) | 176 (12) |
 
-The plan's point missed for two reasons (run B).
+The plan's point reproduces the plan's own figures (Q of 0.974 at a nominal 1, f0 2.66 % low at
+Q = 1, LP 0.55 dB off in its passband, AP 0.97 dB off), and misses for three more reasons. Its gi
+of g/16 puts the leak's shift at 1 kHz at 5.09 mV, its go of g/8 puts the clamp 35 mV from the rails so that the
+servo reaches only 0.742 ibias, and BP's response error is 0.53 to 0.98 dB at every Q, because its
+small Cs leaves the servo's peak near f0/22.
 
-- The proportional path puts a real pole at gp/C = f0/50, which lifts the response below f0. AP at
-  Q = 1 reads 0.34 dB above the formula at f0/5, and f0 and Q at Q = 1 move by 1.009 %.
-- With go = g/100 the output stage reaches only 0.09 ibias before Vs meets a rail, so a DC step of
-  0.2 ibias in LP, BP, BR and AP puts node 3 at a rail. The 2 nA of a 1 nA offset per node moves V3
-  by 30 mV at 10 kHz and by 140 to 595 mV at 1 and 5 kHz.
+The chosen point keeps gi and go at the edge of their bounds (g/15 and g/7) and gp at g/32, 24 % above
+the floor. Cs of 16 C (80 pF) is a compromise between the servo's peak and area. With 8 C (run E)
+BP's response error reads 0.90 dB at Q = 1 and 0.62 dB at Q = 8 and its bump 2.3 dB at Q = 1, and
+the 5 kHz conditions list 30 misses. With 32 C (run F) BP's bump at Q = 1 falls from 0.43 to 0.24 dB
+and the other errors by at most 0.11 dB, and they list 21 misses, against 24 for 16 C (run A's misses
+at 5 kHz with its summaries). The limit of 1.05 ibias gives 0.80 ibias at tanh(1), which leaves room
+for the leak and 5 % of margin over the 0.76 ibias need. The corners are a damped pair (damping 0.64)
+rather than two real poles, which would need Cs of about 39 C. The bump check covers their peaking.
 
-Its corners (46.8 and 54.0 Hz) also differ from the 7 and 95 Hz that the plan gives, so the plan's
-figures come from an output gain that the plan does not state.
+The slow point (run C) shows what the responses need. With gp at g/100 and Cs at 128 C, every
+response check passes except BP's bump at Q = 1 and 2. Its gp is below the floor, its 640 pF
+will not fit the area, and its servo does not settle within the step and start-up benches' 400
+periods.
 
-The chosen point was set in four steps. gp = g/125 keeps the worst response error and bump at
-Q = 1 at 0.14 dB, under the 0.2 dB bound. go = g/10 lets the output stage reach the edge of its
-linear range (0.5 ibias tanh(1) = 0.381 ibias) with Vs 0.34 V from VCM, inside the rails.
-gi = g/12500 then puts both servo poles on the real axis, with the slow one near f0/850. The product
-gi go over gp sets the slow pole, while gi alone sets how fast Cs recovers from a rail (about
-Cs/gi), which is what limits start-up. The corners hardly move with Q (5.856 to 5.858 Hz and 34.43
-to 34.18 Hz from Q = 1 to 8 at 5 kHz).
+For `bhiquad/sizing.py`, the chosen point reads as follows.
 
-Last, the limit was raised from 0.4 to 0.5 ibias. A tanh stage limited at 0.4 ibias only approaches
-the 0.4 ibias that AP needs at a DC input of 0.2 ibias, and in run C every AP step put node 3 at a
-rail. At 0.5 ibias the stage delivers the need at a drive (gp V3 + go Vs)/Ilim of atanh(0.8) = 1.10,
-with Vs 369 mV from VCM, and every AP step passes (DC step, below).
+| constant | value |
+|---|---|
+| SERVO_INTEGRAL | 1/15 |
+| SERVO_PROPORTIONAL | 1/32 |
+| SERVO_OUTPUT | 1/7 |
+| SERVO_CAPACITOR | 80e-12 |
+| SERVO_LIMIT | 1.05 |
 
 ## Running the study
 
@@ -96,87 +134,120 @@ From the project root:
 
     python3 benches/biquad_model/run_study.py
 
-`make study` runs the same command. The script needs only Python 3 and ngspice. For every f0 (1, 5
-and 10 kHz) and Q (1, 2, 4 and 8) it writes one wrapper deck per bench into `build/biquad_study/`,
-which includes the bench deck from `benches/biquad_model/` and sets the condition and servo point,
-and runs it with `ngspice -b` on one thread. Each bench deck also runs alone at the demo point
-(`cd benches/biquad_model && ngspice -b modes.sp`).
+`make study` runs the same command. The script needs Python 3, ngspice and the kit's models under
+`PDK_ROOT` (for the off-current floor). For every f0 (1, 5 and 10 kHz) and Q (1, 2, 4 and 8) it
+writes one wrapper deck per bench and case into `build/biquad_study/`, which includes the bench deck
+from `benches/biquad_model/` and sets the condition, the servo point and the case. It runs them with
+`ngspice -b`, one thread a deck and two decks at once. Each bench deck other than `floor.sp` also
+runs alone at the demo point (`cd benches/biquad_model && ngspice -b modes.sp`).
 
 | option | meaning |
 |---|---|
 | `--f0 1k,5k,10k` | f0 list (the demo point 5 kHz, Q = 2 always runs) |
 | `--q 1,2,4,8` | Q list |
 | `--kp`, `--ki`, `--ko` | servo gains as g/k, instead of the model's |
-| `--slim` | servo output limit in units of ibias, instead of the model's 0.5 |
+| `--cs` | servo capacitor (for example `80p`), instead of the model's |
+| `--slim` | servo output limit in units of ibias, instead of the model's 1.05 |
+| `--leak` | servo leak in A, instead of the model's 10 pA |
+| `--tail-ratio` | gp over each output's tail leak in the fixed tail case, 30 unless given |
+| `--jobs` | decks run at once, 2 unless given |
 | `--out` | run folder (default `build/biquad_study`) |
 
-The script prints every figure it judges as `name = value`, named by condition
-(`f5k_q2.lp.dc_gain`), one line per check as `check NAME: pass|MISS (figure vs bound)`, and a count
-of checks and misses at the end. Each deck's name and run time go to standard error as it runs. The
-script also writes the figure and check lines to `study.txt` and each deck's ngspice output to a
-`.log` file in the run folder. A miss is printed and counted but does not change the exit status. A
-missing figure, an unreadable value, an ngspice error or a run at the wrong condition stops the
-study with exit status 2.
+Every condition runs six benches in the plain case, the step, start-up, offset and range benches
+again with the leaks reversed, and the modes bench in two tail cases. The script prints every figure
+it judges as `name = value`, named by condition and case (`f5k_q2.reversed.ap.step_vs_mv`), one line
+per check as `check NAME: pass|MISS (figure vs bound)`, and a count of checks, misses and expected
+misses at the end. Each deck's name and run time go to standard error as it finishes. The script
+also writes the figure and check lines to `study.txt` and each deck's ngspice output to a `.log`
+file in the run folder. A miss is printed and counted but does not change the exit status. A missing
+figure, an unreadable value, an ngspice error, missing kit models or a run at the wrong condition or
+leak stops the study with exit status 2.
 
 The runner's own tests are in `tests/test_biquad_study.py`, so `make test` runs them with the rest
 of the project's tests. They run alone with
 `build/venv/bin/python -m pytest -q tests/test_biquad_study.py`.
 
-| run | command | wall time | checks | misses |
-|---|---|---|---|---|
-| A | `python3 benches/biquad_model/run_study.py` | 114 s | 369 | 6 |
-| B | `python3 benches/biquad_model/run_study.py --kp 50 --ki 100 --ko 100 --slim 0.4 --out build/biquad_study_plan` | 106 s | 369 | 76 |
-| C | `python3 benches/biquad_model/run_study.py --slim 0.4 --out build/biquad_study_slim04` | 125 s | 369 | 20 |
+| run | command | wall time | checks | misses | expected |
+|---|---|---|---|---|---|
+| A | `python3 benches/biquad_model/run_study.py` | 129 s | 596 | 75 | 12 |
+| B | `python3 benches/biquad_model/run_study.py --kp 20 --ki 16 --ko 8 --cs 20p --out build/biquad_study_plan` | 138 s | 596 | 148 | 12 |
+| C | `python3 benches/biquad_model/run_study.py --kp 100 --cs 640p --out build/biquad_study_slow` | 139 s | 596 | 176 | 12 |
+| D | `python3 benches/biquad_model/run_study.py --f0 5k --q 1,2,4,8 --tail-ratio 200 --out build/biquad_study_tail200` | 45 s | 204 | 22 | 4 |
+| E | `python3 benches/biquad_model/run_study.py --cs 40p --f0 5k --q 1,2,4,8 --out build/biquad_study_cs40p` | 42 s | 204 | 30 | 4 |
+| F | `python3 benches/biquad_model/run_study.py --cs 160p --f0 5k --q 1,2,4,8 --out build/biquad_study_cs160p` | 39 s | 204 | 21 | 4 |
+| G | `python3 benches/biquad_model/run_study.py --kp 125 --ki 12500 --ko 10 --cs 5p --slim 0.5 --f0 5k --q 2 --out build/biquad_study_old` | 9 s | 57 | 36 | 1 |
+| H | as G with `--leak 0 --out build/biquad_study_old_noleak` | 16 s | 57 | 23 | 1 |
 
-Each run used one ngspice thread (ngspice-45) on the shared machine. Run A spent 63 s in the THD
-benches, 39 s in start-up, 9 s in the DC steps and 3 s in the rest. Run C spent 20 s in the DC
-steps. An earlier run of the chosen point, made with `--slim 0.5` while the model still read 0.4,
-took 105 s and gave the same figures.
+Each run used two decks at once, one ngspice thread each (ngspice-45), on a shared machine whose load
+stood near 4 during the runs. Run A spent 208 s of deck time in the THD benches, 20 s in the DC steps,
+10 s in start-up, 6 s in the modes benches and 6 s in the rest. Runs G and H take the earlier study's
+point (gp = g/125, gi = g/12500, go = g/10, Cs = 5 pF, 0.5 ibias).
 
-Runs B and C were made while the model's limit was still 0.4 ibias, B with the gains on the command
-line and C as the plain command into the default folder. The commands in the table give the same
-settings with the present model. They were not rerun in full. A one-off run of each at 5 kHz, Q = 2
-only (`--f0 5k --q 2`, into a scratch folder) repeated run B's figures for that condition line for
-line, and for run C the figures that this guide quotes at that condition.
-
-Every gain in the model is a fraction of g = 2 pi f0 C with C fixed, so the model scales exactly
-with f0. The three f0 give the same figures in units of f0 to the printed digits, except for the
-times (which scale as 1/f0), the fixed 1 nA offset, the leak and the notch depth, and the tables
-below say where they differ. All figures are from run A unless a table or sentence names another
-run.
+Every gain in the model is a fraction of g = 2 pi f0 C with C fixed, so the model scales with f0
+except through the servo leaks, the fixed 1 nA offset and the notch depth. The three f0 give the same
+response figures to the printed digits, and the tables below say where they differ. All figures are
+from run A unless a table or sentence names another run.
 
 ## Small-signal response
 
 The response is read by AC analysis at 0.1, 0.5, 1, 2 and 10 f0 and compared with the formula's
 magnitude, skipping points where the formula is below -40 dB (the BR notch at f0). The bump is the
 largest excess of |H| over the formula below f0/5 (20 points per decade from 1e-5 f0). The DC gain
-is read from the operating point at an input of 0.01 ibias.
+is read from the operating point at an input of 0.01 ibias. The AC analysis runs about the operating
+point that the leaks set.
 
 | Q | response error LP, HP, BP, BR, AP (dB) | bump LP, HP, BP, BR, AP (dB) | BP f0 | BP Q |
 |---|---|---|---|---|
-| 1 | 0.070, 0.071, 0.064, 0.070, 0.138 | 0.070, 0.071, 0.065, 0.070, 0.138 | -0.40 % | 0.9960 |
-| 2 | 0.042, 0.043, 0.041, 0.042, 0.083 | 0.036, 0.037, 0.031, 0.036, 0.071 | -0.20 % | 1.9961 |
-| 4 | 0.023, 0.024, 0.022, 0.023, 0.045 | 0.018, 0.019, 0.013, 0.018, 0.036 | -0.10 % | 3.9962 |
-| 8 | 0.012, 0.013, -0.012, 0.012, 0.023 | 0.009, 0.010, 0.004, 0.009, 0.018 | -0.05 % | 7.9964 |
+| 1 | 0.285, 0.290, 0.363, 0.285, 0.553 | 0.289, 0.290, 0.432, 0.289, 0.562 | -1.62 % | 0.9844 |
+| 2 | 0.166, 0.169, 0.218, 0.166, 0.326 | 0.143, 0.145, 0.284, 0.143, 0.281 | -0.79 % | 1.9853 |
+| 4 | 0.089, 0.091, 0.147, 0.089, 0.176 | 0.071, 0.073, 0.212, 0.071, 0.142 | -0.39 % | 3.9866 |
+| 8 | 0.045, 0.047, 0.111, 0.045, 0.090 | 0.036, 0.037, 0.143, 0.036, 0.071 | -0.20 % | 7.9889 |
 
-The bounds are 0.2 dB for the response error, the bump and the DC gain, and 1 % for BP's f0 and Q,
-the plan's claim for its servo. Every condition passes. The bump is largest at f0/5 in every mode,
-where the servo's proportional pole still shapes the response. Below f0/50, where the servo's
-corners lie, the excess is at most 0.124 dB (AP, Q = 1). LP, BR and AP have a DC gain of 1.0000 and
-HP and BP one of at most 6e-8, as the mode table gives. The BR notch at f0 reads -126 to -164 dB.
+The figures are at 5 kHz. At 1 kHz the leak's shift of V3 changes a few of them by up to 0.06 dB
+(HP at Q = 1 reads 0.343 dB, BP at Q = 2 0.186 dB), and BP's f0 at Q = 1 reads -1.85 %.
 
-Note that the proportional path is a conductance of g/125 on node 3, yet BP's Q at Q = 8 reads
-7.9964. A conductance on node 3 alone gives the floating state a real pole near gp/C and moves f0
-and Q each by about -gp/(2 g Q), which is -0.40 % at Q = 1 and -0.05 % at Q = 8 in the table. It
-does not add gp/g to 1/Q, as the loss formula of the plan counts node 3's conductance (bhiquad:
-architecture, section 7). With the plan's g/50 that formula would put Q = 8 at 6.9, where the model
-reads 7.992 (run B).
+The bounds are 0.2 dB for the response error, the bump and the DC gain, and 1 % for BP's f0 and Q.
+Q = 1 misses every response and bump check and the f0 check, Q = 2 misses on BP and AP, and Q = 4
+misses on BP's bump at 5 and 10 kHz (0.212 and 0.213 dB). Q = 8 passes. The proportional path sets
+the errors at f0/10 and above, where they fall as 1/Q, and BP's bump comes from the servo's peak
+near f0/40. LP, BR and AP have a DC gain of 1.0000 and HP and BP one of at most 6e-8.
 
-The runner also builds the linear state matrix of nodes 1, 2, 3 and s, checks that its response
-agrees with ngspice's within 0.01 dB (it agrees within 0.0013 dB at every point), and finds its
-eigenvalues from the characteristic polynomial by Durand-Kerner. The largest real part is
--1.17e-3 times 2 pi f0 at every condition, which is the slow servo pole, so every pole lies in the
-left half plane.
+The runner also builds the linear state matrix of nodes 1, 2, 3 and s, with each tanh's slope taken
+at the deck's own operating point, and checks that its response agrees with ngspice's within
+0.01 dB (it agrees within 0.00012 dB at every point). It finds the eigenvalues from the
+characteristic polynomial by Durand-Kerner. The largest real part is -0.0158 to -0.0156 times
+2 pi f0, which is the servo's pair, so every pole lies in the left half plane.
+
+## Passband and the tails' leak
+
+The passband figure is LP's worst deviation from the mode table's DC gain (0 dB) on a log grid of 20
+points a decade from f0/1000 to f0/10. It is checked against 0.2 dB, as the other response figures
+are, in the plain case and in two tail cases at every condition. The leak case takes the assembled
+biquad's tail leak and is kept to show the dip, so its miss is expected and counted apart. The fix
+case sets each output's tail leak 30 times below gp, the rule of bhiquad: architecture, section 12,
+Passband below the servo's corner.
+
+| Q | plain (dB) | tail leak (dB, at) | fix, gp/30 (dB, at) | fix, gp/200 (dB, run D) |
+|---|---|---|---|---|
+| 1 | +0.328 at f0/10 | -7.25 at f0/40 | -0.961 at f0/45 | +0.312 at f0/10 |
+| 2 | +0.217 at f0/10 | -5.49 at f0/40 | -0.765 at f0/45 | +0.203 at f0/10 |
+| 4 | +0.155 at f0/10 | -4.46 at f0/40 | -0.666 at f0/40 | +0.142 at f0/10 |
+| 8 | +0.122 at f0/10 | -3.89 at f0/40 | -0.619 at f0/40 | +0.109 at f0/10 |
+
+The fix at gp/30 leaves a dip of 0.62 to 0.96 dB at every condition, so the 30-times rule does not
+remove the dip in this model. Well below f0 the LP response is (1 - 2 e)(sC + Y)/(sC + Y + G), with
+Y the servo's admittance, e = tail2 and G = 2 (tail2 gb + tail3 g). |sC + Y| is smallest at the
+servo's corner, where it equals gp, so the dip there is 20 log(gp/(gp + G)) plus 20 log(1 - 2 e).
+At Q = 2 this gives -5.60 dB for the leak case (the model reads -5.49 dB) and -0.85 dB for the fix
+(the model reads -0.77 dB). The runner's tests check this formula against the state matrix. A dip
+under 0.2 dB needs G below gp/43, which is each output's leak below about gp/170 at Q = 1. At gp/200
+(run D) the dip is gone and the figure is the plain case's lift at f0/10.
+
+The assembled biquad read -7.6 dB at 15 Hz at the earlier servo point (Second review, finding P1).
+The model at that point, without the servo leaks (run H), reads -12.9 dB at 14.1 Hz, a G about 2.4
+times the transistor run's. The review's 2.1 nS may be the tail's whole common-mode current rather
+than each output's share, and half the value would put the model near the transistor figure. This
+is not settled here, and the fix rule should be set on transistors.
 
 ## DC step
 
@@ -188,157 +259,191 @@ from its final value.
 
 | mode | worst settled node (mV) | settling time at 5 kHz, Q = 1, 2, 4, 8 (ms) | Vs (mV) | result |
 |---|---|---|---|---|
-| LP | 13.6 to 13.7 (V2) | 613, 121, 137, 153 | 142 | pass |
-| HP | 13.6 (V2) | 0.31, 1.05, 4.5, 15.3 | 0 | pass |
-| BP | 0.011 (V3), 0.057 at 1 kHz | 107, 127, 139, 154 | 142 | pass |
-| BR | 0.011 (V3), 0.057 at 1 kHz | 107, 128, 138, 153 | 142 | pass |
-| AP | 0.029 (V3), 0.147 at 1 kHz | 264, 276, 284, 299 | 369 | pass |
+| LP | 8.7 to 13.6 (V2), 13.7 to 18.7 with the leaks reversed | 14.3, 4.4, 5.2, 6.6 | 92 to 99 | pass |
+| HP | 13.7 to 18.7 (V2), 8.7 to 13.6 with the leaks reversed | 0.27, 0.57, 1.3, 2.5 | 0.3 to 3.3 | pass |
+| BP | 0.955 (V3), 4.77 at 1 kHz | 4.5, 4.4, 4.8, 5.4 | 92 to 99 | pass |
+| BR | 0.955 (V3), 4.77 at 1 kHz | 4.5, 4.4, 4.8, 5.4 | 92 to 99 | pass |
+| AP | 0.955 (V3), 4.77 at 1 kHz | 5.5, 5.4, 6.0, 7.2 | 195 to 202 | pass |
 
-Settling times are five times longer at 1 kHz and half as long at 10 kHz. While the servo catches
-up, node 3 swings to within 10 mV of a rail in every LP, BP, BR and AP step except LP at Q = 1, and
-the OTAs clip. This is expected, because only the servo drains the floating state. At Q = 1 in LP,
-node 3 stays within 155 mV, the integral stage charges Cs more slowly, and settling takes five times
-longer. In BP, BR and AP the settled V3 is the leak's offset described under The model.
-
-At a DC input of 0.2 ibias AP needs exactly 0.4 ibias from the servo. With the limit at 0.5 ibias
-the output stage delivers it at a drive (gp V3 + go Vs)/Ilim of 1.10, Vs settles 369 mV from
-VCM and 0.23 V clear of its rail, and every AP step passes. Note that this drive lies past tanh(1),
-the edge of the stage's linear range that the DC input range uses, so AP's step of 0.2 ibias is just
-outside AP's DC input range of 0.189 ibias. The step check bounds the nodes and the rails but not
-the drive.
-
-With the limit at 0.4 ibias (run C) AP missed at every condition. Vs ran to its rail (581 to
-586 mV), the output stage gave 0.39 ibias, and the remainder drove node 3 to the rail (580 to
-599 mV). The servo's output stage therefore needs margin above 0.4 ibias.
+The worst nodes and Vs span the three f0 and both leak directions. Every step passes. Settling
+times are five times longer at 1 kHz (72 ms for LP at Q = 1) and half as long at 10 kHz, and every
+one is under 80 periods of f0. In BP, BR and AP the settled V3 is the leak's shift. While the servo
+catches up, node 3 swings up to 282 mV from VCM in LP, BP and BR and to within 40 mV of a rail in AP,
+and the OTAs clip. This is expected, because only the servo drains the floating state. AP needs
+0.4 ibias from the servo at this input, which the output stage gives with Vs about 200 mV from VCM,
+0.40 V clear of its rail.
 
 ## Start-up
 
 Every integrator node and the servo capacitor start at VDD, and then at VSS, with no input. The
-clamp holds each node within 9 mV of its rail at the start. A start passes when every integrator
-node ends within 1 mV of VCM, Vs ends at least 0.1 V from a rail, and nothing moves over the last
-tenth. The return time is the last moment any integrator node lies more than 6 mV (1 % of 0.6 V)
-from VCM.
+rail clamps hold the integrator nodes within 1 mV of their rail at the start, and the servo
+capacitor's clamp pulls Vs to 494 mV from VCM at once. A start passes when every integrator node ends
+within 1 mV of the operating point that the leaks set, Vs ends at least 0.1 V from a rail, and nothing
+moves over the last tenth. The return time is the last moment any integrator node lies more than
+6 mV (1 % of 0.6 V) from that operating point.
 
-| f0 | return from VDD, Q = 1, 2, 4, 8 (s) | return from VSS, Q = 1, 2, 4, 8 (s) | worst node at the end |
+| f0 | return from VDD, Q = 1, 2, 4, 8 (ms) | return from VSS, Q = 1, 2, 4, 8 (ms) | slew of Cs from its clamp (ms) |
 |---|---|---|---|
-| 1 kHz | 2.39, 2.84, 2.98, 3.06 | 2.38, 2.79, 2.91, 3.01 | 0.24 uV |
-| 5 kHz | 0.477, 0.572, 0.598, 0.621 | 0.477, 0.557, 0.584, 0.603 | 0.05 uV |
-| 10 kHz | 0.239, 0.286, 0.299, 0.308 | 0.238, 0.278, 0.292, 0.302 | 0.02 uV |
+| 1 kHz | 97.4, 78.4, 80.6, 83.9 | 97.0, 78.1, 80.3, 83.4 | 31.5 |
+| 5 kHz | 19.5, 15.6, 16.1, 16.7 | 19.4, 15.6, 16.1, 16.7 | 6.29 |
+| 10 kHz | 9.73, 7.82, 8.04, 8.36 | 9.72, 7.82, 8.03, 8.35 | 3.15 |
 
-Every start returns, with Vs within 0.02 uV of VCM at the end. The time is about 2400 to 3100
-periods of f0 and is set by Cs recovering from its rail through the integral stage. At Q of 2 and
-more the biquad rings at full swing while node 3 is pinned by the servo, and the ring stops once the
-servo lets go. The plan's point returns about 25 times faster (0.021 to 0.024 s at 5 kHz, run B),
-because its integral gain is 125 times larger.
-
-Note that the ring is a large-signal effect whose timing depends on the solver's tolerance. A
-one-off run of the start-up deck at the chosen point, 5 kHz, Q = 8, outside the study, gave these
-return times.
-
-| reltol | 1e-7 | 1e-6 | 1e-5 (the study's) | 1e-4 | 1e-3 |
-|---|---|---|---|---|---|
-| return from VDD (s) | 0.627 | 0.626 | 0.621 | 0.639 | 0.679 |
-| return from VSS (s) | 0.627 | 0.625 | 0.603 | 0.639 | 0.703 |
-
-At the study's tolerance the return from VDD lies 1 % and the return from VSS 4 % below the tightest
-run, so the start-up times are good to about 4 %.
+Every start returns in both leak directions, with every node within 3 uV of its operating point at
+the end. The return takes 78 to 97 periods of f0. The slew is the servo point's own return figure,
+Cs (Ilim/go)/(gi VCM), the time the integral stage needs to bring Vs back from its clamp while node 3
+sits at a rail. The return is 2.5 to 3.1 times the slew, because the biquad then rings down through
+the servo's pair. The earlier point took 0.48 to 0.62 s a start at 5 kHz, about 30 times longer,
+because its Cs recovered from the rail through g/12500.
 
 ## Harmonic distortion
 
-A cosine input of 0.2 ibias drives each mode in its passband, and AP at f0/10, f0 and 10 f0. THD is
-summed over harmonics 2 to 10 from a DFT of whole periods after settling.
+A cosine input of 0.2 ibias drives each mode in its passband, and AP at f0/10, f0 and 10 f0. Every
+transient starts at the operating point without input. THD is summed over harmonics 2 to 10 from a
+DFT of whole periods after settling.
 
-| Q | LP, f0/10 | BR, f0/10 | BP, f0 | HP, 10 f0 | AP, f0/10 | AP, f0 | AP, 10 f0 |
+| Q | LP, f0/10 | BR, f0/10 | BP, f0 at 1, 5, 10 kHz | HP, 10 f0 | AP, f0/10 | AP, f0 at 1, 5, 10 kHz | AP, 10 f0 |
 |---|---|---|---|---|---|---|---|
-| 1 | 104 % | 13.6 % | 0.221 % | 0.0004 % | 185 % (187 % at 1 kHz) | 1.49 % | 0.003 % |
-| 2 | 8.02 % | 6.12 % | 0.231 % | 0.0003 % | 51.0 % | 1.53 % | 0.001 % |
-| 4 | 3.88 % | 3.34 % | 0.233 % | 0.0003 % | 23.9 % | 1.46 % | 0.0007 % |
-| 8 | 1.93 % | 1.71 % | 0.230 % | 0.0003 % | 13.4 % | 1.24 % | 0.0004 % |
+| 1 | 120 % | 17.3 % | 0.776, 0.264, 0.231 % | 0.0016 % | 150 % | 3.04, 1.57, 1.50 % | 0.006 % |
+| 2 | 8.07 % | 6.50 % | 0.483, 0.245, 0.234 % | 0.0009 % | 53.3 % | 2.11, 1.55, 1.53 % | 0.003 % |
+| 4 | 4.06 % | 3.51 % | 0.319, 0.236, 0.233 % | 0.0005 % | 25.6 % | 1.61, 1.46, 1.46 % | 0.002 % |
+| 8 | 2.15 % | 1.77 % | 0.253, 0.229, 0.229 % | 0.0004 % | 10.3 % | 1.26, 1.24, 1.24 % | 0.0009 % |
 
-At Q = 2 the model reproduces the second review's case 4 (8.07 % LP, 6.10 % BR, 0.23 % BP, 51.5 % AP
-at f0/10, 1.53 % AP at f0) within 1 %. Below f0 the Q transconductor carries V3 = (f0/f)(Iin/g),
-which is twice its linear range at f0/10 and 0.2 ibias whatever Q is, and at Q = 1 OTA2 carries the
-same. The worst mode is AP at f0/10 at every Q. The table is the same as with the limit at 0.4 ibias
-(run C) to the printed digits.
+The other columns are at 5 kHz. LP, BR and AP at f0/10 read within 3 % of their value at the other
+f0, except AP at Q = 8 (11.0 % at 1 kHz). The leak holds V3 off VCM by 4.8 mV at 1 kHz and 0.95 mV at
+5 kHz, so the Q transconductor's tanh is worked off its centre and BP and AP at f0 gain a second
+harmonic that grows as f0 falls. At Q = 2, 5 kHz, LP reads as the second review's case 4 (8.07 %),
+while BR, BP and AP at f0/10 read 6.5 %, 6.5 % and 3.5 % above its 6.10 %, 0.23 % and 51.5 %.
+Below f0 the Q transconductor carries V3 = (f0/f)(Iin/g), which is twice its linear range at f0/10
+and 0.2 ibias whatever Q is, and at Q = 1 OTA2 carries the same. The worst mode is AP at f0/10 at
+every Q.
 
 The input for 1 % THD is found by seven bisection steps on a log scale between 0.01 and 1 ibias.
-Each figure is the largest input known to stay within 1 %, at most 3.7 % below the true point. The
-figures are the same at every f0.
+Each figure is the largest input known to stay within 1 %, at most 3.7 % below the true point.
 
 | Q | LP | BR | BP | HP | AP (worst of three) | AP, f0 | AP, 10 f0 |
 |---|---|---|---|---|---|---|---|
-| 1 | 0.058 | 0.124 | 0.470 | above 1 | 0.052 (f0/10) | 0.154 | above 1 |
-| 2 | 0.056 | 0.060 | 0.470 | above 1 | 0.021 (f0/10) | 0.149 | above 1 |
-| 4 | 0.078 | 0.081 | 0.487 | above 1 | 0.026 (f0/10) | 0.154 | above 1 |
-| 8 | 0.124 | 0.129 | 0.523 | above 1 | 0.039 (f0/10) | 0.165 | above 1 |
+| 1 | 0.054 | 0.120 (0.115) | 0.470 (0.255) | above 1 | 0.050 (f0/10) | 0.149 to 0.154 (0.063) | above 1 |
+| 2 | 0.056 | 0.056 | 0.470 (0.365) | above 1 | 0.020 (0.019), f0/10 | 0.149 (0.100) | above 1 |
+| 4 | 0.078 (0.075) | 0.078 | 0.487 (0.453) | above 1 | 0.026 (0.025), f0/10 | 0.154 (0.133) | above 1 |
+| 8 | 0.120 | 0.129 | 0.542 | above 1 | 0.039 (0.038), f0/10 | 0.165 (0.160) | above 1 |
 
-The inputs are fractions of ibias. "Above 1" means that 1 ibias still reads under 1 %. THD
-figures under 0.001 % (HP and AP at 10 f0) are at the bench's numerical floor, as described under
+The inputs are fractions of ibias at 5 and 10 kHz, which agree, with 1 kHz in parentheses where it
+differs. "Above 1" means that 1 ibias still reads under 1 %. THD figures under 0.001 % are at the bench's numerical floor, as described under
 Time steps and stop times.
 
 ## DC input range
 
 The DC input range is the largest DC input for which the operating point keeps every integrator
 node inside +-2 n Ut, the servo's output stage inside its linear range (|gp V3 + go Vs| at most
-Ilim, 0.5 ibias), every node 0.1 V clear of a rail, and the servo's current equal to the input's DC
-share within 0.1 %. The last condition rejects an operating point that ngspice returns without
+Ilim), every node 0.1 V clear of a rail, and the servo's current equal to the input's DC share and
+the leak within 0.1 %. The last condition rejects an operating point that ngspice returns without
 converging. Ten bisection steps between 0 and 1 ibias give a resolution of 0.001 ibias.
 
 | mode | DC input range (fraction of ibias) | set by |
 |---|---|---|
-| LP | 0.380 | the servo, which carries the whole input |
-| HP | 0.761 | OTA2 (V2 = 2 n Ut atanh(Iin/ibias)), the servo carries nothing |
-| BP | 0.380 | the servo |
-| BR | 0.380 | the servo |
-| AP | 0.189 | the servo, which carries twice the input |
+| LP | 0.690 to 0.787 | OTA2, which carries the output, and the servo |
+| HP | 0.690 to 0.832 | OTA2 (V2 = 2 n Ut atanh(Iin/ibias)), shifted by the leak's V2 |
+| BP | 0.795 to 0.804 | the servo, which carries the whole input |
+| BR | 0.795 to 0.804 | the servo |
+| AP | 0.397 to 0.401 | the servo, which carries twice the input |
 
-The range is the same at every f0 and Q. Where the servo sets it, it equals 0.5 tanh(1) = 0.381
-within the resolution, and AP reaches about half of that. Under the same rule the plan's point
-reaches only 0.073 (LP, BP, BR) and 0.036 (AP) in run B, and the limit of 0.4 ibias gave 0.304
-(LP, BP, BR) and 0.151 (AP) in run C.
+The ranges span the three f0, every Q and both leak directions.
 
-## Offsets
+The servo range check takes the current that the servo carries at the edge of BP, BR and AP (LP is
+left out, because OTA2 limits it as well). It must be at least 0.76 ibias. It reads 0.795 to
+0.803 ibias at every condition and leak direction, against the stage's 0.7997 ibias at tanh(1). The
+leaks' shift of V3 moves LP and HP, whose OTA2 also carries V3/Q, by up to 0.07 ibias at 1 kHz,
+Q = 1.
 
-A 1 nA current into each of nodes 1, 2 and 3 is held by OTA1 (node 2) and by the servo (nodes 1 and
-3, 2 nA together). The servo then holds V3 at VCM, and V1 and V2 move by 2 n Ut atanh(1 nA/ibias).
+## Leaks and offsets
 
-| f0 | V1 (mV) | V2 (mV) | V3 (mV) | Vs (mV) | hand value (mV) | result |
+With no input the operating point holds V3 at -Ileak/gi. The leak check compares it with that hand
+value (within 5 %) and with the 5 mV bound.
+
+| f0 | V3 with 10 pA in (mV) | hand value (mV) | Vs (mV) | result |
+|---|---|---|---|---|
+| 1 kHz | -4.775 | -4.775 | 3.27 | pass |
+| 5 kHz | -0.955 | -0.955 | 0.65 | pass |
+| 10 kHz | -0.477 | -0.477 | 0.33 | pass |
+
+The reversed case reads the same values with the opposite sign. The earlier point could not hold the
+leak at all. Its hand value at 5 kHz is 796 mV, and the model put V3 at the rail (597 mV, run G).
+
+Then a 1 nA current into each of nodes 1, 2 and 3 is added. OTA1 holds node 2's and the servo holds
+nodes 1 and 3 (2 nA together). V1 moves by -2 n Ut atanh(1 nA/ibias), V2 by
+2 n Ut atanh((1 nA + (ibias/Q) tanh(V3/(2 n Ut)))/ibias) with V3 at the leak's shift, and V3 stays
+at that shift within 0.1 mV.
+
+| f0 | V1 (mV) | V2 (mV), Q = 1 to 8 | V3 (mV) | Vs (mV) | hand V1 (mV) | result |
 |---|---|---|---|---|---|---|
-| 1 kHz | -34.6, or a rail at Q = 1 | 46 to 145, or a rail at Q = 1 | 323 at Q = 1, 594 (rail) at Q = 2 to 8 | 580 to 581 (rail) | 34.59 | MISS |
-| 5 kHz | -6.385 | 6.39 | 0.011 | 134 | 6.385 | pass |
-| 10 kHz | -3.185 | 3.19 | 0.003 | 64 | 3.185 | pass |
+| 1 kHz | -34.6, a rail at Q = 1 | 46 to 145, a rail at Q = 1 | 590 (rail), 55 at Q = 1 | 490 to 492 (clamp) | -34.59 | MISS |
+| 5 kHz | -6.385 | 5.42 to 6.26 | -0.955 | 90.8 | -6.385 | pass |
+| 10 kHz | -3.185 | 2.71 to 3.13 | -0.477 | 45.0 | -3.185 | pass |
 
-At 1 kHz ibias is 2.11 nA, so the 2 nA that the servo must carry is above its limit of 1.06 nA.
-At 5 and 10 kHz the nodes match the hand value within 0.2 %. An offset that scales with the bias
-would read at 1 kHz as at 5 kHz. Whether the transistor offsets do is open, and the 10 mV op window
-is checked on transistors.
+At 1 kHz ibias is 2.11 nA, so the 2 nA that the servo must carry is 0.95 ibias, above the
+0.80 ibias that the output stage gives at its clamp, and both leak directions miss. The earlier limit
+of 0.5 ibias (1.06 nA) missed the same four conditions. At 5 and 10 kHz the nodes match the hand
+values within 0.001 %. An offset that scales with the bias would read at 1 kHz as at 5 kHz, and the
+servo range above holds 0.76 ibias for such offsets. Whether the transistor offsets scale is open,
+and the 10 mV op window is checked on transistors.
+
+## Off-current floor
+
+The floor deck (`benches/biquad_model/floor.sp`) runs once with the kit's fs section at 85 C, with
+each device's gate at its source and its drain 1.2 V away. The gm of a device at ten times its
+off-current is 10 I_off/(n Ut), with n = 1.3 and Ut = 30.86 mV at 85 C.
+
+| device | off-current | floor gm |
+|---|---|---|
+| nfet_01v8_lvt 4/16 um | 3.19 pA | 0.794 nS |
+| pfet_01v8_lvt chain of 4 x 3/20 um | 90.7 pA | 22.6 nS |
+
+The check holds every servo gain at 1 kHz against the nfet floor. The chosen point's gains there are
+gp = 0.98 nS, gi = 2.09 nS and go = 4.49 nS, so gp sets the margin (24 %). The pfet chain's floor is
+above every servo gain at 1 kHz and close to g itself (31.4 nS). A servo stage whose current flows
+through 3/80 um pfet chains therefore cannot reach these gains at 1 kHz, and every device that
+carries a servo stage's current must leak no more than the nfet 4/16 um.
 
 ## Review findings
 
 | finding | what this study shows | check | result |
 |---|---|---|---|
-| R3, the servo holds the floating state | a DC step of 0.2 ibias in LP, BP, BR and AP settles with every node inside +-2 n Ut at every condition | `r3` | pass (worst node 13.69 mV against 67.25 mV) |
-| R5, Q of about 2 at the demo point | BP at 5 kHz with gb = g/2 reads Q = 1.996, and (iref/iq)(n3/n1) = (40 nA/20 nA)(1) = 2 | `r5` | pass (0.19 % against 5 %) |
-| R7, THD per mode in its passband | the table under Harmonic distortion, AP at three frequencies | `r7` | MISS (worst 187 % against the stretch row's 1 %) |
-| R8, DC step in all five modes | the table under DC step | `r8` | pass (none of the 60 steps missed) |
-| R11, node offsets | the table under Offsets | `r11` | MISS (1 kHz, four conditions) |
+| R3, the servo holds the floating state | a DC step of 0.2 ibias in LP, BP, BR and AP settles with every node inside +-2 n Ut at every condition and leak direction | `r3` | pass (worst node 18.7 mV against 67.25 mV) |
+| R5, Q of about 2 at the demo point | BP at 5 kHz with gb = g/2 reads Q = 1.985, and (iref/iq)(n3/n1) = (40 nA/20 nA)(1) = 2 | `r5` | pass (0.74 % against 5 %) |
+| R7, THD per mode in its passband | the table under Harmonic distortion, AP at three frequencies | `r7` | MISS (worst 150 % against the stretch row's 1 %) |
+| R8, DC step in all five modes | the table under DC step | `r8` | pass (none of the 120 steps missed) |
+| R11, node offsets | the table under Leaks and offsets | `r11` | MISS (1 kHz, eight conditions with both leak directions) |
+| P1, passband with the tails' leak | the table under Passband and the tails' leak | `p1` | MISS (the fix at gp/30 leaves up to 0.96 dB) |
+| P2, the servo built from real devices | the leak and floor checks | `*.leak`, `servo.floor` | pass |
+| P9, the servo's range | the limit and servo range checks | `servo.limit`, `*.servo_range` | pass (0.7997 and 0.795 ibias against 0.76 ibias) |
+| P10, start-up and step time | the times under Misses and run time | none | 0.19 to 0.42 s a start, 0.14 to 0.29 s a step |
 
 R7 misses as the plan expects, because the plan's remedy is the datasheet's 1 % input per mode and a
-wider linear range, not a pass at 0.2 ibias. R3 and R8 missed in run C on the 12 AP steps and pass
-with the limit at 0.5 ibias. The study does not cover the other findings.
+wider linear range, not a pass at 0.2 ibias.
 
-## Misses
+## Misses and run time
 
-Run A lists 6 misses, and each stays a miss.
+Run A lists 75 misses and 12 expected misses, and each stays a miss.
 
 | check | conditions | cause |
 |---|---|---|
-| `f1k_q*.r11` | the four at 1 kHz | 2 nA of offset against a servo limit of 1.06 nA |
-| `r7` | summary | THD of up to 187 % (AP, f0/10) at 0.2 ibias |
-| `r11` | summary | the 1 kHz offsets |
+| `*.response`, `*.bump` in every mode, `*.lp.passband`, `*.f0_q` | Q = 1 at 1, 5 and 10 kHz (36) | the proportional path and the servo's peak, which the bounds on gi, go and gp leave |
+| `*.bp.bump`, `*.ap.response`, `*.ap.bump`, `*.lp.passband`, `*.bp.response` | Q = 2 (14, BP's response at 5 and 10 kHz only) | the same, at half the size |
+| `*.bp.bump` | Q = 4 at 5 and 10 kHz (2) | the servo's peak, 0.21 dB |
+| `*.tailfix.lp.passband` | all 12 | the 30-times rule leaves a dip of 0.62 to 0.96 dB |
+| `f1k_q*.r11`, `f1k_q*.reversed.r11` | the four at 1 kHz, both leak directions (8) | 2 nA of offset against a servo limit of 0.80 ibias (1.69 nA) |
+| `r7`, `r11`, `p1` | summaries | the THD, the 1 kHz offsets and the tail fix |
+| `*.tail.lp.passband` (expected) | all 12 | the tails' leak at the assembled biquad's value, 3.9 to 7.3 dB |
 
-Run C listed 14 more: `*.ap.step` at all 12 conditions, where the limit of 0.4 ibias equals AP's DC
-need at 0.2 ibias, and `r3` and `r8` with them. At 1 kHz its servo limit was 0.85 nA.
+The start-up and step benches run 400 periods of f0 (0.08 s at 5 kHz) instead of the earlier 8000,
+because the chosen servo returns within 100 periods. At 5 kHz, Q = 2 the start-up deck (two starts)
+took 0.37 s and the step deck (five steps) 0.75 s of wall time on one ngspice thread in run A. Six
+one-off runs of the same two wrapper decks from `build/biquad_study/`, each pinned to one core of
+the shared machine, took 0.41 to 0.83 s and 0.69 to 1.46 s. One start therefore costs 0.19 to 0.42 s
+and one DC step 0.14 to 0.29 s. Over run A's 12 conditions and two leak directions the start-up
+decks took 10 s and the step decks 20 s, against 39 s and 9 s for one direction at the earlier point
+and length. A servo as slow as run C's would need longer runs, because its start-up did not return
+within the 400 periods.
 
 ## Time steps and stop times
 
@@ -346,29 +451,30 @@ Every time is a number of periods of f0, so every condition costs the same.
 
 | bench | analysis | step and length |
 |---|---|---|
-| modes | operating point, AC | one point at each of 0.1, 0.5, 1, 2 and 10 f0, 20 points per decade from 1e-5 f0 to f0/5, 4001 points from 0.4 to 2.5 f0 for BP |
-| step | transient | 8000 periods, largest step 1/4000 of the run, reltol 1e-5 |
-| startup | transient | 8000 periods, largest step 1/4000 of the run, reltol 1e-5 |
-| thd | transient | settle 3 Q periods of f0 (at least two input periods), keep two input periods and at least 1/f0, step 1/400 of an input period (1/200 at 10 f0), seven bisection steps |
-| offset | operating point | one |
+| floor | operating point | one, at fs, 85 C |
+| modes | operating point, AC | one point at each of 0.1, 0.5, 1, 2 and 10 f0, 20 points per decade from 1e-5 f0 to f0/5 in every mode and from f0/1000 to f0/10 for LP, 4001 points from 0.4 to 2.5 f0 for BP |
+| step | transient | 400 periods, largest step 1/4000 of the run, reltol 1e-5 |
+| startup | operating point, transient | 400 periods, largest step 1/4000 of the run, reltol 1e-5 |
+| thd | operating point, transient | settle 3 Q periods of f0, at least two input periods, and at least 30 periods of f0 for inputs at and below f0, keep two input periods and at least 1/f0, step 1/400 of an input period (1/200 at 10 f0), seven bisection steps |
+| offset | operating point | two, with the leaks alone and with the offsets |
 | range | operating point | ten bisection steps per mode |
 
 The modes, THD, offset and range decks keep reltol at 1e-6, with abstol of 1e-18 A because the
-servo's currents reach femtoamperes. Step and start-up relax reltol tenfold, because the large-signal ring while Cs
-recovers takes most of their run. At 5 kHz, Q = 2, a step of 1/100 and 1/200 of a period read AP at
-f0/10 4.5 % and 2.7 % below the 51.0 % of 1/400, hence 1/400. At 10 f0 the step of 1/200 is kept for
-run time. There HP read 0.0023 %, 0.00033 % and 0.00017 % at 1/100, 1/200 and 1/400, so THD figures
-under 0.001 % are at the bench's numerical floor. These comparisons were one-off runs of the THD
-deck at the demo point with the step edited, outside the study.
+solver leak's currents reach femtoamperes. Step and start-up relax reltol tenfold, as the earlier
+study did for its long large-signal rings. The THD bench's 30 periods are three time constants of the
+chosen servo's pair (its damping 0.64 at f0/41). A one-off run of the THD deck at 5 kHz, Q = 1 with
+60 periods instead, outside the study, moved BP at f0 by 0.7 % and AP at f0 by 0.5 % of their
+readings, and the earlier settle of 3 Q periods read them 11 % and 9 % high. At 10 f0 the step of
+1/200 is kept for run time, so THD figures under 0.001 % are at the bench's numerical floor.
 
 ## What waits for transistors
 
-- The servo's transistor form (Second review of the biquad plan, case 3). Its integral stage at
-  g/12500 is 12.6 pS at 5 kHz and 2.5 pS at 1 kHz, so it must come from attenuation or scaling, and
-  its output stage must carry 0.5 ibias, above the 0.4 ibias that AP draws at a DC input of
-  0.2 ibias.
+- The servo's transistor form at gi = g/15, gp = g/32 and go = g/7, with every device at ten times
+  its own off-current, the clamp on its capacitor, and 80 pF of integrating capacitance (MOS
+  capacitance or a capacitance multiplier, because 80 pF of MIM is 40,000 um2).
+- The tail leak's real value per output, and a fix that keeps each output's leak below about gp/170.
 - The op window of 10 mV at every corner, temperature and mismatch sample, with the real offset
-  currents of the pairs and loads.
+  currents of the pairs and loads, and the AP step over the mismatch samples.
 - The loop's excess phase, the output conductances and the copy errors, which the ideal model leaves
   out, and THD and the 1 % inputs with real pairs.
-- Temperature, n and the corners. The study ran at 27 C and n = 1.3 only.
+- Temperature, n and the corners. The study ran at 27 C and n = 1.3 only, except the floor deck.
