@@ -7,15 +7,16 @@ Vdd vdd 0 {vdd}
 Vcm vcm 0 {vcm}
 Ibias vdd ib {ib}
 
-* Split the input about the common mode
+* Split the input about the common mode, which Vcmstep can move
 Vdiff vd 0 0
-Binp inp 0 V = v(vcm) + v(vd) / 2
-Binn inn 0 V = v(vcm) - v(vd) / 2
+Vcmstep vc 0 0
+Binp inp 0 V = v(vcm) + v(vc) + v(vd) / 2
+Binn inn 0 V = v(vcm) + v(vc) - v(vd) / 2
 
 * Bias the cascode gates from diodes of the cascodes' own size
 * Each diode carries ib with its source where the cascode's source must sit, so the gate
 * voltage follows corner, temperature and body effect. The nfet diode's source is set in the
-* control section to 0.15 V above the pair's common source.
+* control section to 4 Ut above the pair's common source.
 Vns ns 0 0.45
 Icn vdd vcn {ib}
 Xcn1 vcn vcn ns 0 sky130_fd_pr__nfet_01v8_lvt w=0.5 l=1
@@ -25,11 +26,18 @@ Icp vcp 0 {ib}
 Xcp1 vcp vcp ps vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1
 Xcp2 vcp vcp ps vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1
 
+* The tail cascodes' diode is like the shared diode's cascode, and its source sits 4.5 Ut
+* above ground, where the tails' drains must sit.
+Bts ts 0 V = 4.5 * v(ut)
+Ict vdd vct {ib}
+Xct1 vct vct ts 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=4
+Xct2 vct vct ts 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=4
+
 * Follow the thermal voltage at the run's temperature
 But ut 0 V = 8.617333262e-5 * (temper + 273.15)
 
 * Hold every output of the bank at the common mode
-Xdut vdd 0 vcm vcn vcp ib inp inn outp1 outp2 outn1 outn2 mo_ota
+Xdut vdd 0 vcn vcp vct ib inp inn outp1 outp2 outn1 outn2 mo_ota
 Vp1 outp1 vcm 0
 Vp2 outp2 vcm 0
 Vn1 outn1 vcm 0
@@ -38,14 +46,14 @@ Vn2 outn2 vcm 0
 .control
 set num_threads=1
 
-* Lift the nfet diode's source to 0.15 V above the pair's common source
+* Lift the nfet diode's source to 4 Ut above the pair's common source
 * The lift stays fixed through the sweeps, as a bias line would. Read back from the pair's
 * source during a sweep, it made ngspice fall back to gmin stepping at every point.
 op
-let lift = v(xdut.s1) + 0.15
+let lift = v(xdut.s1) + 4 * v(ut)
 alter Vns dc = $&lift
 op
-let lift = v(xdut.s1) + 0.15
+let lift = v(xdut.s1) + 4 * v(ut)
 alter Vns dc = $&lift
 
 * Read the gate drive of the diodes and the cascodes' room at balance
@@ -57,17 +65,27 @@ let drive_x = (v(vdd) - v(xdut.x)) / v(ut)
 let drive_ut = (drive_ib + drive_x - abs(drive_ib - drive_x)) / 2
 let ncascode_room = (v(vcm) - v(xdut.da1)) / v(ut)
 let pcascode_room = (v(xdut.la1) - v(vcm)) / v(ut)
+let tail_vds = v(xdut.t1) / v(ut)
+let tail_cascode = (v(xdut.s1) - v(xdut.t1)) / v(ut)
+let tail_room = (tail_vds + tail_cascode - abs(tail_vds - tail_cascode)) / 2
+let diode_cascode = (v(ib) - v(xdut.z)) / v(ut)
 let source_v = v(xdut.s1)
 let vcn_v = v(vcn)
 let vcp_v = v(vcp)
+let vct_v = v(vct)
 echo "drive_ut = $&drive_ut"
 echo "drive_ib_ut = $&drive_ib"
 echo "drive_x_ut = $&drive_x"
 echo "ncascode_room_ut = $&ncascode_room"
 echo "pcascode_room_ut = $&pcascode_room"
+echo "tail_room_ut = $&tail_room"
+echo "tail_vds_ut = $&tail_vds"
+echo "tail_cascode_room_ut = $&tail_cascode"
+echo "diode_cascode_room_ut = $&diode_cascode"
 echo "source_v = $&source_v"
 echo "vcn_v = $&vcn_v"
 echo "vcp_v = $&vcp_v"
+echo "vct_v = $&vct_v"
 
 * Take the large-signal current at the ends of the input range
 * Past about 35 mV every point needs gmin stepping under sign-off, so these steps are coarse.
@@ -173,5 +191,22 @@ dc Vn2 -10m 10m 10m
 let gout_n2 = 100 * (i(Vn2)[0] - i(Vn2)[2]) / (20m * $gm_n2_s)
 echo "gout_pct = $&gout_n2"
 echo "gout_outn2_pct = $&gout_n2"
+
+* Step both inputs together about the common mode
+* Each output's change is taken over its own gm, unsigned, because the leak of either sign
+* moves an integrator node alike.
+dc Vcmstep -10m 10m 10m
+let leak_p1 = 100 * abs(i(Vp1)[2] - i(Vp1)[0]) / (20m * $gm_p1_s)
+let leak_p2 = 100 * abs(i(Vp2)[2] - i(Vp2)[0]) / (20m * $gm_p2_s)
+let leak_n1 = 100 * abs(i(Vn1)[2] - i(Vn1)[0]) / (20m * $gm_n1_s)
+let leak_n2 = 100 * abs(i(Vn2)[2] - i(Vn2)[0]) / (20m * $gm_n2_s)
+let leak_p = (leak_p1 + leak_p2 + abs(leak_p1 - leak_p2)) / 2
+let leak_n = (leak_n1 + leak_n2 + abs(leak_n1 - leak_n2)) / 2
+let leak_pct = (leak_p + leak_n + abs(leak_p - leak_n)) / 2
+echo "leak_pct = $&leak_pct"
+echo "leak_outp1_pct = $&leak_p1"
+echo "leak_outp2_pct = $&leak_p2"
+echo "leak_outn1_pct = $&leak_n1"
+echo "leak_outn2_pct = $&leak_n2"
 .endc
 .end

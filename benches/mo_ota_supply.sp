@@ -24,9 +24,14 @@ Vps vdd ps 0.2
 Icp vcp 0 {ib}
 Xcp1 vcp vcp ps vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1
 Xcp2 vcp vcp ps vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1
+Bts ts 0 V = 4.5 * v(ut)
+Ict vdd vct {ib}
+Xct1 vct vct ts 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=4
+Xct2 vct vct ts 0 sky130_fd_pr__nfet_01v8_lvt w=2 l=4
+But ut 0 V = 8.617333262e-5 * (temper + 273.15)
 
 * Hold every output of the bank at the common mode
-Xdut vbank 0 vcm vcn vcp ib inp inn outp1 outp2 outn1 outn2 mo_ota
+Xdut vbank 0 vcn vcp vct ib inp inn outp1 outp2 outn1 outn2 mo_ota
 Vp1 outp1 vcm 0
 Vp2 outp2 vcm 0
 Vn1 outn1 vcm 0
@@ -35,12 +40,12 @@ Vn2 outn2 vcm 0
 .control
 set num_threads=1
 
-* Lift the nfet diode's source to 0.15 V above the pair's common source
+* Lift the nfet diode's source to 4 Ut above the pair's common source
 op
-let lift = v(xdut.s1) + 0.15
+let lift = v(xdut.s1) + 4 * v(ut)
 alter Vns dc = $&lift
 op
-let lift = v(xdut.s1) + 0.15
+let lift = v(xdut.s1) + 4 * v(ut)
 alter Vns dc = $&lift
 op
 
@@ -49,11 +54,13 @@ let bank_a = i(Vbank)
 let bias_input_a = @Ibias[dc]
 let vcn_a = @Icn[dc]
 let vcp_a = i(Vps)
+let vct_a = @Ict[dc]
 let total_a = -i(Vdd)
 echo "bank_a = $&bank_a"
 echo "bias_input_a = $&bias_input_a"
 echo "vcn_a = $&vcn_a"
 echo "vcp_a = $&vcp_a"
+echo "vct_a = $&vct_a"
 echo "total_a = $&total_a"
 .endc
 .end

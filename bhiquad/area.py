@@ -70,14 +70,14 @@ def units_of(device, unit):
 def bank_parts(outputs="+2,-2", sizes=None, name="mo_ota"):
     """The bank's tiles and their connections, planned as bhiquad.circuits.mo_ota plans them."""
     # Import here, because the bank's module imports the sizing, which imports this one
-    from .circuits.mo_ota import (DUMMIES, bias_tile, cascode_tile, load_tile, output_nets, parse_outputs,
-                                  replica_tile)
+    from .circuits.mo_ota import (DUMMIES, bias_tile, block_ports, cascode_tile, load_tile, output_nets,
+                                  parse_outputs, tail_cascode_tile)
 
     sizes = sizes or default_sizes()
     plus, minus = parse_outputs(outputs)
     pairs = max(plus, minus)
     parts = []
-    for tile in (bias_tile(sizes, pairs, f"{name}_bias"), replica_tile(sizes, f"{name}_replica")):
+    for tile in (bias_tile(sizes, pairs, f"{name}_bias"), tail_cascode_tile(sizes, pairs, f"{name}_tcascode")):
         parts.append((tile, {port: port for port in tile.plan.ports}))
     device = sizes.pair
     for k in range(pairs):
@@ -91,9 +91,7 @@ def bank_parts(outputs="+2,-2", sizes=None, name="mo_ota"):
         parts.append((tile, {port: port for port in tile.plan.ports}))
     tile = load_tile(sizes, pairs, f"{name}_loads")
     parts.append((tile, {port: port for port in tile.plan.ports}))
-    ports = ["vdd", "vss", "vcm", "vcn", "vcp", "ib", "inp", "inn"]
-    ports += [f"outp{k + 1}" for k in range(plus)] + [f"outn{k + 1}" for k in range(minus)]
-    return parts, ports
+    return parts, block_ports(plus, minus)
 
 
 def bank_area(outputs="+2,-2", sizes=None):
@@ -167,22 +165,27 @@ def chain_array(device, chains, name, **kit):
 def biquad_tiles(sizes, **kit):
     """The floorplan's transistor tiles: one array a device kind across every transconductor, and a
     pair tile per pair. Returns (tile, connections) in the order route.assemble takes them."""
-    tails, replicas, ncascodes, pcascodes = [], [], [], []
+    tails, tail_cascodes, ncascodes, pcascodes = [], [], [], []
     main_loads, q_loads, pairs = [], [], []
     unit = half_width(sizes.diode)
-    tails.append(("z", "ib", "vss", units_of(sizes.diode, unit)))
-    tails.append(("zq", "qtail", "vss", units_of(sizes.q_diode, unit)))
-    replica = half_width(sizes.pair)
-    replicas += [("ib", "vcm", "z", 1), ("qtail", "vcm", "zq", 1)]
+
+    # Every tail-array device sits under a cascode of as many units on vct
+    def tail(drain, gate, units, top):
+        tails.append((drain, gate, "vss", units))
+        tail_cascodes.append((top, "vct", drain, units))
+    tail("z", "ib", units_of(sizes.diode, unit), "ib")
+    tail("zq", "qtail", units_of(sizes.q_diode, unit), "qtail")
+
+    # One bias diode for vct, like the main diode's cascode, because every tail's drain sits at one voltage
+    tail_cascodes.append(("vct", "vct", "ts", units_of(sizes.diode, unit)))
 
     for name, (kind, inputs, outputs) in TRANSCONDUCTORS.items():
         bias = BIAS[kind]
-        tail = sizes.tail if kind == "main" else sizes.q_diode
+        copy = sizes.tail if kind == "main" else sizes.q_diode
         loads = main_loads if kind == "main" else q_loads
 
-        # Reference branch: sink, replica, both cascodes and the load reference
-        tails.append((f"{name}_q1", bias, "vss", units_of(tail, unit) // 2 if kind == "main" else 1))
-        replicas.append((f"{name}_q2", "vcm", f"{name}_q1", 1))
+        # Reference branch: sink, the three cascodes and the load reference
+        tail(f"{name}_q1", bias, units_of(copy, unit) // 2 if kind == "main" else 1, f"{name}_q2")
         ncascodes.append((f"{name}_x", f"{name}_vcn", f"{name}_q2", 1))
         pcascodes.append((f"{name}_x", f"{name}_vcp", f"{name}_w", 1))
         loads.append((f"{name}_w", f"{name}_x"))
@@ -194,7 +197,7 @@ def biquad_tiles(sizes, **kit):
         # Pairs with their tails, cascodes and loads
         for k, (gate, (inverting, noninverting)) in enumerate(zip(inputs, outputs), start=1):
             source = f"{name}_s{k}"
-            tails.append((source, bias, "vss", units_of(tail, unit)))
+            tail(f"{name}_t{k}", bias, units_of(copy, unit), source)
             pairs.append((f"{name}_pair{k}", {"vss": "vss", "s": source, "ga": gate, "gb": "vcm",
                                               "da": f"{name}_da{k}", "db": f"{name}_db{k}"}))
             for side, out in (("a", inverting), ("b", noninverting)):
@@ -205,7 +208,7 @@ def biquad_tiles(sizes, **kit):
     translinear = [(*nets, 1) for nets in TRANSLINEAR]
     tiles = [
         device_array(unit, tails, "biquad_tails", two_rows, **kit),
-        device_array(replica, replicas, "biquad_replica", mirrored_row, **kit),
+        device_array(half_width(sizes.tail_cascode), tail_cascodes, "biquad_tcascode", two_rows, **kit),
         device_array(half_width(sizes.translinear), translinear, "biquad_translinear", mirrored_row, **kit),
         device_array(half_width(sizes.cascode), ncascodes, "biquad_ncascode", mirrored_row, **kit),
         device_array(half_width(sizes.load_cascode), pcascodes, "biquad_pcascode", mirrored_row, **kit),

@@ -3,7 +3,7 @@
 import math
 import re
 import tempfile
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from fractions import Fraction
 from pathlib import Path
 
@@ -20,9 +20,10 @@ VCM = 0.7
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 TEMPERATURES = (-20.0, 27.0, 85.0)
 
-# Drain-source voltage of an input device under its cascode and of a load above its
-# cascode, and the step that measures a load stack's conductance
+# Drain-source voltage of an input device under its cascode, of a tail under its cascode (in
+# Ut) and of a load above its cascode, and the step that measures a load stack's conductance
 PAIR_VDS = 0.15
+TAIL_VDS_UT = 4.5
 LOAD_VSD = 0.2
 STEP = 0.01
 GATE_STEP = 0.001
@@ -63,7 +64,7 @@ SERVO_CAPACITOR = 5e-12
 SERVO_LIMIT = 0.5
 
 # Figures of the bank's supply deck, and the share of the VDD current that its branches may miss
-SUPPLY_FIGURES = ("bank_a", "bias_input_a", "vcn_a", "vcp_a", "total_a")
+SUPPLY_FIGURES = ("bank_a", "bias_input_a", "vcn_a", "vcp_a", "vct_a", "total_a")
 SUPPLY_BALANCE = 1e-3
 
 # The servo's transistor form is open; its area and supply are taken as a bank of two pairs on the
@@ -108,6 +109,7 @@ class Device:
 class Sizes:
     diode: Device = Device("nfet_01v8_lvt", 8, 16)
     tail: Device = Device("nfet_01v8_lvt", 8, 16, 1, 2)
+    tail_cascode: Device = Device("nfet_01v8_lvt", 4, 4, 1, 2)
     pair: Device = Device("nfet_01v8_lvt", 16, 2)
     cascode: Device = Device("nfet_01v8_lvt", 1, 1)
     load: Device = Device("pfet_01v8_lvt", 3, 20, 4)
@@ -183,6 +185,10 @@ def thermal_voltage(temp):
     return BOLTZMANN * (temp + 273.15) / CHARGE
 
 
+def tail_vds(temp):
+    return TAIL_VDS_UT * thermal_voltage(temp)
+
+
 # ngspice runs
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
@@ -250,11 +256,12 @@ def point_deck(sizes, currents, header, temp):
 
     currents: main (one side of a g1 or g2 pair), q (one side of a Q pair), ibias (diode).
     Each input device's drain sits PAIR_VDS above its source. Each load and its reference
-    sit LOAD_VSD below VDD, the reference's gate set to carry the current, and each tail copy
-    has its drain at the shared diode's voltage, as the replica devices of the design hold
-    them (review finding C1-3), so no copy gains from DIBL. A high-gain source sets each
-    cascode's gate, with the cascode's drain at VCM. A load may be a series stack, so its
-    conductance comes from a second point with its drain moved by STEP.
+    sit LOAD_VSD below VDD, the reference's gate set to carry the current. The shared diode
+    and the tail copy each sit under a cascode on one gate, which holds the tail's drain at
+    tail_vds, and the diode takes its gate from its cascode's drain, so no copy gains from
+    DIBL. The tail's cascode has its drain at the main pair's source. A high-gain source sets
+    each cascode's gate, with an output cascode's drain at VCM. A load may be a series stack,
+    so its conductance comes from a second point with its drain moved by STEP.
     """
     lines = ["* Operating points for the sizing", header, f".option temp={temp:g}",
              f"Vdd vdd 0 {VDD}", f"Vcm cm 0 {VCM}"]
@@ -284,9 +291,13 @@ def point_deck(sizes, currents, header, temp):
                   f"Eh{key} h{key} 0 ls{key} f{key} 1000",
                   instance(f"k{key}", "cm", f"h{key}", f"f{key}", "vdd", sizes.load_cascode)]
 
-    # Shared diode and one tail copy with its drain at an input pair's source
-    lines += [f"Id 0 gd {currents['ibias']:.6e}", instance("d", "gd", "gd", "0", "0", sizes.diode),
-              "Et st 0 gd 0 1", "Vt st tt 0", instance("t", "tt", "gd", "0", "0", sizes.tail)]
+    # Shared diode and one tail copy, each under its cascode, the tail's below the main pair's source
+    diode_cascode = replace(sizes.tail_cascode, parallel=1)
+    lines += [f"Id 0 gd {currents['ibias']:.6e}", instance("dc", "gd", "gt", "zd", "0", diode_cascode),
+              instance("d", "zd", "gd", "0", "0", sizes.diode),
+              f"Vtv tv 0 {tail_vds(temp):.6g}", "Egt gt 0 tv tt 1000",
+              "Et st 0 smain 0 1", "Vt st sc 0", instance("tc", "sc", "gt", "tt", "0", sizes.tail_cascode),
+              instance("t", "tt", "gd", "0", "0", sizes.tail)]
 
     names = []
     prints = []
@@ -299,10 +310,13 @@ def point_deck(sizes, currents, header, temp):
     prints += ["let tail_i = i(Vt)", "let diode_v = v(gd)"]
     names += ["tail_i", "diode_v"]
 
-    # Room left to each cascode between its source and the output at VCM
+    # Room left to each cascode between its source and the output at VCM, and to the tail and its
+    # cascode below the main pair's source
     for key in ("main", "q"):
         prints += [f"let room_n_{key} = v(cm) - v(d{key})", f"let room_p_{key} = v(ls{key}) - v(cm)"]
         names += [f"room_n_{key}", f"room_p_{key}"]
+    prints += ["let room_tail = v(tt)", "let room_tail_cascode = v(smain) - v(tt)"]
+    names += ["room_tail", "room_tail_cascode"]
     for key in ("main", "q"):
         prints += [f"let load0_{key} = i(Vl{key})", f"let stack0_{key} = i(Vw{key})"]
     lines += [".control", "set num_threads=1", "op", *prints]
@@ -618,10 +632,11 @@ def size(f0="5k", c="5p", qbias="20n", iref="40n", sizes=None, corner="tt", temp
 
 
 def bank_supply(ib, pairs, diode=True):
-    """Supply current of one bank at ib by branch: the bias input into its diode (left out where
-    the diode is shared), the load reference, a tail of 2 ib per pair and the two cascode-bias
-    diodes (vcn and vcp), each at ib."""
-    return {"bias_input": ib if diode else 0.0, "reference": ib, "tails": 2 * pairs * ib, "cascode_bias": 2 * ib}
+    """Supply current of one bank at ib by branch: the bias input into its diode and the tail
+    cascodes' bias diode (vct), both left out where the diode is shared, the load reference, a
+    tail of 2 ib per pair and the two output cascodes' bias diodes (vcn and vcp), each at ib."""
+    return {"bias_input": ib if diode else 0.0, "reference": ib, "tails": 2 * pairs * ib, "cascode_bias": 2 * ib,
+            "tail_cascode_bias": ib if diode else 0.0}
 
 
 def measured_bank_supply(deck, netlist, corner="tt", pdk_root=None, pdk=None, runner=run_ngspice):
@@ -639,7 +654,7 @@ def measured_bank_supply(deck, netlist, corner="tt", pdk_root=None, pdk=None, ru
     text = f"{title}\n{header}\n.include {Path(netlist).resolve()}\n{body}"
     figures = positive(runner(text, SUPPLY_FIGURES), SUPPLY_FIGURES)
     branches = {"bank": figures["bank_a"], "bias_input": figures["bias_input_a"],
-                "cascode_bias": figures["vcn_a"] + figures["vcp_a"]}
+                "cascode_bias": figures["vcn_a"] + figures["vcp_a"], "tail_cascode_bias": figures["vct_a"]}
     read = sum(branches.values())
     if abs(read / figures["total_a"] - 1) > SUPPLY_BALANCE:
         raise SizingError(f"the branches read {read:.4g} A of the {figures['total_a']:.4g} A drawn from VDD")
@@ -696,8 +711,8 @@ def report(result):
                                          for name, value in result.supply_parts.items()),
         "devices:",
     ]
-    for name in ("diode", "tail", "pair", "cascode", "load", "q_load", "load_cascode", "load_diode", "translinear",
-                 "q_diode"):
+    for name in ("diode", "tail", "tail_cascode", "pair", "cascode", "load", "q_load", "load_cascode", "load_diode",
+                 "translinear", "q_diode"):
         device = getattr(s, name)
         units = [f"{device.series} in series"] if device.series > 1 else []
         units += [f"{device.parallel} side by side"] if device.parallel > 1 else []
@@ -710,7 +725,12 @@ def report(result):
 
 def output_gm(ib, corner="tt", temp=27.0, sizes=None, pdk_root=None, pdk=None, runner=run_ngspice):
     """The predicted transconductance of one output of a pair whose tail is 2 ib, and the n it
-    rests on: ib/(2 n Ut) times the tail copy's gain, from an operating point at the corner."""
+    rests on: ib/(2 n Ut) times the tail copy's gain and the output cascode's share, from an
+    operating point at the corner.
+
+    The input device's drain moves with its current by 1/(gm + gmbs) of the cascode, so its gds
+    takes the share gds/(gm + gmbs + gds) of the signal.
+    """
     sizes = sizes or Sizes()
     current = parse_quantity(ib, "--ib", "A", prefixed=True)
     try:
@@ -721,4 +741,6 @@ def output_gm(ib, corner="tt", temp=27.0, sizes=None, pdk_root=None, pdk=None, r
     point = operating_point(sizes, {"main": current, "q": current, "ibias": current}, header, temp, runner)
     n = point["pmain_id"] / (point["pmain_gm"] * ut)
     copy = point["tail_i"] / (2 * current)
-    return copy * 2 * current / (4 * n * ut), n
+    cascode = point["cmain_gm"] + point["cmain_gmbs"]
+    share = cascode / (cascode + point["pmain_gds"])
+    return copy * share * 2 * current / (4 * n * ut), n

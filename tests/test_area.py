@@ -182,9 +182,23 @@ def test_floorplan_arrays_hold_every_device(floorplan):
     tails = floorplan["biquad_tails"][0]
     drains = {unit.device: unit.nets["d"] for unit in tails.plan.units if unit.device != "."}
     units = devices_in(tails)
-    main = [units[letter] for letter, drain in drains.items() if drain.startswith(("ota1_s", "ota2_s", "servo_s"))]
+    main = [units[letter] for letter, drain in drains.items() if drain.startswith(("ota1_t", "ota2_t", "servo_t"))]
     assert main == [4] * (pairs - sizing.PAIRS["ota3"])
     assert tails.plan.w == Sizes().diode.w / 2
+
+
+def test_floorplan_puts_a_cascode_over_every_tail(floorplan):
+    tails = floorplan["biquad_tails"][0]
+    cascodes = floorplan["biquad_tcascode"][0]
+    below = {unit.nets["d"]: unit.device for unit in tails.plan.units if unit.device != "."}
+    above = {unit.nets["s"]: unit.device for unit in cascodes.plan.units if unit.device != "."}
+    tail_units, cascode_units = devices_in(tails), devices_in(cascodes)
+    for drain, letter in below.items():
+        assert drain in above, drain
+        assert cascode_units[above[drain]] == tail_units[letter], drain
+    gates = {unit.nets["g"] for unit in cascodes.plan.units if unit.device != "."}
+    assert gates == {"vct"}
+    assert cascodes.plan.w == Sizes().tail_cascode.w / 2
 
 
 def test_demo_estimate_holds_its_parts(floorplan):
@@ -197,7 +211,7 @@ def test_demo_estimate_holds_its_parts(floorplan):
     assert isinstance(found, Area)
 
 
-@pytest.mark.xfail(strict=True, reason="the floorplan's tiles come to about 98,600 um2 against the 50,000 um2 "
+@pytest.mark.xfail(strict=True, reason="the floorplan's tiles come to about 110,700 um2 against the 50,000 um2 "
                                        "area limit at the demo point")
 def test_demo_estimate_inside_the_area_limit():
     assert biquad_area(Sizes(), 5e-12, sizing.SERVO_CAPACITOR).area <= sizing.AREA_LIMIT

@@ -67,7 +67,14 @@ def test_unused_drains_go_to_vcm():
 
 def test_ports_in_the_declared_order(demo):
     top = subcircuits(demo.spice())["mo_ota"]
-    assert top["ports"] == ["vdd", "vss", "vcm", "vcn", "vcp", "ib", "inp", "inn", "outp1", "outp2", "outn1", "outn2"]
+    assert top["ports"] == ["vdd", "vss", "vcn", "vcp", "vct", "ib", "inp", "inn", "outp1", "outp2", "outn1", "outn2"]
+
+
+@pytest.mark.parametrize("outputs, ports", [("+1", ["vdd", "vss", "vcm"]), ("+2,-1", ["vdd", "vss", "vcm"]),
+                                            ("+1,-1", ["vdd", "vss", "vcn"])])
+def test_vcm_is_a_port_only_for_an_unused_drain(outputs, ports):
+    block = mo_ota(outputs=outputs, ib="10n", name="bank")
+    assert subcircuits(block.spice())["bank"]["ports"][:3] == ports
 
 
 def test_netlist_holds_only_devices_placed_by_tiles(demo):
@@ -91,6 +98,30 @@ def test_each_output_pair_has_its_pair_tile(demo):
                                                ["vss", "s2", "inp", "inn", "da2", "db2"]]
 
 
+def terminals(cell):
+    """Units of each (drain, gate, source) in a tile's subcircuit."""
+    found = {}
+    for line in cell["lines"]:
+        words = line.split()
+        if not words[0].startswith("Xdummy"):
+            found[tuple(words[1:4])] = found.get(tuple(words[1:4]), 0) + 1
+    return found
+
+
+def test_every_tail_sits_under_a_cascode_on_vct(demo):
+    cells = subcircuits(demo.spice())
+    assert terminals(cells["mo_ota_bias"]) == {("z", "ib", "vss"): 2, ("t1", "ib", "vss"): 4, ("t2", "ib", "vss"): 4,
+                                               ("q1", "ib", "vss"): 2}
+
+    # The diode takes its gate from its cascode's drain, and every cascode runs at the diode's density
+    assert terminals(cells["mo_ota_tcascode"]) == {("ib", "vct", "z"): 2, ("s1", "vct", "t1"): 4,
+                                                   ("s2", "vct", "t2"): 4, ("q2", "vct", "q1"): 2}
+    assert "mo_ota_replica" not in cells
+    top = subcircuits(demo.spice())["mo_ota"]
+    pairs = [line.split() for line in top["lines"] if line.split()[-1].startswith("mo_ota_pair")]
+    assert [words[2] for words in pairs] == ["s1", "s2"]
+
+
 def test_every_transistor_inside_its_ring(demo, tmp_path):
     demo.write(tmp_path)
     result = ring.check(tmp_path / "mo_ota.gds")
@@ -105,7 +136,7 @@ def test_other_output_lists_build(outputs, tmp_path):
     assert [path.name for path in paths] == ["bank.gds", "bank.spice", "bank.lef"]
     plus, minus = parse_outputs(outputs)
     ports = subcircuits(block.spice())["bank"]["ports"]
-    assert ports[8:] == [f"outp{k + 1}" for k in range(plus)] + [f"outn{k + 1}" for k in range(minus)]
+    assert ports[8 + (plus != minus):] == [f"outp{k + 1}" for k in range(plus)] + [f"outn{k + 1}" for k in range(minus)]
     assert ring.check(tmp_path / "bank.gds").passed
 
 
@@ -117,7 +148,7 @@ def test_most_outputs_build(outputs, tmp_path):
     block.write(tmp_path)
     plus, minus = parse_outputs(outputs)
     ports = subcircuits(block.spice())["bank"]["ports"]
-    assert ports[8:] == [f"outp{k + 1}" for k in range(plus)] + [f"outn{k + 1}" for k in range(minus)]
+    assert ports[8 + (plus != minus):] == [f"outp{k + 1}" for k in range(plus)] + [f"outn{k + 1}" for k in range(minus)]
     assert len([part for part in block.parts if part.tile.name.startswith("bank_pair")]) == 6
     assert ring.check(tmp_path / "bank.gds").passed
 

@@ -210,17 +210,20 @@ def test_error_is_measured_over_predicted(measured, predicted, expected):
 
 # Run the deck on a stand-in bank
 
-STAND_IN = """.subckt mo_ota vdd vss vcm vcn vcp ib inp inn outp1 outp2 outn1 outn2
+STAND_IN = """.subckt mo_ota vdd vss vcn vcp vct ib inp inn outp1 outp2 outn1 outn2
+Vmid mid vss 0.7
 Vsource s1 vss 0.3
+Vtail t1 vss {tail}
+Vdiode z vss 0.1
 Vreference vdd x {drop}
 Vdrain da1 vss 0.55
 Vload la1 vss 1.0
-Vmid mid vss 0.7
 Rbias ib vss {bias_ohm}
-Bp1 vss outp1 I = {offset} + {amp[0]} * tanh((v(inp) - v(inn)) / {width[0]})
-Bp2 vss outp2 I = {offset} + {amp[1]} * tanh((v(inp) - v(inn)) / {width[1]})
-Bn1 vss outn1 I = {offset} - {amp[2]} * tanh((v(inp) - v(inn)) / {width[2]})
-Bn2 vss outn2 I = {offset} - {amp[3]} * tanh((v(inp) - v(inn)) / {width[3]})
+Bp1 vss outp1 I = {offset} + {amp[0]} * tanh((v(inp) - v(inn)) / {width[0]}) + {leak[0]} * v(common)
+Bp2 vss outp2 I = {offset} + {amp[1]} * tanh((v(inp) - v(inn)) / {width[1]}) + {leak[1]} * v(common)
+Bn1 vss outn1 I = {offset} - {amp[2]} * tanh((v(inp) - v(inn)) / {width[2]}) + {leak[2]} * v(common)
+Bn2 vss outn2 I = {offset} - {amp[3]} * tanh((v(inp) - v(inn)) / {width[3]}) + {leak[3]} * v(common)
+Bcommon common vss V = (v(inp) + v(inn)) / 2 - v(mid)
 Rp1 outp1 mid {out_ohm}
 Rp2 outp2 mid {out_ohm}
 Rn1 outn1 mid {out_ohm}
@@ -232,12 +235,16 @@ IB = 11e-9
 UT = 8.617333262e-5 * 300.15
 
 
-def run_deck(tmp_path, amp=(IB,) * 4, width=(0.065,) * 4, offset=0.0, drop=0.55, bias_ohm=30e6, out_ohm=1e9):
-    """Run the bench on a bank of ideal tanh outputs at tt, 27 C, and return its figures."""
+def run_deck(tmp_path, amp=(IB,) * 4, width=(0.065,) * 4, offset=0.0, drop=0.55, bias_ohm=30e6, out_ohm=1e9,
+             leak=(0.0,) * 4, tail=0.12):
+    """Run the bench on a bank of ideal tanh outputs at tt, 27 C, and return its figures.
+
+    leak is each output's current per volt of input common mode, and tail the first tail's drain, V."""
     if not os.environ.get("PDK_ROOT") or shutil.which("ngspice") is None:
         pytest.fail("the deck test needs PDK_ROOT and ngspice")
     body = DECK.read_text().split("\n", 1)[1].replace("\n.end\n", "\n")
-    cell = STAND_IN.format(amp=amp, width=width, offset=offset, drop=drop, bias_ohm=bias_ohm, out_ohm=out_ohm)
+    cell = STAND_IN.format(amp=amp, width=width, offset=offset, drop=drop, bias_ohm=bias_ohm, out_ohm=out_ohm,
+                           leak=leak, tail=tail)
     text = "\n".join(["* stand-in bank", model_header("tt"), ".temp 27", ".param vdd=1.2", cell, body,
                       f".param ib={IB}", ".end", ""])
     path = tmp_path / "bench.sp"
@@ -293,6 +300,54 @@ def test_deck_takes_the_least_drive(drop, bias_ohm, tmp_path):
     assert figures["drive_ut"][0] == pytest.approx(expected, rel=1e-4)
     assert figures["drive_ib_ut"][0] == pytest.approx(IB * bias_ohm / UT, rel=1e-4)
     assert figures["drive_x_ut"][0] == pytest.approx(drop / UT, rel=1e-4)
+
+
+def leaks_for(percents):
+    """Each output's common-mode current per volt, for a leak of so many percent of the stand-in's gm."""
+    return tuple(value / 100 * IB / 0.065 for value in percents)
+
+
+def test_deck_reads_the_leak_of_every_output(tmp_path):
+    percents = (0.02, -0.04, 0.03, 0.01)
+    figures = run_deck(tmp_path, leak=leaks_for(percents))
+    print(f"leak figures {figures['leak_pct']}")
+    for output, value in zip(post.OUTPUTS, percents):
+        assert figures[f"leak_{output}_pct"] == [pytest.approx(abs(value), rel=1e-3)]
+    assert figures["leak_pct"] == [pytest.approx(0.04, rel=1e-3)]
+    assert figures["gm_ns"] == [pytest.approx(1e9 * IB / 0.065, rel=1e-4)] * 4
+
+
+@pytest.mark.parametrize("high", [True, False], ids=["high-outlier", "low-outlier"])
+@pytest.mark.parametrize("outlier", [0, 3])
+def test_deck_takes_the_largest_leak(outlier, high, tmp_path):
+    percents = [0.05] * 4
+    percents[outlier] = 0.08 if high else 0.02
+    print(f"output {outlier + 1} leaks {percents[outlier]} % against 0.05 % for the others")
+    figures = run_deck(tmp_path, leak=leaks_for(percents))
+    assert figures["leak_pct"] == [pytest.approx(max(percents), rel=1e-3)]
+
+
+@pytest.mark.parametrize("scale, passed", [(1.01, False), (0.99, True)], ids=["past", "inside"])
+def test_deck_leak_against_its_row(scale, passed, tmp_path):
+    limit = row("leak")["max"]
+    figures = run_deck(tmp_path, leak=leaks_for((0.0, 0.0, -scale * limit, 0.0)))
+    print(f"leak {figures['leak_pct'][0]:.5g} % against at most {limit} %")
+    assert (figures["leak_pct"][0] <= limit) is passed
+
+
+@pytest.mark.parametrize("tail, expected", [(0.1, 0.1), (0.22, 0.08)], ids=["tail-least", "cascode-least"])
+def test_deck_takes_the_least_tail_room(tail, expected, tmp_path):
+    figures = run_deck(tmp_path, tail=tail)
+    assert figures["tail_room_ut"] == [pytest.approx(expected / UT, rel=1e-4)]
+    assert figures["tail_vds_ut"] == [pytest.approx(tail / UT, rel=1e-4)]
+    assert figures["tail_cascode_room_ut"] == [pytest.approx((0.3 - tail) / UT, rel=1e-4)]
+    assert figures["diode_cascode_room_ut"][0] == pytest.approx((IB * 30e6 - 0.1) / UT, rel=1e-4)
+
+
+@pytest.mark.parametrize("tail, passed", [(4.01 * UT, True), (3.99 * UT, False)], ids=["inside", "past"])
+def test_deck_tail_room_against_its_row(tail, passed, tmp_path):
+    figures = run_deck(tmp_path, tail=tail)
+    assert (figures["tail_room_ut"][0] >= row("tail_room")["min"]) is passed
 
 
 # Compare one pair unit's slope factor with the whole input device's

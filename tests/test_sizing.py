@@ -53,14 +53,15 @@ POINT = {
 CANNED = {f"{key}_{quantity}": value for key, values in POINT.items() for quantity, value in zip(QUANTITIES, values)}
 CANNED.update(diode_v=0.301, load_gds_main=9.42e-10, load_gds_q=2.92e-10,
               load_gm_main=1.37e-7, load_id_main=1.05e-8, load_gm_q=6.9e-8, load_id_q=5.25e-9,
-              room_n_main=0.15, room_n_q=0.16, room_p_main=0.4, room_p_q=0.4)
+              room_n_main=0.15, room_n_q=0.16, room_p_main=0.4, room_p_q=0.4, room_tail=0.116,
+              room_tail_cascode=0.3)
 DRIVE = 6.0
 
 # Canned floorplan area, um2, well inside the limit
 CANNED_AREA = 20000.0
 
 # The demo point's area estimate is above its limit (bhiquad build biquad ... --dry-run)
-AREA_MISS = "area estimate of the demo point is about 98,600 um2 against the 50,000 um2 limit"
+AREA_MISS = "area estimate of the demo point is about 110,700 um2 against the 50,000 um2 limit"
 
 POINT_NAMES = set(point_deck(Sizes(), {"main": 1e-8, "q": 1e-8, "ibias": 1e-8}, "", 27.0)[1])
 DIODE_FIGURE = re.compile(r"(\w+)_t(\d+)")
@@ -410,7 +411,7 @@ def test_conductance_check_names_its_node(monkeypatch):
 
 # Least cascode room
 
-ROOMS = ["room_n_main", "room_p_main", "room_n_q", "room_p_q"]
+ROOMS = ["room_n_main", "room_p_main", "room_n_q", "room_p_q", "room_tail", "room_tail_cascode"]
 
 
 @pytest.mark.parametrize("tightest", ROOMS)

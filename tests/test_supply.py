@@ -14,14 +14,14 @@ NETLIST = ROOT / "views" / "mo_ota.spice"
 CASES = ROOT / "tests" / "cases"
 
 # Bias of the supply deck, A, and the share by which a branch may miss its estimate. The smallest
-# branch of a +2,-2 bank is ib, an eighth of the whole, so a branch left out misses by 12.5 %.
+# branch of a +2,-2 bank is ib, a ninth of the whole, so a branch left out misses by 11 %.
 BANK_IB = 11e-9
 BANK_PAIRS = 2
 TOLERANCE = 0.05
 PAST = 1e-3
 
-# Figures a canned run gives: the bank's pin, the bias input and the two cascode-bias diodes
-CANNED = {"bank_a": 55e-9, "bias_input_a": 11e-9, "vcn_a": 11e-9, "vcp_a": 11e-9, "total_a": 88e-9}
+# Figures a canned run gives: the bank's pin, the bias input and the three cascode-bias diodes
+CANNED = {"bank_a": 55e-9, "bias_input_a": 11e-9, "vcn_a": 11e-9, "vcp_a": 11e-9, "vct_a": 11e-9, "total_a": 99e-9}
 
 
 def canned(**changes):
@@ -33,7 +33,7 @@ def estimated_branches(estimate):
     """The estimate's terms grouped as the deck reads them: the bank's own pin carries the load
     reference and the tails."""
     return {"bank": estimate["reference"] + estimate["tails"], "bias_input": estimate["bias_input"],
-            "cascode_bias": estimate["cascode_bias"]}
+            "cascode_bias": estimate["cascode_bias"], "tail_cascode_bias": estimate["tail_cascode_bias"]}
 
 
 def misses(estimate, measured):
@@ -53,9 +53,11 @@ def measured():
 
 def test_bank_supply_terms():
     assert bank_supply(BANK_IB, 2) == pytest.approx(
-        {"bias_input": BANK_IB, "reference": BANK_IB, "tails": 4 * BANK_IB, "cascode_bias": 2 * BANK_IB})
+        {"bias_input": BANK_IB, "reference": BANK_IB, "tails": 4 * BANK_IB, "cascode_bias": 2 * BANK_IB,
+         "tail_cascode_bias": BANK_IB})
     assert bank_supply(BANK_IB, 1, diode=False) == pytest.approx(
-        {"bias_input": 0.0, "reference": BANK_IB, "tails": 2 * BANK_IB, "cascode_bias": 2 * BANK_IB})
+        {"bias_input": 0.0, "reference": BANK_IB, "tails": 2 * BANK_IB, "cascode_bias": 2 * BANK_IB,
+         "tail_cascode_bias": 0.0})
 
 
 def test_biquad_supply_sums_bank_terms(monkeypatch):
@@ -71,8 +73,9 @@ def test_biquad_supply_sums_bank_terms(monkeypatch):
     assert sorted(calls) == sorted([(10e-9, 1, True), (10e-9, 2, False), (10e-9, sizing.SERVO_PAIRS, False),
                                     (3e-9, 2, False)])
     assert parts["cascode_bias"] == pytest.approx(2 * (3 * 10e-9 + 3e-9))
+    assert parts["tail_cascode_bias"] == pytest.approx(10e-9)
     assert parts["q_tail"] == pytest.approx(20e-9 + 40e-9 + 6e-9)
-    assert sum(parts.values()) == pytest.approx(20 * 10e-9 + 4.5 * 6e-9 + 60e-9)
+    assert sum(parts.values()) == pytest.approx(21 * 10e-9 + 4.5 * 6e-9 + 60e-9)
 
 
 def test_supply_deck_runs_at_the_bank_bias():
@@ -88,7 +91,7 @@ def test_drawn_bank_supply_matches_the_estimate(measured):
     assert misses(estimate, measured) == []
 
 
-@pytest.mark.parametrize("term", ["bias_input", "reference", "tails", "cascode_bias"])
+@pytest.mark.parametrize("term", ["bias_input", "reference", "tails", "cascode_bias", "tail_cascode_bias"])
 def test_a_left_out_branch_misses(measured, term):
     estimate = dict(bank_supply(BANK_IB, BANK_PAIRS), **{term: 0.0})
     assert misses(estimate, measured) != []
@@ -113,13 +116,14 @@ def test_tolerance_ends(scale, inside):
 
 def test_measured_supply_reads_every_branch():
     found = measured_bank_supply(DECK, NETLIST, runner=canned())
-    assert found == pytest.approx({"bank": 55e-9, "bias_input": 11e-9, "cascode_bias": 22e-9})
+    assert found == pytest.approx({"bank": 55e-9, "bias_input": 11e-9, "cascode_bias": 22e-9,
+                                   "tail_cascode_bias": 11e-9})
 
 
 @pytest.mark.parametrize("share, passed", [(0.999e-3, True), (1.001e-3, False), (-0.999e-3, True), (-1.001e-3, False)],
                          ids=["more-inside", "more-past", "less-inside", "less-past"])
 def test_measured_supply_needs_every_branch_read(share, passed):
-    runner = canned(total_a=88e-9 / (1 + share))
+    runner = canned(total_a=99e-9 / (1 + share))
     if passed:
         measured_bank_supply(DECK, NETLIST, runner=runner)
         return
@@ -127,7 +131,7 @@ def test_measured_supply_needs_every_branch_read(share, passed):
         measured_bank_supply(DECK, NETLIST, runner=runner)
 
 
-@pytest.mark.parametrize("name", ["bank_a", "vcp_a"])
+@pytest.mark.parametrize("name", ["bank_a", "vcp_a", "vct_a"])
 def test_measured_supply_refuses_a_zero_branch(name):
     with pytest.raises(SizingError, match=name):
         measured_bank_supply(DECK, NETLIST, runner=canned(**{name: 0.0}))

@@ -37,32 +37,46 @@ def mirrored(half):
     return half + half[::-1]
 
 
+def bias_row(pairs):
+    """One row of the bias tile and of the tail cascodes: diode, tails, sink, tails reversed."""
+    tails = [chr(ord("B") + k) for k in range(pairs)]
+    sink = chr(ord("B") + pairs)
+    first = "A" + "".join(tails) + sink + "".join(reversed(tails))
+    return tails, sink, [f".{first}.", f".{first[::-1]}."]
+
+
 def bias_tile(sizes, pairs, name, **kit):
-    """The shared nfet diode (its drain below a replica), the tails at twice its current, and a
-    sink at its current for the load reference; all at half the diode's width.
+    """The shared nfet diode, the tails at twice its current, and a sink at its current for the
+    load reference; all at half the diode's width, each drain under its own cascode.
 
     Two rows, the second the first turned end for end, so every device's centroid is the
     array's centre; the dummies are columns only.
     """
-    tails = [chr(ord("B") + k) for k in range(pairs)]
-    sink = chr(ord("B") + pairs)
-    first = "A" + "".join(tails) + sink + "".join(reversed(tails))
-    rows = [f".{first}.", f".{first[::-1]}."]
+    tails, sink, rows = bias_row(pairs)
     nets = {"A": {"d": "z", "g": "ib", "s": "vss"}, sink: {"d": "q1", "g": "ib", "s": "vss"}}
-    nets.update({letter: {"d": f"s{k + 1}", "g": "ib", "s": "vss"} for k, letter in enumerate(tails)})
-    ports = ["vss", "ib", "z", *[f"s{k + 1}" for k in range(pairs)], "q1"]
+    nets.update({letter: {"d": f"t{k + 1}", "g": "ib", "s": "vss"} for k, letter in enumerate(tails)})
+    ports = ["vss", "ib", "z", *[f"t{k + 1}" for k in range(pairs)], "q1"]
     unit = sizes.diode
     return array(dev=unit.dev, w=unit.w / 2, l=unit.l, rows=rows, nets=nets, ports=ports,
                  name=name, dummies=0, **kit)
 
 
-def replica_tile(sizes, name, **kit):
-    """Devices like the input devices that hold the diode's and the sink's drains at a pair's
-    source voltage."""
-    nets = {"A": {"d": "ib", "g": "vcm", "s": "z"}, "B": {"d": "q2", "g": "vcm", "s": "q1"}}
-    unit = sizes.pair
-    return array(dev=unit.dev, w=unit.w / 2, l=unit.l, rows="ABBA", nets=nets,
-                 ports=["vss", "vcm", "ib", "z", "q1", "q2"], name=name, dummies=DUMMIES, **kit)
+def tail_cascode_tile(sizes, pairs, name, **kit):
+    """A cascode on vct above the diode, each tail and the sink, placed as the bias tile places
+    the devices below them.
+
+    The diode's gate is taken from its cascode's drain, so the diode, the tails and the sink keep
+    one drain voltage set by vct, and the diode's cascode needs no more room than the diode's own
+    gate voltage leaves it.
+    """
+    tails, sink, rows = bias_row(pairs)
+    nets = {"A": {"d": "ib", "g": "vct", "s": "z"}, sink: {"d": "q2", "g": "vct", "s": "q1"}}
+    nets.update({letter: {"d": f"s{k + 1}", "g": "vct", "s": f"t{k + 1}"} for k, letter in enumerate(tails)})
+    ports = ["vss", "vct", "ib", "z", *[f"s{k + 1}" for k in range(pairs)], *[f"t{k + 1}" for k in range(pairs)],
+             "q1", "q2"]
+    unit = sizes.tail_cascode
+    return array(dev=unit.dev, w=unit.w / 2, l=unit.l, rows=rows, nets=nets, ports=ports,
+                 name=name, dummies=0, **kit)
 
 
 def output_nets(pairs, plus, minus):
@@ -126,6 +140,12 @@ def load_tile(sizes, pairs, name, **kit):
                  dummies=0, groups=groups, **kit)
 
 
+def block_ports(plus, minus):
+    """The bank's ports; vcm is one only where an unused drain needs it."""
+    ports = ["vdd", "vss"] + (["vcm"] if plus != minus else []) + ["vcn", "vcp", "vct", "ib", "inp", "inn"]
+    return ports + [f"outp{k + 1}" for k in range(plus)] + [f"outn{k + 1}" for k in range(minus)]
+
+
 def port_order(net):
     """A stable order for inner ports: letters first, then the numbers in them."""
     match = re.fullmatch(r"([A-Za-z_]+?)(\d*)", net)
@@ -135,7 +155,7 @@ def port_order(net):
 def mo_ota(outputs="+2,-2", ib="20n", name="mo_ota", sizes=None, pdk_root=None, pdk=None):
     """Plan the transconductor bank: one pair per output pair, drains through cascodes to the
     outputs, cascoded pfet loads of half the tail, all tails and the load reference on one
-    shared nfet diode fed by ib."""
+    shared nfet diode fed by ib, and every tail under a cascode on vct."""
     check_kit(pdk_root, pdk)
     check_name(name)
     plus, minus = parse_outputs(outputs)
@@ -150,7 +170,7 @@ def mo_ota(outputs="+2,-2", ib="20n", name="mo_ota", sizes=None, pdk_root=None, 
     parts = []
     tile = bias_tile(sizes, pairs, f"{name}_bias", **kit)
     parts.append((tile, {port: port for port in tile.plan.ports}))
-    tile = replica_tile(sizes, f"{name}_replica", **kit)
+    tile = tail_cascode_tile(sizes, pairs, f"{name}_tcascode", **kit)
     parts.append((tile, {port: port for port in tile.plan.ports}))
     device = sizes.pair
     for k in range(pairs):
@@ -165,7 +185,6 @@ def mo_ota(outputs="+2,-2", ib="20n", name="mo_ota", sizes=None, pdk_root=None, 
     tile = load_tile(sizes, pairs, f"{name}_loads", **kit)
     parts.append((tile, {port: port for port in tile.plan.ports}))
 
-    ports = ["vdd", "vss", "vcm", "vcn", "vcp", "ib", "inp", "inn"]
-    ports += [f"outp{k + 1}" for k in range(plus)] + [f"outn{k + 1}" for k in range(minus)]
+    ports = block_ports(plus, minus)
     command = f"bhiquad build mo-ota --outputs {outputs} --ib {ib} --name {name}"
     return assemble(name, parts, ports, command)

@@ -7,8 +7,15 @@ the tail, cascoded in the same way. The current that leaves an output is the loa
 drain's, so no mirror lies in the signal path. Every tail is a 1:2 copy of one shared nfet diode fed
 by `ib`, so each output carries ib at balance and has gm = ib/(2 n Ut), with n the slope factor of
 the input devices. The loads take their gate voltage from a reference branch that carries a 1:1
-copy of the diode's current. Replica devices hold the diode's drain and the reference sink's drain
-at a pair's source voltage, so no copy gains from DIBL.
+copy of the diode's current, drawn by a sink beside the tails.
+
+The diode, every tail and the sink each sit under an nfet cascode on `vct`, at one current density,
+so all their drains sit at one voltage and no copy gains from DIBL. The diode takes its gate from
+its cascode's drain. The tail cascodes matter in the biquad, which drives each pair from one gate
+while the other sits at VCM: the pair's source then follows half the node's voltage, and a tail
+without a cascode turns that into a common-mode current in both outputs. Without the tail cascodes
+each output's common-mode conductance was 1.20 to 1.28 % of its gm, about 15 times what the
+biquad's servo allows (finding P1).
 
 A drain of gate A gives an inverting output (`outn`), because its current rises with inp and is
 taken from the node. A drain of gate B gives a non-inverting output (`outp`).
@@ -17,17 +24,25 @@ taken from the node. A drain of gate B gives a non-inverting output (`outp`).
 |---|---|---|
 | `vdd` | supply | 1.2 V, pfet loads, their cascodes and their n-well |
 | `vss` | supply | ground, nfet body and guard rings |
-| `vcm` | input | common mode of 0.7 V, on the replicas' gates and any unused drain |
-| `vcn` | input | gate bias of the nfet cascodes |
+| `vcm` | input | common mode of 0.7 V for any unused drain; a port only when the two output counts differ |
+| `vcn` | input | gate bias of the nfet output cascodes |
 | `vcp` | input | gate bias of the pfet cascodes |
-| `ib` | input | bias current into the shared diode (gate and replica drain) |
+| `vct` | input | gate bias of the tail cascodes |
+| `ib` | input | bias current into the shared diode's cascode, which is also the diode's gate |
 | `inp`, `inn` | input | gates A and B of every pair |
 | `outp1`, `outp2` | output | non-inverting outputs, drains B of pairs 1 and 2 |
 | `outn1`, `outn2` | output | inverting outputs, drains A of pairs 1 and 2 |
 
-The cascode biases are not made inside the block. The input device's drain should sit about
-0.15 V above its source and the load's drain 0.2 V below VDD, so `vcn` is v(s1) + 0.15 V plus the
-nfet cascode's Vgs at ib, and `vcp` is VDD - 0.2 V less the pfet cascode's |Vgs| at ib.
+The cascode biases are not made inside the block. The input device's drain should sit 4 Ut above
+its source, each tail's drain 4.5 Ut above ground and the load's drain 0.2 V below VDD. So `vcn` is
+v(s1) + 4 Ut plus the nfet output cascode's Vgs at ib, `vct` is 4.5 Ut plus the tail cascode's Vgs
+at the tail's current density, and `vcp` is VDD - 0.2 V less the pfet cascode's |Vgs| at ib.
+
+The input device's drain sat 0.15 V above its source before the tail cascodes were added. With the
+tail copies exact, the bank lost the few percent of gm that the tails had gained from DIBL at low
+current, and at sf, 2 nA, 85 C the output conductance then read 0.38 % of gm against its 0.35 %
+limit (ngspice runs of `benches/mo_ota_dc.sp` on the schematic). At 4 Ut the output cascode keeps
+0.8 Ut more room there, at the cost of about 1.1 % of gm at every point.
 
 ## Building the block
 
@@ -45,13 +60,14 @@ with a message that names the argument, exit status 2, and no file written.
 | tile | kind | devices | unit (W/L, um) |
 |---|---|---|---|
 | `mo_ota_bias` | array, two rows, the second reversed | shared diode (2 units), tails of pairs 1 and 2 (4 units each), reference sink (2 units), 4 dummies | nfet 4/16 |
-| `mo_ota_replica` | array `ABBA` | replica of the diode's drain, replica of the sink's drain, 2 dummies | nfet 8/2 |
+| `mo_ota_tcascode` | array, two rows, the second reversed, as `mo_ota_bias` | cascodes of the diode (2 units), of each tail (4 units each) and of the sink (2 units), 4 dummies | nfet 2/4 |
 | `mo_ota_pair1`, `mo_ota_pair2` | pair `ABBA/BAAB` | A and B of 4 units each, 16 dummies | nfet 4/2 |
 | `mo_ota_ncascode` | array, mirrored row | one cascode per drain and one for the reference branch (2 units each), 2 dummies | nfet 0.5/1 |
 | `mo_ota_pcascode` | array, mirrored row | one cascode per load and one for the reference (2 units each), 2 dummies | pfet 0.5/1 |
 | `mo_ota_loads` | array, four rows alternating in order | the load reference and four loads, each a chain of 4 series units, 8 dummies | pfet 3/20 |
 
-The extracted block holds 122 devices and measures 34,982 um2, with 2,588 fF of wiring.
+The extracted block holds 132 devices and measures 36,554 um2, with 2,707 fF of wiring
+(`signoff run signoff/mo_ota.toml`).
 
 ## Testbench
 
@@ -63,13 +79,14 @@ held at VCM by 0 V sources that read their currents.
 | condition | value |
 |---|---|
 | bias | `ib` from VDD into the `ib` port |
-| common mode | 0.7 V on `vcm` |
-| inputs | inp = VCM + vd/2, inn = VCM - vd/2 |
-| `vcn` | a diode of two nfet units (0.5/1) at ib, its source held 0.15 V above v(xdut.s1) |
+| common mode | 0.7 V |
+| inputs | inp = VCM + vc + vd/2, inn = VCM + vc - vd/2 |
+| `vcn` | a diode of two nfet units (0.5/1) at ib, its source held 4 Ut above v(xdut.s1) |
 | `vcp` | a diode of two pfet units (0.5/1) at ib, its source at VDD - 0.2 V |
+| `vct` | a diode of two nfet units (2/4) at ib, its source 4.5 Ut above ground |
 | outputs | 0.7 V through 0 V sources |
 
-Each cascode bias comes from a kit device of the cascode's own size at the cascode's current, so it
+Each cascode bias comes from a kit device of the cascode's own size and current density, so it
 follows corner, temperature and body effect. The nfet diode's source is set from an operating point
 and then held while the input is swept, as a bias line would be. Note that a source that followed
 v(xdut.s1) during the sweep made ngspice fall back to gmin stepping at every point under sign-off,
@@ -86,21 +103,26 @@ because past about 35 mV ngspice needs gmin stepping at every point under sign-o
 | `gm_spread_pct` | % | 100 max \|gm_k/mean - 1\| over the four outputs |
 | `offset_pct`, `offset_outp1_pct` ... | % | output current at vd = 0 over ib, signed |
 | `gout_pct`, `gout_outp1_pct` ... | % | output conductance over that output's gm, from a step of 10 mV either side of VCM on that output alone |
+| `leak_pct` | % | the largest of `leak_outp1_pct` ... `leak_outn2_pct`, each the unsigned change of that output's current for a step of vc from -10 to 10 mV, over 20 mV times that output's gm |
 | `linear_mv` | mV | smallest \|vd\| on the 0.1 mV grid at which any output's slope is 1 % below its value at vd = 0 |
 | `drive_ut` | Ut | the least of `drive_ib_ut`, v(ib)/Ut of the shared diode, and `drive_x_ut`, (VDD - v(xdut.x))/Ut of the load reference |
-| `ncascode_room_ut`, `pcascode_room_ut` | Ut | drain-source voltage of the first nfet and pfet cascode at balance |
+| `ncascode_room_ut`, `pcascode_room_ut` | Ut | drain-source voltage of the first nfet and pfet output cascode at balance |
+| `tail_room_ut` | Ut | the lesser of `tail_vds_ut`, v(xdut.t1)/Ut of the first tail, and `tail_cascode_room_ut`, (v(xdut.s1) - v(xdut.t1))/Ut of its cascode |
+| `diode_cascode_room_ut` | Ut | (v(ib) - v(xdut.z))/Ut, the drain-source voltage of the diode's cascode |
 | `full_scale_pct` | % | output current at vd = 100 mV over ib, in the output's own sense |
-| `source_v`, `vcn_v`, `vcp_v` | V | pair 1's source and the cascode biases |
+| `source_v`, `vcn_v`, `vcp_v`, `vct_v` | V | pair 1's source and the cascode biases |
 
 The post script `benches/mo_ota_post.py` runs after each run of the deck. It reads the four gm
 figures from the run's log and prints `gm_err_pct`, 100 (gm/predicted - 1) for each output, where
-the prediction is `bhiquad.sizing.output_gm` at the run's process corner, temperature and ib. It
-also prints `gm_predicted_ns` and `slope_factor`. A missing run log, a missing, garbled or repeated
+the prediction is `bhiquad.sizing.output_gm` at the run's process corner, temperature and ib, which
+takes ib/(2 n Ut) times the tail's copy gain and the output cascode's share. It also prints `gm_predicted_ns` and `slope_factor`. A missing run log, a missing, garbled or repeated
 gm line, a missing or unreadable condition (such as `SIGNOFF_IB` of `11x` or `11` without its
 prefix) or a failed prediction makes it exit with 1. Its tests are in
 `tests/test_mo_ota_post.py`, which also runs the deck on a stand-in bank of ideal tanh outputs to
 check how it takes the worst output. For `gm_spread_pct`, the stand-in's first or last output has
-a gm 3 % above or 3 % below the others.
+a gm 3 % above or 3 % below the others. For `leak_pct`, it has a leak of 0.08 % or 0.02 % against
+0.05 % for the others, and a negative leak just inside and just past the `leak` row's limit.
+For `tail_room_ut`, either the tail or its cascode has the least room.
 
 You can print every figure of the bench with
 `signoff sim signoff/mo_ota.toml dc --corner tt --at ib=11n --samples 0`.
@@ -116,88 +138,128 @@ Every row but `matching` holds at tt, ss, ff, sf and fs, each at ib of 2, 11 and
 | `gm_spread` | `dc.gm_spread_pct` | at most 2 % |
 | `offset` | `dc.offset_pct` | -3 to 3 % |
 | `gout` | `dc.gout_pct` | at most 0.35 % |
+| `leak` | `dc.leak_pct` | at most 0.0833 % |
+| `tail_room` | `dc.tail_room_ut` | at least 4 Ut |
 | `linear` | `dc.linear_mv` | at least 5 mV |
 | `drive` | `dc.drive_ut` | at least 4 Ut |
 | `matching` | sigma of `dc.offset_outp1_pct` over 40 samples, tt, 11 nA, 27 C | at most 3.9 % |
 
 The `gout` limit is half of the 0.7 % of g that one integrator node may carry (finding R2),
-because two outputs load each node. The `matching` limit is 1.34 times a hand estimate of 2.91 %,
-three standard errors of a 40-sample sigma above it. The estimate adds in quadrature the load
-against its reference (1.19 %), the reference sink against the tail (1.61 %) and the pair's offset
-(2.11 %). The shared diode drops out, because its shift moves the sink and the tails alike. The
-configuration gives the terms in full. A row with samples takes one value per sample, so it reads
-outp1, and the other outputs' figures are printed beside it.
+because two outputs load each node. The `leak` limit comes from the servo that holds the biquad's
+redundant state. Its proportional path is taken as gp = g/20, and the common-mode leak into a node
+must stay 30 times below it, at g/600. Two outputs load each node, so each output may take g/1200
+of its own gm, 0.0833 %. The `tail_room` row holds the tail and its cascode at 4 Ut each, so that
+both stay saturated in weak inversion.
+
+The `matching` limit is 1.34 times a hand estimate of 2.91 %, three standard errors of a 40-sample
+sigma above it. The estimate adds in quadrature the load against its reference (1.19 %), the
+reference sink against the tail (1.61 %) and the pair's offset (2.11 %). The shared diode drops
+out, because its shift moves the sink and the tails alike. The configuration gives the terms in
+full. A row with samples takes one value per sample, so it reads outp1, and the other outputs'
+figures are printed beside it.
 
 ## Results
 
-The figures below come from `signoff run signoff/mo_ota.toml` with VCM at 0.7 V, on the extracted
-netlist. It passed drc, lvs, pex, lef and rebuilt and met all seven rows. Each cell gives the least
-and the greatest value over the nine points of ib and temperature at that corner, and over the four
-outputs where the figure has one line per output (from the run's `spec/values.csv`).
+The figures below come from `taskset -c 0,1 signoff run signoff/mo_ota.toml` with VCM at 0.7 V, on
+the extracted netlist. It passed drc, lvs, pex, lef and rebuilt and met all nine rows. Each cell
+gives the least and the greatest value over the nine points of ib and temperature at that corner,
+and over the four outputs where the figure has one line per output (from the run's
+`spec/values.csv`).
 
 | figure | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| `gm_err_pct` (%) | -2.35 to 2.65 | -2.42 to 1.86 | -2.26 to 3.49 | -2.24 to 3.92 | -2.46 to 1.49 |
-| `gm_spread_pct` (%) | 3.1e-5 to 8.2e-4 | 1.8e-5 to 5.6e-4 | 4.0e-5 to 6.8e-4 | 4.4e-5 to 1.1e-3 | 3.8e-5 to 7.9e-4 |
-| `offset_pct` (%) | -0.04 to 0.08 | -0.11 to 0.06 | 0.03 to 0.25 | -0.21 to -0.02 | 0.10 to 1.10 |
-| `gout_pct` (%) | 0.047 to 0.188 | 0.045 to 0.168 | 0.049 to 0.260 | 0.048 to 0.319 | 0.046 to 0.192 |
-| `linear_mv` (mV) | 5.4 to 7.9 | 5.4 to 7.9 | 5.4 to 7.9 | 5.4 to 7.9 | 5.4 to 7.9 |
-| `drive_ut` (Ut) | 6.88 to 18.3 | 7.51 to 19.2 | 6.25 to 17.4 | 6.01 to 17.0 | 5.96 to 19.5 |
+| `gm_err_pct` (%) | -2.70 to -1.15 | -2.77 to -1.10 | -2.64 to -1.21 | -2.69 to -1.16 | -2.71 to -1.16 |
+| `gm_spread_pct` (%) | 2.7e-5 to 6.4e-4 | 0 to 9.4e-4 | 3.4e-5 to 8.4e-4 | 3.0e-5 to 5.7e-4 | 2.0e-5 to 7.0e-4 |
+| `offset_pct` (%) | -0.79 to -0.03 | -0.85 to -0.07 | -0.58 to 0.05 | -0.90 to -0.10 | -0.04 to 0.27 |
+| `gout_pct` (%) | 0.068 to 0.191 | 0.066 to 0.173 | 0.071 to 0.207 | 0.070 to 0.216 | 0.067 to 0.199 |
+| `leak_pct` (%) | 0.0205 to 0.0362 | 0.0211 to 0.0367 | 0.0200 to 0.0356 | 0.0199 to 0.0356 | 0.0213 to 0.0369 |
+| `tail_room_ut` (Ut) | 4.43 to 4.53 | 4.41 to 4.52 | 4.44 to 4.54 | 4.45 to 4.54 | 4.41 to 4.51 |
+| `linear_mv` (mV) | 5.6 to 8.2 | 5.6 to 8.2 | 5.6 to 8.2 | 5.6 to 8.2 | 5.6 to 8.2 |
+| `drive_ut` (Ut) | 6.91 to 18.4 | 7.55 to 19.3 | 6.28 to 17.5 | 6.04 to 17.1 | 5.86 to 19.6 |
 
-The least gate drive at every corner, the greatest offset and the greatest conductance all fall
-at 2 nA and 85 C. The output conductance at sf, 2 nA, 85 C (0.319 %) is the row nearest its limit
-(0.35 %), because the nfet cascode has the least room there. The linear range is least at -20 C
-and 2 nA, where n Ut is smallest, and the same at every corner, as a weak-inversion pair should be.
-Without mismatch the four outputs agree to about 0.001 %, so any spread of gm comes from mismatch.
-The greatest systematic offset, 1.10 % at fs, 2 nA, 85 C, comes where the load reference has its
-least gate drive.
+The leak is greatest at 2 nA and -20 C (0.0369 % at fs), 2.3 times below its limit, and the same
+within 0.002 % at every corner. It comes from the tail's own conductance at its low drain voltage,
+divided by the gain of its cascode. A tail cascode of twice the length or twice the width moved
+it by under 5 % (ngspice runs of the deck on the schematic at tt and sf), so the unit stays 2/4. The
+tail's room follows its bias, 4.41 to 4.54 Ut, and its cascode keeps 7.7 Ut or more (least at fs,
+22 nA, 85 C). The diode's cascode keeps as little as 1.68 Ut (sf, 2 nA, 85 C), because the diode's
+gate voltage is all the room that it and the diode share. In weak inversion that raises the
+cascode's Vgs a little only: the diode's drain sits 0.19 Ut (5.8 mV) below the tails' there
+(`drive_ib_ut` less `diode_cascode_room_ut`, against `tail_vds_ut`), which the `gm` and `offset`
+rows hold. The greatest output
+conductance, 0.216 % at sf, 2 nA, 85 C, falls where the output cascode has the least room
+(2.63 Ut). The greatest systematic offset is -0.90 % at sf, 2 nA, 85 C. Without mismatch the four
+outputs agree to about 0.001 %, so any spread of gm comes from mismatch.
 
-The `matching` row read a sigma of 2.64 % of ib on outp1 over the 40 samples (limit 3.9 %).
+The `matching` row read a sigma of 3.03 % of ib on outp1 over the 40 samples (limit 3.9 %), 4 %
+above the hand estimate.
 
-An earlier run with VCM at 0.6 V (`taskset -c 0,1 signoff run signoff/mo_ota.toml`, 199.3 s) missed
-`gout` at sf and ff, 2 nA, 85 C, with 0.507 % and 0.416 %. There the pair's source rises as the
-input device's Vgs falls at high temperature and low current, and with its drain 0.15 V above the
-source the nfet cascode kept only 1.5 to 1.6 Ut below the output, so its gain collapsed. VCM was
-raised to 0.7 V for the whole design (Changes to the plan, VCM), which gives the cascode 0.1 V
-more. The other rows moved by a few tenths of a percent between the two runs.
+Before the change, ngspice runs of this deck on the schematic view of the bank without tail
+cascodes, at tt and sf, 2 and 22 nA and -20, 27 and 85 C, read `leak_pct` of 1.20 to 1.28 %, so
+that bank missed the `leak` row by 15 times at every point.
+
+The biquad's tuning sweep reaches about 1.7 and 26 nA. At those two biases, at every corner and at
+-20, 27 and 85 C (`taskset -c 0,1 signoff sim signoff/mo_ota.toml dc --corner CORNER --at
+ib=1.7n,26n --at temp=-20,27,85 --samples 0`, the extracted netlist), every row still holds:
+
+| figure | least | greatest |
+|---|---|---|
+| `gm_err_pct` (%) | -2.79 (ss, 26 nA, -20 C) | -1.02 (ss, 1.7 nA, 85 C) |
+| `offset_pct` (%) | -1.07 (sf, 1.7 nA, 85 C) | 0.37 (fs, 1.7 nA, 85 C) |
+| `gout_pct` (%) | 0.067 | 0.247 (sf, 1.7 nA, 85 C) |
+| `leak_pct` (%) | 0.0198 | 0.0389 (fs, 1.7 nA, -20 C) |
+| `tail_room_ut` (Ut) | 4.40 (fs, 26 nA, -20 C) | 4.54 |
+| `drive_ut` (Ut) | 5.51 (fs, 1.7 nA, 85 C) | 19.9 |
+
+The tail's cascode keeps at least 7.54 Ut there (fs, 26 nA, 85 C), and the diode's cascode as
+little as 1.51 Ut (sf, 1.7 nA, 85 C).
 
 ### gm against the hand calculation
 
 At tt, 27 C and ib = 11 nA, the sizing's operating point (`bhiquad.sizing.output_gm("11n")`) gives
 n = 1.2444 for the input device, and Ut = kT/q = 25.865 mV, so ib/(2 n Ut) = 11 nA / 64.37 mV =
-170.89 nS. The bank measured 168.31 nS on every output, 1.50 % less. The extracted and the
-schematic netlist give the same gm (`signoff sim signoff/mo_ota.toml dc --corner tt --at ib=11n
---samples 0`, with and without `--schematic`). The prediction leaves out two effects, and both
-lower gm:
+170.89 nS. The bank measured 164.84 nS on outp1, 3.54 % less, and 2.10 % below the prediction
+that the post script uses (168.37 nS). Two effects lower the bank's gm:
 
-- The cascode lets the input device's drain move with its current. The input device's gds over
-  the cascode's gm + gmbs is 1.51 % in the sizing's own operating point (5.27 nS over 348.8 nS),
-  which lowers each output's gm by that share.
+- The cascode lets the input device's drain move with its current, so the input device's gds takes
+  the share gds/(gm + gmbs + gds) of the cascode's signal. The prediction takes this share at the
+  sizing's drain voltage of 0.15 V (1.47 %). With the drain 4 Ut above the source, as the bench
+  holds it, the same operating point gives 2.58 %.
 - The sizing models each input device as one device of W = 16 um, while the pair tile draws four
   units of W = 4 um. The deck `benches/mo_ota_unit_n.sp` holds a lone unit of W = 4 um at 2.75 nA
   beside the W = 16 um device at 11 nA, each with its gate at VCM and its drain 0.15 V above its
   source. Run from the project's root with `ngspice -b benches/mo_ota_unit_n.sp`, it gives
   n = 1.2569 for the unit, 1.01 % above the device's 1.2444.
 
-Together these would lower gm by 2.5 %, which is 1.0 % more than the bank shows. What raises the
-bank's gm by that 1.0 % was not traced. At 2 nA and 85 C the error turns positive, up to 3.92 % at
-sf, at the points where the nfet cascode has the least room.
+Together they give 170.89 nS x (1 - 0.0258) / 1.0101 = 164.81 nS, within 0.02 % of the bank. The
+bank without tail cascodes read 168.31 nS at the same point, 1.0 % above the same hand figure with
+the share at 0.15 V (166.67 nS). Its tails sat at a pair's source, while the replica above the
+diode went into triode whenever the diode's gate voltage fell below that source, so the tails
+gained from DIBL. At sf, 2 nA, 85 C the tail cascodes lowered gm by 6.1 %, from 28.35 to 26.63 nS
+with the input device's drain 0.15 V above its source in both (ngspice runs of the deck on the
+schematic).
 
 ## Misses
 
 None of the rows is missed. Note that the sizing holds 4 Ut of cascode room at its design point
-only, so the low-bias, hot corners are held by this bench's `gout` row, which has 9 % to spare at
-sf, 2 nA, 85 C.
+only, so the low-bias, hot corners are held by this bench's `gout` and `tail_room` rows. The bench
+holds the input device's drain at 4 Ut, while the sizing models it at 0.15 V, so the bias generator
+that replaces the bench's diodes must choose one of the two.
 
 ## Run time
 
-`taskset -c 0,1 signoff run signoff/mo_ota.toml` took 383 s of wall time, 382 s of it in the
-spec rows, with other runs sharing the machine. The clean-clone CI run records its own time. An
-ngspice run of the deck takes about 2.5 s and the post script about 0.5 s.
+`taskset -c 0,1 signoff run signoff/mo_ota.toml` spent 325 s in the spec rows (294 s in a second run), with other runs
+sharing the machine. At sf and 85 C, and at some points at 2 nA and -20 C, ngspice falls back to
+gmin stepping at most points of the fine sweep under sign-off's settings (ngspice's `hsa`
+compatibility), and such a run takes about a minute. The bank without tail cascodes did the same at
+sf and 85 C. A first version of the change, which kept a replica between the sink's cascode and the
+reference branch's nfet cascode, needed gmin stepping at every point at ff as well, so the replica
+was taken out. The clean-clone CI run records its own time.
 
 ## Not run
 
-Mismatch was run at tt, 11 nA and 27 C only, with 40 samples. The rows run on the extracted
-netlist only, and the schematic was compared at tt and 11 nA only (at -20, 27 and 85 C). The bank was
-measured with its outputs held at VCM and its cascodes biased by the bench's diodes. A bias
-generator for `vcn` and `vcp` is not part of the block and was not run.
+Mismatch was run at tt, 11 nA and 27 C only, with 40 samples. The rows run on the extracted netlist
+only. The bank was measured with its outputs held at VCM and its cascodes biased by the bench's
+diodes. A bias generator for `vcn`, `vcp` and `vct` is not part of the block and was not run. The
+leak was measured as a DC conductance only, and the LP response of a biquad built from this bank
+was not run.

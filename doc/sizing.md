@@ -55,7 +55,7 @@ A sizing that fails any check is refused with the check's name.
 
 | check | limit |
 |---|---|
-| `headroom` | every cascode keeps at least 4 Ut between its source and the output at VCM |
+| `headroom` | every output cascode keeps at least 4 Ut between its source and the output at VCM, and the tail and its cascode keep 4 Ut each below the main pair's source |
 | `sigma` | sigma(f0)/f0 at most 3 % (tt, 27 C) |
 | `poles` | every pole of the linear model in the left half plane |
 | `conductance` | the largest node conductance at most 0.7 % of g |
@@ -69,7 +69,7 @@ A sizing that fails any check is refused with the check's name.
 
 At the demo point the dry run fails on its `area` check alone, and ends with
 
-    bhiquad: error: area: 9.861e+04 against at most 5e+04 (estimate, um2): FAIL
+    bhiquad: error: area: 1.107e+05 against at most 5e+04 (estimate, um2): FAIL
 
 The figures below are those that the same dry run printed before that line. VCM is 0.7 V.
 
@@ -79,15 +79,15 @@ The figures below are those that the same dry run printed before that line. VCM 
 | ibias | 10.37 nA (n1 = 1.242) |
 | Q tail | 10.37 nA (n3 = 1.222) |
 | Q ideal, Q with losses | 1.968, 1.993 |
-| f0 with losses | 4997.7 Hz |
+| f0 with losses | 4998.6 Hz |
 | loop excess phase at f0 | 0.0064 rad |
-| largest node conductance over g | 1.0e-3 (node 1) |
+| largest node conductance over g | 1.0e-3 (nodes 1 and 3) |
 | largest real part of any pole over 2 pi f0 | -0.00103 (the servo's slow pole) |
 | sigma(f0)/f0 | 1.68 % |
 | node DC sigma | 2.36 mV (4 sigma 9.4 mV) |
-| least cascode room | 6.06 Ut (nfet cascode of the Q pair) |
-| area estimate | 98,612 um2 (fails the 50,000 um2 limit) |
-| supply estimate | 314 nA |
+| least cascode room | 4.48 Ut (the tail under its cascode) |
+| area estimate | 110,711 um2 (fails the 50,000 um2 limit) |
+| supply estimate | 324 nA |
 | least gate drive | 5.08 Ut (Q load reference, fs, 85 C) |
 
 Every other check passed. The devices are listed below.
@@ -96,6 +96,7 @@ Every other check passed. The devices are listed below.
 |---|---|---|---|
 | shared diode | nfet_01v8_lvt | 8 | 16 |
 | tail (1:2) | nfet_01v8_lvt | 2 x 8 side by side | 16 |
+| tail cascode (the diode's cascode is one of the two) | nfet_01v8_lvt | 2 x 4 side by side | 4 |
 | input device (each side) | nfet_01v8_lvt | 16 | 2 |
 | cascodes | nfet_01v8_lvt, pfet_01v8_lvt | 1 | 1 |
 | main load and its reference | pfet_01v8_lvt | 3 | 4 x 20 in series |
@@ -108,9 +109,12 @@ phase, and their offset only moves the nodes' DC. The op window sets the loads' 
 current error against its half tail reads at the node as 2 n1 Ut times that error, so the loads
 carry most of the node's DC sigma. They are four units of L = 20 um in series, because the kit's
 models stop at L = 20 um and the loads must stay long and narrow (W/L of 0.0375, and 0.019 for the Q
-loads) against leakage at fs and ff, 85 C. Each load and its reference sit 0.2 V below VDD and each
-tail copy at the shared diode's voltage, as the design's replica devices hold them, so the copies
-gain nothing from DIBL.
+loads) against leakage at fs and ff, 85 C. Each load and its reference sit 0.2 V below VDD. The
+shared diode, each tail copy and each load reference's sink sit under cascodes on one gate, which
+holds their drains at 4.5 Ut, so the copies gain nothing from DIBL. The diode takes its gate from
+its cascode's drain. The tail cascodes keep the pair's source from moving the tail's current, which
+the biquad's single-ended drive would otherwise turn into a common-mode current in every output
+(finding P1).
 
 Note that the sizing refuses f0 = 1 kHz as a nominal point: the Q sweep down from there leaves the
 Q load reference at 2.0 Ut (fs, 85 C). The translinear loop's devices are a first choice; the
@@ -128,7 +132,7 @@ tiles with their routing and the MIM array.
 | tile | devices | unit (W/L, um) |
 |---|---|---|
 | `biquad_tails` | the shared main diode, every main tail, the Q tail diode and the Q tails, and the sink of every load reference, in two rows, the second reversed | nfet 4/16 |
-| `biquad_replica` | the replicas of both diodes and of every reference sink, one mirrored row | nfet 8/2 |
+| `biquad_tcascode` | a cascode on vct over every device of `biquad_tails`, of as many units, and the one bias diode of vct, placed as `biquad_tails` | nfet 2/4 |
 | `biquad_translinear` | the six devices of the Q tail's translinear loop, one mirrored row | nfet 4/8 |
 | `biquad_ncascode`, `biquad_pcascode` | a cascode per pair drain and per reference branch, and each transconductor's cascode-bias diode, one mirrored row | nfet 0.5/1, pfet 0.5/1 |
 | `biquad_loads` | the main loads and their references, chains of 4 series units | pfet 3/20 |
@@ -154,21 +158,23 @@ met3 route may pass under a cap, and the estimate does not place the trunks apar
 
 The bank is the only drawing the estimator can be held against, because the biquad is not drawn
 yet. For one +2,-2 bank, `bhiquad.area.bank_area("+2,-2")` stacks the bank's own planned tiles with
-the ring gap and the trunk channel, without assembling the bank. It gives 35,058 um2 against the
-drawn outline of 35,058 um2 (`build/venv/bin/python -m pytest -q -s tests/test_area.py`), and the
-test holds it within 20 %. The sign-off (`signoff run signoff/mo_ota.toml`) reports 34,982 um2 for
-the same bank, the extent of its drawn shapes without the outline's margin.
+the ring gap and the trunk channel, without assembling the bank. It gives 36,633 um2 against the
+drawn outline of 36,633 um2 (`bhiquad.area.bank_area` and the outline of `mo_ota(outputs="+2,-2")`,
+as `tests/test_area.py` compares them), and the test holds it within 20 %. The sign-off
+(`signoff run signoff/mo_ota.toml`) reports BANK_AREA um2 for the same bank, the extent of its drawn
+shapes without the outline's margin.
 
-At the demo point the transistor tiles alone cover 69,978 um2, packed with their channels into
-426.6 um by 231.2 um, or 98,612 um2. The MIM array is 148.2 um by 160.2 um (23,731 um2), so the
-estimate is 98,612 um2, about twice the limit. `biquad_loads` (36,306 um2 for 3,120 um2 of gate)
+At the demo point the transistor tiles alone cover 75,407 um2, packed with their channels into
+502.1 um by 220.5 um, or 110,711 um2. The MIM array is 148.2 um by 160.2 um (23,731 um2), so the
+estimate is 110,711 um2, more than twice the limit. The tail cascodes added `biquad_tcascode`
+(6,338 um2) and its trunks. `biquad_loads` (36,306 um2 for 3,120 um2 of gate)
 and `biquad_tails` (12,325 um2) take most of it.
 
 ## Supply estimate
 
 Each transconductor draws its supply as a bank does at its own ib: the bias input into its diode,
 the load reference at ib, a tail of 2 ib per pair, and two cascode-bias diodes (vcn and vcp) at ib
-each. `bhiquad.sizing.bank_supply(ib, pairs)` gives these branches, and the biquad's estimate is
+each. The bias diode of the tail cascodes (vct) draws ib once, with the shared main diode. `bhiquad.sizing.bank_supply(ib, pairs)` gives these branches, and the biquad's estimate is
 their sum over the transconductors with the Q tail's own branches.
 
 | transconductor | ib | pairs | bias input |
@@ -179,18 +185,19 @@ their sum over the transconductors with the Q tail's own branches.
 | OTA3 | Q tail / 2 | 2 | none (the Q tail diode) |
 | Q tail | | | the Q bias, the reference and the Q tail diode's current |
 
-At the demo point this gives 314 nA: 10.4 nA of main bias input, 36.3 nA of load references,
-124.4 nA of tails, 72.6 nA of cascode-bias diodes and 70.4 nA for the Q tail. The translinear
+At the demo point this gives 324 nA: 10.4 nA of main bias input, 36.3 nA of load references,
+124.4 nA of tails, 72.6 nA of output cascode-bias diodes, 10.4 nA for vct and 70.4 nA for the Q
+tail. The translinear
 loop's inner branches (its copy of ibias and its feedback sink) are not counted.
 
 The bank formula is held against the drawn +2,-2 bank. The deck `benches/mo_ota_supply.sp` biases
 `views/mo_ota.spice` as `benches/mo_ota_dc.sp` does, at tt, 27 C and ib = 11 nA, and reads the
-current into the bank's vdd port, the bias input and both cascode-bias branches, each drawn from
-VDD. Their sum must match the VDD source's current within 0.1 %, or the run is refused. The run
-read 55.58 nA at the bank's pin, 11.0 nA of bias input and 22.0 nA of cascode bias, 88.58 nA
-against an estimate of 88.0 nA (`build/venv/bin/python -m pytest -q -s tests/test_supply.py`).
-The test allows 5 % on each branch and on the sum. The smallest branch is an eighth of the
-whole, so a branch left out or a factor of 2 fails it.
+current into the bank's vdd port, the bias input and the three cascode-bias branches, each drawn
+from VDD. Their sum must match the VDD source's current within 0.1 %, or the run is refused. The
+run read 55.03 nA at the bank's pin, 11.0 nA of bias input, 22.0 nA for vcn and vcp and 11.0 nA for
+vct, 99.02 nA against an estimate of 99.0 nA (`build/venv/bin/python -m pytest -q -s
+tests/test_supply.py`). The test allows 5 % on each branch and on the sum. The smallest branch is a
+ninth of the whole, so a branch left out or a factor of 2 fails it.
 
 ## Common-mode voltage
 
@@ -200,3 +207,10 @@ cascode kept only 1.5 Ut of room at 2 nA and 85 C (sf and ff), and its output co
 --at ib=2n`); at 0.7 V the same point reads 0.32 %. The pfet side keeps 0.5 V for its load and
 cascode. Note that the `headroom` check runs at the design point only, so the sweeps' low-bias,
 hot corners are checked by the bank's own rows, not by the sizing.
+
+The sizing holds each input device's drain 0.15 V above its source. The bank's bench sets it 4 Ut
+above (0.10 V at 27 C, 0.12 V at 85 C) instead, because once the tail cascodes made the tail copies
+exact, the output cascode needed that room at 2 nA and 85 C: with 0.15 V the bank's output
+conductance read 0.38 % of gm at sf, 2 nA, 85 C against the 0.35 % limit (ngspice runs of
+`benches/mo_ota_dc.sp` on the schematic). The sizing still reports the room at 0.15 V, which is
+the smaller figure. The biquad's bias generator for `vcn` must hold one of the two.
