@@ -57,11 +57,11 @@ PAIRS = {"ota1": 1, "ota2": 2, "ota3": 2}
 # The behavioural study's chosen point: V3 onto the servo capacitor through the integral
 # stage, and one output stage from V3 and the capacitor's voltage into node 3, limited at
 # SERVO_LIMIT times ibias
-SERVO_INTEGRAL = 1 / 12500
-SERVO_PROPORTIONAL = 1 / 125
-SERVO_OUTPUT = 1 / 10
-SERVO_CAPACITOR = 5e-12
-SERVO_LIMIT = 0.5
+SERVO_INTEGRAL = 1 / 15
+SERVO_PROPORTIONAL = 1 / 32
+SERVO_OUTPUT = 1 / 7
+SERVO_CAPACITOR = 80e-12
+SERVO_LIMIT = 1.05
 
 # Figures of the bank's supply deck, and the share of the VDD current that its branches may miss
 SUPPLY_FIGURES = ("bank_a", "bias_input_a", "vcn_a", "vcp_a", "vct_a", "total_a")

@@ -206,3 +206,59 @@ plan, the limits and the change, and that ran the decks below. The decks are in 
      - medium
      - A W = 4 um, L = 16 um diode.
      - The sizing's ``gate_drive_dqtail`` check (5.9 Ut at the demo point).
+
+Second round of the plan's review
+---------------------------------
+
+The plan's review was repeated on a schematic-level biquad assembled from the signed-off bank, with
+ideal stand-ins for the Q tail, the cascode biases and the servo (Design review of the architecture,
+second round). The rows below are the findings that the servo and the tails concern. The others
+(P3 to P8) wait for the Q tail, the cascode-bias generator and the floorplan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - Single-ended drive moves each pair's source by half the node voltage, and the tail's drain
+       conductance leaks 2.1 nS (OTA2) and 1.05 nS (OTA3) into the outputs at 5 kHz, so LP dips by
+       7.6 dB at 15 Hz.
+     - high
+     - A cascode on every tail copy, biased from ``vct``, and an LP passband figure read from
+       f0/1000 to f0/10.
+     - The bank's ``leak`` row (at most 0.052 % of gm per output, 30 times under gp = g/32 for a
+       node of two outputs) met with 0.0369 % at worst over five corners, three temperatures and
+       2 to 22 nA, against 1.2 to 1.3 % without the cascodes (``signoff run signoff/mo_ota.toml``).
+       The behavioural study's ``tail`` and ``tailfix`` cases and its ``lp.passband`` check
+       (``make study``). Open: the study finds the 30-times rule too weak in its model (a dip of up
+       to 0.96 dB remains), and the LP bench on transistors is not written.
+   * - P2
+     - The study's integral gain of g/12500 is 2.6 pS at 1 kHz, where 1 pA at the integrating node
+       moves V3 by 0.38 V and an nfet of 4/16 um is off at 3 to 7 pA at 85 C.
+     - high
+     - A point chosen with 10 pA leaks on Cs and node 3 and every gain above the gm of a device at
+       ten times its off-current: gi = g/15, gp = g/32, go = g/7, Cs = 80 pF.
+     - The study's leak, floor and limit checks (``make study``). The transistor blocks are
+       characterised in ``benches/servo`` (*DC servo building blocks*), where no integral stage
+       holds the 10 mV window over four sigma of mismatch. The op bench is not written.
+   * - P9
+     - Load and tail offsets into nodes 1 and 3 need about 0.58 ibias of servo range at 4 sigma
+       besides the 0.4 ibias of AP, above the study's 0.5 ibias limit.
+     - medium
+     - An output limit of 1.05 ibias, so that 0.76 ibias lies inside tanh(1).
+     - The study's ``servo.limit`` and ``servo_range`` checks (``make study``). The AP step over
+       the mismatch samples waits for the transistor servo.
+   * - P10
+     - Recovery of the servo capacitor from a rail takes 0.48 to 0.62 s a start at 5 kHz, about
+       two hours of CI for the start-up and step benches.
+     - high
+     - A clamp on Vs at the output stage's limit, and the return time printed as a figure of the
+       point.
+     - The study's clamp and return figure (15.6 ms at 5 kHz, Q = 2) and its step and start-up
+       benches at 400 periods (``make study``). The transistor clamp and its timed benches are not
+       built.

@@ -144,11 +144,12 @@ document *Guard-ring rule* describes how devices and rings are found and what th
     bhiquad build mo-ota --outputs +2,-2 --ib 20n
 
 writes mo_ota.gds, mo_ota.spice and mo_ota.lef: a bank of nfet pairs whose drains reach the
-outputs through nfet cascodes, with cascoded pfet loads of half the tail, every tail a 1:2 copy of
-one shared nfet diode fed by `ib`. Each output's gm is ib/(2 n Ut). `--outputs` gives the counts of
-non-inverting and inverting outputs (`+1`, `+1,-2`, `+3,-0`), at most six of each sense; a drain that no output uses goes to
-`vcm`. The ports are `vdd vss vcm vcn vcp ib inp inn outp1.. outn1..`, where `vcn` and `vcp` are the
-cascodes' gate biases. It is assembled only from the project's tiles (array, pair), stacked with a
+outputs through nfet cascodes, with cascoded pfet loads of half the tail, every tail a cascoded 1:2
+copy of one shared nfet diode fed by `ib`. Each output's gm is ib/(2 n Ut). `--outputs` gives the
+counts of non-inverting and inverting outputs (`+1`, `+1,-2`, `+3,-0`), at most six of each sense. A
+drain that no output uses goes to `vcm`, which is a port only when the two counts differ. The ports
+are `vdd vss vcm vcn vcp vct ib inp inn outp1.. outn1..` (without `vcm` for `+2,-2`), where `vcn`,
+`vcp` and `vct` are the gate biases of the output, load and tail cascodes. It is assembled only from the project's tiles (array, pair), stacked with a
 routing channel beside them. From Python, `bhiquad.circuits.mo_ota(outputs="+2,-2", ib="20n")`.
 
 ## Sizing the biquad
@@ -160,7 +161,7 @@ ngspice operating points of the kit's models. At the demo point it gives ibias o
 about 1.99. The biquad's layout is not built yet, so the command needs `--dry-run`. When a check
 fails, the command prints the whole sizing first and then exits with 2, naming that check. At the
 demo point the area check fails today: the estimate from the planned tiles of the biquad's floorplan
-is 98,612 um2 against the 50,000 um2 row, which stays open in `signoff/pending`. The guide
+is 110,711 um2 against the 50,000 um2 row, which stays open in `signoff/pending`. The guide
 *Sizing the biquad* under `doc/` lists what it computes and checks.
 
 ## Packages

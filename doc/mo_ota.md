@@ -138,7 +138,7 @@ Every row but `matching` holds at tt, ss, ff, sf and fs, each at ib of 2, 11 and
 | `gm_spread` | `dc.gm_spread_pct` | at most 2 % |
 | `offset` | `dc.offset_pct` | -3 to 3 % |
 | `gout` | `dc.gout_pct` | at most 0.35 % |
-| `leak` | `dc.leak_pct` | at most 0.0833 % |
+| `leak` | `dc.leak_pct` | at most 0.052 % |
 | `tail_room` | `dc.tail_room_ut` | at least 4 Ut |
 | `linear` | `dc.linear_mv` | at least 5 mV |
 | `drive` | `dc.drive_ut` | at least 4 Ut |
@@ -146,9 +146,11 @@ Every row but `matching` holds at tt, ss, ff, sf and fs, each at ib of 2, 11 and
 
 The `gout` limit is half of the 0.7 % of g that one integrator node may carry (finding R2),
 because two outputs load each node. The `leak` limit comes from the servo that holds the biquad's
-redundant state. Its proportional path is taken as gp = g/20, and the common-mode leak into a node
-must stay 30 times below it, at g/600. Two outputs load each node, so each output may take g/1200
-of its own gm, 0.0833 %. The `tail_room` row holds the tail and its cascode at 4 Ut each, so that
+redundant state. Its proportional path is gp = g/32 (the behavioural study's present point), and
+the common-mode leak into a node must stay 30 times below it, at g/960. Two outputs load each node,
+so each output may take g/1920 of its own gm, 0.052 %. Note that the behavioural study's `tailfix`
+case finds 30 times too little for a 0.2 dB passband in its model, so this limit may tighten once
+the biquad's LP bench runs on transistors. The `tail_room` row holds the tail and its cascode at 4 Ut each, so that
 both stay saturated in weak inversion.
 
 The `matching` limit is 1.34 times a hand estimate of 2.91 %, three standard errors of a 40-sample

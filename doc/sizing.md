@@ -44,8 +44,8 @@ A current or a capacitance without its prefix (`--qbias 20`) is refused, because
 
 The threshold mismatch comes from the kit's tt_mm section (sw_mm_vth0 of 5.456 mV um for the nfet
 and 10.89 mV um for the pfet). The servo enters the linear model at the behavioural study's chosen point: an integral
-transconductance of g/12500 from V3 onto a 5 pF capacitor, and one output stage into node 3 of g/125
-from V3 and g/10 from the capacitor's voltage, limited at 0.5 ibias. Its transistor form is still open (case S3 of the
+transconductance of g/15 from V3 onto an 80 pF capacitor, and one output stage into node 3 of g/32
+from V3 and g/7 from the capacitor's voltage, limited at 1.05 ibias. Its transistor form is still open (case S3 of the
 second review), so its area and supply are taken as those of a bank of two pairs on the main
 diode.
 
@@ -78,11 +78,11 @@ The figures below are those that the same dry run printed before that line. VCM 
 | g | 161.3 nS |
 | ibias | 10.37 nA (n1 = 1.242) |
 | Q tail | 10.37 nA (n3 = 1.222) |
-| Q ideal, Q with losses | 1.968, 1.993 |
-| f0 with losses | 4998.6 Hz |
+| Q ideal, Q with losses | 1.968, 1.981 |
+| f0 with losses | 4969 Hz |
 | loop excess phase at f0 | 0.0064 rad |
 | largest node conductance over g | 1.0e-3 (nodes 1 and 3) |
-| largest real part of any pole over 2 pi f0 | -0.00103 (the servo's slow pole) |
+| largest real part of any pole over 2 pi f0 | -0.0161 (the servo's pole pair) |
 | sigma(f0)/f0 | 1.68 % |
 | node DC sigma | 2.36 mV (4 sigma 9.4 mV) |
 | least cascode room | 4.48 Ut (the tail under its cascode) |
@@ -161,12 +161,12 @@ yet. For one +2,-2 bank, `bhiquad.area.bank_area("+2,-2")` stacks the bank's own
 the ring gap and the trunk channel, without assembling the bank. It gives 36,633 um2 against the
 drawn outline of 36,633 um2 (`bhiquad.area.bank_area` and the outline of `mo_ota(outputs="+2,-2")`,
 as `tests/test_area.py` compares them), and the test holds it within 20 %. The sign-off
-(`signoff run signoff/mo_ota.toml`) reports BANK_AREA um2 for the same bank, the extent of its drawn
+(`signoff run signoff/mo_ota.toml`) reports 36,554 um2 for the same bank, the extent of its drawn
 shapes without the outline's margin.
 
 At the demo point the transistor tiles alone cover 75,407 um2, packed with their channels into
-502.1 um by 220.5 um, or 110,711 um2. The MIM array is 148.2 um by 160.2 um (23,731 um2), so the
-estimate is 110,711 um2, more than twice the limit. The tail cascodes added `biquad_tcascode`
+502.1 um by 220.5 um, or 110,711 um2. The MIM array, which now holds the servo's 80 pF too,
+is 292.4 um by 294.8 um (86,196 um2), so the estimate is 110,711 um2, more than twice the limit. The tail cascodes added `biquad_tcascode`
 (6,338 um2) and its trunks. `biquad_loads` (36,306 um2 for 3,120 um2 of gate)
 and `biquad_tails` (12,325 um2) take most of it.
 

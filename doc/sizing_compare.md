@@ -41,8 +41,8 @@ shared diode's voltage, where the design's replica holds it and where the sizing
 The AC deck takes the module's g1, g2 and g3, the node capacitances (C plus the input gates on each
 node), the node conductances and the cascode lags, all from the sizing's .op figures. Its servo is
 the one of the Behavioural study of the biquad (section "Servo point"), made linear. An integral
-stage of g/12500 charges the 5 pF servo capacitor from V3, and one output stage draws g/125 times V3
-plus g/10 times the capacitor's voltage out of node 3. The script reads these gains (`kp`, `ki`,
+stage of g/15 charges the 80 pF servo capacitor from V3, and one output stage draws g/32 times V3
+plus g/7 times the capacitor's voltage out of node 3. The script reads these gains (`kp`, `ki`,
 `ko` and `cs`) and the servo's `Gsi` and `Bso` lines from the study's model and stops with exit code
 2 when the lines read otherwise. f0 is the peak of |Iout| on a grid of 20,000 points per decade, and
 Q is f0 over the -3 dB bandwidth. The deck is run three times, once with the sizing's node
