@@ -543,3 +543,36 @@ def test_slopes_at_the_operating_point():
     vlin_mv = 1e3 * study.linear_range(values)
     found = study.slopes(values, 5e3, {"n1": 0.0, "n2": vlin_mv, "n3": 0.0, "ns": 0.0})
     assert found["ota2"] == pytest.approx(1 / math.cosh(1) ** 2) and found["ota1"] == 1.0
+
+
+# Servo corner and damping by hand
+
+def test_servo_hand_figures_at_the_model_point():
+    model = study.read_model()
+    corner, damping = study.servo_hand(model, 5e3)
+    assert corner == pytest.approx(5e3 / (15 * 7 * 16) ** 0.5)
+    assert damping == pytest.approx((15 * 7 * 16) ** 0.5 / 64)
+
+
+def test_servo_hand_agrees_with_the_state_matrix():
+    model = study.read_model()
+    corner, damping = study.servo_hand(model, 5e3)
+    for q in (1.0, 8.0):
+        slowest = study.servo_poles(model, 5e3, q)[0]
+        assert study.hand_agrees(abs(slowest) / (2 * math.pi), corner)
+        assert study.hand_agrees(-slowest.real / abs(slowest), damping)
+
+
+@pytest.mark.parametrize("found, hand, agrees", [
+    (1.049, 1.0, True), (1.051, 1.0, False), (0.951, 1.0, True), (0.949, 1.0, False),
+    (1.0, 1.049, True), (1.0, 0.95, False), (1.0, 0.0, False), (2.0, 1.0, False), (0.5, 1.0, False),
+])
+def test_hand_agreement_at_its_tolerance(found, hand, agrees):
+    assert study.hand_agrees(found, hand) is agrees
+
+
+def test_servo_hand_catches_a_doubled_proportional_path():
+    model = dict(study.read_model(), kp=16.0)
+    _, damping = study.servo_hand(study.read_model(), 5e3)
+    slowest = study.servo_poles(model, 5e3, 2.0)[0]
+    assert not study.hand_agrees(-slowest.real / abs(slowest), damping)

@@ -81,6 +81,7 @@ PASS_LOW = 1e-3
 PASS_HIGH = 0.1
 PASS_PER_DECADE = 20
 SERVO_NEED = 0.76
+HAND_TOLERANCE = 0.05
 
 # off-current floor: a device at ten times its off-current at fs, 85 C
 FLOOR_MULTIPLE = 10
@@ -272,6 +273,21 @@ def poles(model, f0, q):
 def servo_poles(model, f0, q):
     """The two slowest poles, which belong to the servo."""
     return sorted(poles(model, f0, q), key=abs)[:2]
+
+
+def servo_hand(model, f0):
+    """The servo's corner in Hz and its damping by hand.
+
+    Below f0 node 3 looks like its own capacitor C, so the loop through gi onto Cs and back
+    through go closes at w0 / sqrt(ki ko Cs/C), and the proportional path on C damps it.
+    """
+    ratio = model["ki"] * model["ko"] * model["cs"] / model["c"]
+    return f0 / math.sqrt(ratio), math.sqrt(ratio) / (2 * model["kp"])
+
+
+def hand_agrees(found, hand, tolerance=HAND_TOLERANCE):
+    """Whether a figure lies within the tolerance of its hand value; a hand value of 0 never agrees."""
+    return hand != 0 and abs(found / hand - 1) <= tolerance
 
 
 # Pick the worst of a set
@@ -789,12 +805,21 @@ def evaluate_point(model, frequencies, q_list, ledger):
         ledger.figure(f"{tag}.leak_v3_mv", 1e3 * abs(leak_shift(model, f0, model["ileak"])))
         ledger.figure(f"{tag}.slew_s", model["cs"] * clamp / (g / model["ki"] * model["vcm"]))
 
-    # servo corners at 5 kHz
+    # servo corners at 5 kHz, against the hand figures
+    corner, damping = servo_hand(model, 5e3)
+    ledger.figure("servo.f5k.corner_hand_hz", corner)
+    ledger.figure("servo.f5k.damping_hand", damping)
     for q in q_list:
         tag = f"servo.f5k_q{q:g}"
-        for index, pole in enumerate(servo_poles(model, 5e3, q), 1):
+        found = servo_poles(model, 5e3, q)
+        for index, pole in enumerate(found, 1):
             ledger.figure(f"{tag}.corner{index}_hz", abs(pole) / (2 * math.pi))
             ledger.figure(f"{tag}.corner{index}_damping", -pole.real / abs(pole))
+        slowest = found[0]
+        matrix = (abs(slowest) / (2 * math.pi), -slowest.real / abs(slowest))
+        ledger.check(f"{tag}.servo_hand", hand_agrees(matrix[0], corner) and hand_agrees(matrix[1], damping),
+                     f"corner {matrix[0]:.4g} Hz and damping {matrix[1]:.3g} vs {corner:.4g} Hz and "
+                     f"{damping:.3g} by hand, within {100 * HAND_TOLERANCE:g} %")
 
 
 # Command

@@ -113,6 +113,12 @@ at 5 kHz with its summaries). The limit of 1.05 ibias gives 0.80 ibias at tanh(1
 for the leak and 5 % of margin over the 0.76 ibias need. The corners are a damped pair (damping 0.64)
 rather than two real poles, which would need Cs of about 39 C. The bump check covers their peaking.
 
+The corners follow a hand figure. Below f0, node 3 looks like its own capacitor C, so the loop through
+gi onto Cs and back through go closes at w0/sqrt(ki ko Cs/C), 122.0 Hz at 5 kHz, and the
+proportional path on C gives a damping of sqrt(ki ko Cs/C)/(2 kp), 0.640. The state matrix reads
+122.2 to 124.0 Hz and 0.638 to 0.640 from Q = 8 to 1, and the check `servo_hand` holds both within
+5 % at each Q.
+
 The slow point (run C) shows what the responses need. With gp at g/100 and Cs at 128 C, every
 response check passes except BP's bump at Q = 1 and 2. Its gp is below the floor, its 640 pF
 will not fit the area, and its servo does not settle within the step and start-up benches' 400
@@ -169,7 +175,7 @@ of the project's tests. They run alone with
 
 | run | command | wall time | checks | misses | expected |
 |---|---|---|---|---|---|
-| A | `python3 benches/biquad_model/run_study.py` | 129 s | 596 | 75 | 12 |
+| A | `python3 benches/biquad_model/run_study.py` | 131 s | 600 | 75 | 12 |
 | B | `python3 benches/biquad_model/run_study.py --kp 20 --ki 16 --ko 8 --cs 20p --out build/biquad_study_plan` | 138 s | 596 | 148 | 12 |
 | C | `python3 benches/biquad_model/run_study.py --kp 100 --cs 640p --out build/biquad_study_slow` | 139 s | 596 | 176 | 12 |
 | D | `python3 benches/biquad_model/run_study.py --f0 5k --q 1,2,4,8 --tail-ratio 200 --out build/biquad_study_tail200` | 45 s | 204 | 22 | 4 |
@@ -179,7 +185,8 @@ of the project's tests. They run alone with
 | H | as G with `--leak 0 --out build/biquad_study_old_noleak` | 16 s | 57 | 23 | 1 |
 
 Each run used two decks at once, one ngspice thread each (ngspice-45), on a shared machine whose load
-stood near 4 during the runs. Run A spent 208 s of deck time in the THD benches, 20 s in the DC steps,
+stood near 4 during the runs. Runs B to H were made before the four `servo_hand` checks were added,
+and the row of run A is from a repeat after them, which listed the same count of misses. Run A spent 208 s of deck time in the THD benches, 20 s in the DC steps,
 10 s in start-up, 6 s in the modes benches and 6 s in the rest. Runs G and H take the earlier study's
 point (gp = g/125, gi = g/12500, go = g/10, Cs = 5 pF, 0.5 ibias).
 
