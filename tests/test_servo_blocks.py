@@ -202,6 +202,75 @@ def test_output_reach_takes_the_weaker_side():
     assert row["reach_pct"][0] == 70.0
 
 
+@pytest.mark.parametrize("order", [(3.0, 5.0), (5.0, 3.0)])
+def test_integral_room_takes_the_least_device(order):
+    print(f"tail at {order[0]} Ut and its cascode at {order[1]} Ut")
+    results = synthetic()
+    for value in results.values():
+        if "mirror15_low_tail_room_ut" in value:
+            for device, *_ in decks.INTEGRAL_ROOM["mirror15"]:
+                value[f"mirror15_low_{device}_room_ut"] = 20.0
+            value["mirror15_low_tail_room_ut"] = order[0]
+            value["mirror15_low_tail_cascode_room_ut"] = order[1]
+    row = next(row for row in runner.summarise(results)["integral"]
+               if row["candidate"] == "mirror15" and row["level"] == "low")
+    assert row["room_ut"][0] == min(order)
+    assert row["room_ut"][1].endswith("tail" if order[0] < order[1] else "tail_cascode")
+
+
+@pytest.mark.parametrize("worst", [("fs", 85.0), ("ss", -20.0)])
+def test_output_input_current_takes_the_greatest(worst):
+    print(f"well input drawing 40 pA at {worst}, 25 pA at tt, 27 C")
+    results = synthetic()
+    results[job("output", *worst)]["well_low_input_pa"] = 40.0
+    results[job("output", "tt", 27.0)]["well_low_input_pa"] = 25.0
+    row = next(row for row in runner.summarise(results)["output"]
+               if row["candidate"] == "well" and row["level"] == "low")
+    assert row["input_pa"] == (40.0, runner.where(job("output", *worst)))
+
+
+@pytest.mark.parametrize("order", [(2.0, 6.0), (6.0, 2.0)])
+def test_well_conditions_name_the_least_room(order):
+    print(f"well pair B at {order[0]} Ut and its tail at {order[1]} Ut, fs 85 C")
+    results = synthetic()
+    figures = results[job("output", "fs", 85.0)]
+    for device, *_ in decks.OUTPUT_ROOM["well"]:
+        figures[f"well_low_{device}_room_ut"] = 10.0
+    figures["well_low_pair_b_room_ut"] = order[0]
+    figures["well_low_tail_room_ut"] = order[1]
+    row = next(row for row in runner.summarise(results)["well"]
+               if row["level"] == "low" and row["where"] == "fs 85C")
+    assert row["room"] == (min(order), "pair_b" if order[0] < order[1] else "tail")
+
+
+# Gate area
+
+NESTED = [".subckt chain d g s b", "Xa u g s b nfet w=2 l=3", "Xb d g u b nfet w=2 l=3", ".ends",
+          ".subckt top a", "X1 a a a a chain", "X2 a a a a pfet w=1 l=4", ".ends"]
+
+
+def test_gate_area_counts_nested_chains():
+    print("a chain of two 2/3 um units beside a 1/4 um device")
+    assert runner.subcircuit_areas(NESTED)["top"] == pytest.approx(16.0)
+
+
+@pytest.mark.parametrize("line", ["X1 a a a a nowhere", "X2 a a a a pfet w=x l=4", "X2 a a a a pfet w=1"])
+def test_gate_area_of_unknown_or_garbled_device_fails(line):
+    print(f"counting {line!r}")
+    with pytest.raises(runner.CharacterisationError):
+        runner.subcircuit_areas(NESTED[:5] + [line, ".ends"])
+
+
+def test_gate_area_of_mirror15_by_hand():
+    print("mirror15: pair, mirror, tail and diode with their cascodes")
+    pair = 2 * decks.MIRROR_PAIR_CHAINS * 8 * 1 * 20
+    mirror = 2 * decks.MIRROR_LOAD_CHAINS * 64 * 0.42 * 20
+    bias = (decks.DIODE_UNITS["mirror15"] + decks.MIRROR_TAIL_UNITS) * (1 * 16 + 1 * 20)
+    assert runner.gate_area_um2("mirror15") == pytest.approx(pair + mirror + bias)
+    with pytest.raises(runner.CharacterisationError):
+        runner.gate_area_um2("mirror16")
+
+
 def test_gi_of_zero_fails():
     results = synthetic()
     results[job("integral", "tt", 27.0)]["cascode16_high_gi_ns"] = 0.0
@@ -248,3 +317,32 @@ def test_one_clamp_run(tmp_path):
 def test_run_with_unknown_corner_fails(tmp_path):
     with pytest.raises(runner.CharacterisationError, match="xx"):
         runner.run_job(job("clamp", "xx", 27.0), tmp_path)
+
+
+# The mirror candidate at sf, 85 C
+
+MIRROR_SIGMA_MV = 0.579
+
+
+@pytest.fixture(scope="module")
+def slow_hot(tmp_path_factory):
+    print("running the integral deck at sf, 85 C")
+    folder = tmp_path_factory.mktemp("integral_sf_85")
+    return runner.read("integral", runner.run_job(job("integral", "sf", 85.0), folder))
+
+
+def test_mirror15_holds_the_window_at_1_7_na(slow_hot):
+    gi_ns = slow_hot["mirror15_low_gi_ns"]
+    ratio = gi_ns * 15 / slow_hot["low_g_ns"]
+    window = abs(slow_hot["mirror15_low_offset_mv"]) + 1e3 * 10e-12 / (1e-9 * gi_ns)
+    print(f"gi/target {ratio:.3f}, window {window:.2f} mV, with 4 sigma {window + 4 * MIRROR_SIGMA_MV:.2f} mV")
+    assert 0.9 < ratio < 1.1
+    assert window + 4 * MIRROR_SIGMA_MV < 10
+
+
+@pytest.mark.xfail(strict=True, reason="at 26 nA the 0.42/1280 um mirror chain needs so much Vsg that the pair's "
+                                       "A side leaves saturation at sf, and gi falls to about 0.28 of g/15")
+def test_mirror15_gi_at_26_na(slow_hot):
+    ratio = slow_hot["mirror15_high_gi_ns"] * 15 / slow_hot["high_g_ns"]
+    print(f"gi/target at 26 nA: {ratio:.3f}")
+    assert 0.9 < ratio < 1.1

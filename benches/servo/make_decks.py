@@ -15,7 +15,9 @@ SIZES = (
     ("n_w1_l20", "n", 1, 20, 1),
     ("n_w042_l80", "n", 0.42, 20, 4),
     ("n_w1_l80", "n", 1, 20, 4),
+    ("n_w1_l160", "n", 1, 20, 8),
     ("n_w1_l16", "n", 1, 16, 1),
+    ("n_w2_l4", "n", 2, 4, 1),
     ("p_load", "p", 3, 20, 4),
     ("p_cascode", "p", 0.5, 1, 1),
     ("p_w042_l20", "p", 0.42, 20, 1),
@@ -25,6 +27,7 @@ SIZES = (
     ("p_w042_l160", "p", 0.42, 20, 8),
     ("p_w1_l160", "p", 1, 20, 8),
     ("p_w042_l320", "p", 0.42, 20, 16),
+    ("p_w042_l1280", "p", 0.42, 20, 64),
 )
 
 
@@ -33,7 +36,8 @@ def subcircuit(name, polarity, width, length, series):
     nodes = ["s"] + [f"u{k}" for k in range(1, series)] + ["d"]
     lines = [f".subckt {name} d g s b"]
     for k in range(series):
-        lines.append(f"X{chr(ord('a') + k)} {nodes[k + 1]} g {nodes[k]} b {model} w={width:g} l={length:g}")
+        label = chr(ord('a') + k) if k < 26 else f"z{k}"
+        lines.append(f"X{label} {nodes[k + 1]} g {nodes[k]} b {model} w={width:g} l={length:g}")
     return lines + [".ends"]
 
 
@@ -118,67 +122,97 @@ PFET = "sky130_fd_pr__pfet_01v8_lvt"
 CHAINS = (4, 8, 16)
 BIAS_UNITS = 8
 LEVELS = (("low", 1.7e-9), ("high", 26e-9))
-INTEGRAL = ("direct16", "direct8", "divider8", "cascode16")
+INTEGRAL = ("direct16", "direct8", "divider8", "cascode16", "mirror15")
 CASCODED = ("cascode16",)
+TAIL_LIFT_UT = 4.5
+
+# The mirror candidate's tail is two units of a 29-unit diode (ibias/14.5), not one unit of 15,
+# because its long pair's slope factor differs from the main input device's and this ratio puts
+# gi at g/15 at 1.7 nA
+DIODE_UNITS = {"mirror15": 29}
+MIRROR_TAIL_UNITS = 2
+MIRROR_PAIR_CHAINS = 2
+MIRROR_LOAD_CHAINS = 1
 
 # Devices whose current each deck prints: candidate, device, probe path, size
+BIAS_DEVICES = [("diode", "xdiode1", "n_w1_l16"), ("diode_cascode", "xdiodecascode1", "n_w1_l20"),
+                ("tail", "xtail1", "n_w1_l16"), ("tail_cascode", "xtailcascode1", "n_w1_l20")]
+SINK_DEVICES = [("sink", "xsink1", "n_w1_l16"), ("sink_cascode", "xsinkcascode1", "n_w1_l20")]
 INTEGRAL_DEVICES = {
-    "direct16": [("diode", "xdiode1", "n_w1_l16"), ("tail", "xtail1", "n_w1_l16"), ("sink", "xsink1", "n_w1_l16"),
-                 ("ref", "xref.xa", "p_w042_l160"), ("load", "xload.xa", "p_w042_l320"),
+    "direct16": [*BIAS_DEVICES, *SINK_DEVICES, ("ref", "xref.xa", "p_w042_l160"), ("load", "xload.xa", "p_w042_l320"),
                  ("pair_a", "xa", "n_tail"), ("pair_b", "xb", "n_tail")],
-    "direct8": [("diode", "xdiode1", "n_w1_l16"), ("tail", "xtail1", "n_w1_l16"), ("sink", "xsink1", "n_w1_l16"),
-                ("ref", "xref.xa", "p_w042_l160"), ("load", "xload.xa", "p_w042_l320"),
+    "direct8": [*BIAS_DEVICES, *SINK_DEVICES, ("ref", "xref.xa", "p_w042_l160"), ("load", "xload.xa", "p_w042_l320"),
                 ("pair_a", "xa", "n_tail"), ("pair_b", "xb", "n_tail")],
-    "divider8": [("diode", "xdiode1", "n_w1_l16"), ("tail", "xtail1", "n_w1_l16"),
-                 ("pair_a", "xa", "n_tail"), ("pair_b", "xb", "n_tail"),
+    "divider8": [*BIAS_DEVICES, ("pair_a", "xa", "n_tail"), ("pair_b", "xb", "n_tail"),
                  ("diode_a", "xdiodea.xa", "p_w042_l80"), ("diode_b", "xdiodeb.xa", "p_w042_l80"),
                  ("copy_a", "xcopya.xa", "p_w042_l320"), ("copy_b", "xcopyb.xa", "p_w042_l320"),
                  ("ndiode", "xndiode", "n_w1_l16"), ("ncopy", "xncopy", "n_w1_l16")],
-    "cascode16": [("diode", "xdiode1", "n_w1_l16"), ("tail", "xtail1", "n_w1_l16"), ("sink", "xsink1", "n_w1_l16"),
-                  ("ref", "xref.xa", "p_w042_l160"), ("load", "xload.xa", "p_w042_l320"),
-                  ("pair_a", "xa", "n_tail"), ("pair_b", "xb", "n_tail"),
+    "cascode16": [*BIAS_DEVICES, *SINK_DEVICES, ("ref", "xref.xa", "p_w042_l160"),
+                  ("load", "xload.xa", "p_w042_l320"), ("pair_a", "xa", "n_tail"), ("pair_b", "xb", "n_tail"),
                   ("cascode_a", "xca", "n_w1_l20"), ("cascode_b", "xcb", "n_w1_l20")],
+    "mirror15": [*BIAS_DEVICES, ("pair_a", "xa1.xa", "n_w1_l160"), ("pair_b", "xb1.xa", "n_w1_l160"),
+                 ("mirror", "xm1.xa", "p_w042_l1280"), ("copy", "xc1.xa", "p_w042_l1280")],
 }
+
+# Saturated devices whose drain-source voltage counts as room: device, drain, source
+BIAS_ROOM = [("diode_cascode", "ib", "diodem"), ("tail", "tailm", "vss"), ("tail_cascode", "t", "tailm")]
+SINK_ROOM = [("sink", "sinkm", "vss"), ("sink_cascode", "r", "sinkm")]
+INTEGRAL_ROOM = {
+    "direct16": [*BIAS_ROOM, *SINK_ROOM, ("pair_b", "out", "t"), ("load", "vdd", "out")],
+    "direct8": [*BIAS_ROOM, *SINK_ROOM, ("pair_b", "out", "t"), ("load", "vdd", "out")],
+    "divider8": [*BIAS_ROOM, ("pair_b", "db", "t"), ("copy_b", "vdd", "out"), ("ncopy", "out", "vss")],
+    "cascode16": [*BIAS_ROOM, *SINK_ROOM, ("pair_b", "cb", "t"), ("cascode_b", "out", "cb"), ("load", "vdd", "out")],
+    "mirror15": [*BIAS_ROOM, ("pair_a", "da", "t"), ("pair_b", "out", "t"), ("copy", "vdd", "out")],
+}
+
+
+def diode_units(name):
+    return DIODE_UNITS.get(name, BIAS_UNITS)
 
 
 def chain_subcircuits():
     lines = []
     for units in CHAINS:
         lines += subcircuit(f"pchain{units}", "p", 0.42, 20, units)
+    lines += subcircuit("nchain8", "n", 1, 20, 8)
+    lines += subcircuit("pchain64", "p", 0.42, 20, 64)
     return lines
 
 
-def units(prefix, count, d, g, s):
-    return [f"X{prefix}{k + 1} {d} {g} {s} vss {NFET} w=1 l=16" for k in range(count)]
+def cascoded(prefix, count, drain):
+    """Units of 1/16 um on ib, each under a 1/20 um cascode on vct, as the bank cascodes its tails."""
+    lines = []
+    for k in range(count):
+        lines += [f"X{prefix}{k + 1} {prefix}m ib vss vss {NFET} w=1 l=16",
+                  f"X{prefix}cascode{k + 1} {drain} vct {prefix}m vss {NFET} w=1 l=20"]
+    return lines
 
 
-def bias_lines():
-    """The diode, its drain held at the main pair's source by a replica of the main input device."""
-    return [*units("diode", BIAS_UNITS, "z", "ib", "vss"), f"Xreplica ib vcm z vss {NFET} w=16 l=2"]
+def bias_lines(count=BIAS_UNITS):
+    """The diode, its units under cascodes on vct like every tail, and ib on their drains."""
+    return cascoded("diode", count, "ib")
 
 
 def integral_subcircuits():
-    """The three integral stages, each with its own bias diode of BIAS_UNITS units fed by ib.
+    """The integral stages, each with its own bias diode fed by ib.
 
-    The diode stands for the biquad's shared diode, whose drain the bank holds at its pairs'
-    source voltage. Every stage puts into out a current that rises with n3 against vcm.
+    The diode stands for the biquad's shared diode. Every stage puts into out a current that
+    rises with n3 against vcm.
     """
     lines = []
     for name, tails in (("direct16", 1), ("direct8", 2)):
-        lines += [f".subckt {name} vdd vss vcm n3 out ib",
+        lines += [f".subckt {name} vdd vss vcm n3 out ib vct",
                   *bias_lines(),
-                  *units("tail", tails, "t", "ib", "vss"),
-                  *units("sink", tails, "q", "ib", "vss"),
-                  f"Xsinkreplica1 r vcm q vss {NFET} w=4 l=16",
-                  f"Xsinkreplica2 r vcm q vss {NFET} w=4 l=16",
+                  *cascoded("tail", tails, "t"),
+                  *cascoded("sink", tails, "r"),
                   "Xref r r vdd vdd pchain8",
                   "Xload out r vdd vdd pchain16",
                   f"Xa vcm n3 t vss {NFET} w=4 l=16",
                   f"Xb out vcm t vss {NFET} w=4 l=16",
                   ".ends"]
-    lines += [".subckt divider8 vdd vss vcm n3 out ib",
+    lines += [".subckt divider8 vdd vss vcm n3 out ib vct",
               *bias_lines(),
-              *units("tail", 4, "t", "ib", "vss"),
+              *cascoded("tail", 4, "t"),
               f"Xa da vcm t vss {NFET} w=4 l=16",
               f"Xb db n3 t vss {NFET} w=4 l=16",
               "Xdiodea da da vdd vdd pchain4",
@@ -191,25 +225,48 @@ def integral_subcircuits():
 
     # direct16 with nfet cascodes on both drains, and its tail and sink each two parallel
     # chains of two units, which keeps their W/L and gives four times the gate area
-    lines += [".subckt cascode16 vdd vss vcm n3 out ib vcn", *bias_lines()]
-    for name, drain in (("tail", "t"), ("sink", "q")):
-        lines += [f"X{name}1 {name}m1 ib vss vss {NFET} w=1 l=16", f"X{name}2 {drain} ib {name}m1 vss {NFET} w=1 l=16",
-                  f"X{name}3 {name}m2 ib vss vss {NFET} w=1 l=16", f"X{name}4 {drain} ib {name}m2 vss {NFET} w=1 l=16"]
-    lines += [f"Xsinkreplica1 r vcm q vss {NFET} w=4 l=16",
-              f"Xsinkreplica2 r vcm q vss {NFET} w=4 l=16",
-              "Xref r r vdd vdd pchain8",
+    lines += [".subckt cascode16 vdd vss vcm n3 out ib vct vcn", *bias_lines()]
+    for name, drain in (("tail", "t"), ("sink", "r")):
+        lines += [f"X{name}1 {name}m1 ib vss vss {NFET} w=1 l=16", f"X{name}2 {name}m ib {name}m1 vss {NFET} w=1 l=16",
+                  f"X{name}3 {name}m2 ib vss vss {NFET} w=1 l=16", f"X{name}4 {name}m ib {name}m2 vss {NFET} w=1 l=16",
+                  f"X{name}cascode1 {drain} vct {name}m vss {NFET} w=1 l=20",
+                  f"X{name}cascode2 {drain} vct {name}m vss {NFET} w=1 l=20"]
+    lines += ["Xref r r vdd vdd pchain8",
               "Xload out r vdd vdd pchain16",
               f"Xa ca n3 t vss {NFET} w=4 l=16",
               f"Xb cb vcm t vss {NFET} w=4 l=16",
               f"Xca vcm vcn ca vss {NFET} w=1 l=20",
               f"Xcb out vcn cb vss {NFET} w=1 l=20",
               ".ends"]
+
+    # A pfet mirror takes both sides of the pair, so the tail's error is common to both and
+    # drops out of the offset. The pair and mirror are long chains for their area, and their
+    # floors stay under the ibias/29 that each side carries. The pfet chains cannot be much
+    # shorter or any wider, because a 0.42 um drain alone leaks about 3.7 pA at fs, 85 C.
+    lines += [".subckt mirror15 vdd vss vcm n3 out ib vct", *bias_lines(diode_units("mirror15")),
+              *cascoded("tail", MIRROR_TAIL_UNITS, "t")]
+    lines += [f"Xa{k + 1} da n3 t vss nchain8" for k in range(MIRROR_PAIR_CHAINS)]
+    lines += [f"Xb{k + 1} out vcm t vss nchain8" for k in range(MIRROR_PAIR_CHAINS)]
+    lines += [f"Xm{k + 1} da da vdd vdd pchain64" for k in range(MIRROR_LOAD_CHAINS)]
+    lines += [f"Xc{k + 1} out da vdd vdd pchain64" for k in range(MIRROR_LOAD_CHAINS)]
+    lines.append(".ends")
     return lines
+
+
+def tail_bias(name, size=(1, 20)):
+    """vct from a diode of the cascode's size at one unit's current, its source 4.5 Ut above
+    ground, where every tail unit's drain must sit."""
+    width, length = size
+    return [f"Ict_{name} vdd vct_{name} 0.1n", f"Xct_{name} vct_{name} vct_{name} ts 0 {NFET} w={width:g} l={length:g}"]
+
+
+def lift_line():
+    return [f"Bts ts 0 V = {TAIL_LIFT_UT:g} * 8.617333262e-5 * (temper + 273.15)"]
 
 
 def cascode_bias(name):
     """A diode of the cascode's size at the pair side's current, its source 0.15 V above the
-    source of a lone pair device at that current, as the bank's bench biases its cascodes."""
+    source of a lone pair device at that current, as the bank's bench biased its cascodes."""
     return [f"Ipr_{name} spr_{name} 0 0.106n", f"Xpr_{name} vdd vcm spr_{name} 0 {NFET} w=4 l=16",
             f"Ens_{name} nsx_{name} 0 spr_{name} 0 1", f"Vns_{name} ns_{name} nsx_{name} 0.15",
             f"Icn_{name} vdd vcn_{name} 0.106n", f"Xcn_{name} vcn_{name} vcn_{name} ns_{name} 0 {NFET} w=1 l=20"]
@@ -222,25 +279,45 @@ def reference_lines():
             "Vdref dref xref 0.15"]
 
 
+def node(name, inner, out, ib):
+    """The deck's expression for a node of candidate NAME."""
+    if inner == "vss":
+        return "0"
+    if inner == "vdd":
+        return "v(vdd)"
+    if inner == "out":
+        return f"v({out})"
+    if inner == "ib":
+        return f"v({ib})"
+    return f"v(x{name}.{inner})"
+
+
+def instance(name, key=None, n3="n3"):
+    key = key or name
+    ports = f"vdd 0 vcm {n3} out_{key} ib_{key} vct_{name}"
+    if name in CASCODED:
+        ports += f" vcn_{name}"
+    return f"X{key} {ports} {name}"
+
+
 def integral_deck():
     lines = ["* Integral stage candidates at both ends of ibias",
              "* Generated by benches/servo/make_decks.py; edit that script, not this deck.",
              ".include models.spice", ".include point.spice", "",
-             "Vdd vdd 0 1.2", "Vcm vcm 0 0.7", "Vo vo 0 0.7", "Vd vd 0 0", "En3 n3 vcm vd 0 1", "",
-             "* Chains of 0.42/20 um pfet units", *chain_subcircuits(), "",
+             "Vdd vdd 0 1.2", "Vcm vcm 0 0.7", "Vo vo 0 0.7", "Vd vd 0 0", "En3 n3 vcm vd 0 1", *lift_line(), "",
+             "* Chains of 0.42/20 um pfet units and 1/20 um nfet units", *chain_subcircuits(), "",
              "* Candidates", *integral_subcircuits(), "",
              "* Feed each candidate and hold its output at vo", *reference_lines()]
     for name in INTEGRAL:
-        lines += [f"Ib_{name} vdd ib_{name} 1.7n", f"Vout_{name} out_{name} vo 0"]
+        lines += [f"Ib_{name} vdd ib_{name} 1.7n", f"Vout_{name} out_{name} vo 0", instance(name), *tail_bias(name)]
         if name in CASCODED:
-            lines += [f"X{name} vdd 0 vcm n3 out_{name} ib_{name} vcn_{name} {name}", *cascode_bias(name)]
-        else:
-            lines += [f"X{name} vdd 0 vcm n3 out_{name} ib_{name} {name}"]
+            lines += cascode_bias(name)
     lines += ["", ".control", "set num_threads=1"]
     for level, current in LEVELS:
         lines += ["", f"* Set ibias to {current * 1e9:g} nA and read the operating point",
                   f"alter Iref dc = {current:g}"]
         lines += [f"alter Ib_{name} dc = {current:g}" for name in INTEGRAL]
+        lines += [f"alter Ict_{name} dc = {current / diode_units(name):g}" for name in INTEGRAL]
         lines += [f"alter Icn_{name} dc = {current / 16:g}" for name in CASCODED]
         lines += [f"alter Ipr_{name} dc = {current / 16:g}" for name in CASCODED]
         lines += ["op",
@@ -248,20 +325,27 @@ def integral_deck():
                   f"let g_ns = 1e9 * {current:g} / (2 * n_ref * ut)",
                   f'echo "{level}_n_ref = $&n_ref"', f'echo "{level}_g_ns = $&g_ns"']
         for name in INTEGRAL:
-            for device, path, _ in INTEGRAL_DEVICES[name]:
-                model = PFET if path.startswith(("xref.", "xload", "xdiodea", "xdiodeb", "xcopy")) else NFET
+            for device, path, size in INTEGRAL_DEVICES[name]:
+                model = PFET if size.startswith("p_") else NFET
                 figure = f"{name}_{level}_{device}_pa"
                 lines += [f"let {figure} = 1e12 * abs(@m.x{name}.{path}.m{model}[id])",
                           f'echo "{figure} = $&{figure}"']
+            for device, drain, source in INTEGRAL_ROOM[name]:
+                figure = f"{name}_{level}_{device}_room_ut"
+                top = node(name, drain, f"out_{name}", f"ib_{name}")
+                bottom = node(name, source, f"out_{name}", f"ib_{name}")
+                lines += [f"let {figure} = ({top} - {bottom}) / ut", f'echo "{figure} = $&{figure}"']
         lines += ["", "* Sweep n3 about vcm for gi and the offset",
+                  "* The offset is the output current at balance over gi, because a stage whose pair",
+                  "* leaves saturation may never cross zero, and a failed measure would end the run.",
                   "dc Vd -40m 40m 0.5m"]
         for name in INTEGRAL:
             lines += [f"let slope_{name} = deriv(i(Vout_{name}))",
                       f"meas dc gi_{name} find slope_{name} at=0",
-                      f"meas dc balance_{name} when i(Vout_{name})=0",
+                      f"meas dc middle_{name} find i(Vout_{name}) at=0",
                       f'set gi_{name}_s = "$&gi_{name}"',
                       f"let gi_ns = 1e9 * gi_{name}",
-                      f"let offset_mv = 1e3 * balance_{name}",
+                      f"let offset_mv = -1e3 * middle_{name} / gi_{name}",
                       f'echo "{name}_{level}_gi_ns = $&gi_ns"',
                       f'echo "{name}_{level}_offset_mv = $&offset_mv"']
         lines += ["", "* Sweep the output for its conductance at VCM and the range over which its current",
@@ -284,21 +368,19 @@ def integral_mismatch_deck(name, samples=5):
     lines = [f"* Input offset of the integral stage {name} over mismatch copies",
              "* Generated by benches/servo/make_decks.py; edit that script, not this deck.",
              ".include models.spice", ".include point.spice", "",
-             "Vdd vdd 0 1.2", "Vcm vcm 0 0.7", "",
-             "* Chains of 0.42/20 um pfet units", *chain_subcircuits(), "",
+             "Vdd vdd 0 1.2", "Vcm vcm 0 0.7", *lift_line(), "",
+             "* Chains of 0.42/20 um pfet units and 1/20 um nfet units", *chain_subcircuits(), "",
              "* Candidates", *integral_subcircuits(), "",
              "* Copies, each output turned back onto its n3 with a gain of 10",
              "* The loop holds n3 at the copy's own offset, so the output moves 10 times that."]
     for sample in range(samples):
         key = f"{name}_{sample}"
-        lines += [f"Ib_{key} vdd ib_{key} 1.7n", f"E_{key} n3_{key} vcm vcm out_{key} 10"]
-        if name in CASCODED:
-            lines += [f"X{key} vdd 0 vcm n3_{key} out_{key} ib_{key} vcn_{name} {name}"]
-        else:
-            lines += [f"X{key} vdd 0 vcm n3_{key} out_{key} ib_{key} {name}"]
+        lines += [f"Ib_{key} vdd ib_{key} 1.7n", f"E_{key} n3_{key} vcm vcm out_{key} 10",
+                  instance(name, key, f"n3_{key}")]
+    lines += ["* One tail cascode bias for every copy", *tail_bias(name)]
     if name in CASCODED:
-        lines += ["* One cascode bias for every copy", *cascode_bias(name)]
-    lines += ["", ".control", "set num_threads=1", "op"]
+        lines += ["* One output cascode bias for every copy", *cascode_bias(name)]
+    lines += ["", ".control", "set num_threads=1", f"alter Ict_{name} dc = {1.7e-9 / diode_units(name):g}", "op"]
     for sample in range(samples):
         key = f"{name}_{sample}"
         lines += [f"let offset = 1e3 * (v(n3_{key}) - v(vcm))", f'echo "{name}_offset_mv = $&offset"']
@@ -308,28 +390,44 @@ def integral_mismatch_deck(name, samples=5):
 
 # Write the output stage candidates
 
-OUTPUT = ("plain", "triode", "diode")
+OUTPUT = ("plain", "triode", "diode", "well", "well_diode")
+WELL = ("well", "well_diode")
+OUTPUT_BIAS_DEVICES = [("diode", "xdiode1", "n_tail"), ("diode_cascode", "xdiodecascode1", "n_w2_l4"),
+                       ("sink", "xsink1", "n_tail"), ("sink_cascode", "xsinkcascode1", "n_w2_l4"),
+                       ("ref", "xref.xa", "p_load")]
+WELL_DEVICES = [("tail", "xtail.xa", "p_load"), ("pair_a", "xa.xa", "p_w1_l80"), ("pair_b", "xb.xa", "p_w1_l80"),
+                ("ndiode_a", "xna1", "n_tail"), ("ncopy_a", "xnac1", "n_tail"), ("ndiode_b", "xnb1", "n_tail"),
+                ("ncopy_b", "xnbc1", "n_tail"), ("pmirror", "xpm.xa", "p_w1_l80"), ("pcopy", "xpc.xa", "p_w1_l80")]
 OUTPUT_DEVICES = {
-    "plain": [("diode", "xdiode1", "n_tail"), ("tail", "xtail1", "n_tail"), ("sink", "xsink1", "n_tail"),
-              ("ref", "xref.xa", "p_load"), ("load", "xload.xa", "p_load"),
-              ("pair_a", "xa1", "n_tail"), ("pair_b", "xb1", "n_tail")],
-    "triode": [("diode", "xdiode1", "n_tail"), ("tail_a", "xtaila1", "n_tail"), ("tail_b", "xtailb1", "n_tail"),
-               ("sink", "xsink1", "n_tail"), ("ref", "xref.xa", "p_load"), ("load", "xload.xa", "p_load"),
+    "plain": [*OUTPUT_BIAS_DEVICES, ("load", "xload.xa", "p_load"), ("tail", "xtail1", "n_tail"),
+              ("tail_cascode", "xtailcascode1", "n_w2_l4"), ("pair_a", "xa1", "n_tail"), ("pair_b", "xb1", "n_tail")],
+    "triode": [*OUTPUT_BIAS_DEVICES, ("load", "xload.xa", "p_load"), ("tail_a", "xtaila1", "n_tail"),
+               ("tail_b", "xtailb1", "n_tail"), ("tail_cascode", "xtailacascode1", "n_w2_l4"),
                ("pair_a", "xa1", "n_tail"), ("pair_b", "xb1", "n_tail"),
                ("degeneration", "xdegeneration", "n_w1_l20"), ("degeneration_bias", "xdegenerationbias", "n_w1_l20"),
                ("follower", "xfollower1", "n_tail"), ("follower_tail", "xfollowertail1", "n_tail")],
-    "diode": [("diode", "xdiode1", "n_tail"), ("tail", "xtail1", "n_tail"), ("sink", "xsink1", "n_tail"),
-              ("ref", "xref.xa", "p_load"), ("load", "xload.xa", "p_load"),
-              ("pair_a", "xa1", "n_tail"), ("pair_b", "xb1", "n_tail"),
+    "diode": [*OUTPUT_BIAS_DEVICES, ("load", "xload.xa", "p_load"), ("tail", "xtail1", "n_tail"),
+              ("tail_cascode", "xtailcascode1", "n_w2_l4"), ("pair_a", "xa1", "n_tail"), ("pair_b", "xb1", "n_tail"),
               ("degeneration_a", "xda1", "n_tail"), ("degeneration_b", "xdb1", "n_tail")],
+    "well": [*OUTPUT_BIAS_DEVICES, *WELL_DEVICES],
+    "well_diode": [*OUTPUT_BIAS_DEVICES, *WELL_DEVICES, ("degeneration_a", "xda.xa", "p_w1_l80"),
+                   ("degeneration_b", "xdb.xa", "p_w1_l80")],
 }
 
 # Saturated devices whose drain-source voltage counts as room: candidate, drain, source
+OUTPUT_BIAS_ROOM = [("diode_cascode", "ib", "diodem"), ("sink", "sinkm", "vss"), ("sink_cascode", "r", "sinkm")]
 OUTPUT_ROOM = {
-    "plain": [("tail", "t", "vss"), ("pair_b", "out", "t"), ("load", "vdd", "out"), ("sink", "q", "vss")],
-    "triode": [("tail_a", "sa", "vss"), ("tail_b", "sb", "vss"), ("pair_b", "out", "sb"), ("load", "vdd", "out"),
-               ("sink", "q", "vss")],
-    "diode": [("tail", "t", "vss"), ("pair_b", "out", "mb"), ("load", "vdd", "out"), ("sink", "q", "vss")],
+    "plain": [*OUTPUT_BIAS_ROOM, ("tail", "tailm", "vss"), ("tail_cascode", "t", "tailm"), ("pair_b", "out", "t"),
+              ("load", "vdd", "out")],
+    "triode": [*OUTPUT_BIAS_ROOM, ("tail_a", "tailam", "vss"), ("tail_a_cascode", "sa", "tailam"),
+               ("tail_b", "tailbm", "vss"), ("tail_b_cascode", "sb", "tailbm"), ("pair_b", "out", "sb"),
+               ("load", "vdd", "out")],
+    "diode": [*OUTPUT_BIAS_ROOM, ("tail", "tailm", "vss"), ("tail_cascode", "t", "tailm"), ("pair_b", "out", "mb"),
+              ("load", "vdd", "out")],
+    "well": [*OUTPUT_BIAS_ROOM, ("tail", "vdd", "t"), ("pair_b", "t", "db"), ("pcopy", "vdd", "out"),
+             ("ncopy_a", "out", "vss")],
+    "well_diode": [*OUTPUT_BIAS_ROOM, ("tail", "vdd", "t"), ("pair_b", "xb", "db"), ("pcopy", "vdd", "out"),
+                   ("ncopy_a", "out", "vss")],
 }
 
 
@@ -337,44 +435,65 @@ def repeated(prefix, count, d, g, s, b, model, width, length):
     return [f"X{prefix}{k + 1} {d} {g} {s} {b} {model} w={width:g} l={length:g}" for k in range(count)]
 
 
+def output_cascoded(prefix, count, drain):
+    """Units of 4/16 um on ib, each under a 2/4 um cascode on vct, as the bank draws its tails."""
+    lines = []
+    for k in range(count):
+        lines += [f"X{prefix}{k + 1} {prefix}m ib vss vss {NFET} w=4 l=16",
+                  f"X{prefix}cascode{k + 1} {drain} vct {prefix}m vss {NFET} w=2 l=4"]
+    return lines
+
+
 def pchain_load_subcircuit():
-    return subcircuit("pload", "p", 3, 20, 4)
+    return [*subcircuit("pload", "p", 3, 20, 4), *subcircuit("pwell", "p", 1, 20, 4)]
 
 
 def output_subcircuits():
-    """Output stages limited at ibias: their load and the B side carry ibias at balance.
-
-    The bias copies the bank: a diode of two 4/16 um units under a replica of the main input
-    device, tails of 4/16 um units, a sink under a replica that feeds the load reference, and
-    load chains of four 3/20 um pfet units. Each stage puts into out a current that rises with vs.
+    """Output stages limited at ibias, with the bank's bias: a diode of two 4/16 um units, tails
+    and a sink of such units each under a cascode on vct, and load chains of four 3/20 um pfet
+    units. Each stage puts into out a current that rises with vs.
     """
-    bias = [*repeated("diode", 2, "z", "ib", "vss", "vss", NFET, 4, 16), f"Xreplica ib vcm z vss {NFET} w=16 l=2",
-            *repeated("sink", 2, "q", "ib", "vss", "vss", NFET, 4, 16), f"Xsinkreplica r vcm q vss {NFET} w=8 l=2",
-            "Xref r r vdd vdd pload", "Xload out r vdd vdd pload"]
-    lines = [".subckt plain vdd vss vcm vs out ib ir", *bias,
-             *repeated("tail", 4, "t", "ib", "vss", "vss", NFET, 4, 16),
+    bias = [*output_cascoded("diode", 2, "ib"), *output_cascoded("sink", 2, "r"), "Xref r r vdd vdd pload"]
+    lines = [".subckt plain vdd vss vcm vs out ib ir vct", *bias, "Xload out r vdd vdd pload",
+             *output_cascoded("tail", 4, "t"),
              *repeated("a", 4, "vcm", "vs", "t", "vss", NFET, 4, 16),
              *repeated("b", 4, "out", "vcm", "t", "vss", NFET, 4, 16), ".ends"]
 
     # Split tails with a weak-inversion nfet between the sources, its gate from a diode of its
     # own size that carries ir with its source at a replica pair source
-    lines += [".subckt triode vdd vss vcm vs out ib ir", *bias,
-              *repeated("taila", 2, "sa", "ib", "vss", "vss", NFET, 4, 16),
-              *repeated("tailb", 2, "sb", "ib", "vss", "vss", NFET, 4, 16),
+    lines += [".subckt triode vdd vss vcm vs out ib ir vct", *bias, "Xload out r vdd vdd pload",
+              *output_cascoded("taila", 2, "sa"),
+              *output_cascoded("tailb", 2, "sb"),
               *repeated("a", 4, "vcm", "vs", "sa", "vss", NFET, 4, 16),
               *repeated("b", 4, "out", "vcm", "sb", "vss", NFET, 4, 16),
               f"Xdegeneration sa ir sb vss {NFET} w=1 l=20",
-              *repeated("followertail", 2, "sr", "ib", "vss", "vss", NFET, 4, 16),
+              *output_cascoded("followertail", 2, "sr"),
               *repeated("follower", 4, "vdd", "vcm", "sr", "vss", NFET, 4, 16),
               f"Xdegenerationbias ir ir sr vss {NFET} w=1 l=20", ".ends"]
 
     # One diode-connected device under each input device
-    lines += [".subckt diode vdd vss vcm vs out ib ir", *bias,
-              *repeated("tail", 4, "t", "ib", "vss", "vss", NFET, 4, 16),
+    lines += [".subckt diode vdd vss vcm vs out ib ir vct", *bias, "Xload out r vdd vdd pload",
+              *output_cascoded("tail", 4, "t"),
               *repeated("a", 4, "vcm", "vs", "ma", "vss", NFET, 4, 16),
               *repeated("da", 4, "ma", "ma", "t", "vss", NFET, 4, 16),
               *repeated("b", 4, "out", "vcm", "mb", "vss", NFET, 4, 16),
               *repeated("db", 4, "mb", "mb", "t", "vss", NFET, 4, 16), ".ends"]
+
+    # Well-input pfet pairs on a pfet tail of ibias, each input in its own n-well (vs or vcm)
+    # with its gate on ground. Each drain feeds an nfet diode. The A copy sinks from out and the
+    # B copy reaches out through a pfet mirror, so the output swings by the whole tail.
+    for name in WELL:
+        lines += [f".subckt {name} vdd vss vcm vs out ib ir vct", *bias, "Xtail t r vdd vdd pload"]
+        if name == "well":
+            lines += ["Xa da vss t vs pwell", "Xb db vss t vcm pwell"]
+        else:
+            # A pfet diode under each input degenerates it, both diodes in one n-well on t
+            lines += ["Xda xa xa t t pwell", "Xdb xb xb t t pwell", "Xa da vss xa vs pwell", "Xb db vss xb vcm pwell"]
+        lines += [*repeated("na", 2, "da", "da", "vss", "vss", NFET, 4, 16),
+                  *repeated("nac", 2, "out", "da", "vss", "vss", NFET, 4, 16),
+                  *repeated("nb", 2, "db", "db", "vss", "vss", NFET, 4, 16),
+                  *repeated("nbc", 2, "pm", "db", "vss", "vss", NFET, 4, 16),
+                  "Xpm pm pm vdd vdd pwell", "Xpc out pm vdd vdd pwell", ".ends"]
     return lines
 
 
@@ -382,17 +501,20 @@ def output_deck():
     lines = ["* Output stage candidates at both ends of ibias",
              "* Generated by benches/servo/make_decks.py; edit that script, not this deck.",
              ".include models.spice", ".include point.spice", "",
-             "Vdd vdd 0 1.2", "Vcm vcm 0 0.7", "Vo vo 0 0.7", "Vd vd 0 0", "Evs vs vcm vd 0 1", "",
-             "* Load chain of four 3/20 um pfet units", *pchain_load_subcircuit(), "",
+             "Vdd vdd 0 1.2", "Vcm vcm 0 0.7", "Vo vo 0 0.7", "Vd vd 0 0", "Evs vs vcm vd 0 1", *lift_line(), "",
+             "* Load chain of four 3/20 um pfet units and input chain of four 1/20 um units",
+             *pchain_load_subcircuit(), "",
              "* Candidates", *output_subcircuits(), "",
-             "* Feed each candidate and hold its output at VCM, as node 3 sits", *reference_lines()]
+             "* Feed each candidate and hold its output at VCM, as node 3 sits", *reference_lines(),
+             "* One tail cascode bias for every candidate", *tail_bias("output", (2, 4))]
     for name in OUTPUT:
-        lines += [f"Ib_{name} vdd ib_{name} 1.7n", f"Ir_{name} vdd ir_{name} 0.1n",
-                  f"X{name} vdd 0 vcm vs out_{name} ib_{name} ir_{name} {name}", f"Vout_{name} out_{name} vo 0"]
+        lines += [f"Ib_{name} vdd ib_{name} 1.7n", f"Ir_{name} vdd ir_{name} 0.1n", f"Vin_{name} vs vs_{name} 0",
+                  f"X{name} vdd 0 vcm vs_{name} out_{name} ib_{name} ir_{name} vct_output {name}",
+                  f"Vout_{name} out_{name} vo 0"]
     lines += ["", ".control", "set num_threads=1"]
     for level, current in LEVELS:
         lines += ["", f"* Set ibias to {current * 1e9:g} nA and read the operating point",
-                  f"alter Iref dc = {current:g}"]
+                  f"alter Iref dc = {current:g}", f"alter Ict_output dc = {current / 2:g}"]
         lines += [f"alter Ib_{name} dc = {current:g}" for name in OUTPUT]
         lines += [f"alter Ir_{name} dc = {current / 16:g}" for name in OUTPUT]
         lines += ["op",
@@ -400,14 +522,14 @@ def output_deck():
                   f"let g_ns = 1e9 * {current:g} / (2 * n_ref * ut)",
                   f'echo "{level}_n_ref = $&n_ref"', f'echo "{level}_g_ns = $&g_ns"']
         for name in OUTPUT:
-            for device, path, _ in OUTPUT_DEVICES[name]:
-                model = PFET if path.startswith(("xref.", "xload")) else NFET
+            for device, path, size in OUTPUT_DEVICES[name]:
+                model = PFET if size.startswith("p_") else NFET
                 figure = f"{name}_{level}_{device}_pa"
                 lines += [f"let {figure} = 1e12 * abs(@m.x{name}.{path}.m{model}[id])",
                           f'echo "{figure} = $&{figure}"']
             for device, drain, source in OUTPUT_ROOM[name]:
-                top = "v(vdd)" if drain == "vdd" else f"v(x{name}.{drain})" if drain != "out" else f"v(out_{name})"
-                bottom = "0" if source == "vss" else f"v(out_{name})" if source == "out" else f"v(x{name}.{source})"
+                top = node(name, drain, f"out_{name}", f"ib_{name}")
+                bottom = node(name, source, f"out_{name}", f"ib_{name}")
                 figure = f"{name}_{level}_{device}_room_ut"
                 lines += [f"let {figure} = ({top} - {bottom}) / ut", f'echo "{figure} = $&{figure}"']
         lines += ["", "* Sweep vs about vcm",
@@ -421,6 +543,7 @@ def output_deck():
                       f"meas dc bottom_{name} find current_{name} at=-0.5",
                       f"meas dc over_{name} find current_{name} at=0.4",
                       f"meas dc under_{name} find current_{name} at=-0.4",
+                      f"meas dc drawn_{name} find i(Vin_{name}) at=0",
                       "",
                       "* Find the least |vs| where the output leaves 1 % of the line, and where it",
                       "* reaches tanh(1) of its own limit; points that have not yet are pushed out of reach",
@@ -439,12 +562,17 @@ def output_deck():
                       f"let bottom_pct = 100 * (bottom_{name} - middle_{name}) / {current:g}",
                       f"let over_pct = 100 * (over_{name} - middle_{name}) / {current:g}",
                       f"let under_pct = 100 * (under_{name} - middle_{name}) / {current:g}",
-                      f"let offset_pct = 100 * middle_{name} / {current:g}"]
-            for figure in ("go_ns", "linear_mv", "tanh1_mv", "limit_pct", "top_pct", "bottom_pct", "over_pct",
-                           "under_pct", "offset_pct"):
+                      f"let offset_pct = 100 * middle_{name} / {current:g}",
+                      f"let input_pa = 1e12 * abs(drawn_{name})",
+                      f"let input_peak_pa = 1e12 * vecmax(abs(i(Vin_{name})))"]
+            for figure in OUTPUT_FIGURES:
                 lines.append(f'echo "{name}_{level}_{figure} = $&{figure}"')
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+OUTPUT_FIGURES = ("go_ns", "linear_mv", "tanh1_mv", "limit_pct", "top_pct", "bottom_pct", "over_pct",
+                  "under_pct", "offset_pct", "input_pa", "input_peak_pa")
 
 
 # Write the clamp of the servo capacitor

@@ -40,11 +40,12 @@ ROOM_UT = 4.0
 NEED_PCT = 76.0
 
 # Set each candidate's target gain as a share of g
-INTEGRAL_SHARE = {"direct16": 1 / 16, "direct8": 1 / 8, "divider8": 1 / 8, "cascode16": 1 / 16}
-OUTPUT_SHARE = {"plain": 1.0, "triode": 1 / 8, "diode": 1 / 8}
+INTEGRAL_SHARE = {"direct16": 1 / 16, "direct8": 1 / 8, "divider8": 1 / 8, "cascode16": 1 / 16, "mirror15": 1 / 15}
+OUTPUT_SHARE = {"plain": 1.0, "triode": 1 / 8, "diode": 1 / 8, "well": 1 / 7, "well_diode": 1 / 7}
 
 # Gate areas for the Pelgrom figure, um2: pair device, then (pfet, nfet) terms whose relative
-# current error counts once each, and the factor of n Ut that turns that error into input volts
+# current error counts once each, and the factor of the pair's n Ut that turns that error into
+# input volts. A stage that takes only the B side of its pair counts its bias errors twice.
 PELGROM = {
     "direct16": {"pair": 64.0, "pfet": (("p_w042_l320", 134.4), ("p_w042_l160", 67.2)),
                  "nfet": (("n_w1_l16", 16.0), ("n_w1_l16", 16.0)), "scale": 2.0},
@@ -55,10 +56,11 @@ PELGROM = {
                  "nfet": (("n_w1_l16", 16.0), ("n_w1_l16", 16.0)), "scale": 1.0},
     "cascode16": {"pair": 64.0, "pfet": (("p_w042_l320", 134.4), ("p_w042_l160", 67.2)),
                   "nfet": (("n_w1_l16", 64.0), ("n_w1_l16", 64.0)), "scale": 2.0},
+    "mirror15": {"pair": 320.0, "pfet": (("p_w042_l1280", 537.6), ("p_w042_l1280", 537.6)), "nfet": (),
+                 "scale": 1.0, "pair_size": "n_w1_l160"},
 }
 
-OUTPUT_FIGURES = ("go_ns", "linear_mv", "tanh1_mv", "limit_pct", "top_pct", "bottom_pct", "over_pct",
-                  "under_pct", "offset_pct")
+OUTPUT_FIGURES = decks.OUTPUT_FIGURES
 CLAMP_FIGURES = ("leak_pa", "half_pa", "sink_mv", "source_mv")
 
 
@@ -136,6 +138,7 @@ def expected(deck):
         for name in decks.INTEGRAL:
             for level in levels:
                 names += [f"{name}_{level}_{device}_pa" for device, *_ in decks.INTEGRAL_DEVICES[name]]
+                names += [f"{name}_{level}_{device}_room_ut" for device, *_ in decks.INTEGRAL_ROOM[name]]
                 names += [f"{name}_{level}_{figure}" for figure in ("gi_ns", "offset_mv", "gout_ps", "bottom_v",
                                                                     "top_v")]
         return names
@@ -223,6 +226,61 @@ def one_run(results, deck, corner, temp):
     return found[0]
 
 
+# Count the gate area
+
+def subcircuit_areas(lines):
+    """Gate area of every .subckt in LINES, um2, a nested instance counting its own area."""
+    bodies, current = {}, None
+    for line in lines:
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            current = words[1]
+            bodies[current] = []
+        elif words[0].lower() == ".ends":
+            current = None
+        elif current and words[0][0] in "Xx":
+            bodies[current].append(words)
+    areas = {}
+
+    def area(name, trail=()):
+        if name in areas:
+            return areas[name]
+        if name not in bodies or name in trail:
+            raise CharacterisationError(f"no subcircuit {name!r} to count")
+        total = 0.0
+        for words in bodies[name]:
+            sizes = dict(word.split("=", 1) for word in words if "=" in word)
+            if "w" in sizes and "l" in sizes:
+                try:
+                    total += float(sizes["w"]) * float(sizes["l"])
+                except ValueError:
+                    raise CharacterisationError(f"unreadable size in {' '.join(words)}") from None
+            elif sizes:
+                raise CharacterisationError(f"no w and l in {' '.join(words)}")
+            else:
+                total += area(words[-1], (*trail, name))
+        areas[name] = total
+        return total
+
+    for name in bodies:
+        area(name)
+    return areas
+
+
+def gate_area_um2(name, integral=True):
+    """Gate area of one candidate as the deck draws it, its own bias diode included."""
+    if integral:
+        lines = decks.chain_subcircuits() + decks.integral_subcircuits()
+    else:
+        lines = decks.pchain_load_subcircuit() + decks.output_subcircuits()
+    areas = subcircuit_areas(lines)
+    if name not in areas:
+        raise CharacterisationError(f"no subcircuit {name!r} to count")
+    return areas[name]
+
+
 # Summarise the runs
 
 def leakage_summary(results):
@@ -253,7 +311,7 @@ def pelgrom_mv(name, slopes, ut):
     pair = math.sqrt(2) * MISMATCH["nfet_01v8_lvt"] / math.sqrt(plan["pair"])
     terms = [(MISMATCH["pfet_01v8_lvt"] / math.sqrt(area) / (slopes[size] * ut)) ** 2 for size, area in plan["pfet"]]
     terms += [(MISMATCH["nfet_01v8_lvt"] / math.sqrt(area) / (slopes[size] * ut)) ** 2 for size, area in plan["nfet"]]
-    scale = plan["scale"] * slopes["n_tail"] * ut
+    scale = plan["scale"] * slopes[plan.get("pair_size", "n_tail")] * ut
     return 1e3 * math.hypot(pair, scale * math.sqrt(sum(terms)))
 
 
@@ -268,7 +326,7 @@ def integral_summary(results, floor, mismatch, slopes):
     for name in decks.INTEGRAL:
         share = INTEGRAL_SHARE[name]
         for level, current in decks.LEVELS:
-            ratios, rooms, leaks, ranges, conductances, offsets = [], [], [], [], [], []
+            ratios, rooms, leaks, ranges, conductances, offsets, saturation = [], [], [], [], [], [], []
             for job, figures in runs(results, "integral"):
                 gi = 1e-9 * figures[f"{name}_{level}_gi_ns"]
                 if not gi > 0:
@@ -278,6 +336,8 @@ def integral_summary(results, floor, mismatch, slopes):
                 for device, _, size in decks.INTEGRAL_DEVICES[name]:
                     carried = 1e-12 * figures[f"{name}_{level}_{device}_pa"]
                     rooms.append((carried / floor[size], where(job, device)))
+                for device, *_ in decks.INTEGRAL_ROOM[name]:
+                    saturation.append((figures[f"{name}_{level}_{device}_room_ut"], where(job, device)))
                 leaks.append((1e3 * LEAK / gi, where(job)))
                 conductances.append((figures[f"{name}_{level}_gout_ps"], where(job)))
                 top = figures[f"{name}_{level}_top_v"] - VCM
@@ -291,7 +351,8 @@ def integral_summary(results, floor, mismatch, slopes):
             rows.append({"candidate": name, "level": level, "ibias_na": current * 1e9,
                          "gi_low": least(ratios), "gi_high": greatest(ratios), "floor_room": least(rooms),
                          "leak_mv": greatest(leaks), "gout_ps": greatest(conductances), "range_mv": least(ranges),
-                         "offset_mv": greatest(offsets),
+                         "offset_mv": greatest(offsets), "room_ut": least(saturation),
+                         "area_um2": gate_area_um2(name, integral=True),
                          "window_mv": window, "window_sigma_mv": (window[0] + WINDOW_SIGMAS * sigmas[name],
                                                                   window[1])})
     ut = thermal_voltage(ROOM)
@@ -306,6 +367,7 @@ def output_summary(results, floor):
     for name in decks.OUTPUT:
         for level, current in decks.LEVELS:
             ratios, limits, linear, tanh1, reach, rooms, floors_left, offsets = [], [], [], [], [], [], [], []
+            drawn, peaks = [], []
             for job, figures in runs(results, "output"):
                 prefix = f"{name}_{level}"
                 g = 1e-9 * figures[f"{level}_g_ns"]
@@ -315,6 +377,8 @@ def output_summary(results, floor):
                 tanh1.append((figures[f"{prefix}_tanh1_mv"], where(job)))
                 reach.append((min(figures[f"{prefix}_over_pct"], -figures[f"{prefix}_under_pct"]), where(job)))
                 offsets.append((abs(figures[f"{prefix}_offset_pct"]), where(job)))
+                drawn.append((figures[f"{prefix}_input_pa"], where(job)))
+                peaks.append((figures[f"{prefix}_input_peak_pa"], where(job)))
                 for device, *_ in decks.OUTPUT_ROOM[name]:
                     rooms.append((figures[f"{prefix}_{device}_room_ut"], where(job, device)))
                 for device, _, size in decks.OUTPUT_DEVICES[name]:
@@ -326,7 +390,21 @@ def output_summary(results, floor):
                          "go_low": least(ratios), "go_high": greatest(ratios), "target": OUTPUT_SHARE[name],
                          "limit_pct": least(limits), "linear_mv": least(linear), "tanh1_mv": least(tanh1),
                          "reach_pct": least(reach), "room_ut": least(rooms), "floor_room": least(floors_left),
-                         "offset_pct": greatest(offsets)})
+                         "offset_pct": greatest(offsets), "input_pa": greatest(drawn),
+                         "input_peak_pa": greatest(peaks), "area_um2": gate_area_um2(name, integral=False)})
+    return rows
+
+
+def conditions(results, name):
+    """One candidate's output figures at every corner, temperature and level."""
+    rows = []
+    for level, _ in decks.LEVELS:
+        for job, figures in runs(results, "output"):
+            prefix = f"{name}_{level}"
+            room = least((figures[f"{prefix}_{device}_room_ut"], device) for device, *_ in decks.OUTPUT_ROOM[name])
+            rows.append({"level": level, "where": where(job),
+                         "go_ratio": figures[f"{prefix}_go_ns"] / figures[f"{level}_g_ns"],
+                         **{figure: figures[f"{prefix}_{figure}"] for figure in OUTPUT_FIGURES}, "room": room})
     return rows
 
 
@@ -360,7 +438,7 @@ def summarise(results):
     slopes = {size[0]: room[f"n_{size[0]}"] for size in decks.SIZES}
     integral, spread = integral_summary(results, floor, mismatch_offsets(results), slopes)
     return {"leakage": leakage, "integral": integral, "spread": spread, "output": output_summary(results, floor),
-            "clamp": clamp_summary(results)}
+            "well": conditions(results, "well"), "clamp": clamp_summary(results)}
 
 
 # Print the report
@@ -380,7 +458,8 @@ def figure_lines(summary):
                   f"{key}_gout_ps = {row['gout_ps'][0]:.4g}", f"{key}_range_mv = {row['range_mv'][0]:.4g}",
                   f"{key}_offset_mv = {row['offset_mv'][0]:.4g}",
                   f"{key}_window_mv = {row['window_mv'][0]:.4g}",
-                  f"{key}_window_sigma_mv = {row['window_sigma_mv'][0]:.4g}"]
+                  f"{key}_window_sigma_mv = {row['window_sigma_mv'][0]:.4g}",
+                  f"{key}_room_ut = {row['room_ut'][0]:.4g}", f"{key}_gate_area_um2 = {row['area_um2']:.4g}"]
     for row in summary["spread"]:
         key = row["candidate"]
         lines += [f"{key}_offset_sigma_mv = {row['sigma_mv']:.4g}", f"{key}_offset_mean_mv = {row['mean_mv']:.4g}",
@@ -392,7 +471,9 @@ def figure_lines(summary):
                   f"{key}_go_greatest_ratio = {row['go_high'][0]:.4g}",
                   f"{key}_limit_pct = {row['limit_pct'][0]:.4g}", f"{key}_linear_mv = {row['linear_mv'][0]:.4g}",
                   f"{key}_tanh1_mv = {row['tanh1_mv'][0]:.4g}", f"{key}_reach_400mv_pct = {row['reach_pct'][0]:.4g}",
-                  f"{key}_room_ut = {row['room_ut'][0]:.4g}", f"{key}_floor_room = {row['floor_room'][0]:.4g}"]
+                  f"{key}_room_ut = {row['room_ut'][0]:.4g}", f"{key}_floor_room = {row['floor_room'][0]:.4g}",
+                  f"{key}_input_pa = {row['input_pa'][0]:.4g}", f"{key}_input_peak_pa = {row['input_peak_pa'][0]:.4g}",
+                  f"{key}_gate_area_um2 = {row['area_um2']:.4g}"]
     for row in summary["clamp"]:
         key = f"clamp_{row['range']}"
         lines += [f"{key}_leak_pa = {row['leak_pa']:.4g}", f"{key}_worst_leak_pa = {row['worst_leak'][0]:.4g}",
@@ -421,10 +502,12 @@ def tables(summary):
                      f"{row['worst_pa']:.3g} {row['worst_corner']}") for row in summary["leakage"]]),
              "", "Integral stage over 5 corners and 3 temperatures",
              table(("candidate", "ibias nA", "gi/target least", "greatest", "current/floor", "10 pA/gi mV",
-                    "gout pS", "range mV", "|offset| mV", "window mV (fs, sf 85C)", "+4 sigma mV"),
+                    "gout pS", "range mV", "|offset| mV", "window mV (fs, sf 85C)", "+4 sigma mV", "room Ut",
+                    "gate um2"),
                    [(row["candidate"], f"{row['ibias_na']:g}", picked(row["gi_low"]), picked(row["gi_high"]),
                      picked(row["floor_room"]), picked(row["leak_mv"]), picked(row["gout_ps"]), picked(row["range_mv"]),
-                     picked(row["offset_mv"]), picked(row["window_mv"]), f"{row['window_sigma_mv'][0]:.3g}")
+                     picked(row["offset_mv"]), picked(row["window_mv"]), f"{row['window_sigma_mv'][0]:.3g}",
+                     picked(row["room_ut"]), f"{row['area_um2']:.4g}")
                     for row in summary["integral"]]),
              "", "Integral stage offset over mismatch (tt, 27 C, 1.7 nA)",
              table(("candidate", "samples", "sigma mV", "mean mV", "Pelgrom mV", "ratio"),
@@ -432,11 +515,19 @@ def tables(summary):
                      f"{row['pelgrom_mv']:.3g}", f"{row['ratio']:.3g}") for row in summary["spread"]]),
              "", "Output stage over 5 corners and 3 temperatures",
              table(("candidate", "ibias nA", "go/g least", "greatest", "target", "limit %", "1 % mV", "tanh(1) mV",
-                    "at 0.4 V %", "room Ut", "current/floor"),
+                    "at 0.4 V %", "room Ut", "current/floor", "input pA", "input peak pA", "gate um2"),
                    [(row["candidate"], f"{row['ibias_na']:g}", picked(row["go_low"]), picked(row["go_high"]),
                      f"{row['target']:.3g}", picked(row["limit_pct"]), picked(row["linear_mv"]),
                      picked(row["tanh1_mv"]), picked(row["reach_pct"]), picked(row["room_ut"]),
-                     picked(row["floor_room"])) for row in summary["output"]]),
+                     picked(row["floor_room"]), picked(row["input_pa"]), picked(row["input_peak_pa"]),
+                     f"{row['area_um2']:.4g}") for row in summary["output"]]),
+             "", "Well-input output stage at every condition",
+             table(("level", "where", "go/g", "top %", "bottom %", "at 0.4 V %", "at -0.4 V %", "1 % mV", "tanh(1) mV",
+                    "input pA", "input peak pA", "least room Ut"),
+                   [(row["level"], row["where"], f"{row['go_ratio']:.3g}", f"{row['top_pct']:.3g}",
+                     f"{row['bottom_pct']:.3g}", f"{row['over_pct']:.3g}", f"{row['under_pct']:.3g}",
+                     f"{row['linear_mv']:.3g}", f"{row['tanh1_mv']:.3g}", f"{row['input_pa']:.3g}",
+                     f"{row['input_peak_pa']:.3g}", picked(row["room"])) for row in summary["well"]]),
              "", "Clamp of the servo capacitor",
              table(("range", "edge mV", "leak pA fs 85C", "worst leak pA", "worst at edge/2 pA",
                     "1 nA sink past edge mV", "1 nA source past edge mV"),

@@ -5,13 +5,14 @@ VCM) and injecting a current into node 3. It is built from three blocks. An inte
 transconductance gi puts gi V3 onto the servo capacitor Cs. An output stage turns the capacitor's
 voltage Vs into go Vs, adds the proportional path gp V3 and drives node 3, limited at Ilim. A clamp
 keeps Vs inside the output stage's range, so that the capacitor recovers quickly after start-up or
-a large step. The point that bhiquad: architecture (section 12, Servo in transistors) suggests is
-gi = g/16, go = g/8, gp = g/20 and Cs = 4 C, with a limit of at least 0.76 ibias, where g = 2 pi f0 C
-and ibias = 2 n Ut g.
+a large step. The point chosen by the behavioural study of the biquad is gi = g/15 onto Cs = 80 pF,
+gp = g/32 and go = g/7 into node 3, with Ilim = 1.05 ibias, where g = 2 pi f0 C and
+ibias = 2 n Ut g. The output stage must therefore stay linear, in the tanh(1) sense of the study,
+over Vs of about Ilim/go = 0.49 V either side of VCM.
 
 This note characterises candidates for each block in transistors of the kit, so that the next step
-can size them for whichever point the behavioural model settles on. Nothing here is a signed-off
-block, and the decks hold ideal sources only as bias and stimulus.
+can size them for that point. Nothing here is a signed-off block, and the decks hold ideal sources
+only as bias and stimulus.
 
 ## Running the characterisation
 
@@ -34,12 +35,49 @@ the test `test_committed_decks_match_their_writer` fails while a committed deck 
 Each run folder receives `models.spice`, the corner's section of the kit's model library from
 `bhiquad.pdk.sky130.model_header`, and `point.spice` with `.temp`, the thermal voltage (`ut`) and,
 for the mismatch runs, `.option seed`. All figures below come from the command above run under
-`taskset -c 0,1`. Two such runs gave identical figures and took 146 s and 130 s.
+`taskset -c 0,1`. Two such runs gave identical figures and took 238 s and 211 s (`run_time_s`).
 
 The integral and output decks carry a lone copy of the main transconductor's input device (nfet
 16/2 um, gate at VCM, drain 0.15 V above its source, as the sizing places it) at ibias, and g is
 taken as ibias/(2 n Ut) with that device's n at the run's corner and temperature. Each gain is
 reported against its target share of this g.
+
+## Tail bias
+
+Every candidate is biased as the transconductor bank now is. Its diode, every tail copy and every
+sink each sit under an nfet cascode whose gate is on a `vct` line, and `ib` enters at the drain of
+the diode's cascode, which is also the diode's gate. `vct` comes from a diode-connected kit device
+of the cascode's size that carries one unit's current with its source 4.5 Ut above ground, so every
+unit's drain sits at 4.5 Ut at every corner and temperature. The integral stages use 1/16 um units
+under 1/20 um cascodes, and the output stages use the bank's 4/16 um units under 2/4 um cascodes.
+The old scheme held the diode's drain at the main pair's source voltage through a replica of the
+main input device, and held each sink's drain there through replica pair devices.
+
+The move changed the figures of the old candidates as follows, from the last characterisation to
+this one.
+
+| figure | before | now | reason |
+|---|---|---|---|
+| gi/target of `direct16` at 1.7 nA | 1.01 to 1.09 | 1.01 to 1.02 | the diode's and the tail's drains now sit at the same voltage |
+| gi/target of `cascode16` at 1.7 nA | 1.03 to 1.14 | 1.09 to 1.12 | as above |
+| \|offset\| at 1.7 nA, `direct16`, `direct8`, `cascode16` | 2.98, 1.58, 2.07 mV | 2.34, 1.42, 1.54 mV | tail and sink drains now match |
+| \|offset\| of `direct8` at 26 nA | 2.02 mV | 0.87 mV | as above |
+| mismatch sigma, `direct16`, `divider8`, `cascode16` | 3.87, 3.20, 2.29 mV | 3.99, 2.51, 2.55 mV | the same seeds on the new bias (the drop of `divider8` was not traced) |
+| limit of `plain` | 98.0 to 98.7 % | 99.9 to 100 % | cascoded tails |
+| room of `plain` at 1.7 nA | 7.92 Ut | 1.52 Ut (diode cascode, sf 85 C) | the new room also counts the diode's cascode |
+| room of `diode` at 1.7 nA | 0.81 Ut | 0.028 Ut (tail cascode, fs -20 C) | the degeneration diode leaves the tail cascode no room |
+
+The windows of the old candidates hardly moved (9.51 to 9.14 mV for `direct16`, 8.26 to 7.75 mV
+for `cascode16`), and none of them meets the window with mismatch, before or after. The offset is
+now read as the output current at balance over gi rather than as the zero crossing, because a
+stage whose pair leaves saturation may not cross zero within the sweep. At tt, 27 C the two readings
+of `direct16`, `direct8` and `cascode16` agree within 0.4 uV.
+
+The new scheme has one weak point, which the bank shares. The diode's cascode has as little as
+1.59 Ut of room with eight units (sf, 85 C, 1.7 nA) and 0.53 Ut with the 29 units of `mirror15`,
+because a unit's Vgs at these currents comes close to the 8.5 Ut that the cascode's source and its
+own room need, and closest at ibias/29. The diode then runs at a slightly different drain voltage from its copies. Every room column
+below counts it.
 
 ## Off-current floors
 
@@ -60,6 +98,8 @@ off-current is 1.3 to 6 times the fs figure, so an nfet floor read at fs alone w
 | nfet 1/20 | 1.07 | 10.7 | 0.254 | 1.37 | 2.67 (sf) |
 | nfet 0.42/80 (4 units) | 0.686 | 6.86 | 0.153 | 1.46 | 0.886 (sf) |
 | nfet 1/80 (4 units) | 0.796 | 7.96 | 0.182 | 1.42 | 1.24 (sf) |
+| nfet 1/160 (8 units) | 0.785 | 7.85 | 0.173 | 1.47 | 1.08 (sf) |
+| nfet 2/4 (bank tail cascode) | 3.73 | 37.3 | 0.961 | 1.26 | 14.9 (sf) |
 | pfet 3/80 (bank load, 4 units) | 89.1 | 891 | 14.5 | 1.98 | 89.1 (fs) |
 | pfet 0.5/1 (bank cascode) | 6,190 | 61,900 | 829 | 2.42 | 6,190 (fs) |
 | pfet 0.42/20 | 83.9 | 839 | 13.2 | 2.07 | 83.9 (fs) |
@@ -69,13 +109,17 @@ off-current is 1.3 to 6 times the fs figure, so an nfet floor read at fs alone w
 | pfet 0.42/160 (8 units) | 13.9 | 139 | 1.95 | 2.32 | 13.9 (fs) |
 | pfet 1/160 (8 units) | 29.5 | 295 | 4.28 | 2.23 | 29.5 (fs) |
 | pfet 0.42/320 (16 units) | 8.0 | 80 | 1.08 | 2.40 | 8.0 (fs) |
+| pfet 0.42/1280 (64 units) | 4.76 | 47.6 | 0.501 | 3.07 | 4.76 (fs) |
 
 A chain is a series stack of 0.42/20 or 1/20 um units with one gate, the project's way of drawing
 a long device. n is Id/(gm Ut) with gm taken from two more copies whose gates sit 1 mV either side.
 
-The pfet off-current is a channel current and scales with W/L, so a pfet floor can be lowered only
-by a longer, narrower device. The nfet off-current of the small sizes is mostly junction leakage,
-which does not scale with L, so no nfet floor falls much below 7 pA.
+The pfet off-current is mostly a channel current and scales with W/L down to about 0.42/320 um,
+so a pfet floor can be lowered only by a longer, narrower device. Beyond that it stops falling. A
+fit of a + b/L to the 0.42/320 and 0.42/1280 um chains gives a = 3.7 pA, a part that does not
+depend on L and that no 0.42 um wide pfet escapes, so no pfet floor falls below about 37 pA. The
+nfet off-current of the small sizes is mostly junction leakage, which does not scale with L, so no
+nfet floor falls much below 7 pA.
 
 ### Cross-check
 
@@ -94,128 +138,226 @@ this size is 0.89 nA rather than 1.3 nA.
 
 ## Integral stage
 
-Every candidate is an nfet pair of 4/16 um devices with n3 on one gate and VCM on the other. Its
-tail copies a diode of eight 1/16 um units, whose drain a replica of the main input device holds at
-the main pair's source voltage, as the bank's shared diode is held. The current into the output
-(toward Cs) rises with V3.
+Every candidate is an nfet pair with n3 on one gate and VCM on the other, and the current into the
+output (toward Cs) rises with V3. The first four take only the B side of a 4/16 um pair into the
+output against a separate pfet load, so gi is a quarter of the tail's I/(n Ut). `mirror15` takes both
+sides through a pfet mirror.
 
-| candidate | gi target | tail | loads | notes |
-|---|---|---|---|---|
-| `direct16` | g/16 | one 1/16 um unit, ibias/8 | pfet 0.42/320 um current source at ibias/16 | the A side's drain at VCM |
-| `direct8` | g/8 | two units, ibias/4 | the same chain at ibias/8 | |
-| `divider8` | g/8 | four units, ibias/2 | pfet 0.42/80 um diodes, 1:4 copies of 0.42/320 um | B copy sources, A copy sinks through an nfet 1/16 um mirror |
-| `cascode16` | g/16 | two parallel chains of two units | as `direct16` | nfet 1/20 um cascodes on both drains, tail and sink of four times the area |
+| candidate | gi target | tail | pair | loads | notes |
+|---|---|---|---|---|---|
+| `direct16` | g/16 | one 1/16 um unit of an 8-unit diode, ibias/8 | 4/16 um | pfet 0.42/320 um current source at ibias/16 | the A side's drain at VCM |
+| `direct8` | g/8 | two units, ibias/4 | 4/16 um | the same chain at ibias/8 | |
+| `divider8` | g/8 | four units, ibias/2 | 4/16 um | pfet 0.42/80 um diodes, 1:4 copies of 0.42/320 um | B copy sources, A copy sinks through an nfet 1/16 um mirror |
+| `cascode16` | g/16 | two parallel chains of two units | 4/16 um | as `direct16` | nfet 1/20 um cascodes on both drains, tail and sink of four times the area |
+| `mirror15` | g/15 | two 1/16 um units of a 29-unit diode, ibias/14.5 | two parallel chains of eight 1/20 um units (2/160 um) | a pfet mirror, each side one chain of 64 units of 0.42/20 um (0.42/1280 um) | no sink and no load reference |
 
-The load reference in the direct candidates is a 0.42/160 um chain fed by a sink equal to the
-tail, with the sink's drain held at the pair's source voltage by a replica pair device. The
-cascodes of `cascode16` take their gate from a 1/20 um diode at the pair side's current with its
-source 0.15 V above a lone pair device's source, as the bank's bench biases its cascodes. No pfet
-cascode is used, because a pfet of the bank's cascode size (0.5/1 um) has a floor of 62 nA.
+The load reference of the direct candidates is a 0.42/160 um chain fed by a sink equal to the
+tail. The cascodes of `cascode16` take their gate from a 1/20 um diode at the pair side's current
+with its source 0.15 V above a lone pair device's source. No pfet cascode is used, because a pfet of
+the bank's cascode size (0.5/1 um) has a floor of 62 nA.
 
 The figures are taken over the 15 conditions of corner and temperature. The current/floor column
 is the least ratio of any device's current to its floor. The range is the least excursion of the
 output from VCM (up or down) over which the output current moves by less than gi times 1 mV. The
-window is |offset| + 10 pA/gi, the V3 error at fs and sf, 85 C, and the last column adds 4 sigma
-of the mismatch offset.
+window is |offset| + 10 pA/gi, the V3 error at fs and sf, 85 C, and the next column adds 4 sigma of
+the mismatch offset. The room is the least drain-source voltage of a saturated device at balance.
+The gate area counts every device of the candidate as the deck draws it, its own diode included.
 
-| candidate | ibias, nA | gi/target | current/floor | 10 pA/gi, mV | gout at VCM, pS | range, mV | \|offset\|, mV | window, mV | window + 4 sigma, mV |
-|---|---|---|---|---|---|---|---|---|---|
-| `direct16` | 1.7 | 1.01 to 1.09 | 1.28 | 6.54 | 18.1 | 70 | 2.98 | 9.51 | 25.0 |
-| `direct16` | 26 | 0.96 to 1.01 | 19.4 | 0.48 | 230 | 100 | 0.57 | 0.94 | 16.4 |
-| `direct8` | 1.7 | 0.98 to 1.07 | 2.54 | 3.33 | 33.7 | 80 | 1.58 | 4.92 | 15.6 |
-| `direct8` | 26 | 0.91 to 0.97 | 38.6 | 0.25 | 449 | 70 | 2.02 | 1.88 | 12.6 |
-| `divider8` | 1.7 | 1.01 to 1.13 | 1.40 | 3.22 | 39.9 | 100 | 5.36 | 8.42 | 21.2 |
-| `divider8` | 26 | 0.23 to 0.91 | 19.7 | 0.77 | 463 | 20 | 15.2 | 4.98 | 17.8 |
-| `cascode16` | 1.7 | 1.03 to 1.14 | 1.33 | 6.19 | 4.86 | 90 | 2.07 | 8.26 | 17.4 |
-| `cascode16` | 26 | 1.01 to 1.07 | 20.6 | 0.45 | 13.5 | 170 | 0.59 | 1.00 | 10.2 |
+| candidate | ibias, nA | gi/target | current/floor | 10 pA/gi, mV | gout at VCM, pS | range, mV | \|offset\|, mV | window, mV | window + 4 sigma, mV | room, Ut | gate area, um2 |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| `direct16` | 1.7 | 1.01 to 1.02 | 1.27 | 6.81 | 17.5 | 70 | 2.34 | 9.14 | 25.1 | 1.59 | 690 |
+| `direct16` | 26 | 0.97 to 0.99 | 19.4 | 0.48 | 228 | 100 | 0.49 | 0.91 | 16.9 | 4.40 | 690 |
+| `direct8` | 1.7 | 0.99 to 1.01 | 2.54 | 3.45 | 32.7 | 80 | 1.42 | 4.87 | 16.2 | 1.59 | 762 |
+| `direct8` | 26 | 0.92 to 0.96 | 38.7 | 0.25 | 447 | 70 | 0.87 | 1.10 | 12.4 | 4.38 | 762 |
+| `divider8` | 1.7 | 1.02 to 1.06 | 1.38 | 3.34 | 39.2 | 100 | 5.40 | 8.65 | 18.7 | 1.59 | 928 |
+| `divider8` | 26 | 0.22 to 0.90 | 19.9 | 0.80 | 468 | 20 | 12.7 | 4.89 | 14.9 | 1.10 | 928 |
+| `cascode16` | 1.7 | 1.09 to 1.12 | 1.39 | 6.21 | 4.88 | 90 | 1.54 | 7.75 | 17.9 | 1.59 | 866 |
+| `cascode16` | 26 | 1.05 to 1.08 | 21.4 | 0.44 | 14.0 | 170 | 0.61 | 1.01 | 11.2 | 4.49 | 866 |
+| `mirror15` | 1.7 | 1.00 to 1.08 | 1.30 | 6.17 | 5.92 | 160 | 0.97 | 7.15 | 9.46 | 0.53 | 2,831 |
+| `mirror15` | 26 | 0.12 to 0.87 | 11.5 | 2.77 | 56.1 | 110 | 192 | 58.9 | 61.2 | 0.80 | 2,831 |
 
-Every device of every candidate stays above its floor at the low end, but only by 1.3 to 2.5 times,
-and the least ratio belongs to the pair devices in each direct candidate. At 1 kHz and fs, 85 C the
-10 pA leak alone moves V3 by 6.5 mV at gi = g/16 and 3.3 mV at g/8. Without mismatch every
-candidate stays inside the 10 mV window at fs and sf, 85 C, and `direct16` does so with only
-0.5 mV to spare.
+`mirror15` holds V3 inside the 10 mV window at fs and sf, 85 C and 1.7 nA with 4 sigma of its
+mismatch offset (9.46 mV), and no other candidate does (12.4 to 25.1 mV). It gets there by three
+choices. The pfet mirror puts both sides of the pair into the output, so the tail's error is common
+to both sides and drops out, and no sink or load reference adds its own. Taking both sides also
+doubles gi for a given tail, so each bias error counts once rather than twice at the input. Each
+device is then made as large as its floor allows. An nfet pair side carries ibias/29 (59 pA at
+1.7 nA), and the least ratio to the floor is 1.30 (the copy at ss, -20 C). A pfet of 0.42 um width
+cannot be shorter than about 640 um at that current, because of the 3.7 pA that its drain leaks
+at any length, and a wider one cannot carry it at all. The 1,280 um chain leaves 1.2 to 1.3 times
+its floor. The pair's 2/160 um keeps its junction leakage low and its
+area at 320 um2. Its systematic offset is under 1 mV, against 1.4 to 5.4 mV for the others, because
+the mirror's two halves sit at nearly equal drain voltages.
+
+The margin is thin. The 40-sample sigma has a standard error of about 11 %, and a sigma 2
+standard errors higher (0.71 mV) would bring the window to 10.0 mV. The cost is area. The pair and
+mirror take 1,715 um2, the 29-unit diode with its cascodes another 1,044 um2, against 690 to
+930 um2 for the whole of each other candidate. `tests/test_servo_blocks.py` reruns the integral
+deck at sf, 85 C and checks this window with the sigma above, and it holds the miss at 26 nA
+described next as an expected failure.
+
+`mirror15` fails at 26 nA. A chain of 64 pfet units needs 0.93 to 0.95 V of Vsg at ibias/29 of 26 nA
+(0.9 nA, sf and ss, -20 C), which pulls the A side's drain down to within 0.8 to 2.3 Ut of the
+pair's source at ss and sf, so the pair leaves saturation there and gi falls to 0.12 to 0.53 of its
+target. At tt,
+ff and fs the pair keeps 4.3 Ut or more, but gi is still 0.76 to 0.87 of target, outside the 10 %
+allowed, against 1.00 to 1.08 at 1.7 nA. No ratio of diode to tail units centres both ends within
+10 %. An nfet follower that lowers the mirror's gate below its drain was tried on a draft of the
+stage. It found no balance within 40 mV at ff and fs, 85 C, and at tt, 27 C it left the mirror
+5.9 Ut of room and 3.6 mV of offset, because the follower's source sits far above its body, so
+its Vgs with body effect comes close to the chain's Vsg. A wider mirror or a second parallel chain would fix
+26 nA and break the floor at 1.7 nA.
 
 The divider buys nothing. Its copies carry the same ibias/16 as the direct loads, so the floors do
 not improve, and every copy's error reaches the input as it would at the pair. At 26 nA its pfet
 diodes (0.42/80 um at ibias/4, about 6.5 nA) run well above weak inversion, and at sf, -20 C gi
-falls to 0.23 of its target and the offset reaches 15 mV. The cause was not traced further.
+falls to 0.22 of its target. The cause was not traced further.
 
 The output range is narrow. Without cascodes it is set by the output conductance itself. At
-1.7 nA, 18 pS against gi of 1.5 nS moves V3 by 1 mV for every 80 mV of Vs, so the range is 70 to
-100 mV from VCM. The cascodes cut gout by 4 to 17 times, but below VCM they leave saturation at
-about the same output voltage, so the range grows only to 90 mV at 1.7 nA and 170 mV at 26 nA.
-Note that this range is also the range of Vs that the output stage can use.
+1.7 nA, 17.5 pS against gi of 1.5 nS moves V3 by 1 mV for every 85 mV of Vs, so the range is 70 to
+100 mV from VCM. The cascodes of `cascode16` and the long devices of `mirror15` cut gout by 3 to
+16 times, and the range grows to 90 to 170 mV. Note that this range is also the range of Vs that
+the output stage can use.
 
 ### Offset over mismatch
 
 Each `mismatch_NAME.sp` run holds 5 copies of one candidate at tt, 27 C and ibias of 1.7 nA, each
 with its output turned back onto its own n3 through a gain of 10, so one operating point gives
 every copy's input offset. Eight seeds give 40 samples a candidate. The hand figure adds in
-quadrature the pair (sqrt(2) sigma(Vt)), the load against its reference and the sink against the
-tail (each as 2 n Ut times the relative current error sigma(Vt)/(n Ut) of its device), with the
-MISMATCH constants of `bhiquad/pdk/sky130.py` and n from the tt, 27 C leakage run.
+quadrature the pair (sqrt(2) sigma(Vt)) and the current errors of the bias devices. Each error is
+sigma(Vt)/(n Ut) of its device, with the MISMATCH constants of `bhiquad/pdk/sky130.py` and n from
+the tt, 27 C leakage run, and reaches the input as 2 n Ut times that error in the B-side
+candidates (tail, sink, load and reference), and as n Ut times it in `mirror15` (the two mirror
+halves only), with the pair's n.
 
 | candidate | sigma, mV | mean, mV | Pelgrom, mV | ratio |
 |---|---|---|---|---|
-| `direct16` | 3.87 | -2.60 | 4.20 | 0.92 |
-| `direct8` | 2.68 | -1.71 | 3.39 | 0.79 |
-| `divider8` | 3.20 | 4.17 | 2.86 | 1.12 |
-| `cascode16` | 2.29 | -1.45 | 2.89 | 0.79 |
+| `direct16` | 3.99 | -1.63 | 4.20 | 0.95 |
+| `direct8` | 2.83 | -1.74 | 3.39 | 0.84 |
+| `divider8` | 2.51 | 4.41 | 2.86 | 0.88 |
+| `cascode16` | 2.55 | -1.12 | 2.89 | 0.88 |
+| `mirror15` | 0.579 | -0.090 | 0.531 | 1.09 |
 
-The 40-sample sigma has a standard error of about 11 %, so the two figures agree within 2 standard
-errors. For `direct16` the hand figure splits into 0.96 mV from the pair, 2.08 mV from the load
-and its reference and 3.53 mV from the tail and sink, so the bias units set the offset. Four times
-their area (`cascode16`) brings that term to 1.76 mV.
-
-To hold V3 inside 10 mV with 4 sigma of this offset, the offset sigma must stay under 0.1 to
-0.4 mV at g/16, after 6.2 to 6.5 mV of leak and 2 to 3 mV of systematic offset, and under about
-1.2 mV at g/8. None of the candidates meets that. At g/8, 16 times the bias-unit area, 4 times
-the load and reference area (longer chains, so that the floor does not rise) and 4 times the pair
-area bring the hand figure to 1.3 mV.
+The simulated and hand figures agree within 2 standard errors for every candidate. For `mirror15`
+the hand figure splits into 0.43 mV from the pair and 0.31 mV from the mirror, whose large n (3.1
+for the 0.42/1280 um chain) makes its current error small for its Vt error.
 
 ## Output stage
 
-Each candidate is limited at Ilim = ibias and drives an output held at VCM, as node 3 sits. The
-bias copies the bank: a diode of two 4/16 um units under a replica of the main input device, tails
-of 4/16 um units, a sink under an 8/2 um replica feeding the load reference, and load chains of four
-3/20 um pfet units. The pair devices are four 4/16 um units a side.
+Each candidate drives an output held at VCM, as node 3 sits. The bias follows the bank as described
+under Tail bias: a diode of two 4/16 um units, tails and a sink of 4/16 um units, each under a 2/4 um
+cascode on `vct`, and load chains of four 3/20 um pfet units. The pair devices of the nfet
+candidates are four 4/16 um units a side, limited at ibias.
 
 | candidate | design | target go |
 |---|---|---|
 | `plain` | one pair on a tail of 2 ibias | g |
 | `triode` | split tails of ibias, a 1/20 um nfet between the sources, its gate from a diode of its own size at ibias/16 whose source sits at a replica pair source | g/8 |
 | `diode` | one pair on a tail of 2 ibias, a diode-connected pair device under each input device | g/2.3, the most a single diode can give |
+| `well` | a well-input pfet pair (1/80 um chains) on a pfet tail of ibias, each input in its own n-well (Vs and VCM) with its gate on ground, each drain into an nfet diode, the A copy sinking from the output and the B copy reaching it through a pfet mirror (1/80 um) | g/7 |
+| `well_diode` | `well` with a pfet diode (1/80 um, in one n-well on the tail node) under each input | g/7 |
+
+In the well-input pair the n-well is the input, and its transconductance is the body effect's
+(n - 1)/n of the source's. The output swings by the whole tail, so the limit is the tail of ibias.
 
 Vs is swept 0.5 V either side of VCM. The 1 % figure is the least |Vs - VCM| at which the output's
 change departs by 1 % from go (Vs - VCM). The tanh(1) figure is the least |Vs - VCM| at which the
 output reaches 0.7616 of the smaller of its currents at the ends of the sweep, which is the limit.
-The room is the least drain-source voltage of a saturated device (tails, pair B, load, sink).
+The study's stage, 1.05 ibias tanh(go Vs/(1.05 ibias)) at go = g/7, gives 0.71 ibias at 0.4 V and
+0.80 ibias at 0.49 V, and the column at 0.4 V compares with the first. The room is the least
+drain-source voltage of a saturated device at balance. The input columns give the current that the
+stage draws from Vs at VCM and its greatest magnitude over the sweep, which Cs would have to supply.
 
-| candidate | ibias, nA | go/g | limit, % of ibias | 1 %, mV | tanh(1), mV | at 0.4 V, % | room, Ut | current/floor |
-|---|---|---|---|---|---|---|---|---|
-| `plain` | 1.7 | 0.95 to 1.04 | 98.7 | 10 | 54 | 98.7 | 7.92 | 1.91 |
-| `plain` | 26 | 0.85 to 0.93 | 98.0 | 14 | 64 | 98.0 | 10.4 | 28.9 |
-| `triode` | 1.7 | 0.120 to 0.129 | 6.68 | 2 | 18 | 6.67 | 7.92 | 1.91 |
-| `triode` | 26 | 0.117 to 0.124 | 6.67 | 2 | 22 | 6.62 | 10.4 | 28.9 |
-| `diode` | 1.7 | 0.099 to 0.452 | 12.6 | 2 | 42 | 12.6 | 0.81 | 1.91 |
-| `diode` | 26 | 0.0008 to 0.373 | 0.09 | 2 | 36 | 0.09 | 0.062 | 4.17 |
+| candidate | ibias, nA | go/g | limit, % of ibias | 1 %, mV | tanh(1), mV | at 0.4 V, % | room, Ut | current/floor | input at VCM, pA | input peak, pA | gate area, um2 |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| `plain` | 1.7 | 0.96 to 0.99 | 100 | 10 | 56 | 100 | 1.52 | 1.90 | 0 | 0 | 1,568 |
+| `plain` | 26 | 0.87 to 0.93 | 99.9 | 14 | 64 | 99.9 | 4.39 | 29.1 | 0 | 0 | 1,568 |
+| `triode` | 1.7 | 0.122 to 0.130 | 6.72 | 2 | 18 | 6.72 | 1.52 | 1.90 | 0 | 0 | 2,008 |
+| `triode` | 26 | 0.119 to 0.125 | 6.72 | 2 | 22 | 6.67 | 4.39 | 29.1 | 0 | 0 | 2,008 |
+| `diode` | 1.7 | 0.095 to 0.451 | 12.1 | 2 | 42 | 12.1 | 0.028 | 1.90 | 0 | 0 | 2,080 |
+| `diode` | 26 | 0.0008 to 0.377 | 0.09 | 2 | 36 | 0.09 | 0.005 | 4.16 | 0 | 0 | 2,080 |
+| `well` | 1.7 | 0.099 to 0.156 | 9.24 | 22 | 28 | 41.0 | 1.52 | 1.53 | 3.65 | 1,491 | 1,600 |
+| `well` | 26 | 0.042 to 0.074 | 1.94 | 44 | 14 | 13.0 | 4.46 | 23.1 | 2.24 | 24,690 | 1,600 |
+| `well_diode` | 1.7 | 0.016 to 0.068 | 2.02 | 10 | 50 | 7.69 | 0.43 | 0.34 | 3.65 | 745 | 1,760 |
+| `well_diode` | 26 | 0.0012 to 0.026 | 0.23 | 8 | 76 | 0.54 | 0.053 | 0.37 | 2.25 | 1,708 | 1,760 |
 
 The plain pair behaves as a weak-inversion pair should. It reaches go of about g, holds its limit
-within 2 % of ibias at every corner and temperature, and reaches tanh(1) of its limit 54 to 64 mV
-from VCM. Its own floors hold with 1.9 times to spare, the least at the pfet load. Note that this
-lies inside the integral stage's range of 70 to 100 mV, so the integral stage can drive the plain
-pair to its tanh(1) point.
+within 0.1 % of ibias at every corner and temperature, and reaches tanh(1) of its limit 56 to 64 mV
+from VCM. Its own floors hold with 1.9 times to spare, the least at the pfet load. Its least room is
+the diode's cascode (1.52 Ut, sf, 85 C), and its tail and tail cascode keep 4.45 and 8.8 Ut.
 
-No degenerated candidate reaches go = g/8 with a range of 0.4 V. The weak-inversion nfet between
-the split tails gives the target go (0.12 g), but its current grows exponentially with the
-voltage across it, so it is linear for only 2 mV. In one direction its current is bounded by its
-own bias current, so the stage limits at 6.7 % of ibias. A strong-inversion resistor of g/7
+The well-input pair comes closest to the study's stage, but only at 1.7 nA and only above VCM.
+The table below gives it at every condition. The room columns are the pfet tail, the B input (from
+the tail node to its drain, which the A input matches at balance), the bias sink and its cascode,
+and the diode's cascode.
+
+| ibias, nA | corner, temperature | go/g | at +0.5 V, % | at -0.5 V, % | at +0.4 V, % | at -0.4 V, % | 1 %, mV | tanh(1), mV | input at VCM, pA | input peak, pA | tail, Ut | B input, Ut | sink, Ut | sink cascode, Ut | diode cascode, Ut |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 1.7 | tt, -20 C | 0.127 | 85.4 | -79 | 75.1 | -82.3 | 40 | 262 | 1.65 | 290 | 29.4 | 11.9 | 4.58 | 26.7 | 10.2 |
+| 1.7 | tt, 27 C | 0.135 | 81.8 | -90.3 | 70.8 | -78.4 | 46 | 300 | 2.25 | 13.5 | 27.8 | 9.17 | 4.6 | 25.5 | 5.93 |
+| 1.7 | tt, 85 C | 0.145 | 78.1 | -85.1 | 66.8 | -72.7 | 54 | 314 | 2.96 | 6.76 | 26.1 | 6.9 | 4.61 | 24.2 | 2.3 |
+| 1.7 | ss, -20 C | 0.132 | 85.9 | -34.9 | 76 | -74 | 38 | 108 | 1.14 | 1,060 | 26.2 | 14.3 | 4.55 | 22.9 | 11.1 |
+| 1.7 | ss, 27 C | 0.139 | 82.6 | -87.9 | 71.9 | -79.5 | 44 | 296 | 1.74 | 76.8 | 25 | 11.1 | 4.57 | 22.3 | 6.69 |
+| 1.7 | ss, 85 C | 0.149 | 78.9 | -87 | 67.8 | -74.5 | 52 | 308 | 2.45 | 6.25 | 23.9 | 8.56 | 4.59 | 21.5 | 2.91 |
+| 1.7 | ff, -20 C | 0.124 | 85 | -92 | 74.2 | -82.2 | 44 | 294 | 2.17 | 41.6 | 32.7 | 9.58 | 4.61 | 30.5 | 9.28 |
+| 1.7 | ff, 27 C | 0.131 | 81 | -88 | 69.7 | -76.1 | 50 | 308 | 2.77 | 6.58 | 30.5 | 7.19 | 4.62 | 28.7 | 5.18 |
+| 1.7 | ff, 85 C | 0.14 | 77.2 | -78.8 | 65.8 | -67.8 | 70 | 334 | 3.47 | 7.28 | 28.4 | 5.24 | 4.64 | 26.9 | 1.72 |
+| 1.7 | sf, -20 C | 0.138 | 88.1 | -9.24 | 78.3 | -56.5 | 38 | 28 | 0.876 | 1,490 | 24.3 | 18.3 | 4.54 | 20.5 | 8.94 |
+| 1.7 | sf, 27 C | 0.146 | 84.9 | -82.6 | 74.3 | -81.3 | 42 | 282 | 1.48 | 212 | 23.4 | 14.6 | 4.57 | 20.2 | 4.89 |
+| 1.7 | sf, 85 C | 0.156 | 81.2 | -89.4 | 70.2 | -77.2 | 50 | 304 | 2.19 | 9.84 | 22.5 | 11.5 | 4.59 | 19.8 | 1.52 |
+| 1.7 | fs, -20 C | 0.114 | 82.2 | -77.8 | 71.3 | -69.7 | 74 | 312 | 2.44 | 24.8 | 34.8 | 5.35 | 4.61 | 33.2 | 11.4 |
+| 1.7 | fs, 27 C | 0.109 | 76.5 | -63 | 65 | -55.2 | 36 | 280 | 3.02 | 6.84 | 32.2 | 3.7 | 4.62 | 30.9 | 6.98 |
+| 1.7 | fs, 85 C | 0.0986 | 68.5 | -47.3 | 56.4 | -41 | 22 | 254 | 3.65 | 7.5 | 29.6 | 2.54 | 4.64 | 28.7 | 3.15 |
+| 26 | tt, -20 C | 0.061 | 47.6 | -23.5 | 39.1 | -36.6 | 66 | 166 | 0.524 | 15,200 | 21.7 | 15.9 | 4.49 | 18.2 | 14.2 |
+| 26 | tt, 27 C | 0.0626 | 43.1 | -44.8 | 35.3 | -38.5 | 74 | 340 | 1.05 | 2,060 | 20.5 | 12.8 | 4.52 | 17.4 | 9.72 |
+| 26 | tt, 85 C | 0.065 | 39 | -41.2 | 31.8 | -33.5 | 100 | 354 | 1.63 | 91.6 | 19.4 | 10.1 | 4.54 | 16.7 | 5.91 |
+| 26 | ss, -20 C | 0.0646 | 49.9 | -5.27 | 41.1 | -23 | 62 | 36 | 0.434 | 22,300 | 18.7 | 18.1 | 4.46 | 14.6 | 15.1 |
+| 26 | ss, 27 C | 0.0661 | 45 | -38.2 | 36.9 | -39.3 | 68 | 286 | 0.492 | 7,010 | 17.9 | 14.7 | 4.49 | 14.4 | 10.5 |
+| 26 | ss, 85 C | 0.0687 | 40.7 | -44.5 | 33.2 | -36.2 | 80 | 342 | 1.13 | 375 | 17.2 | 11.7 | 4.52 | 14.2 | 6.55 |
+| 26 | ff, -20 C | 0.0574 | 45.4 | -38.7 | 37.2 | -39.6 | 74 | 290 | 1.07 | 6,820 | 24.8 | 13.7 | 4.53 | 21.7 | 13.3 |
+| 26 | ff, 27 C | 0.0588 | 41.2 | -42.9 | 33.6 | -35.4 | 96 | 354 | 1.55 | 447 | 23.1 | 11 | 4.55 | 20.4 | 8.97 |
+| 26 | ff, 85 C | 0.0595 | 37 | -35.7 | 30 | -29.2 | 150 | 362 | 2.12 | 24.9 | 21.6 | 8.61 | 4.56 | 19.2 | 5.28 |
+| 26 | sf, -20 C | 0.0703 | 53.6 | 1.94 | 44.3 | -13 | 58 | 14 | 2.01 | 24,700 | 17 | 21.9 | 4.46 | 12.3 | 12.9 |
+| 26 | sf, 27 C | 0.0716 | 48.3 | -31.9 | 39.8 | -39.8 | 62 | 220 | 0.135 | 11,300 | 16.5 | 17.9 | 4.49 | 12.5 | 8.68 |
+| 26 | sf, 85 C | 0.0742 | 43.6 | -48 | 35.7 | -39.4 | 72 | 338 | 0.883 | 797 | 16.1 | 14.3 | 4.52 | 12.6 | 5.04 |
+| 26 | fs, -20 C | 0.0486 | 40.7 | -31.4 | 33.1 | -30.7 | 90 | 286 | 1.31 | 4,360 | 26.5 | 9.84 | 4.53 | 24.1 | 15.4 |
+| 26 | fs, 27 C | 0.0456 | 35.5 | -29.8 | 28.5 | -24.8 | 50 | 320 | 1.74 | 289 | 24.4 | 7.87 | 4.55 | 22.4 | 10.8 |
+| 26 | fs, 85 C | 0.0418 | 29.3 | -23.6 | 23.2 | -19.4 | 44 | 314 | 2.23 | 21.2 | 22.4 | 6.24 | 4.56 | 20.9 | 6.79 |
+
+At 1.7 nA its go is g/10 to g/6.4 (g/7 wanted), linear within 1 % over 22 to 74 mV, and its own
+tanh(1) point lies 254 to 334 mV from VCM wherever its input well stays reverse-biased. With a tail
+of ibias it gives 56 to 78 % of ibias at +0.4 V, against the 71 % of the study's stage, and 68 to
+88 % at +0.5 V, so a tail of about 1.3 ibias would be needed to follow the study's curve at fs,
+85 C, the condition that loses most. Below VCM it fails. Its tail node sits one pfet Vsg above
+ground (0.44 to 0.67 V), so as Vs falls below VCM the A input's p+ source is forward-biased into its
+well by up to that voltage less Vs. The tail node sits highest at -20 C, and there the output
+collapses between 0.4 and 0.5 V below VCM (9 to 35 % of ibias at -0.5 V at sf and ss) and the
+input draws up to 1.5 nA from Vs. At VCM the input well leaks 0.9 to 3.7 pA onto Cs, which comes on top of
+the 10 pA that the point assumes. The pair B's room falls to 2.5 Ut at fs, 85 C. At 26 nA the 1/80 um
+inputs leave weak inversion (13 nA a side), go falls to g/24 to g/13, and the forward current at
+-0.5 V reaches 25 nA. The floors rule out a wider input device, because a 1/80 um pfet chain at
+ibias/2 of 1.7 nA carries only 1.5 times its floor.
+
+Note that the device model carries the junctions of source and drain to the n-well, but not the
+junction of each input's own n-well to the substrate. That junction hangs on Vs too, so the leak
+onto Cs above is a lower bound.
+
+Source degeneration (`well_diode`) divides go by 2 to 6 more, to g/63 to g/15, and its diodes leave
+the pfet tail 0.43 Ut of room at 1.7 nA and its devices at a third of their floor. It is not worth
+pursuing.
+
+The triode and diode candidates are unchanged in kind. The weak-inversion nfet between the split
+tails gives the target go (0.12 g), but its current grows exponentially with the voltage across it,
+so it is linear for only 2 mV and limits at 6.7 % of ibias. A strong-inversion resistor of g/7
 (4.5 nS at 1 kHz) would need a W/L of about 3e-5, which cannot be drawn. The diode-degenerated
-pair gives go of 0.33 to 0.45 g, but the diode's Vgs leaves the tail with less than 4 Ut at fs,
--20 C, and at 26 nA the tail leaves saturation. A stage with go = g/8 and 0.76 ibias therefore
-needs another technique (bulk-driven inputs with degeneration, or several pairs with level-shifted
-offsets), or the servo point must use the plain pair's go of about g with a larger Cs or gp, as
-bhiquad: architecture (section 12) allows.
+pair gives go of up to 0.45 g, but the diode's Vgs leaves the tail cascode no room
+at fs, -20 C, and at 26 nA the tail leaves saturation.
+
+No candidate gives go = g/7 with 0.80 ibias at 0.49 V either side of VCM. A multi-tanh arrangement
+(pairs with offset inputs) was not tried, because offsets of 100 mV or more cannot come from area
+ratios in weak inversion (a ratio of about 20 per 100 mV at n = 1.3) and would need level shifters of
+their own. The servo point can instead use the plain pair's go of about g with a larger Cs or gp,
+as bhiquad: architecture (section 12) allows.
 
 ## Clamp
 
@@ -232,8 +374,8 @@ deck the edges are ideal sources.
 
 The leak at Cs is 5 to 6.5 pA with Vs at VCM and up to 12 pA at half the narrow range, against the
 10 pA that the servo point assumes. The pfet follower's large n makes it slow to turn on, so Vs
-overshoots the upper edge by about 190 mV before the clamp sinks 1 nA. An edge of 200 mV lies well
-outside the integral stage's range. A clamp at that range (70 to 100 mV) was not run, and because
+overshoots the upper edge by about 190 mV before the clamp sinks 1 nA. An edge of 200 mV lies
+outside the integral stage's range (70 to 170 mV). A clamp at that range was not run, and because
 its followers sit closer to conduction its leak will be larger than these figures.
 
 ## The servo netlist
@@ -243,7 +385,8 @@ for a `Point` (gi and gp as shares of g, the limit as a share of ibias, and Cs) 
 Its integral stage is `cascode16` with a single-unit tail and sink (not sized for the mismatch
 window), and its output stage is the `plain` pair, with a second pair from n3 for the proportional
 path. Both pairs drive n3 from one load, and Cs is drawn as 10 x 10 um MIM units on vs. It has no
-clamp, because the clamp's edges need references that are not yet designed.
+clamp, because the clamp's edges need references that are not yet designed. It still biases its
+tails through the old replica scheme, and it does not yet carry `mirror15` or the point of the study.
 
 | port | direction | function |
 |---|---|---|
@@ -270,13 +413,19 @@ sign-off configuration.
 
 ## Misses and open points
 
-- The integral stage at gi = g/16 holds V3 inside 10 mV at fs, 85 C, 1 kHz only without mismatch
-  (9.51 mV for `direct16`, 8.26 mV for `cascode16`). With 4 sigma of its mismatch offset it reads
-  17 to 25 mV. No candidate meets the window over mismatch.
-- The range of Vs over which the integral stage stays within 1 mV of ideal is 70 to 170 mV from
-  VCM, far from the 0.4 V that the plan's go = g/8 assumes.
-- No output stage candidate gives go = g/8 with 0.76 ibias over 0.4 V. The plain pair gives go of
-  about g with its limit at 98 to 99 % of ibias.
+- `mirror15` holds V3 inside the 10 mV window at fs and sf, 85 C and 1.7 nA with 4 sigma of its
+  mismatch offset (9.46 mV), with 0.54 mV to spare, which is within the 40-sample sigma's
+  uncertainty. It costs 2,831 um2 of gate.
+- `mirror15` misses gi at 26 nA. Its pair leaves saturation at ss and sf (gi 0.12 to 0.53 of
+  target), and where it stays saturated gi is 0.76 to 0.87 of target.
+- The diode's cascode under the bank's `vct` scheme keeps 0.53 to 1.59 Ut of room at sf, 85 C,
+  1.7 nA, under the 4 Ut that the other saturated devices keep.
+- The range of Vs over which an integral stage stays within 1 mV of ideal is 70 to 170 mV from
+  VCM, far from the 0.49 V that the study's go = g/7 assumes.
+- No output stage candidate gives go = g/7 with 0.80 ibias at 0.49 V. The well-input pair gives
+  go of g/10 to g/6.4 at 1.7 nA and 56 to 78 % of ibias at +0.4 V, but its input well forward-biases
+  below VCM, its input leaks 0.9 to 3.7 pA onto Cs at VCM, and at 26 nA its go falls to g/24 to
+  g/13. The plain pair gives go of about g with its limit at 99.9 to 100 % of ibias.
 - The clamp's leak (5 to 12 pA) is of the order of the 10 pA leak that the point assumes, and its
   edges come from ideal sources.
 - The floors of the bank itself are thin at the low end. A 4/2 um pair unit of the bank carries
@@ -287,7 +436,9 @@ sign-off configuration.
 ## Not run
 
 Mismatch was run at tt, 27 C and 1.7 nA only, on the integral stage only, with 40 samples. The
-output stage and the clamp were not run over mismatch. The candidates were run alone, not in the
-biquad, and not after extraction. The cascode biases, the clamp edges and the degeneration current
-of `triode` come from ideal sources in the decks. No transient (start-up, recovery from a rail)
-was run. The servo netlist was run at tt, 27 C only.
+output stage and the clamp were not run over mismatch, so the rest offset of Vs that an output
+stage's own offset causes is not known. The candidates were run alone, not in the biquad, and not
+after extraction, so the junction of each well-input device's n-well to the substrate is missing.
+The cascode biases, the `vct` lift, the clamp edges and the degeneration current of `triode`
+come from ideal sources in the decks. No transient (start-up,
+recovery from a rail) was run. The servo netlist was run at tt, 27 C only.
