@@ -244,8 +244,10 @@ second round). The rows below are the findings that the servo and the tails conc
      - A point chosen with 10 pA leaks on Cs and node 3 and every gain above the gm of a device at
        ten times its off-current: gi = g/15, gp = g/32, go = g/7, Cs = 80 pF.
      - The study's leak, floor and limit checks (``make study``). The transistor blocks are
-       characterised in ``benches/servo`` (*DC servo building blocks*), where no integral stage
-       holds the 10 mV window over four sigma of mismatch. The op bench is not written.
+       characterised in ``benches/servo`` (*DC servo building blocks*). A mirror-loaded integral
+       stage holds the 10 mV window with four sigma of mismatch at 1.7 nA (9.46 mV) but loses its
+       gain at 26 nA at ss and sf, and no output stage reaches g/7 over 0.49 V. The op bench is
+       not written.
    * - P9
      - Load and tail offsets into nodes 1 and 3 need about 0.58 ibias of servo range at 4 sigma
        besides the 0.4 ibias of AP, above the study's 0.5 ibias limit.
