@@ -70,28 +70,10 @@ def units_of(device, unit):
 def bank_parts(outputs="+2,-2", sizes=None, name="mo_ota"):
     """The bank's tiles and their connections, planned as bhiquad.circuits.mo_ota plans them."""
     # Import here, because the bank's module imports the sizing, which imports this one
-    from .circuits.mo_ota import (DUMMIES, bias_tile, block_ports, cascode_tile, load_tile, output_nets,
-                                  parse_outputs, tail_cascode_tile)
+    from .circuits.mo_ota import bank_parts as planned, parse_outputs
 
-    sizes = sizes or default_sizes()
     plus, minus = parse_outputs(outputs)
-    pairs = max(plus, minus)
-    parts = []
-    for tile in (bias_tile(sizes, pairs, f"{name}_bias"), tail_cascode_tile(sizes, pairs, f"{name}_tcascode")):
-        parts.append((tile, {port: port for port in tile.plan.ports}))
-    device = sizes.pair
-    for k in range(pairs):
-        tile = pair(dev=device.dev, w=device.w, l=device.l, pattern="ABBA/BAAB", dummies=DUMMIES,
-                    name=f"{name}_pair{k + 1}")
-        parts.append((tile, {"vss": "vss", "s": f"s{k + 1}", "ga": "inp", "gb": "inn",
-                             "da": f"da{k + 1}", "db": f"db{k + 1}"}))
-    outputs_of = output_nets(pairs, plus, minus)
-    for polarity in ("n", "p"):
-        tile = cascode_tile(sizes, outputs_of, polarity, f"{name}_{polarity}cascode")
-        parts.append((tile, {port: port for port in tile.plan.ports}))
-    tile = load_tile(sizes, pairs, f"{name}_loads")
-    parts.append((tile, {port: port for port in tile.plan.ports}))
-    return parts, block_ports(plus, minus)
+    return planned(plus, minus, sizes or default_sizes(), name)
 
 
 def bank_area(outputs="+2,-2", sizes=None):

@@ -152,6 +152,30 @@ def port_order(net):
     return (match.group(1), int(match.group(2) or 0)) if match else (net, 0)
 
 
+def bank_parts(plus, minus, sizes, name, **kit):
+    """The bank's tiles with their connections, in the order route.assemble stacks them, and its ports."""
+    pairs = max(plus, minus)
+    outputs_of = output_nets(pairs, plus, minus)
+    parts = []
+    tile = bias_tile(sizes, pairs, f"{name}_bias", **kit)
+    parts.append((tile, {port: port for port in tile.plan.ports}))
+    tile = tail_cascode_tile(sizes, pairs, f"{name}_tcascode", **kit)
+    parts.append((tile, {port: port for port in tile.plan.ports}))
+    device = sizes.pair
+    for k in range(pairs):
+        tile = pair(dev=device.dev, w=device.w, l=device.l, pattern="ABBA/BAAB", dummies=DUMMIES,
+                    name=f"{name}_pair{k + 1}", **kit)
+        parts.append((tile, {"vss": "vss", "s": f"s{k + 1}", "ga": "inp", "gb": "inn",
+                             "da": f"da{k + 1}", "db": f"db{k + 1}"}))
+    tile = cascode_tile(sizes, outputs_of, "n", f"{name}_ncascode", **kit)
+    parts.append((tile, {port: port for port in tile.plan.ports}))
+    tile = cascode_tile(sizes, outputs_of, "p", f"{name}_pcascode", **kit)
+    parts.append((tile, {port: port for port in tile.plan.ports}))
+    tile = load_tile(sizes, pairs, f"{name}_loads", **kit)
+    parts.append((tile, {port: port for port in tile.plan.ports}))
+    return parts, block_ports(plus, minus)
+
+
 def mo_ota(outputs="+2,-2", ib="20n", name="mo_ota", sizes=None, pdk_root=None, pdk=None):
     """Plan the transconductor bank: one pair per output pair, drains through cascodes to the
     outputs, cascoded pfet loads of half the tail, all tails and the load reference on one
@@ -162,29 +186,6 @@ def mo_ota(outputs="+2,-2", ib="20n", name="mo_ota", sizes=None, pdk_root=None, 
     current = parse_quantity(ib, "--ib", "A", prefixed=True)
     if not BIAS_RANGE[0] * (1 - 1e-9) <= current <= BIAS_RANGE[1] * (1 + 1e-9):
         raise BadInput("--ib", f"{current:g} A is outside {BIAS_RANGE[0]:g} to {BIAS_RANGE[1]:g} A")
-    sizes = sizes or Sizes()
-    pairs = max(plus, minus)
-    outputs_of = output_nets(pairs, plus, minus)
-
-    kit = {"pdk_root": pdk_root, "pdk": pdk}
-    parts = []
-    tile = bias_tile(sizes, pairs, f"{name}_bias", **kit)
-    parts.append((tile, {port: port for port in tile.plan.ports}))
-    tile = tail_cascode_tile(sizes, pairs, f"{name}_tcascode", **kit)
-    parts.append((tile, {port: port for port in tile.plan.ports}))
-    device = sizes.pair
-    for k in range(pairs):
-        tile = pair(dev=device.dev, w=device.w, l=device.l, pattern="ABBA/BAAB", dummies=DUMMIES,
-                    name=f"{name}_pair{k + 1}", pdk_root=pdk_root, pdk=pdk)
-        parts.append((tile, {"vss": "vss", "s": f"s{k + 1}", "ga": "inp", "gb": "inn",
-                             "da": f"da{k + 1}", "db": f"db{k + 1}"}))
-    tile = cascode_tile(sizes, outputs_of, "n", f"{name}_ncascode", **kit)
-    parts.append((tile, {port: port for port in tile.plan.ports}))
-    tile = cascode_tile(sizes, outputs_of, "p", f"{name}_pcascode", **kit)
-    parts.append((tile, {port: port for port in tile.plan.ports}))
-    tile = load_tile(sizes, pairs, f"{name}_loads", **kit)
-    parts.append((tile, {port: port for port in tile.plan.ports}))
-
-    ports = block_ports(plus, minus)
+    parts, ports = bank_parts(plus, minus, sizes or Sizes(), name, pdk_root=pdk_root, pdk=pdk)
     command = f"bhiquad build mo-ota --outputs {outputs} --ib {ib} --name {name}"
     return assemble(name, parts, ports, command)
