@@ -158,7 +158,7 @@ routing channel beside them. From Python, `bhiquad.circuits.mo_ota(outputs="+2,-
 
 prints the biases, the device sizes and the checks of the sizing module for the biquad, from
 ngspice operating points of the kit's models. At the demo point it gives ibias of 10.4 nA and Q of
-about 1.99. The biquad's layout is not built yet, so the command needs `--dry-run`. When a check
+about 1.98. The biquad's layout is not built yet, so the command needs `--dry-run`. When a check
 fails, the command prints the whole sizing first and then exits with 2, naming that check. At the
 demo point the area check fails today: the estimate from the planned tiles of the biquad's floorplan
 is 110,711 um2 against the 50,000 um2 row, which stays open in `signoff/pending`. The guide

@@ -173,6 +173,13 @@ The servo figures of the module and of the study's model were equal (integral 0.
 proportional 1.291 nS, output 16.14 nS, capacitor 5 pF). The parts that the script prints with the
 figures are listed below.
 
+A later run of the same command, after the servo point moved to the behavioural study's present
+one (integral g/15, proportional g/32, output g/7, 80 pF) and the bank's tails gained their
+cascodes, passed every comparison in 43 s. It read f0 with losses of 4969.02 Hz against 4968.73 Hz
+simulated and Q of 1.98131 against 1.9812, and servo figures equal to the study's (integral
+10.75 nS, proportional 5.041 nS, output 23.04 nS, capacitor 80 pF). The table above was not
+renewed from it.
+
 | part | sizing | second simulation |
 |---|---|---|
 | conductance of the nfet stack, pS (source held, in its pair) | 105.51, 52.76 | 102.35, 51.20 |
