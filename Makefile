@@ -25,7 +25,13 @@ $(VENV)/installed: pyproject.toml
 BLOCKS_DIR := build/blocks
 BLOCKS := mo_ota
 
-gds: $(TILES:%=$(BUILD)/%.gds) $(BLOCKS:%=$(BLOCKS_DIR)/%.gds)
+NETLISTS := servo
+
+gds: $(TILES:%=$(BUILD)/%.gds) $(BLOCKS:%=$(BLOCKS_DIR)/%.gds) $(NETLISTS:%=$(BLOCKS_DIR)/%.spice)
+
+# The servo has no layout yet, only its netlist
+$(BLOCKS_DIR)/servo.spice: $(SOURCES) | setup
+	$(PY) -m bhiquad.cli build servo --cs 600p --ib 1.7n --name servo --out $(BLOCKS_DIR)
 
 $(BLOCKS_DIR)/mo_ota.gds: $(SOURCES) | setup
 	$(PY) -m bhiquad.cli build mo-ota --outputs +2,-2 --ib 20n --name mo_ota --out $(BLOCKS_DIR)

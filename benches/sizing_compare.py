@@ -943,8 +943,8 @@ def compare_biquad(result, folder, ut):
               ("q_rebuilt_q", result.q, rebuilt[1], "rebuild")]
 
     # Simulate with the study's servo point, against the sizing's model at the same node conductances.
-    # The servo moves f0 and Q by 0.2 % at most here, inside the AC tolerance, so its gains are also
-    # held to the study's.
+    # Its integral and output path moves f0 and Q by under 0.1 % here, inside the AC tolerance, so its
+    # gains are also held to the study's.
     servo = read_study_servo()
     study = linear_model(result, ut, (servo["integral"] * result.g, servo["proportional"] * result.g,
                                       servo["output"] * result.g, servo["capacitor"]))

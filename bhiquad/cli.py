@@ -4,6 +4,7 @@ import argparse
 import sys
 
 from .errors import BadInput
+from .inputs import parse_quantity
 
 
 def tile_mirror(args):
@@ -72,6 +73,35 @@ def build_mo_ota(args):
     return block.write(args.out)
 
 
+def write_netlist(text, out, stem):
+    """Write STEM.spice into the folder out through a temporary name; return its path."""
+    import os
+    from pathlib import Path
+    from .tile.base import make_folder, remove
+    folder = Path(out)
+    path = folder / f"{stem}.spice"
+    if folder.exists() and not folder.is_dir():
+        raise BadInput("--out", f"{out} exists and is not a folder")
+    if path.exists() and not path.is_file():
+        raise BadInput("--out", f"{path} exists and is not a file")
+    made = make_folder(folder)
+    temporary = folder / f".{path.name}.{os.getpid()}.part"
+    try:
+        temporary.write_text(text)
+        temporary.replace(path)
+    except OSError as error:
+        remove([temporary], made)
+        raise BadInput("--out", f"the netlist can't be written into {out} ({error.strerror or error})") from None
+    return [path]
+
+
+def build_servo(args):
+    from .circuits.servo import servo
+    capacitance = parse_quantity(args.cs, "--cs", "F", prefixed=True)
+    text = servo(capacitance=capacitance, ib=args.ib, name=args.name)
+    return write_netlist(text, args.out, args.name)
+
+
 def output_options(command, name=None):
     """The cell name, output folder and kit options that every drawing command takes."""
     if name is not None:
@@ -135,6 +165,12 @@ def parser():
     ota.add_argument("--ib", default="20n", help="bias current into ib, A (each tail carries twice it)")
     output_options(ota, "mo_ota")
     ota.set_defaults(run=build_mo_ota)
+
+    servo = blocks.add_parser("servo", help="DC servo of the biquad (netlist only)")
+    servo.add_argument("--cs", default="600p", help="servo capacitance, F")
+    servo.add_argument("--ib", default="1.7n", help="lowest ibias, A, at which the floors are checked")
+    output_options(servo, "servo")
+    servo.set_defaults(run=build_servo)
 
     check = commands.add_parser("check", help="run a layout rule of the project")
     rules = check.add_subparsers(dest="rule", required=True)

@@ -1,5 +1,6 @@
 # Weak-inversion sizing of the biquad
 
+import importlib
 import math
 import re
 import tempfile
@@ -53,23 +54,18 @@ NODE_OUTPUTS = {
 }
 PAIRS = {"ota1": 1, "ota2": 2, "ota3": 2}
 
-# Servo: integral and proportional transconductance as shares of g, and its capacitor
-# The behavioural study's chosen point: V3 onto the servo capacitor through the integral
-# stage, and one output stage from V3 and the capacitor's voltage into node 3, limited at
-# SERVO_LIMIT times ibias
-SERVO_INTEGRAL = 1 / 15
-SERVO_PROPORTIONAL = 1 / 32
-SERVO_OUTPUT = 1 / 7
-SERVO_CAPACITOR = 80e-12
-SERVO_LIMIT = 1.05
+# Servo figures, each read from the drawn servo's module under its own name there
+SERVO_FIGURES = {
+    "SERVO_INTEGRAL": "INTEGRAL_SHARE",
+    "SERVO_PROPORTIONAL": "PROPORTIONAL_SHARE",
+    "SERVO_OUTPUT": "OUTPUT_SHARE",
+    "SERVO_LIMIT": "LIMIT_SHARE",
+    "SERVO_CAPACITOR": "CAPACITANCE",
+}
 
 # Figures of the bank's supply deck, and the share of the VDD current that its branches may miss
 SUPPLY_FIGURES = ("bank_a", "bias_input_a", "vcn_a", "vcp_a", "vct_a", "total_a")
 SUPPLY_BALANCE = 1e-3
-
-# The servo's transistor form is open; its area and supply are taken as a bank of two pairs on the
-# main diode
-SERVO_PAIRS = 2
 
 
 class SizingError(Exception):
@@ -78,6 +74,26 @@ class SizingError(Exception):
 
 class SizingRefused(BadInput):
     """A sizing that fails one of its checks; the argument names the check."""
+
+
+def servo_module():
+    # Import here, because the circuits package imports the bank, which imports this module. The
+    # package's name servo is the netlist function, so the module comes from the import system.
+    return importlib.import_module(".circuits.servo", __package__)
+
+
+def servo_branches():
+    """The servo's currents to ground in units of ibias, clamp included, named servo_*."""
+    shares = servo_module().supply_shares(clamp=True)
+    return {f"servo_{name.replace(' ', '_')}": share for name, share in shares.items()}
+
+
+def __getattr__(name):
+    if name in SERVO_FIGURES:
+        return getattr(servo_module(), SERVO_FIGURES[name])
+    if name == "SERVO_BRANCHES":
+        return servo_branches()
+    raise AttributeError(f"module {__name__!r} has no attribute {name!r}")
 
 
 @dataclass(frozen=True)
@@ -580,11 +596,12 @@ def size(f0="5k", c="5p", qbias="20n", iref="40n", sizes=None, corner="tt", temp
 
     # Q and f0 with losses, lags, the servo and the input gates on each node
     capacitance = [c + gates[node] for node in nodes]
-    servo = (SERVO_INTEGRAL * g, SERVO_PROPORTIONAL * g, SERVO_OUTPUT * g, SERVO_CAPACITOR)
+    drawn = servo_module()
+    servo = (drawn.INTEGRAL_SHARE * g, drawn.PROPORTIONAL_SHARE * g, drawn.OUTPUT_SHARE * g, drawn.CAPACITANCE)
     matrix = state_matrix(g1, g2, g3, capacitance, conductance, lags, servo)
     result.f0_losses, result.q, result.largest_real = dominant_pair(matrix, w0)
     result.servo = {"integral_s": servo[0], "proportional_s": servo[1], "output_s": servo[2],
-                    "capacitor_f": servo[3], "limit_a": SERVO_LIMIT * ibias}
+                    "capacitor_f": servo[3], "limit_a": drawn.LIMIT_SHARE * ibias}
 
     # Mismatch
     n_load = point["load_id_main"] / (point["load_gm_main"] * ut)
@@ -615,7 +632,7 @@ def size(f0="5k", c="5p", qbias="20n", iref="40n", sizes=None, corner="tt", temp
     result.gate_drive = worst
 
     # Area and supply estimates
-    result.area_parts = floorplan(sizes, c, SERVO_CAPACITOR, pdk_root, pdk)
+    result.area_parts = floorplan(sizes, c, drawn.CAPACITANCE, pdk_root, pdk)
     result.area = result.area_parts.area
     result.supply_parts = biquad_supply(ibias, tail3, qbias, iref)
     result.supply = sum(result.supply_parts.values())
@@ -662,12 +679,13 @@ def measured_bank_supply(deck, netlist, corner="tt", pdk_root=None, pdk=None, ru
 
 
 def biquad_supply(ibias, tail3, qbias, iref):
-    """Supply current of the biquad by branch: every transconductor as a bank (OTA1, OTA2 and the
-    servo on the shared main diode, OTA3 at half its tail), and the Q tail's bias inputs with the
-    Q tail diode's own current."""
+    """Supply current of the biquad by branch: every transconductor as a bank (OTA1 and OTA2 on the
+    shared main diode, OTA3 at half its tail), the servo's own branches, and the Q tail's bias
+    inputs with the Q tail diode's own current."""
     banks = [bank_supply(ibias, PAIRS["ota1"]), bank_supply(ibias, PAIRS["ota2"], diode=False),
-             bank_supply(ibias, SERVO_PAIRS, diode=False), bank_supply(tail3 / 2, PAIRS["ota3"], diode=False)]
+             bank_supply(tail3 / 2, PAIRS["ota3"], diode=False)]
     parts = {name: sum(bank[name] for bank in banks) for name in banks[0]}
+    parts.update({name: share * ibias for name, share in servo_branches().items()})
     parts["q_tail"] = qbias + iref + tail3
     return parts
 
@@ -706,7 +724,8 @@ def report(result):
         f"sigma(f0)/f0 = {result.sigma_f0 * 100:.3g} %, node DC sigma = {result.node_offset * 1e3:.3g} mV",
         f"area estimate = {result.area:.0f} um2, supply estimate = {result.supply * 1e9:.4g} nA",
         f"area: transistor tiles packed {result.area_parts.transistors:.0f} um2, MIM array over them "
-        f"{result.area_parts.mim:.0f} um2",
+        f"{result.area_parts.mim:.0f} um2; the servo's transistor tiles outline {result.area_parts.servo:.0f} um2 "
+        f"and its capacitor's {result.area_parts.servo_units} MOS units {result.area_parts.servo_capacitor:.0f} um2",
         "supply by branch: " + ", ".join(f"{name.replace('_', ' ')} {value * 1e9:.4g} nA"
                                          for name, value in result.supply_parts.items()),
         "devices:",

@@ -232,7 +232,7 @@ second round). The rows below are the findings that the servo and the tails conc
      - A cascode on every tail copy, biased from ``vct``, and an LP passband figure read from
        f0/1000 to f0/10.
      - The bank's ``leak`` row (at most 0.052 % of gm per output, 30 times under gp = g/32 for a
-       node of two outputs) met with 0.0369 % at worst over five corners, three temperatures and
+       node of two outputs, and 33 times under the drawn servo's g/29) met with 0.0369 % at worst over five corners, three temperatures and
        2 to 22 nA, against 1.2 to 1.3 % without the cascodes (``signoff run signoff/mo_ota.toml``).
        The behavioural study's ``tail`` and ``tailfix`` cases and its ``lp.passband`` check
        (``make study``). Open: the study finds the 30-times rule too weak in its model (a dip of up
@@ -242,25 +242,134 @@ second round). The rows below are the findings that the servo and the tails conc
        moves V3 by 0.38 V and an nfet of 4/16 um is off at 3 to 7 pA at 85 C.
      - high
      - A point chosen with 10 pA leaks on Cs and node 3 and every gain above the gm of a device at
-       ten times its off-current: gi = g/15, gp = g/32, go = g/7, Cs = 80 pF.
-     - The study's leak, floor and limit checks (``make study``). The transistor blocks are
-       characterised in ``benches/servo`` (*DC servo building blocks*). A mirror-loaded integral
-       stage holds the 10 mV window with four sigma of mismatch at 1.7 nA (9.46 mV) but loses its
-       gain at 26 nA at ss and sf, and no output stage reaches g/7 over 0.49 V. The op bench is
-       not written.
+       ten times its off-current. No output stage gives go = g/7 over 0.49 V, so the drawn servo
+       takes go = 1.1 g with Cs = 600 pF of gate capacitance, gi = 2/29 g and gp = g/29
+       (review of the servo change below).
+     - The study's leak, floor and limit checks at the drawn point (``make study``). The servo
+       netlist's rows ``servo_gi``, ``servo_gp``, ``servo_go``, ``servo_window`` and ``servo_room``
+       at five corners, three temperatures, 1.7 and 26 nA (``signoff run signoff/biquad.toml``),
+       and the floor check of ``bhiquad.circuits.servo`` (``tests/test_servo.py``). Open: gi at
+       26 nA, gp, the window at 26 nA, ss and sf, and the diode cascode's room (``biquad:spec:*``).
    * - P9
      - Load and tail offsets into nodes 1 and 3 need about 0.58 ibias of servo range at 4 sigma
        besides the 0.4 ibias of AP, above the study's 0.5 ibias limit.
      - medium
-     - An output limit of 1.05 ibias, so that 0.76 ibias lies inside tanh(1).
-     - The study's ``servo.limit`` and ``servo_range`` checks (``make study``). The AP step over
-       the mismatch samples waits for the transistor servo.
+     - An output limit of 1.1 ibias, so that 0.76 ibias lies inside tanh(1) with 10 % to spare.
+     - The study's ``servo.limit`` and ``servo_range`` checks (``make study``), and the rows
+       ``servo_reach`` (output current at either clamp edge) and ``servo_carry`` (V3 with 0.76
+       ibias into or out of node 3) on the servo netlist. The AP step over the mismatch samples
+       waits for the biquad.
    * - P10
      - Recovery of the servo capacitor from a rail takes 0.48 to 0.62 s a start at 5 kHz, about
        two hours of CI for the start-up and step benches.
      - high
-     - A clamp on Vs at the output stage's limit, and the return time printed as a figure of the
-       point.
-     - The study's clamp and return figure (15.6 ms at 5 kHz, Q = 2) and its step and start-up
-       benches at 400 periods (``make study``). The transistor clamp and its timed benches are not
-       built.
+     - A clamp on Vs just outside the output stage's range, and the return time printed as a
+       figure of the point.
+     - The study's return figure (15.0 ms at 5 kHz, Q = 2, ``make study``), the clamp rows
+       ``servo_clamp_range`` and ``servo_reach``, and the transistor servo's timed start-up and
+       step on 5 pF (*Servo loop on node 3*, ``benches/servo_loop.py``): 45 to 77 ms a start and
+       42 ms a step at 5 kHz, 3 to 5 times the study's, because the clamp's comparators release
+       late. Open under ``bench:redundant_state``.
+
+Review of the servo change
+--------------------------
+
+The transistor blocks showed that no weak-inversion output stage gives go = g/7 over 0.49 V of
+servo-capacitor swing, because a pair's limit over its transconductance is about 2 n Ut at any size.
+The servo was therefore changed to an output pair with go = 1.1 g and a limit of 1.1 ibias, an
+integral stage of gi = 2/29 g, a proportional pair of gp = g/29, Cs = 600 pF of nfet gate
+capacitance to keep the servo's corner where the behavioural study put it, a transistor clamp on
+vs, and every bias copy a whole unit of one of two diodes. One reviewer was given the plan
+(bhiquad: architecture), the locked limits and the change, and nothing else. The findings below
+are its own (SV1 to SV12, the reviewer's S-1 to S-12), with what the project did about each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 28 27
+
+   * - Id
+     - Finding
+     - Severity
+     - Action
+     - Covered by
+   * - SV1
+     - A clamp edge inside the servo's travel leaks current onto Cs while the servo carries its
+       load, so V3 moves by up to 2 n Ut exp(-distance/Ut) (30 mV at 85 C with 80 mV edges in the
+       reviewer's model at 0.58 ibias).
+     - high
+     - The drawn clamp is a comparator of unequal pair lengths whose edge is n Ut ln(ratio), which
+       rises with temperature as the output stage's need does. The servo's hold bench holds V3
+       with the servo carrying 0.76 ibias, its whole need, with the 10 pA leak either way.
+     - Row ``servo_carry`` (biquad configuration). Its figures are in *DC servo building
+       blocks*, section The servo netlist.
+   * - SV2
+     - The edges' spread costs reach when hot and start-up time when cold.
+     - high
+     - Reach is a row. Start-up and the DC step are timed on transistors.
+     - Row ``servo_reach``; *Servo loop on node 3*.
+   * - SV3
+     - A clamp is off at rest, so it cannot meet the rule that every servo transistor carries ten
+       times its off-current, and the change gave no replacement bound.
+     - high
+     - The clamp's off devices are an exception to the floor rule. Its current onto Cs is bounded
+       instead by the op window, which the ``servo_window`` row measures with the clamp in place
+       and 10 pA more. Every biased clamp device keeps its floor at the edge where it trips.
+     - Row ``servo_window``; the floor check of ``bhiquad.circuits.servo`` (``tests/test_servo.py``).
+   * - SV4
+     - 600 pF of gate capacitance needs about 88,000 um2, 1.8 times the 50,000 um2 area row on its
+       own. MIM stacked over the MOS array gives about 9.2 fF/um2, and the plan's own point maps to
+       Cs = 183 pF with the same poles.
+     - high
+     - Not taken yet. The area row stays open with the estimate in ``signoff/pending``.
+     - Pending row ``biquad:spec:area*``.
+   * - SV5
+     - Small capacitor units make about 670 transistors and slow the benches.
+     - high
+     - The capacitor is 89 units of 50/20 um (the kit's combined models stop at L = 20 um).
+     - The servo netlist has 546 devices with the clamp, still far over the biquad's budget of
+       under 200 (pending ``review:R9``). Its benches' run time is in the run-time table.
+   * - SV6
+     - The 0.42/1280 um pfet mirror of the integral stage has its pole at 79 to 153 Hz, on the
+       servo's corner, which lowers the damping to about 0.5.
+     - medium
+     - Not changed, because a shorter mirror drops below its floor at 1.7 nA. The corner and
+       damping are measured on transistors against the hand figure.
+     - *Servo loop on node 3* (``tests/test_servo_loop.py``): the corner and damping read 0.88
+       and 0.91 of the hand figure at 5 kHz, and 1.00 and 0.99 with the mirror's lag put in.
+   * - SV7
+     - Cs no longer tracks C over the cap corners (-14 % to +17.5 % of Cs/C), and go droops along
+       its tanh.
+     - medium
+     - Not modelled yet in the behavioural study, which runs only at 27 C and nominal capacitors.
+     - Open, under ``bench:redundant_state``.
+   * - SV8
+     - The corner is w0 sqrt(ki ko C/Cs); the damping at gp = g/29 is 0.71; the LP bump below
+       f0/30 is 0.22 dB.
+     - low
+     - The study's figures are restated for the drawn point.
+     - *Behavioural study of the biquad* (``make study``).
+   * - SV9
+     - The kit models no gate tunnelling (igcmod = igbmod = 0), so no bench sees the MOS
+       capacitor's gate leak.
+     - medium
+     - Source, drain and body of every capacitor unit sit on vss. The leak stays unknown.
+     - Open, named in ``review:R3``.
+   * - SV10
+     - The output pair's and its load's offsets move vs's rest point inside its 36 to 51 mV of
+       travel.
+     - medium
+     - The output pair is four 4/16 um units a side (256 um2), and the reach row is taken at the
+       clamp edges with the offsets in place.
+     - Row ``servo_reach`` (nominal only; no mismatch run of the servo yet).
+   * - SV11
+     - The 29-unit diode at 1.7 nA keeps 4.3 Ut at sf, 85 C, 0.3 Ut over the rule.
+     - low
+     - The servo's bench reads the least room of every saturated device. The diode's cascode is
+       the one that falls short.
+     - Row ``servo_room``.
+   * - SV12
+     - With go of about g, ripple between VCM and VSS across Cs enters node 3 seven times more
+       than at g/7; the servo adds about ibias of shot noise at node 3.
+     - low
+     - Left to the stretch benches.
+     - Open, the stretch rows ``psrr`` and ``noise``.

@@ -148,3 +148,19 @@ def run_cli(args, env=None, cwd=None):
     """Run `python -m bhiquad.cli` and return the finished process."""
     return subprocess.run([sys.executable, "-m", "bhiquad.cli", *args], capture_output=True, text=True,
                           env=env or cli_env(), cwd=cwd or ROOT, timeout=120)
+
+
+def load_bench(folder, name):
+    """Import the script FOLDER/NAME.py as a module, its folder on the path for its own imports."""
+    import importlib.util
+    if str(folder) not in sys.path:
+        sys.path.insert(0, str(folder))
+    spec = importlib.util.spec_from_file_location(name, Path(folder) / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def printed(values):
+    """Figures as a deck prints them, one 'name = value' line each."""
+    return "\n".join(f"{name} = {value}" for name, value in values.items()) + "\n"

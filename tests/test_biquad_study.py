@@ -184,15 +184,15 @@ def test_offset_limits(v1_scale, v3, passed):
 
 
 def test_leak_hand_value():
-    # 10 pA against g/15 at 1 kHz
+    # 10 pA against 2/29 g at 1 kHz
     values = model()
     gi = 2 * math.pi * 1e3 * values["c"] / values["ki"]
     assert study.leak_shift(values, 1e3, 10e-12) == pytest.approx(-10e-12 / gi)
-    assert 1e3 * abs(study.leak_shift(values, 1e3, 10e-12)) == pytest.approx(4.775, rel=1e-3)
+    assert 1e3 * abs(study.leak_shift(values, 1e3, 10e-12)) == pytest.approx(4.6155, rel=1e-3)
 
 
-@pytest.mark.parametrize("leak_v3,passed", [(None, True), (-0.9549 * 1.0499, True), (-0.9549 * 1.0501, False),
-                                            (0.9549, False)])
+@pytest.mark.parametrize("leak_v3,passed", [(None, True), (-0.92310 * 1.0499, True), (-0.92310 * 1.0501, False),
+                                            (0.92310, False)])
 def test_leak_against_its_hand_value(leak_v3, passed):
     figures = offset_figures(5e3, 8, leak_v3=leak_v3)
     ledger = study.Ledger(out=lambda line: None)
@@ -321,7 +321,8 @@ def test_tail_cases_and_the_fix_ratio():
 def tail_figures(values, level):
     figures = pass_figures([level] + [0.0] * 40)
     figures.update({"kp": values["kp"], "ki": values["ki"], "ko": values["ko"], "cs": values["cs"],
-                    "servo_limit": values["slim"], "tail2": values["tail2"], "tail3": values["tail3"],
+                    "servo_limit": values["slim"], "servo_clamp": study.clamp_edge(values),
+                    "tail2": values["tail2"], "tail3": values["tail3"],
                     "lp_op_n1_mv": 0.0, "lp_op_n2_mv": 0.0, "lp_op_n3_mv": 0.0, "lp_op_ns_mv": 0.0})
     return figures
 
@@ -548,10 +549,23 @@ def test_slopes_at_the_operating_point():
 # Servo corner and damping by hand
 
 def test_servo_hand_figures_at_the_model_point():
+    # gi = 2/29 g, go = 1.1 g onto 600 pF against C = 5 pF, gp = g/29
     model = study.read_model()
     corner, damping = study.servo_hand(model, 5e3)
-    assert corner == pytest.approx(5e3 / (15 * 7 * 16) ** 0.5)
-    assert damping == pytest.approx((15 * 7 * 16) ** 0.5 / 64)
+    ratio = 14.5 / 1.1 * 120
+    assert corner == pytest.approx(5e3 / ratio ** 0.5, rel=1e-9)
+    assert damping == pytest.approx(ratio ** 0.5 / 58, rel=1e-9)
+    assert (corner, damping) == (pytest.approx(125.7, rel=1e-3), pytest.approx(0.6857, rel=1e-3))
+
+
+def test_model_point_is_the_drawn_servo():
+    drawn = importlib.import_module("bhiquad.circuits.servo")
+    values = study.read_model()
+    found = {key: values[key] for key in study.SERVO_KEYS}
+    print("study's servo point: " + ", ".join(f"{key} {value:.6g}" for key, value in found.items()))
+    assert found == pytest.approx({"kp": 1 / drawn.PROPORTIONAL_SHARE, "ki": 1 / drawn.INTEGRAL_SHARE,
+                                   "ko": 1 / drawn.OUTPUT_SHARE, "cs": drawn.CAPACITANCE,
+                                   "slim": drawn.LIMIT_SHARE}, rel=1e-9)
 
 
 def test_servo_hand_agrees_with_the_state_matrix():
@@ -572,7 +586,44 @@ def test_hand_agreement_at_its_tolerance(found, hand, agrees):
 
 
 def test_servo_hand_catches_a_doubled_proportional_path():
-    model = dict(study.read_model(), kp=16.0)
+    model = dict(study.read_model(), kp=study.read_model()["kp"] / 2)
     _, damping = study.servo_hand(study.read_model(), 5e3)
     slowest = study.servo_poles(model, 5e3, 2.0)[0]
     assert not study.hand_agrees(-slowest.real / abs(slowest), damping)
+
+
+# The servo capacitor's clamp
+
+def test_clamp_sits_at_the_output_pair_range():
+    values = study.read_model()
+    assert values["slim"] * values["ko"] == pytest.approx(1, rel=1e-9)
+    assert study.clamp_edge(values) == pytest.approx(study.linear_range(values), rel=1e-9)
+    assert study.clamp_edge(dict(values, vclamp=0.1)) == 0.1
+
+
+def test_clamp_option_reaches_the_decks(tmp_path):
+    assert study.arguments(["--clamp", "100m"]).clamp == pytest.approx(0.1)
+    values = dict(study.read_model(), vclamp=0.1)
+    servo = {key: values[key] for key in study.SERVO_KEYS}
+    runs = study.plan_runs(tmp_path, [(5e3, 2.0)], values, servo)
+    assert all("vclamp=0.1" in path.read_text() for _, path, *_ in runs)
+    plain = study.plan_runs(tmp_path, [(5e3, 2.0)], study.read_model(), servo)
+    assert not any("vclamp" in path.read_text() for _, path, *_ in plain)
+
+
+def test_clamp_of_zero_refused(tmp_path):
+    assert study.main(["--out", str(tmp_path), "--f0", "5k", "--q", "2", "--clamp", "0"]) == 2
+
+
+@pytest.mark.parametrize("clamp", [None, 0.1])
+def test_modes_deck_runs_at_the_clamp(tmp_path, clamp):
+    values = study.read_model()
+    servo = {key: values[key] for key in study.SERVO_KEYS}
+    extra = {} if clamp is None else {"vclamp": clamp}
+    wrapper = study.write_wrapper(tmp_path, "modes", 5e3, 2, servo, extra=extra)
+    figures, _ = study.run_deck(wrapper)
+    wanted = dict(values, **extra)
+    assert figures["servo_clamp"] == pytest.approx(study.clamp_edge(wanted), rel=1e-6)
+    study.check_settings(figures, wanted, wrapper.name)
+    with pytest.raises(study.StudyError, match="vclamp"):
+        study.check_settings(figures, dict(wanted, vclamp=study.clamp_edge(wanted) * 1.01), wrapper.name)

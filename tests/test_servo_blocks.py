@@ -1,31 +1,18 @@
 # Servo block characterisation runner
 
-import importlib.util
 import math
-import sys
 from pathlib import Path
 
 import pytest
+
+from conftest import load_bench, printed
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches" / "servo"
 
 
-def load(name):
-    if str(BENCHES) not in sys.path:
-        sys.path.insert(0, str(BENCHES))
-    spec = importlib.util.spec_from_file_location(name, BENCHES / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-decks = load("make_decks")
-runner = load("run_servo")
-
-
-def printed(values):
-    return "\n".join(f"{name} = {value}" for name, value in values.items()) + "\n"
+decks = load_bench(BENCHES, "make_decks")
+runner = load_bench(BENCHES, "run_servo")
 
 
 def complete(deck, value=1.0):

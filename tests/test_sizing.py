@@ -1,5 +1,6 @@
 # Biquad sizing
 
+import importlib
 import math
 import re
 from dataclasses import replace
@@ -61,7 +62,8 @@ DRIVE = 6.0
 CANNED_AREA = 20000.0
 
 # The demo point's area estimate is above its limit (bhiquad build biquad ... --dry-run)
-AREA_MISS = "area estimate of the demo point is about 110,700 um2 against the 50,000 um2 limit"
+AREA_MISS = ("area estimate of the demo point is about 448,200 um2 against the 50,000 um2 limit, the drawn "
+             "servo's transistor tiles taking 133,100 um2 of it and its capacitor's MOS tiles 143,700 um2")
 
 POINT_NAMES = set(point_deck(Sizes(), {"main": 1e-8, "q": 1e-8, "ibias": 1e-8}, "", 27.0)[1])
 DIODE_FIGURE = re.compile(r"(\w+)_t(\d+)")
@@ -334,8 +336,54 @@ def test_supply_estimate_counts_every_branch():
     parts = sizing.biquad_supply(result.ibias, result.tail3, result.qbias, result.iref)
     assert result.supply_parts == pytest.approx(parts)
     assert result.supply == pytest.approx(sum(parts.values()))
-    assert parts["cascode_bias"] == pytest.approx(6 * result.ibias + result.tail3)
-    assert "cascode bias" in sizing.report(result)
+    assert parts["cascode_bias"] == pytest.approx(4 * result.ibias + result.tail3)
+
+    # Both diodes at ibias, tails of 2 and 2 and a sink of 1 of 29 units, the output tail of 22 and its
+    # sink of 11 against 10 units, and the clamp's own units of 29
+    clamp = importlib.import_module("bhiquad.circuits.clamp")
+    servo = sum(parts[name] for name in sizing.SERVO_BRANCHES)
+    assert servo == pytest.approx((2 + 3.3 + (5 + clamp.BIAS_UNITS) / 29) * result.ibias)
+    assert "cascode bias" in sizing.report(result) and "servo output tail" in sizing.report(result)
+
+
+def test_servo_figures_are_the_drawn_servos():
+    drawn = importlib.import_module("bhiquad.circuits.servo")
+    found = {name: getattr(sizing, name) for name in sizing.SERVO_FIGURES}
+    print("servo figures: " + ", ".join(f"{name} {value:.6g}" for name, value in found.items()))
+    assert found == {"SERVO_INTEGRAL": drawn.INTEGRAL_SHARE, "SERVO_PROPORTIONAL": drawn.PROPORTIONAL_SHARE,
+                     "SERVO_OUTPUT": drawn.OUTPUT_SHARE, "SERVO_LIMIT": drawn.LIMIT_SHARE,
+                     "SERVO_CAPACITOR": drawn.CAPACITANCE}
+    assert sizing.SERVO_BRANCHES == {f"servo_{name.replace(' ', '_')}": share
+                                     for name, share in drawn.supply_shares(clamp=True).items()}
+
+
+def test_servo_point_of_the_drawn_units():
+    # tails of 2, 1 and 22 units against diodes of 29 and 10, on 600 pF of MOS capacitance
+    assert sizing.SERVO_INTEGRAL == pytest.approx(2 / 29)
+    assert sizing.SERVO_PROPORTIONAL == pytest.approx(1 / 29)
+    assert sizing.SERVO_OUTPUT == sizing.SERVO_LIMIT == pytest.approx(1.1)
+    assert sizing.SERVO_CAPACITOR == pytest.approx(600e-12)
+
+
+def test_sizing_follows_the_servo_module(monkeypatch):
+    drawn = importlib.import_module("bhiquad.circuits.servo")
+    monkeypatch.setattr(drawn, "OUTPUT_SHARE", 2 * drawn.OUTPUT_SHARE)
+    monkeypatch.setattr(drawn, "CAPACITANCE", 300e-12)
+    result = size(runner=Bench(), floorplan=lambda sizes, c, servo_c, *kit: Area(servo_c * 1e14, 0.0, (0.0, 0.0),
+                                                                                 0.0, (0.0, 0.0)), refuse=False)
+    assert result.servo["output_s"] == pytest.approx(2.2 * result.g)
+    assert result.servo["capacitor_f"] == pytest.approx(300e-12)
+    assert result.area == pytest.approx(30000.0)
+    assert sizing.SERVO_OUTPUT == pytest.approx(2.2)
+
+
+def test_sizing_fails_without_a_servo_figure(monkeypatch):
+    drawn = importlib.import_module("bhiquad.circuits.servo")
+    monkeypatch.delattr(drawn, "LIMIT_SHARE")
+    with pytest.raises(AttributeError, match="LIMIT_SHARE"):
+        size(runner=Bench(), floorplan=lambda *args: Area(1.0, 1.0, (0.0, 0.0), 0.0, (0.0, 0.0)), refuse=False)
+    with pytest.raises(AttributeError, match="SERVO_GAIN"):
+        sizing.SERVO_GAIN
 
 
 # Worst gate drive over corners and temperatures

@@ -1,5 +1,6 @@
 # Supply estimate against the drawn bank
 
+import importlib
 import re
 from pathlib import Path
 
@@ -12,6 +13,9 @@ ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "mo_ota_supply.sp"
 NETLIST = ROOT / "views" / "mo_ota.spice"
 CASES = ROOT / "tests" / "cases"
+
+# The package's name clamp is the netlist function
+CLAMP = importlib.import_module("bhiquad.circuits.clamp")
 
 # Bias of the supply deck, A, and the share by which a branch may miss its estimate. The smallest
 # branch of a +2,-2 bank is ib, a ninth of the whole, so a branch left out misses by 11 %.
@@ -70,12 +74,20 @@ def test_biquad_supply_sums_bank_terms(monkeypatch):
 
     monkeypatch.setattr(sizing, "bank_supply", recorded)
     parts = biquad_supply(10e-9, 6e-9, 20e-9, 40e-9)
-    assert sorted(calls) == sorted([(10e-9, 1, True), (10e-9, 2, False), (10e-9, sizing.SERVO_PAIRS, False),
-                                    (3e-9, 2, False)])
-    assert parts["cascode_bias"] == pytest.approx(2 * (3 * 10e-9 + 3e-9))
+    assert sorted(calls) == sorted([(10e-9, 1, True), (10e-9, 2, False), (3e-9, 2, False)])
+    assert parts["cascode_bias"] == pytest.approx(2 * (2 * 10e-9 + 3e-9))
     assert parts["tail_cascode_bias"] == pytest.approx(10e-9)
     assert parts["q_tail"] == pytest.approx(20e-9 + 40e-9 + 6e-9)
-    assert sum(parts.values()) == pytest.approx(21 * 10e-9 + 4.5 * 6e-9 + 60e-9)
+
+    # the servo's two diodes at ibias, its tails and sink of 2, 2 and 1 of 29 units, the output tail of
+    # 22 and sink of 11 of 10 units, and the clamp's own units of 29
+    clamp = CLAMP.BIAS_UNITS / 29
+    servo = {name: value for name, value in parts.items() if name.startswith("servo_")}
+    assert servo == pytest.approx({"servo_diode": 10e-9, "servo_output_diode": 10e-9,
+                                   "servo_integral_tail": 2 / 29 * 10e-9, "servo_proportional_tail": 2 / 29 * 10e-9,
+                                   "servo_proportional_sink": 1 / 29 * 10e-9, "servo_output_tail": 22e-9,
+                                   "servo_output_sink": 11e-9, "servo_clamp": clamp * 10e-9})
+    assert sum(parts.values()) == pytest.approx((14 + 5.3 + 5 / 29 + clamp) * 10e-9 + 4.5 * 6e-9 + 60e-9)
 
 
 def test_supply_deck_runs_at_the_bank_bias():

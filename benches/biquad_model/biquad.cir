@@ -6,11 +6,15 @@
 .param vdd=1.2 vcm=0.6 c=5p f0=5k q=2
 .param g={tau*f0*c} gb={g/q} ib={g*vl} ibq={gb*vl}
 
-* servo point, each gain a fraction of g
-.param kp=32 ki=15 ko=7 cs=80p slim=1.05
+* servo point, each gain a fraction of g, as the servo is drawn
+* The integral and proportional tails are 2 and 1 units of the 29-unit diode (gi = 2/29 g,
+* gp = g/29). The output pair's tail is 22 units against its own 10-unit diode, one side
+* into node 3, so go = 1.1 g and the limit is 1.1 ibias (ko = 1/1.1, slim = 1.1).
+.param kp=29 ki=14.5 ko=0.909090909091 cs=600p slim=1.1
 .param gp={g/kp} gi={g/ki} go={g/ko} isl={slim*ib}
 
 * servo capacitor's clamp, where go alone drives the output stage to its limit
+* With go/Ilim = g/ibias this edge is the output pair's own 2 n Ut.
 .param vclamp={isl/go}
 
 * leak into the servo capacitor and into node 3, lsign -1 draws it out

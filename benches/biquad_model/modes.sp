@@ -16,6 +16,7 @@ echo "kp = $&kpset"
 echo "ki = $&kiset"
 echo "ko = $&koset"
 echo "servo_limit = $&slimset"
+echo "servo_clamp = $&clampv"
 echo "cs = $&csset"
 echo "tail2 = $&tail2set"
 echo "tail3 = $&tail3set"

@@ -142,6 +142,14 @@ def linear_range(model):
     return 2 * model["n"] * thermal_voltage(model["tempc"])
 
 
+def clamp_edge(model):
+    """The servo capacitor's clamp in V from VCM: as given, or where go alone drives the output
+    stage to its limit (go Vs = Ilim)."""
+    if "vclamp" in model:
+        return model["vclamp"]
+    return model["slim"] * model["ko"] * linear_range(model)
+
+
 # Formulas and the linear model
 
 def formula(mode, frequency, f0, q):
@@ -440,11 +448,12 @@ class Ledger:
 # Evaluate each bench
 
 def check_settings(figures, model, where):
-    require(figures, ["kp", "ki", "ko", "cs", "servo_limit", "tail2", "tail3"], where)
+    require(figures, ["kp", "ki", "ko", "cs", "servo_limit", "servo_clamp", "tail2", "tail3"], where)
+    wanted = dict(model, vclamp=clamp_edge(model))
     for key, printed in (("kp", "kp"), ("ki", "ki"), ("ko", "ko"), ("cs", "cs"), ("slim", "servo_limit"),
-                         ("tail2", "tail2"), ("tail3", "tail3")):
-        if abs(figures[printed] - model[key]) > 1e-5 * abs(model[key]):
-            raise StudyError(f"{where}: ran with {key} = {figures[printed]:g}, not {model[key]:g}")
+                         ("vclamp", "servo_clamp"), ("tail2", "tail2"), ("tail3", "tail3")):
+        if abs(figures[printed] - wanted[key]) > 1e-5 * abs(wanted[key]):
+            raise StudyError(f"{where}: ran with {key} = {figures[printed]:g}, not {wanted[key]:g}")
 
 
 def sweep(figures, prefix, where):
@@ -797,7 +806,7 @@ def evaluate_point(model, frequencies, q_list, ledger):
     ledger.at_least("servo.limit", reach, SERVO_NEED, " ibias")
 
     # leak's shift of V3 and the servo capacitor's slew back from its clamp, each f0
-    clamp = model["slim"] * model["ko"] * vlin
+    clamp = clamp_edge(model)
     ledger.figure("servo.clamp_v", clamp)
     for f0 in frequencies:
         g = 2 * math.pi * f0 * model["c"]
@@ -868,6 +877,7 @@ def arguments(argv):
                         help="gp over each output's tail leak in the fixed case")
     for key in SERVO_KEYS:
         parser.add_argument(f"--{key}", type=quantity, help=f"servo {key} instead of the model's")
+    parser.add_argument("--clamp", type=quantity, help="servo capacitor's clamp in V from VCM instead of Ilim/go")
     parser.add_argument("--leak", type=quantity, help="leak into the servo capacitor and node 3 (A)")
     return parser.parse_args(argv)
 
@@ -890,6 +900,8 @@ def plan_runs(folder, conditions, model, servo, ratio=TAIL_FIX_RATIO):
     """Every deck of the study as (key, wrapper, f0, q, leak in pA), the plain case first."""
     leak_pa = 1e12 * model["ileak"]
     servo = dict(servo, ileak=model["ileak"])
+    if "vclamp" in model:
+        servo["vclamp"] = model["vclamp"]
     runs = []
     for f0, q in conditions:
         tag = label(f0, q)
@@ -929,6 +941,10 @@ def main(argv=None):
         model.update(servo)
         if options.leak is not None:
             model["ileak"] = options.leak
+        if options.clamp is not None:
+            if options.clamp <= 0:
+                raise StudyError(f"--clamp: {options.clamp:g} V is not above VCM")
+            model["vclamp"] = options.clamp
         vlin = linear_range(model)
         vlin_mv = 1e3 * vlin
         folder = options.out.resolve()

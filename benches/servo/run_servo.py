@@ -18,6 +18,7 @@ for folder in (ROOT, HERE):
 
 import make_decks as decks  # noqa: E402
 from bhiquad import spice  # noqa: E402
+from bhiquad.circuits import clamp  # noqa: E402
 from bhiquad.pdk.sky130 import MISMATCH, model_header  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
@@ -61,7 +62,8 @@ PELGROM = {
 }
 
 OUTPUT_FIGURES = decks.OUTPUT_FIGURES
-CLAMP_FIGURES = ("leak_pa", "half_pa", "sink_mv", "source_mv")
+CLAMP_FIGURES = decks.CLAMP_FIGURES
+CLAMP_BANDS = ("narrow", "wide")
 
 
 class CharacterisationError(Exception):
@@ -151,7 +153,13 @@ def expected(deck):
                 names += [f"{name}_{level}_{figure}" for figure in OUTPUT_FIGURES]
         return names
     if deck == "clamp":
-        return [f"clamp_{name}_{figure}" for name, _ in decks.CLAMP_RANGES for figure in CLAMP_FIGURES]
+        names = []
+        for level in levels:
+            names += [f"clamp_{level}_{figure}" for figure in CLAMP_FIGURES]
+            for side in decks.CLAMP_SIDES:
+                names += [f"clamp_{level}_{side}_{device}_pa" for device, *_ in decks.CLAMP_DEVICES]
+                names += [f"clamp_{level}_{side}_{device}_room_ut" for device, *_ in decks.CLAMP_ROOM]
+        return names + [f"clamp_{band}_leak_pa" for band in CLAMP_BANDS]
     raise CharacterisationError(f"no figure list for deck {deck!r}")
 
 
@@ -408,17 +416,48 @@ def conditions(results, name):
     return rows
 
 
-def clamp_summary(results):
+def clamp_summary(results, floor):
+    """The clamp's leak, edges, floors and room at each ibias over every condition."""
     rows = []
-    for name, reach in decks.CLAMP_RANGES:
-        hot = one_run(results, "clamp", FLOOR_CORNER, HOT)
-        every = runs(results, "clamp")
-        rows.append({"range": name, "edge_mv": 1e3 * reach, "leak_pa": hot[f"clamp_{name}_leak_pa"],
-                     "worst_leak": greatest((figures[f"clamp_{name}_leak_pa"], where(job)) for job, figures in every),
-                     "worst_half": greatest((figures[f"clamp_{name}_half_pa"], where(job)) for job, figures in every),
-                     "sink_mv": greatest((figures[f"clamp_{name}_sink_mv"], where(job)) for job, figures in every),
-                     "source_mv": greatest((figures[f"clamp_{name}_source_mv"], where(job)) for job, figures in every)})
-    return rows
+    every = runs(results, "clamp")
+    for level, current in decks.LEVELS:
+        picks = {"leak": [], "above": [], "below": [], "gmin_leak": [], "upper": [], "lower": [], "floor": [],
+                 "room": []}
+        for job, figures in every:
+            prefix = f"clamp_{level}"
+            for key in ("leak", "above", "below", "gmin_leak"):
+                value = figures[f"{prefix}_{key}_pa"]
+                picks[key].append((abs(value), where(job), value))
+            for side in decks.CLAMP_SIDES:
+                picks[side].append((figures[f"{prefix}_{side}_mv"], where(job)))
+                for device, _, size in decks.CLAMP_DEVICES:
+                    carried = 1e-12 * figures[f"{prefix}_{side}_{device}_pa"]
+                    picks["floor"].append((carried / floor[size], where(job, side, device)))
+                for device, *_ in decks.CLAMP_ROOM:
+                    picks["room"].append((figures[f"{prefix}_{side}_{device}_room_ut"], where(job, side, device)))
+        rows.append({"level": level, "ibias_na": current * 1e9,
+                     **{key: greatest(picks[key]) for key in ("leak", "above", "below", "gmin_leak")},
+                     "upper_low": least(picks["upper"]), "upper_high": greatest(picks["upper"]),
+                     "lower_low": least(picks["lower"]), "lower_high": greatest(picks["lower"]),
+                     "floor_room": least(picks["floor"]), "room_ut": least(picks["room"])})
+    bands = {band: greatest((figures[f"clamp_{band}_leak_pa"], where(job)) for job, figures in every)
+             for band in CLAMP_BANDS}
+    return {"rows": rows, "bands": bands, "hand": clamp_hand(results)}
+
+
+def clamp_hand(results, corner="tt", temp=ROOM):
+    """Each edge at 1.7 nA against n Ut ln(chain), with n of the short pair device there."""
+    figures = one_run(results, "clamp", corner, temp)
+    level = decks.LEVELS[0][0]
+    ut = thermal_voltage(temp)
+    found = {}
+    for side, length in (("upper", clamp.UPPER_CHAIN), ("lower", clamp.LOWER_CHAIN)):
+        simulated = figures[f"clamp_{level}_{side}_mv"]
+        hand = 1e3 * figures[f"clamp_{level}_{side}_n"] * ut * math.log(length)
+        if not hand > 0:
+            raise CharacterisationError(f"clamp {side} edge: hand figure of {hand:g} mV")
+        found[side] = {"hand_mv": hand, "simulated_mv": simulated, "ratio": simulated / hand}
+    return found
 
 
 def mismatch_offsets(results):
@@ -438,7 +477,7 @@ def summarise(results):
     slopes = {size[0]: room[f"n_{size[0]}"] for size in decks.SIZES}
     integral, spread = integral_summary(results, floor, mismatch_offsets(results), slopes)
     return {"leakage": leakage, "integral": integral, "spread": spread, "output": output_summary(results, floor),
-            "well": conditions(results, "well"), "clamp": clamp_summary(results)}
+            "well": conditions(results, "well"), "clamp": clamp_summary(results, floor)}
 
 
 # Print the report
@@ -474,11 +513,19 @@ def figure_lines(summary):
                   f"{key}_room_ut = {row['room_ut'][0]:.4g}", f"{key}_floor_room = {row['floor_room'][0]:.4g}",
                   f"{key}_input_pa = {row['input_pa'][0]:.4g}", f"{key}_input_peak_pa = {row['input_peak_pa'][0]:.4g}",
                   f"{key}_gate_area_um2 = {row['area_um2']:.4g}"]
-    for row in summary["clamp"]:
-        key = f"clamp_{row['range']}"
-        lines += [f"{key}_leak_pa = {row['leak_pa']:.4g}", f"{key}_worst_leak_pa = {row['worst_leak'][0]:.4g}",
-                  f"{key}_worst_half_pa = {row['worst_half'][0]:.4g}", f"{key}_sink_mv = {row['sink_mv'][0]:.4g}",
-                  f"{key}_source_mv = {row['source_mv'][0]:.4g}"]
+    clamped = summary["clamp"]
+    for row in clamped["rows"]:
+        key = f"clamp_{row['level']}"
+        lines += [f"{key}_leak_pa = {row['leak'][2]:.4g}", f"{key}_above_pa = {row['above'][2]:.4g}",
+                  f"{key}_below_pa = {row['below'][2]:.4g}", f"{key}_gmin_leak_pa = {row['gmin_leak'][2]:.4g}",
+                  f"{key}_upper_least_mv = {row['upper_low'][0]:.4g}",
+                  f"{key}_upper_greatest_mv = {row['upper_high'][0]:.4g}",
+                  f"{key}_lower_least_mv = {row['lower_low'][0]:.4g}",
+                  f"{key}_lower_greatest_mv = {row['lower_high'][0]:.4g}",
+                  f"{key}_floor_room = {row['floor_room'][0]:.4g}", f"{key}_room_ut = {row['room_ut'][0]:.4g}"]
+    lines += [f"clamp_{band}_leak_pa = {pick[0]:.4g}" for band, pick in clamped["bands"].items()]
+    for side, hand in clamped["hand"].items():
+        lines += [f"clamp_{side}_hand_mv = {hand['hand_mv']:.4g}", f"clamp_{side}_hand_ratio = {hand['ratio']:.4g}"]
     return lines
 
 
@@ -492,6 +539,18 @@ def table(headers, rows):
 
 def picked(pair, digits=3):
     return f"{pair[0]:.{digits}g} ({pair[1]})"
+
+
+def edge(pick):
+    """An edge pick, or a note that the sweep never reached it."""
+    if pick[0] > decks.CLAMP_SWEEP_MV:
+        return f"none within {decks.CLAMP_SWEEP_MV} mV ({pick[1]})"
+    return picked(pick)
+
+
+def signed(pick, digits=3):
+    """A greatest-magnitude pick shown with its sign."""
+    return f"{pick[2]:.{digits}g} ({pick[1]})"
 
 
 def tables(summary):
@@ -528,12 +587,20 @@ def tables(summary):
                      f"{row['bottom_pct']:.3g}", f"{row['over_pct']:.3g}", f"{row['under_pct']:.3g}",
                      f"{row['linear_mv']:.3g}", f"{row['tanh1_mv']:.3g}", f"{row['input_pa']:.3g}",
                      f"{row['input_peak_pa']:.3g}", picked(row["room"])) for row in summary["well"]]),
-             "", "Clamp of the servo capacitor",
-             table(("range", "edge mV", "leak pA fs 85C", "worst leak pA", "worst at edge/2 pA",
-                    "1 nA sink past edge mV", "1 nA source past edge mV"),
-                   [(row["range"], f"{row['edge_mv']:g}", f"{row['leak_pa']:.3g}", picked(row["worst_leak"]),
-                     picked(row["worst_half"]), picked(row["sink_mv"]), picked(row["source_mv"]))
-                    for row in summary["clamp"]])]
+             "", "Clamp of the servo capacitor over 5 corners and 3 temperatures",
+             table(("ibias nA", "leak at VCM pA", "at +50 mV pA", "at -50 mV pA", "at VCM, 1 pS gmin pA",
+                    "upper edge mV least", "greatest", "lower edge mV least", "greatest", "current/floor",
+                    "room Ut"),
+                   [(f"{row['ibias_na']:g}", signed(row["leak"]), signed(row["above"]), signed(row["below"]),
+                     signed(row["gmin_leak"]), edge(row["upper_low"]), edge(row["upper_high"]),
+                     edge(row["lower_low"]), edge(row["lower_high"]), picked(row["floor_room"]),
+                     picked(row["room_ut"])) for row in summary["clamp"]["rows"]]),
+             "", "Clamp leak within a band about VCM at either ibias",
+             table(("band", "greatest pA"), [(band, picked(pick)) for band, pick in summary["clamp"]["bands"].items()]),
+             "", "Clamp edges at tt, 27 C, 1.7 nA against n Ut ln(chain)",
+             table(("edge", "hand mV", "simulated mV", "ratio"),
+                   [(side, f"{hand['hand_mv']:.3g}", f"{hand['simulated_mv']:.3g}", f"{hand['ratio']:.3g}")
+                    for side, hand in summary["clamp"]["hand"].items()])]
     return "\n".join(parts)
 
 

@@ -1,66 +1,91 @@
 # DC servo of the biquad
 
 import math
-from dataclasses import dataclass
 
 from ..errors import BadInput
 from ..inputs import BIAS_RANGE, parse_quantity
 from ..netlist import fmt, header
-from ..pdk.sky130 import DEVICES, MIM_DENSITY
+from ..pdk.sky130 import DEVICES
 from ..tile.base import check_name
 
 NFET = DEVICES["nfet_01v8_lvt"]["model"]
 PFET = DEVICES["pfet_01v8_lvt"]["model"]
-MIM = "sky130_fd_pr__cap_mim_m3_1"
 
-# Unit sizes, um
-# Every bias copy is a whole number of identical units, because a copy of another width
-# misses its ratio: a 4.2/16 um copy of an 8/16 um diode carried 18 % less than its share.
-BIAS_UNIT = (1, 16)
-DIODE_UNITS = 8
-SHARE_STEP = 16
-PAIR = (4, 16)
-CASCODE = (1, 20)
-CHAIN = (0.42, 20)
-LOAD = (3, 20)
-LOAD_UNITS = 8
-OUTPUT_REFERENCE_UNITS = 4
-REFERENCE_UNITS = 8
-INTEGRAL_LOAD_UNITS = 16
-CAPACITOR = (10, 10)
+# Integral side: a diode of 1/16 um units at ibias, each unit under a 1/20 um cascode on vct.
+# Every share of this side is a whole number of units, because a copy of another width misses
+# its ratio (a 4.2/16 um copy of an 8/16 um diode carried 18 % less than its share).
+UNIT = (1, 16)
+UNIT_CASCODE = (1, 20)
+DIODE_UNITS = 29
+INTEGRAL_TAIL_UNITS = 2
+PROPORTIONAL_TAIL_UNITS = 2
+INTEGRAL_PAIR = (1, 20, 8)
+INTEGRAL_PAIR_CHAINS = 2
+INTEGRAL_MIRROR = (0.42, 20, 64)
+PROPORTIONAL_PAIR = (1, 20)
+
+# Output side: units at ibias/10 of a fifth of the bank's 4/16 um units, under cascodes of
+# about a fifth of its 2/4 um ones, so they run at the bank's current density and vct serves
+# both. The tail of 22 units limits the output at 1.1 ibias, because at ibias a pair reaches
+# only 0.76 ibias at tanh(1).
+OUTPUT_UNIT = (0.8, 16)
+OUTPUT_CASCODE = (0.42, 4)
+OUTPUT_DIODE_UNITS = 10
+OUTPUT_TAIL_UNITS = 22
+OUTPUT_SINK_UNITS = 11
+OUTPUT_PAIR = (4, 16)
 OUTPUT_PAIR_UNITS = 4
+LOAD = (3, 20, 4)
 
-# Floors: ten times the greatest off-current over the corners at 85 C, from
-# benches/servo/run_servo.py; the output load is held to the floor of the shorter reference
+# Servo capacitor: nfet gates on vs, channel and body on ground
+CAPACITOR_UNIT = (50, 20)
+CAPACITANCE = 600e-12
+CAPACITANCE_RANGE = (50e-12, 2e-9)
+# Least density over the corners and temperatures, at VCM - 0.1 V (benches/mos_cap.sp)
+MOS_CAP_DENSITY = 6.789e-15
+
+# Shares of g and ibias that the unit counts give. The integral stage takes both pair sides
+# through its mirror, the output and proportional pairs one side each against the load.
+INTEGRAL_SHARE = INTEGRAL_TAIL_UNITS / DIODE_UNITS
+PROPORTIONAL_SHARE = PROPORTIONAL_TAIL_UNITS / DIODE_UNITS / 2
+OUTPUT_SHARE = OUTPUT_TAIL_UNITS / OUTPUT_DIODE_UNITS / 2
+LIMIT_SHARE = OUTPUT_SHARE
+
+# Floors: ten times the greatest off-current over the corners at 85 C (doc/servo.md, Off-current
+# floors), against the least current each part carries at balance, as a share of ibias
 FLOORS = {
-    "bias_unit": 31.5e-12,
-    "pair": 83.8e-12,
-    "cascode": 26.7e-12,
-    "integral_reference": 139e-12,
-    "integral_load": 80e-12,
-    "output_load": 891e-12,
+    "unit": (31.5e-12, 1 / DIODE_UNITS),
+    "unit cascode": (26.7e-12, 1 / DIODE_UNITS),
+    "integral pair chain": (10.8e-12, INTEGRAL_SHARE / 2 / INTEGRAL_PAIR_CHAINS),
+    "integral mirror": (47.6e-12, INTEGRAL_SHARE / 2),
+    "proportional pair": (26.7e-12, PROPORTIONAL_TAIL_UNITS / DIODE_UNITS / 2),
+    "output unit": (26.0e-12, 1 / OUTPUT_DIODE_UNITS),
+    "output cascode": (36.8e-12, 1 / OUTPUT_DIODE_UNITS),
+    "output pair": (83.8e-12, OUTPUT_TAIL_UNITS / OUTPUT_DIODE_UNITS / 2 / OUTPUT_PAIR_UNITS),
+    "load": (891e-12, OUTPUT_SINK_UNITS / OUTPUT_DIODE_UNITS),
 }
 
 
-@dataclass(frozen=True)
-class Point:
-    """A servo point: gi and gp as shares of g, the output limit as a share of ibias, and Cs.
+# Currents to ground, as shares of ibias: both diodes, every tail and every sink. The output
+# pair's A side and the proportional pair's A side draw their share from vcm, the rest from vdd.
+SUPPLY = {
+    "diode": 1.0,
+    "output diode": 1.0,
+    "integral tail": INTEGRAL_TAIL_UNITS / DIODE_UNITS,
+    "proportional tail": PROPORTIONAL_TAIL_UNITS / DIODE_UNITS,
+    "proportional sink": PROPORTIONAL_TAIL_UNITS // 2 / DIODE_UNITS,
+    "output tail": OUTPUT_TAIL_UNITS / OUTPUT_DIODE_UNITS,
+    "output sink": OUTPUT_SINK_UNITS / OUTPUT_DIODE_UNITS,
+}
 
-    Each share must be a whole number of sixteenths. The output stage is a plain pair, so its
-    go is the limit's share of g.
-    """
-    integral: float = 1 / 16
-    proportional: float = 1 / 16
-    limit: float = 1.0
-    capacitance: float = 20e-12
 
-
-def units(share, argument):
-    """The bias units of a tail that carries twice share times ibias."""
-    count = 2 * share * DIODE_UNITS
-    if abs(count - round(count)) > 1e-6 or round(count) < 1:
-        raise BadInput(argument, f"{share:g} is not a whole number of 1/{SHARE_STEP} shares")
-    return round(count)
+def supply_shares(clamp=True):
+    """The servo's currents to ground as shares of ibias, with the clamp's units if it is drawn."""
+    shares = dict(SUPPLY)
+    if clamp:
+        from . import clamp as clamp_module
+        shares["clamp"] = clamp_module.BIAS_UNITS / DIODE_UNITS
+    return shares
 
 
 def device(name, d, g, s, b, model, width, length):
@@ -74,93 +99,94 @@ def chain(name, d, g, s, b, model, width, length, count):
             for k in range(count)]
 
 
-def copies(name, d, count):
-    """Units of the bias diode's size with their gate on ib."""
-    return [device(f"{name}{k + 1}", d, "ib", "vss", "vss", NFET, *BIAS_UNIT) for k in range(count)]
+def cascoded(name, drain, gate, count, unit=UNIT, cascode=UNIT_CASCODE):
+    """Units with their gate on GATE, each under its own cascode on vct into DRAIN."""
+    lines = []
+    for k in range(count):
+        middle = f"{name}_m{k + 1}"
+        lines += [device(f"{name}{k + 1}", middle, gate, "vss", "vss", NFET, *unit),
+                  device(f"{name}_cascode{k + 1}", drain, "vct", middle, "vss", NFET, *cascode)]
+    return lines
 
 
-def check_point(point, ibias):
-    for argument, value in (("--integral", point.integral), ("--proportional", point.proportional),
-                            ("--limit", point.limit)):
-        if not isinstance(value, (int, float)) or not math.isfinite(value) or not 0 < value <= 2:
-            raise BadInput(argument, f"{value!r} is not a share between 0 and 2")
-    if not isinstance(point.capacitance, (int, float)) or not 0.5e-12 <= point.capacitance <= 100e-12:
-        raise BadInput("--cs", f"{point.capacitance!r} F is outside 0.5 to 100 pF")
-
-    # Refuse a point whose devices would carry less than their floors
-    side = point.integral * ibias
-    output = point.limit * ibias + point.proportional * ibias
-    carried = {
-        "integral pair": (side, FLOORS["pair"]),
-        "integral cascode": (side, FLOORS["cascode"]),
-        "integral reference": (2 * side, FLOORS["integral_reference"]),
-        "integral load": (side, FLOORS["integral_load"]),
-        "output pair": (point.limit * ibias / OUTPUT_PAIR_UNITS, FLOORS["pair"]),
-        "proportional pair": (point.proportional * ibias, FLOORS["pair"]),
-        "output load": (output, FLOORS["output_load"]),
-        "bias unit": (ibias / DIODE_UNITS, FLOORS["bias_unit"]),
-    }
-    for part, (current, floor) in carried.items():
-        if current < floor:
-            raise BadInput("--ib", f"the {part} would carry {current * 1e12:.3g} pA at {ibias * 1e9:g} nA, "
-                           f"under its floor of {floor * 1e12:.3g} pA")
+def check_floors(ibias, parts=FLOORS):
+    for part, (floor, share) in parts.items():
+        if share * ibias < floor:
+            raise BadInput("--ib", f"the {part} would carry {share * ibias * 1e12:.3g} pA at "
+                           f"{ibias * 1e9:g} nA, under its floor of {floor * 1e12:.3g} pA")
 
 
-def servo(point=None, ib="1.7n", name="servo"):
-    """The servo's netlist: the integral stage onto Cs, the clamp-free output stage with its
-    proportional pair into n3, and Cs as MIM units.
+def capacitor_units(capacitance):
+    if (not isinstance(capacitance, (int, float)) or not math.isfinite(capacitance)
+            or not CAPACITANCE_RANGE[0] <= capacitance <= CAPACITANCE_RANGE[1]):
+        raise BadInput("--cs", f"{capacitance!r} F is outside {CAPACITANCE_RANGE[0] * 1e12:g} to "
+                       f"{CAPACITANCE_RANGE[1] * 1e12:g} pF")
+    return max(1, math.ceil(capacitance / (MOS_CAP_DENSITY * CAPACITOR_UNIT[0] * CAPACITOR_UNIT[1]) - 1e-9))
 
-    Ports: vdd vss vcm n3 ib vcn vs. ib takes ibias into a diode of DIODE_UNITS units, vcn is the
-    gate bias of the integral stage's nfet cascodes, and vs is the servo capacitor's node.
+
+def servo(capacitance=CAPACITANCE, ib="1.7n", name="servo", clamp=True):
+    """The servo's netlist: the integral stage onto vs, the output and proportional pairs into n3,
+    the clamp on vs and the servo capacitor as nfet gates.
+
+    Ports: vdd vss vcm n3 ib ibo vct vs. ib and ibo each take ibias, ib into the integral side's
+    diode and ibo into the output side's, and vct is the gate line of every tail cascode. ib
+    only sets the lowest bias that the floors are checked at.
     """
     check_name(name)
-    point = point or Point()
     ibias = parse_quantity(ib, "--ib", "A", prefixed=True)
     if not BIAS_RANGE[0] * (1 - 1e-9) <= ibias <= BIAS_RANGE[1] * (1 + 1e-9):
         raise BadInput("--ib", f"{ibias:g} A is outside {BIAS_RANGE[0]:g} to {BIAS_RANGE[1]:g} A")
-    check_point(point, ibias)
+    count = capacitor_units(capacitance)
+    parts = dict(FLOORS)
+    if clamp:
+        from . import clamp as clamp_module
+        parts.update(clamp_module.FLOORS)
+    check_floors(ibias, parts)
 
-    # Count the copies of the diode, each tail twice the current it sets on one side
-    integral_tail = units(point.integral, "--integral")
-    output_tail = units(point.limit, "--limit")
-    proportional_tail = units(point.proportional, "--proportional")
-    output_sink = output_tail + proportional_tail
-    output_replicas = max(1, round(2 * OUTPUT_PAIR_UNITS * (point.limit + point.proportional) / point.limit))
-
-    command = (f"bhiquad.circuits.servo(gi={point.integral:g} g, gp={point.proportional:g} g, "
-               f"limit={point.limit:g} ibias, cs={point.capacitance:g}, ib={ibias:g})")
+    command = f"bhiquad.circuits.servo(cs={capacitance:g}, ib={ibias:g}, clamp={clamp})"
     lines = header(command)
-    lines.append(f".subckt {name} vdd vss vcm n3 ib vcn vs")
+    lines.append(f".subckt {name} vdd vss vcm n3 ib ibo vct vs")
 
-    # Draw the bias diode
-    lines += [device(f"diode{k + 1}", "ib", "ib", "vss", "vss", NFET, *BIAS_UNIT) for k in range(DIODE_UNITS)]
+    # Draw the integral side's diode, ib entering at its cascodes' drains
+    lines += cascoded("diode", "ib", "ib", DIODE_UNITS)
 
-    # Draw the integral stage onto vs
-    lines += copies("integral_tail", "it", integral_tail)
-    lines += copies("integral_sink", "iq", integral_tail)
-    lines += [device(f"integral_replica{k + 1}", "ir", "vcm", "iq", "vss", NFET, *PAIR) for k in range(2)]
-    lines += chain("integral_reference", "ir", "ir", "vdd", "vdd", PFET, *CHAIN, REFERENCE_UNITS)
-    lines += chain("integral_load", "vs", "ir", "vdd", "vdd", PFET, *CHAIN, INTEGRAL_LOAD_UNITS)
-    lines += [device("integral_a", "ica", "n3", "it", "vss", NFET, *PAIR),
-              device("integral_b", "icb", "vcm", "it", "vss", NFET, *PAIR),
-              device("integral_cascode_a", "vcm", "vcn", "ica", "vss", NFET, *CASCODE),
-              device("integral_cascode_b", "vs", "vcn", "icb", "vss", NFET, *CASCODE)]
+    # Draw the integral stage: both pair sides into vs through the pfet mirror
+    lines += cascoded("integral_tail", "it", "ib", INTEGRAL_TAIL_UNITS)
+    width, length, series = INTEGRAL_PAIR
+    for k in range(INTEGRAL_PAIR_CHAINS):
+        lines += chain(f"integral_a{k + 1}", "im", "n3", "it", "vss", NFET, width, length, series)
+        lines += chain(f"integral_b{k + 1}", "vs", "vcm", "it", "vss", NFET, width, length, series)
+    width, length, series = INTEGRAL_MIRROR
+    lines += chain("integral_mirror", "im", "im", "vdd", "vdd", PFET, width, length, series)
+    lines += chain("integral_copy", "vs", "im", "vdd", "vdd", PFET, width, length, series)
 
-    # Draw the output stage from vs and the proportional pair from n3
-    lines += copies("output_tail", "ot", output_tail)
-    lines += copies("proportional_tail", "pt", proportional_tail)
-    lines += copies("output_sink", "oq", output_sink)
-    lines += [device(f"output_replica{k + 1}", "orr", "vcm", "oq", "vss", NFET, *PAIR) for k in range(output_replicas)]
-    lines += chain("output_reference", "orr", "orr", "vdd", "vdd", PFET, *LOAD, OUTPUT_REFERENCE_UNITS)
-    lines += chain("output_load", "n3", "orr", "vdd", "vdd", PFET, *LOAD, LOAD_UNITS)
+    # Draw the output side's diode, tail and load reference sink
+    lines += cascoded("output_diode", "ibo", "ibo", OUTPUT_DIODE_UNITS, OUTPUT_UNIT, OUTPUT_CASCODE)
+    lines += cascoded("output_tail", "ot", "ibo", OUTPUT_TAIL_UNITS, OUTPUT_UNIT, OUTPUT_CASCODE)
+    lines += cascoded("output_sink", "lr", "ibo", OUTPUT_SINK_UNITS, OUTPUT_UNIT, OUTPUT_CASCODE)
+
+    # Draw the output pair from vs; the A sides drain to vcm
     for k in range(OUTPUT_PAIR_UNITS):
-        lines += [device(f"output_a{k + 1}", "vcm", "vcm", "ot", "vss", NFET, *PAIR),
-                  device(f"output_b{k + 1}", "n3", "vs", "ot", "vss", NFET, *PAIR)]
-    lines += [device("proportional_a", "vcm", "vcm", "pt", "vss", NFET, *PAIR),
-              device("proportional_b", "n3", "n3", "pt", "vss", NFET, *PAIR)]
+        lines += [device(f"output_a{k + 1}", "vcm", "vcm", "ot", "vss", NFET, *OUTPUT_PAIR),
+                  device(f"output_b{k + 1}", "n3", "vs", "ot", "vss", NFET, *OUTPUT_PAIR)]
+
+    # Draw the proportional pair from n3; its sink share joins the load reference
+    lines += cascoded("proportional_tail", "pt", "ib", PROPORTIONAL_TAIL_UNITS)
+    lines += cascoded("proportional_sink", "lr", "ib", PROPORTIONAL_TAIL_UNITS // 2)
+    lines += [device("proportional_a", "vcm", "vcm", "pt", "vss", NFET, *PROPORTIONAL_PAIR),
+              device("proportional_b", "n3", "n3", "pt", "vss", NFET, *PROPORTIONAL_PAIR)]
+
+    # Draw the load and its reference
+    width, length, series = LOAD
+    lines += chain("load_reference", "lr", "lr", "vdd", "vdd", PFET, width, length, series)
+    lines += chain("load", "n3", "lr", "vdd", "vdd", PFET, width, length, series)
+
+    # Draw the clamp
+    if clamp:
+        from . import clamp as clamp_module
+        lines += clamp_module.clamp_lines("clamp")
 
     # Draw the servo capacitor
-    count = max(1, round(point.capacitance / (MIM_DENSITY * CAPACITOR[0] * CAPACITOR[1])))
-    lines += [f"Xcs{k + 1} vs vss {MIM} w={fmt(CAPACITOR[0])} l={fmt(CAPACITOR[1])}" for k in range(count)]
+    lines += [device(f"cs{k + 1}", "vss", "vs", "vss", "vss", NFET, *CAPACITOR_UNIT) for k in range(count)]
     lines.append(".ends")
     return "\n".join(lines) + "\n"

@@ -39,8 +39,10 @@ the list of what is not met or not built yet.
     signoff run signoff/biquad.toml
 
 The first two sign off the tiles and the transconductor bank. The biquad's configuration holds the
-locked specification; it has no netlist, layout or benches yet, so every row of it is open and its
-run ends with `SIGNOFF OPEN`.
+locked specification and the DC servo's own rows, which run on the servo's schematic at five
+corners, three temperatures and both ends of the tuning sweep. The biquad has no netlist, layout or
+benches yet, so its rows are open, some servo rows miss (see `signoff/pending`), and its run ends
+with `SIGNOFF OPEN`.
 
 ## Drawing a tile
 
@@ -152,6 +154,20 @@ are `vdd vss vcm vcn vcp vct ib inp inn outp1.. outn1..` (without `vcm` for `+2,
 `vcp` and `vct` are the gate biases of the output, load and tail cascodes. It is assembled only from the project's tiles (array, pair), stacked with a
 routing channel beside them. From Python, `bhiquad.circuits.mo_ota(outputs="+2,-2", ib="20n")`.
 
+## DC servo
+
+    bhiquad build servo --cs 600p --ib 1.7n
+
+writes servo.spice, the biquad's DC servo as one subcircuit of kit devices (no layout yet). It
+senses node 3 against `vcm` and drives node 3 through an output pair from its capacitor node `vs`
+(go = 1.1 g, limit 1.1 ibias) and a proportional pair (gp = g/29), where an integral stage puts
+2/29 g times V3 onto `vs`. The capacitor is nfet gate capacitance, `--cs` of it at the least
+density over the corners, and a clamp holds `vs` within about 80 to 110 mV of `vcm` at the low end
+of the sweep. The ports are `vdd vss vcm n3 ib ibo vct vs`, where `ib` and `ibo` each take ibias and
+`vct` is the gate line of the tail cascodes. `--ib` is the lowest ibias the servo must work at; the
+command refuses one at which a device would carry less than ten times its off-current. The design
+and its figures are in the guide *DC servo building blocks* under `doc/`.
+
 ## Sizing the biquad
 
     bhiquad build biquad --f0 5k --c 5p --qbias 20n --inputs 3 --dry-run
@@ -160,8 +176,9 @@ prints the biases, the device sizes and the checks of the sizing module for the 
 ngspice operating points of the kit's models. At the demo point it gives ibias of 10.4 nA and Q of
 about 1.98. The biquad's layout is not built yet, so the command needs `--dry-run`. When a check
 fails, the command prints the whole sizing first and then exits with 2, naming that check. At the
-demo point the area check fails today: the estimate from the planned tiles of the biquad's floorplan
-is 110,711 um2 against the 50,000 um2 row, which stays open in `signoff/pending`. The guide
+demo point the area check fails today: the estimate from the planned tiles of the biquad's floorplan,
+with the servo counted as drawn, is 448,229 um2 against the 50,000 um2 row, which stays open in
+`signoff/pending`. The guide
 *Sizing the biquad* under `doc/` lists what it computes and checks.
 
 ## Packages

@@ -5,14 +5,16 @@ VCM) and injecting a current into node 3. It is built from three blocks. An inte
 transconductance gi puts gi V3 onto the servo capacitor Cs. An output stage turns the capacitor's
 voltage Vs into go Vs, adds the proportional path gp V3 and drives node 3, limited at Ilim. A clamp
 keeps Vs inside the output stage's range, so that the capacitor recovers quickly after start-up or
-a large step. The point chosen by the behavioural study of the biquad is gi = g/15 onto Cs = 80 pF,
-gp = g/32 and go = g/7 into node 3, with Ilim = 1.05 ibias, where g = 2 pi f0 C and
-ibias = 2 n Ut g. The output stage must therefore stay linear, in the tanh(1) sense of the study,
-over Vs of about Ilim/go = 0.49 V either side of VCM.
+a large step. The servo is drawn with gi = 2/29 g onto Cs = 600 pF, gp = g/29 and go = 1.1 g into
+node 3, with Ilim = 1.1 ibias, where g = 2 pi f0 C and ibias = 2 n Ut g. Its output stage is linear
+over about 2 n Ut of Vs either side of VCM, and the clamp holds Vs just outside that range. The
+behavioural study of the biquad first chose go = g/7 over 0.49 V of Vs with 80 pF. The output
+stage candidates below show why no weak-inversion stage gives that, and the servo took the
+plain pair's go of about g with a capacitor seven times larger instead (section The servo
+netlist).
 
-This note characterises candidates for each block in transistors of the kit, so that the next step
-can size them for that point. Nothing here is a signed-off block, and the decks hold ideal sources
-only as bias and stimulus.
+This note characterises the candidates for each block in transistors of the kit, then the servo
+netlist that is built from the chosen ones. The decks hold ideal sources only as bias and stimulus.
 
 ## Running the characterisation
 
@@ -361,58 +363,209 @@ as bhiquad: architecture (section 12) allows.
 
 ## Clamp
 
-The clamp holds Vs between VCM - R and VCM + R. An nfet follower (1/20 um, drain at VDD) sources
-current into Cs when Vs falls below VCM - R, and a pfet follower (0.42/320 um, drain at ground)
-sinks current when Vs rises above VCM + R. Each follower's gate comes from a diode of its own size
-that carries 100 pA with its source at the edge, so the clamp passes 100 pA at its edge. In the
-deck the edges are ideal sources.
+The clamp holds Vs within about 80 to 155 mV of VCM, at every condition but one, with two
+comparators, one for each edge, built by `bhiquad.circuits.clamp.clamp_lines(prefix)`. Each comparator is an nfet pair on a tail of four
+bias units, with one side a single 1/20 um device and the other a chain of 1/20 um units. A pfet
+mirror of 0.42/320 um chains takes the chain's current onto a switch node, which a sink of two
+units pulls down. The chain's gate is on vs for the upper edge and on vcm for the lower edge. The pair trips where its two sides carry equal
+currents, which is n Ut ln(K) from VCM for a chain of K units. The switch node then swings from
+near ground to near VDD within a few mV of Vs and turns on the output device. The upper output is
+an nfet chain of 0.42/80 um from vs to ground, and the lower output is a 4/16 um nfet follower from
+VDD into vs.
 
-| edge R, mV | leak at VCM, fs 85 C, pA | greatest leak at VCM, pA | greatest leak at VCM -+ R/2, pA | past the edge for 1 nA sunk, mV | past the edge for 1 nA sourced, mV |
+| part | upper edge | lower edge | current at the trip, share of ibias | floor, pA |
+|---|---|---|---|---|
+| tail | 4 units (1/16 um under 1/20 um) | 4 units | 1/29 a unit | 31.5 (unit), 26.7 (cascode) |
+| pair, gate on vs | chain of 16 units of 1/20 um | 1/20 um | 2/29 | 10.8 (the 1/160 um chain bounds the longer chains), 26.7 |
+| pair, gate on vcm | 1/20 um, drain at VDD | chain of 14 units of 1/20 um | 2/29 | 26.7, 10.8 |
+| mirror, diode and copy | 0.42/320 um chains | 0.42/320 um chains | 2/29 | 80 |
+| sink | 2 units on the switch node | 2 units | 1/29 a unit | 31.5, 26.7 |
+| output | nfet 0.42/80 um, drain on vs | nfet 4/16 um, source on vs | | |
+
+| port | function |
+|---|---|
+| `vdd` | 1.2 V, the mirrors' source and n-well, the lower follower's drain |
+| `vss` | ground, every nfet body |
+| `vcm` | 0.7 V, the reference gate of each pair |
+| `vs` | the servo capacitor's node, sensed by the pair gates and driven by both outputs |
+| `ib` | gate line of the servo's bias units |
+| `vct` | gate line of the units' cascodes |
+
+The clamp takes 12 of the servo's units (12/29 ibias, `BIAS_UNITS`) when a side trips and about
+8 at rest, where the sinks carry only what the mirror copies pass. `FLOORS` lists each biased part
+with its floor and its share at the trip, in the form that the servo's floor check reads. Away
+from an edge a pair side, its mirror and its sink carry less by design. The tail carries four units
+because of the mirror. A pfet at ibias/29 meets its floor only as a chain of about 0.42/1280 um,
+and an earlier version of the deck with such mirrors on two-unit tails showed that at 26 nA their
+Vsg leaves the upper pair's chain no room at ss and sf at every temperature. At 2/29 ibias a
+0.42/320 um chain meets its floor with 1.43 times to spare and needs less Vsg.
+
+A follower whose gate sits at a fixed voltage was not used. Its current rises e-fold per Ut, so
+with an edge 100 mV from VCM it already passes exp(-100 mV / Ut) of the edge current at VCM, which
+at 27 C is 2.5 pA at 1.7 nA and 38 pA at 26 nA, against the 10 pA that the servo point allows in
+all. The comparators keep their outputs off until the trip. At rest the upper output's gate sits
+within 10 mV of ground and the lower follower's gate about 0.7 V below vs, so only the two nfet
+diffusions on vs leak, and no pfet junction faces vs.
+
+### Characterisation
+
+`clamp.sp` writes the subcircuit from `clamp_lines("clamp")` and biases it from a 29-unit diode
+under cascodes at ibias, with `vct` made as in the other decks. At each ibias it sweeps Vs twice.
+The leak is read over VCM +- 75 mV in 5 mV steps with a gmin of 1e-15 S, because ngspice's default
+gmin puts 1 pS across every junction. The edges are read over VCM +- 400 mV in 0.5 mV steps at the
+default gmin, each as the first point at which the clamp takes ibias/14.5, the integral stage's
+whole tail, and an edge that is not reached reads 10 V past the sweep. The currents and room of
+the biased devices are read at each edge, where the comparator must work. All figures come from
+the command under Running the characterisation. Two runs of it gave identical clamp figures in
+228.5 s and 316.0 s (`run_time_s`, the second on a busier machine), and a clamp run takes about
+4 s.
+
+A positive leak is drawn out of vs. Each figure is the greatest or least over the 15 conditions,
+with the condition where it occurs.
+
+| ibias, nA | leak at VCM, pA | at VCM + 50 mV, pA | at VCM - 50 mV, pA | at VCM with 1 pS gmin, pA | upper edge, mV | lower edge, mV | current/floor | room, Ut |
+|---|---|---|---|---|---|---|---|---|
+| 1.7 | 0.254 (sf, 85 C) | 0.305 (sf, 85 C) | 0.240 (sf, 85 C) | 1.73 (sf, 85 C) | 82.5 (ff, -20 C) to 106.5 (ss, 85 C) | 81.5 (ff, -20 C) to 105 (ss, 85 C) | 1.43 (upper mirror diode, fs, 85 C) | 4.42 (lower tail unit, fs, -20 C) |
+| 26 | 0.256 (sf, 85 C) | 0.297 (sf, 85 C) | 0.241 (sf, 85 C) | 1.72 (sf, 85 C) | 111.5 (ff, -20 C) to 262.5 (sf, -20 C) | 112 (ff, -20 C) to 139 (fs, 85 C) | 22.4 (upper mirror diode, tt, 85 C) | 0.48 (upper chain, sf, -20 C) |
+
+Within VCM +- 50 mV the leak reaches 0.305 pA and within VCM +- 75 mV 0.380 pA, both at sf, 85 C
+and either ibias. At gi of 1.7 nS, 0.3 pA moves V3 by about 0.2 mV. The leak hardly depends on
+ibias or Vs, because it is mostly the off current of the upper output, whose gate sits a few mV
+above ground. With the default gmin it reads 1.72 to 1.73 pA, which is 1 pS across each of the
+two diffusions on vs plus that off current.
+Neither figure holds the kit's junction leakage, because the decks give no diffusion areas, so
+the leak must be read again after extraction.
+
+At 1.7 nA both edges lie inside 80 to 110 mV at every condition, above the output stage's need of
+53 to 75 mV and inside the 160 mV range of `mirror15` at 1.7 nA. The least room there is the
+4.5 Ut that `vct` sets for every unit. At 26 nA the pair runs in moderate inversion,
+so n and the edges grow, to 111.5 to 142.5 mV at every condition but sf. The upper comparator
+at sf leaves the least room, because its pfet diode needs a large Vsg at 26 nA while the chain's
+source follows the short device on vcm. The rooms under 4 Ut at 26 nA are these.
+
+| condition | upper edge, mV | upper chain, Ut | lower tail cascode, Ut |
+|---|---|---|---|
+| sf, -20 C | 262.5 | 0.48 | 4.21 |
+| sf, 27 C | 155.5 | 1.66 | 3.81 |
+| sf, 85 C | 151 | 2.72 | 3.33 |
+| fs, -20 C to 85 C | 113 to 140.5 | 5.32 to 6.19 | 1.78 to 1.89 |
+| ss, -20 C to 85 C | 117.5 to 142.5 | 4.04 to 4.98 | 1.94 to 2.19 |
+| tt, -20 C to 85 C | 113 to 140 | 7.30 to 7.82 | 2.55 to 3.09 |
+| ff, 27 C and 85 C | 123.5 and 139 | 7.41 and 6.72 | 3.61 and 3.18 |
+
+The lower tail's cascode loses room because the pair's source follows Vs down to the lower edge.
+The lower edge still reaches ibias/14.5 at every condition.
+
+### Hand figure
+
+At tt, 27 C and 1.7 nA the run gives n = Id/(gm Ut) of each short pair device at its edge, and
+n Ut ln(K) gives the edge by hand. `tests/test_servo_clamp.py` holds the ratio between 0.9 and 1.1.
+
+| edge | K | n | hand, mV | simulated, mV | ratio |
 |---|---|---|---|---|---|
-| 200 | 6.35 | 6.56 (ff, -20 C) | 12.3 (ff, 85 C) | 191 (fs, 85 C) | 76.7 (ss, 85 C) |
-| 350 | 5.22 | 5.22 (fs, 85 C) | 6.05 (fs, 85 C) | 191 (fs, 85 C) | 75.3 (ss, 85 C) |
-
-The leak at Cs is 5 to 6.5 pA with Vs at VCM and up to 12 pA at half the narrow range, against the
-10 pA that the servo point assumes. The pfet follower's large n makes it slow to turn on, so Vs
-overshoots the upper edge by about 190 mV before the clamp sinks 1 nA. An edge of 200 mV lies
-outside the integral stage's range (70 to 170 mV). A clamp at that range was not run, and because
-its followers sit closer to conduction its leak will be larger than these figures.
+| upper | 16 | 1.310 | 93.9 | 93.0 | 0.99 |
+| lower | 14 | 1.314 | 89.7 | 92.0 | 1.03 |
 
 ## The servo netlist
 
-`bhiquad.circuits.servo.servo(point, ib, name)` writes the servo as one `.subckt` of kit devices,
-for a `Point` (gi and gp as shares of g, the limit as a share of ibias, and Cs) and a bias current.
-Its integral stage is `cascode16` with a single-unit tail and sink (not sized for the mismatch
-window), and its output stage is the `plain` pair, with a second pair from n3 for the proportional
-path. Both pairs drive n3 from one load, and Cs is drawn as 10 x 10 um MIM units on vs. It has no
-clamp, because the clamp's edges need references that are not yet designed. It still biases its
-tails through the old replica scheme, and it does not yet carry `mirror15` or the point of the study.
+    bhiquad build servo --cs 600p --ib 1.7n --out build/blocks
+
+writes `servo.spice`, one `.subckt servo` of kit devices from `bhiquad.circuits.servo.servo()`,
+with the clamp of `bhiquad.circuits.clamp` inside. It has no layout yet.
 
 | port | direction | function |
 |---|---|---|
-| `vdd` | supply | 1.2 V, pfet loads and their n-well |
-| `vss` | supply | ground, nfet body, the capacitor's bottom plate |
-| `vcm` | input | 0.7 V, the pairs' reference gates and the unused drains |
-| `n3` | input and output | node 3, sensed by the integral stage and the proportional pair, driven by both output pairs |
-| `ib` | input | ibias into the servo's own diode of eight 1/16 um units |
-| `vcn` | input | gate bias of the integral stage's nfet cascodes |
+| `vdd` | supply | 1.2 V, pfet loads, mirrors and their n-wells |
+| `vss` | supply | ground, every nfet body, the capacitor's channel |
+| `vcm` | input | 0.7 V, the pairs' reference gates and the A sides' drains |
+| `n3` | input and output | node 3, sensed by the integral stage and the proportional pair, driven by the output and proportional pairs |
+| `ib` | input | ibias into the integral side's diode of 29 units of 1/16 um |
+| `ibo` | input | ibias into the output side's diode of 10 units of 0.8/16 um |
+| `vct` | input | gate line of every tail cascode, as the bank's |
 | `vs` | output | the servo capacitor's node |
 
-Every bias copy is a whole number of 1/16 um units, so gi, gp and the limit must each be a whole
-number of sixteenths, and a share such as g/20 is refused. Copies of other widths miss their ratio
-(a 4.2/16 um copy of an 8/16 um diode carried 18 % less than its share at tt, 27 C). The function
-also refuses an ibias at which any device would carry less than its floor from the table above.
-The go of the plain pair is the limit's share of g, so the plan's go = g/8 cannot be asked for
-with a limit of ibias.
+| block | design | share |
+|---|---|---|
+| integral stage | `mirror15`: a tail of 2 units, each pair side two chains of eight 1/20 um nfet units, a pfet mirror of 0.42/1280 um chains, both sides onto vs | gi = 2/29 g |
+| output stage | a tail of 22 units of 0.8/16 um under 0.42/4 um cascodes (ibias/10 each), four 4/16 um units a side, the B sides into n3 and the A sides into vcm, a load of 3/80 um pfet chains copying a sink of 11 units | go = 1.1 g, limit 1.1 ibias |
+| proportional pair | a tail of 2 units, 1/20 um devices, the B side into n3, its half of the tail added to the load's reference | gp = g/29 |
+| clamp | the two comparators of section Clamp | edges at about 80 to 110 mV at 1.7 nA |
+| capacitor | 89 nfet units of 50/20 um, gate on vs, source, drain and body on vss | 600 pF at the least density |
 
-With gi = gp = g/16, a limit of ibias and Cs = 20 pF at ibias of 1.7 nA, an operating point at tt,
-27 C (`tests/test_servo.py`) holds V3 at -1.45 mV with no input and at -1.43 mV with 0.2 ibias
-into node 3. Vs moves by 12.45 mV to carry that input, against a hand figure of
-0.2 ibias / go = 0.2 x 2 n Ut = 13.45 mV at n = 1.3 (0.93 times). The netlist is not part of any
-sign-off configuration.
+The output side's units run at the bank's current density, so the bank's `vct` serves both sides.
+Its limit is 1.1 ibias because the plain pair reaches only tanh(1) = 0.76 of its limit at the
+study's range edge, and a limit of ibias would leave the servo at 0.76 ibias against a need of
+0.76 ibias. The capacitor's units are 50/20 um because the kit's combined models take L only up
+to 20 um, and with 10/10 um units the netlist had 1,015 devices and a DC bench of three copies took 7.4
+minutes. The
+least density over the corners and temperatures at VCM - 0.1 V is 6.789 fF/um2
+(`benches/mos_cap.sp`), so the netlist rounds the unit count up at that density. The kit models no
+gate tunnelling, so the capacitor's gate leak is unknown. The netlist has 546 devices.
+
+`servo()` refuses an ibias at which a biased device would carry less than its floor (ten times
+its greatest off-current over the corners at 85 C), which allows 1.7 nA. The clamp's outputs are
+off inside its edges by design, so they are the one exception to that rule. Their current onto vs
+is held instead by the op window, which the `servo_window` row reads with the clamp in place.
+
+### Rows under sign-off
+
+`signoff run signoff/biquad.toml` runs two benches on the servo's schematic at tt, ss, ff, sf and
+fs, at -20, 27 and 85 C and at ibias of 1.7 and 26 nA, the ends of the tuning sweep. `vct` comes
+from two 2/4 um diodes at ibias with their source 4.5 Ut above ground, and g = ibias/(2 n Ut) from
+a lone 16/2 um main input device and two copies 1 mV apart. `benches/servo_gain.sp` holds n3 and
+vs by sources for the gains, then frees vs with node 3 50 mV off so that the clamp holds vs at
+its edge, and holds vs at each edge for what the output carries there. `benches/servo_hold.sp`
+closes the loop on node 3 and pushes 10 pA into vs and draws it out, with no input and with 0.76
+ibias into node 3 and out of it. Every figure comes from a handful of operating points, because
+under the sign-off's compatibility mode every point of a DC sweep through this netlist starts
+gmin stepping afresh. The configuration sets gmin to 1e-14 S. At the default 1 pS, the gmin
+across every junction adds up along the long chains to a share of their current, and gi read
+8.6 % higher at tt, 27 C, 1.7 nA. At 1e-14 S gi moves 0.06 % from 1e-15 S, which took 25 times
+longer.
+
+The table gives each row's range over the 15 conditions at each ibias, from the run of that
+command on this netlist (11.5 minutes on two cores).
+
+| row | limit | 1.7 nA | 26 nA | misses |
+|---|---|---|---|---|
+| `servo_gi`, gi against 2/29 g | +-10 % | -10.1 (ss, -20 C) to -6.1 % | -88.5 (sf, -20 C) to -16.7 % | ss, -20 C at 1.7 nA, every condition at 26 nA |
+| `servo_gp`, conductance on n3 against g/29 | +-10 % | +21.1 to +27.4 % | +14.2 to +19.4 % | every condition |
+| `servo_go`, go against 1.1 g | +-10 % | -4.5 to -1.6 % | -14.2 to -7.8 % | 26 nA at -20 and 27 C |
+| `servo_reach`, output at either clamp edge over ibias | at least 76 % | 98.2 (fs, 85 C) to 101 % | 102 to 104 % | none |
+| `servo_clamp_range`, gi at the nearer edge over gi at VCM | at least 90 % | 70.3 (fs, 27 C) to 100 % | 95.1 to 99.9 % | fs at 27 and 85 C, 1.7 nA |
+| `servo_window`, V3 with 10 pA either way | at most 10 mV | 4.98 to 7.27 mV (fs, 85 C) | 0.78 to 490 mV (sf, -20 C) | ss and sf at 26 nA |
+| `servo_carry`, V3 with 0.76 ibias either way and the leak | at most 10 mV | 5.04 to 7.36 mV | 0.89 to 544 mV | ss and sf at 26 nA |
+| `servo_room`, least drain-source voltage over Ut | at least 4 | 0.33 (sf, 85 C) to 4.4 | 0.016 (sf, -20 C) to 4.35 | 24 of 30 |
+
+At 1.7 nA the servo holds node 3 inside the op window at every condition, with the leak and with
+its whole 0.76 ibias, and its output carries 98 % of ibias or more at the clamp's edges. The misses
+have three causes. At 26 nA the integral stage's pfet mirror needs so much Vsg that its pair leaves
+saturation at ss and sf, as in section Integral stage, and gi falls to 0.12 to 0.51 of its share,
+so V3 leaves the window there. gp is 14 to 27 % over its share at every condition because the
+load's and the output pair's drain conductance on n3 add to the proportional pair's, g/138 to g/107 at
+1.7 nA. The room is short at the 29-unit diode's own cascode, as in section Tail bias (0.33 Ut at
+sf, 85 C), and at 26 nA at the integral pair's A side. At 26 nA the output pair's four 4/16 um
+units a side carry 7 nA each in moderate inversion, so go falls 8 to 14 % below its share.
+
+A hand figure holds one point of each bench at tt, 27 C, 1.7 nA. gi of 2/29 g = 1.888 nS against
+10 pA gives 5.30 mV, and the hold bench reads 5.81 mV with the clamp's leak and the integral
+stage's offset on top. The output pair's vs moves by 0.76 ibias / go = 0.76/1.1 x 2 n Ut = 46.5 mV
+at n = 1.3 to carry 0.76 ibias, and the bench reads 53.7 mV, 1.15 times, which is go's -2.8 % and
+its tanh at that current. `tests/test_servo.py` runs an operating point at tt, 27 C with 0.4 ibias
+and holds the shift of vs within 15 % of the same hand figure (24.5 mV). The servo's loop on 5 pF,
+its start-up and its DC step are compared with hand figures in the guide *Servo loop on node 3*.
 
 ## Misses and open points
 
+- The servo netlist misses these rows of the biquad's configuration (section The servo netlist):
+  gi at 26 nA (-16.7 to -88.5 %) and at ss, -20 C, 1.7 nA (-10.1 %), gp at every condition (+14 to
+  +27 %), go at 26 nA at -20 and 27 C (-10.4 to -14.2 %), the clamp range at fs, 1.7 nA, 27 and
+  85 C (70.3 and 86.4 %), the window and the carry at 26 nA, ss and sf (up to 490 and 544 mV), and
+  the room at 24 of 30 conditions (0.016 to 3.96 Ut).
+- All block decks of this note ran at ngspice's default gmin of 1 pS, which the servo netlist's
+  benches found large against pA currents in long chains (gi 8.6 % apart). The off-currents of the
+  small nfet sizes in section Off-current floors are mostly that gmin across the drain junction
+  rather than the kit's junction leakage, because the decks give no diffusion areas.
 - `mirror15` holds V3 inside the 10 mV window at fs and sf, 85 C and 1.7 nA with 4 sigma of its
   mismatch offset (9.46 mV), with 0.54 mV to spare, which is within the 40-sample sigma's
   uncertainty. It costs 2,831 um2 of gate.
@@ -426,8 +579,14 @@ sign-off configuration.
   go of g/10 to g/6.4 at 1.7 nA and 56 to 78 % of ibias at +0.4 V, but its input well forward-biases
   below VCM, its input leaks 0.9 to 3.7 pA onto Cs at VCM, and at 26 nA its go falls to g/24 to
   g/13. The plain pair gives go of about g with its limit at 99.9 to 100 % of ibias.
-- The clamp's leak (5 to 12 pA) is of the order of the 10 pA leak that the point assumes, and its
-  edges come from ideal sources.
+- The clamp's upper edge at 26 nA moves out to 262.5 mV at sf, -20 C, and to 151 and 155.5 mV at
+  sf, 85 and 27 C, because the upper chain keeps 0.48 to 2.72 Ut of room below its pfet mirror.
+  `tests/test_servo_clamp.py` holds the sf, -20 C case as a listed miss. At 26 nA the lower tail's
+  cascode keeps 1.78 to 3.81 Ut at its edge, under 4 Ut, at every condition but sf and ff at -20 C.
+- The clamp's edges at 26 nA (111.5 to 142.5 mV at every condition but sf) lie beyond the 110 mV
+  range of `mirror15` at that ibias.
+- The clamp takes 12/29 ibias when a side trips and about 8/29 at rest, which the servo's supply
+  share must count.
 - The floors of the bank itself are thin at the low end. A 4/2 um pair unit of the bank carries
   ibias/4 = 0.43 nA at 1.7 nA, under its sf, 85 C floor of 0.47 nA. The bank's pfet cascodes and
   the bench's diode for vcp are drawn from 0.5/1 um units, each of which leaks 6.2 nA at Vgs = 0 at
@@ -439,6 +598,9 @@ Mismatch was run at tt, 27 C and 1.7 nA only, on the integral stage only, with 4
 output stage and the clamp were not run over mismatch, so the rest offset of Vs that an output
 stage's own offset causes is not known. The candidates were run alone, not in the biquad, and not
 after extraction, so the junction of each well-input device's n-well to the substrate is missing.
-The cascode biases, the `vct` lift, the clamp edges and the degeneration current of `triode`
-come from ideal sources in the decks. No transient (start-up,
-recovery from a rail) was run. The servo netlist was run at tt, 27 C only.
+The cascode biases, the `vct` lift and the degeneration current of `triode` come from ideal
+sources in the decks. No transient (start-up, recovery from a rail) was run, so the clamp's loop
+through its high-impedance switch node onto Cs has not been checked for stability or ringing.
+The decks give no diffusion areas, so the clamp's leak holds no junction leakage of its own.
+The servo netlist was run on its schematic only, without mismatch, and its benches give no
+diffusion areas either.

@@ -39,15 +39,27 @@ A current or a capacitance without its prefix (`--qbias 20`) is refused, because
 | sigma(f0)/f0 | Pelgrom: the shared diode counts fully, each tail copy through half of f0's logarithm |
 | node DC sigma | the reading pair's offset, the Q pair's offset through g3/g, and each output's load error against its half tail over g |
 | gate drive | |Vgs|/Ut of every diode at the lowest bias of the sweeps, over tt, ss, ff, sf, fs and -20, 27, 85 C |
-| area | the planned outlines of the floorplan's tiles, packed, with the MIM array over them (see below) |
-| supply | every transconductor counted as a bank, with its cascode-bias diodes, and the Q tail (see below) |
+| area | the planned outlines of the floorplan's tiles, the drawn servo's among them, and of the servo capacitor's MOS tiles, packed, with the MIM array over them (see below) |
+| supply | every transconductor counted as a bank, with its cascode-bias diodes, the drawn servo's currents to ground and the Q tail (see below) |
 
 The threshold mismatch comes from the kit's tt_mm section (sw_mm_vth0 of 5.456 mV um for the nfet
-and 10.89 mV um for the pfet). The servo enters the linear model at the behavioural study's chosen point: an integral
-transconductance of g/15 from V3 onto an 80 pF capacitor, and one output stage into node 3 of g/32
-from V3 and g/7 from the capacitor's voltage, limited at 1.05 ibias. Its transistor form is still open (case S3 of the
-second review), so its area and supply are taken as those of a bank of two pairs on the main
-diode.
+and 10.89 mV um for the pfet). The servo enters the linear model with the figures of the drawn
+servo. The sizing keeps no servo constant of its own and reads each figure from
+`bhiquad/circuits/servo.py` when it is needed, and `bhiquad.sizing.SERVO_INTEGRAL` and the others
+below return the module's values. Every servo stage is a pair whose tail is a whole number of units
+against its own diode at ibias:
+
+| sizing name | servo module | value | stage |
+|---|---|---|---|
+| `SERVO_INTEGRAL` | `INTEGRAL_SHARE` | 2/29 | V3 onto the servo capacitor, both sides of a 2-unit tail through a mirror |
+| `SERVO_PROPORTIONAL` | `PROPORTIONAL_SHARE` | 1/29 | V3 into node 3, one side of a 2-unit tail |
+| `SERVO_OUTPUT` | `OUTPUT_SHARE` | 1.1 | the capacitor's voltage into node 3, one side of a 22-unit tail on a 10-unit diode |
+| `SERVO_LIMIT` | `LIMIT_SHARE` | 1.1 | that stage's largest current, in units of ibias |
+| `SERVO_CAPACITOR` | `CAPACITANCE` | 600e-12 | 89 nfet MOS capacitors of 50/20 um |
+
+The area and supply estimates count the drawn servo and its clamp from the same modules
+(`bhiquad/circuits/servo.py` and `bhiquad/circuits/clamp.py`), so a change there moves every
+figure of the sizing. `tests/test_sizing.py` holds the sizing's figures equal to the module's.
 
 ## Checks
 
@@ -69,7 +81,7 @@ A sizing that fails any check is refused with the check's name.
 
 At the demo point the dry run fails on its `area` check alone, and ends with
 
-    bhiquad: error: area: 1.107e+05 against at most 5e+04 (estimate, um2): FAIL
+    bhiquad: error: area: 4.482e+05 against at most 5e+04 (estimate, um2): FAIL
 
 The figures below are those that the same dry run printed before that line. VCM is 0.7 V.
 
@@ -78,16 +90,16 @@ The figures below are those that the same dry run printed before that line. VCM 
 | g | 161.3 nS |
 | ibias | 10.37 nA (n1 = 1.242) |
 | Q tail | 10.37 nA (n3 = 1.222) |
-| Q ideal, Q with losses | 1.968, 1.981 |
-| f0 with losses | 4969 Hz |
+| Q ideal, Q with losses | 1.968, 1.980 |
+| f0 with losses | 4965 Hz |
 | loop excess phase at f0 | 0.0064 rad |
 | largest node conductance over g | 1.0e-3 (nodes 1 and 3) |
-| largest real part of any pole over 2 pi f0 | -0.0161 (the servo's pole pair) |
+| largest real part of any pole over 2 pi f0 | -0.0178 (the servo's pole pair) |
 | sigma(f0)/f0 | 1.68 % |
 | node DC sigma | 2.36 mV (4 sigma 9.4 mV) |
 | least cascode room | 4.48 Ut (the tail under its cascode) |
-| area estimate | 110,711 um2 (fails the 50,000 um2 limit) |
-| supply estimate | 324 nA |
+| area estimate | 448,229 um2 (fails the 50,000 um2 limit) |
+| supply estimate | 312.8 nA |
 | least gate drive | 5.08 Ut (Q load reference, fs, 85 C) |
 
 Every other check passed. The devices are listed below.
@@ -137,15 +149,43 @@ tiles with their routing and the MIM array.
 | `biquad_ncascode`, `biquad_pcascode` | a cascode per pair drain and per reference branch, and each transconductor's cascode-bias diode, one mirrored row | nfet 0.5/1, pfet 0.5/1 |
 | `biquad_loads` | the main loads and their references, chains of 4 series units | pfet 3/20 |
 | `biquad_qloads` | the Q loads and their reference, chains of 4 series units | pfet 1.5/20 |
-| `ota1_pair1` ... `servo_pair2` | one pair tile per pair (`ABBA/BAAB`) | nfet 4/2 |
-| `biquad_caps` | the three integrator capacitors and the servo's, common-centroid, each rounded up to an even count of square units (10 um at 5 pF) | MIM |
+| `ota1_pair1` ... `ota3_pair2` | one pair tile per pair (`ABBA/BAAB`) | nfet 4/2 |
+| `servo_units1` ... | one array a unit size of the servo's and the clamp's cascoded units and their cascodes, in two rows, the second reversed, and the clamp's lower output | nfet 1/16, 1/20, 0.8/16, 0.42/4, 4/16 |
+| `servo_chains1_1` ... | the servo's and the clamp's series chains (the integral pair, the proportional pair, the clamp's pairs and upper output, every pfet mirror), one row per place in a column of at most 16 units | nfet 1/20, 0.42/20, pfet 0.42/20 |
+| `servo_output_pair` | the output pair (`ABBA/BAAB`) | nfet 4/16 |
+| `servo_cap1` ... | the servo capacitor, 50/20 um units drawn as eight fingers each, shared out evenly over as few tiles of 16 rows of at most 32 fingers as hold them | nfet 6.25/20 |
+| `biquad_caps` | the three integrator capacitors, common-centroid, each rounded up to an even count of square units (10 um at 5 pF) | MIM |
 
-The transconductors are OTA1 (one pair), OTA2 and OTA3 (two pairs each) and the servo (two pairs).
-Each one has the bank's own reference branch and its own two cascode-bias diodes. A device is
+The transconductors are OTA1 (one pair), OTA2 and OTA3 (two pairs each). Each one has the bank's
+own reference branch and its own two cascode-bias diodes. The servo's load and its reference join
+`biquad_loads`, because they are of the main loads' size. A device is
 counted in units of the array's unit gate area, rounded up. A device of a single unit appears once
 in each row of `biquad_tails`, so the Q tail diode, the Q tails and the Q load reference's sink are
 drawn at twice their gate area. The pfet mirror that turns the translinear loop's output into the Q
 tail diode is not counted, because its sizes are not chosen yet.
+
+The servo is counted as `bhiquad/circuits/servo.py` and `bhiquad/circuits/clamp.py` draw it, from
+their own constants: every unit and cascode, every chain at its length, the output pair, the load
+and the capacitor. Two simplifications remain. The netlist gives every cascoded unit its own middle
+node, and the estimate joins a stage's middles into one net, as the bank's tail arrays do, so it
+routes fewer nets than the netlist has. A stage of an odd count of units takes one more in the two
+rows of its array (the 29-unit diode takes 30). The servo's bias inputs (ib and ibo, each ibias)
+need copies of the main bias, whose pfet mirror is not counted, as the Q tail's is not.
+
+Each series chain is cut into columns of at most 16 units, one row per place, and the columns share
+out over tiles of at most 52 units. Of 1 to 4 columns side by side, the count that gives the least
+summed outline is taken. A tile places every unit of a chain with its own source and drain net on
+its own met2 track, as the array tiler draws every net, so these tiles hold little gate. A drawn
+chain would share diffusion between its units and need far less.
+
+The servo capacitor takes `bhiquad.circuits.servo.capacitor_units`, the count of 50/20 um
+nfet_01v8_lvt units at the least density of 6.789 fF/um2 (`MOS_CAP_DENSITY` in the servo's module),
+so 600 pF takes 89 units. That density is the least that `benches/mos_cap.sp` reads for a 10/10 um
+unit with its source, drain and body on VSS, at fs, 85 C and a gate at 0.6 V, the low edge of
+VCM +- 0.1 V, over tt, ss, ff, sf, fs and -20, 27 and 85 C (`python3 benches/biquad_model/mos_cap.py`).
+Each unit is drawn as eight fingers of 6.25/20 um, the fewest that keep a finger within the leaf's
+8 um. The MOS tiles are arrays like every other transistor tile, each in its own guard ring, and the
+packing gives them the same tile gap and riser channel.
 
 The packing follows the bank's own routing rule. Tiles sit in rows, tallest first, with the ring gap
 of 1.27 um between outlines. A tile that another tile follows in its row gets a channel on its right
@@ -164,31 +204,57 @@ as `tests/test_area.py` compares them), and the test holds it within 20 %. The s
 (`signoff run signoff/mo_ota.toml`) reports 36,554 um2 for the same bank, the extent of its drawn
 shapes without the outline's margin.
 
-At the demo point the transistor tiles alone cover 75,407 um2, packed with their channels into
-502.1 um by 220.5 um, or 110,711 um2. The MIM array, which now holds the servo's 80 pF too,
-is 292.4 um by 294.8 um (86,196 um2), so the estimate is 110,711 um2, more than twice the limit. The tail cascodes added `biquad_tcascode`
-(6,338 um2) and its trunks. `biquad_loads` (36,306 um2 for 3,120 um2 of gate)
-and `biquad_tails` (12,325 um2) take most of it.
+At the demo point the tiles of the three transconductors and the Q tail cover 52,922 um2, with the
+servo's load in `biquad_loads` (24,130 um2 for 2,400 um2 of gate). The servo's own transistor tiles
+cover 133,149 um2 for 5,972 um2 of gate. Its six pfet mirror chains take 66,288 um2 in six tiles, its
+1/20 um nfet chains 26,636 um2 in ten, the arrays of its units and cascodes 34,971 um2 and the output
+pair 3,964 um2. The servo capacitor's two MOS tiles (485.7 um by 148.0 um each) take 143,729 um2 for
+89,000 um2 of gate. Packed with their channels the tiles take 1,229.7 um by 364.5 um, or
+448,229 um2 (`make sizing`). The MIM array of the three integrator capacitors is 136.6 um by
+130.0 um (17,766 um2) and lies over them, so the estimate is 448,229 um2, 9.0 times the limit. The
+servo capacitor alone takes 2.9 times the limit and the servo's transistors 2.7 times. A servo
+capacitor of 300 pF would give 358,844 um2 and one of 1.2 nF 602,474 um2
+(`bhiquad.area.biquad_area` at the demo sizes). These figures take the clamp's module as it stood
+at that run (mirrors of 16 units of 0.42/20 um, tails of 4 units and sinks of 2), so they move with
+the clamp. Before the servo was counted as drawn, the estimate was 296,702 um2, with the servo taken
+as a bank of two pairs and its capacitor as 884 units of 10/10 um.
 
 ## Supply estimate
 
 Each transconductor draws its supply as a bank does at its own ib: the bias input into its diode,
 the load reference at ib, a tail of 2 ib per pair, and two cascode-bias diodes (vcn and vcp) at ib
 each. The bias diode of the tail cascodes (vct) draws ib once, with the shared main diode. `bhiquad.sizing.bank_supply(ib, pairs)` gives these branches, and the biquad's estimate is
-their sum over the transconductors with the Q tail's own branches.
+their sum over the transconductors with the servo's and the Q tail's own branches.
 
 | transconductor | ib | pairs | bias input |
 |---|---|---|---|
 | OTA1 | ibias | 1 | ibias, into the shared main diode |
 | OTA2 | ibias | 2 | none (shared diode) |
-| servo | ibias | 2 | none (shared diode) |
 | OTA3 | Q tail / 2 | 2 | none (the Q tail diode) |
 | Q tail | | | the Q bias, the reference and the Q tail diode's current |
 
-At the demo point this gives 324 nA: 10.4 nA of main bias input, 36.3 nA of load references,
-124.4 nA of tails, 72.6 nA of output cascode-bias diodes, 10.4 nA for vct and 70.4 nA for the Q
-tail. The translinear
-loop's inner branches (its copy of ibias and its feedback sink) are not counted.
+The servo's branches are its currents to ground, which `supply_shares()` of the servo's module
+gives in units of ibias, and `bhiquad.sizing.SERVO_BRANCHES` names them `servo_*`.
+
+| servo branch | current |
+|---|---|
+| its diode and its output diode | ibias each |
+| the integral and proportional tails (2 units of 29 each) | 4/29 ibias |
+| the proportional sink (1 unit of 29) | 1/29 ibias |
+| the output tail (22 units of 10) | 2.2 ibias |
+| the output sink, the load's reference (11 units of 10) | 1.1 ibias |
+| the clamp's tails and sinks (`BIAS_UNITS` of the clamp's module, 12 units of 29 at this run) | 12/29 ibias |
+
+At the demo point this gives 312.8 nA (`make sizing`): 10.37 nA of main bias input, 25.92 nA of
+load references, 82.93 nA of tails, 51.83 nA of output cascode-bias diodes, 10.37 nA for vct,
+61.03 nA for the servo (20.74 nA for its two diodes, 1.79 nA for its integral and proportional
+tails and sink, 34.21 nA for its output tail and sink, 4.29 nA for the clamp) and 70.37 nA for the
+Q tail. Note that the output pair's A side and the proportional pair's A side draw their halves of
+their tails (1.13 ibias, 11.8 nA) from vcm rather than from vdd, so the estimate counts them as
+supply only as far as whatever holds VCM takes them from VDD. The estimate was 274.7 nA with the
+30/29 servo point and its tails alone, and 324 nA with the servo as a bank of two pairs. The
+translinear loop's inner branches (its copy of ibias and its feedback sink) are not counted, nor
+are the copies of ibias that feed the servo's two diodes.
 
 The bank formula is held against the drawn +2,-2 bank. The deck `benches/mo_ota_supply.sp` biases
 `views/mo_ota.spice` as `benches/mo_ota_dc.sp` does, at tt, 27 C and ib = 11 nA, and reads the

@@ -41,8 +41,8 @@ shared diode's voltage, where the design's replica holds it and where the sizing
 The AC deck takes the module's g1, g2 and g3, the node capacitances (C plus the input gates on each
 node), the node conductances and the cascode lags, all from the sizing's .op figures. Its servo is
 the one of the Behavioural study of the biquad (section "Servo point"), made linear. An integral
-stage of g/15 charges the 80 pF servo capacitor from V3, and one output stage draws g/32 times V3
-plus g/7 times the capacitor's voltage out of node 3. The script reads these gains (`kp`, `ki`,
+stage of 2/29 g charges the 600 pF servo capacitor from V3, and one output stage draws g/29 times V3
+plus 1.1 g times the capacitor's voltage out of node 3, as the servo is drawn. The script reads these gains (`kp`, `ki`,
 `ko` and `cs`) and the servo's `Gsi` and `Bso` lines from the study's model and stops with exit code
 2 when the lines read otherwise. f0 is the peak of |Iout| on a grid of 20,000 points per decade, and
 Q is f0 over the -3 dB bandwidth. The deck is run three times, once with the sizing's node
@@ -51,9 +51,11 @@ figure for each loss run comes from its own `state_matrix` and `dominant_pair`, 
 first rebuilt from the sizing's .op figures and must give the sizing's own f0 and Q (the `rebuild`
 rows). This also ties the module's internal g1 to the formula that the `gm` comparison checks.
 
-At the demo point the servo's proportional path acts as a loss of 0.8 % of g on node 3 and moves f0
-and Q by 0.2 %, and its integral and output path moves them by under 0.001 %. Both lie inside the AC
-tolerance, so the AC runs cannot tell one servo from another. The script therefore also holds the
+At the demo point the servo's proportional path acts as a loss of 3.4 % of g on node 3 and moves f0
+and Q by -0.88 % and -0.78 % against the module's model without a servo, and its integral and output
+path moves f0 by 0.008 % and Q by -0.061 % (the script's `linear_model` and `model_pair` at the
+sizing of `make sizing`, with each path set to zero in turn). The AC runs would therefore catch a proportional path
+left out, but not the other two paths. The script therefore also holds the
 module's four servo figures to the study's gains (the `q_servo` rows). A test runs the AC deck with a servo strong enough to matter (integral and
 proportional g/20, output g/2), where it must agree with `state_matrix` and where the module's former
 servo, whose output gain was the integral gain, moves Q by 2.2 %.
@@ -179,6 +181,18 @@ cascodes, passed every comparison in 43 s. It read f0 with losses of 4969.02 Hz 
 simulated and Q of 1.98131 against 1.9812, and servo figures equal to the study's (integral
 10.75 nS, proportional 5.041 nS, output 23.04 nS, capacitor 80 pF). The table above was not
 renewed from it.
+
+A run after the servo point moved again (integral 2/29 g, proportional g/29, output 30/29 g,
+600 pF) passed every comparison in 43.7 s (`build/venv/bin/python benches/sizing_compare.py`). It
+read f0 with losses of 4964.80 Hz against 4964.72 Hz simulated and Q of 1.98002 against 1.98001,
+and servo figures equal to the study's (integral 11.12 nS, proportional 5.562 nS, output
+166.9 nS, capacitor 600 pF).
+
+A run at the drawn servo's point (output 1.1 g, the rest as before) passed every comparison in
+47.6 s of wall time on a shared machine (`build/venv/bin/python benches/sizing_compare.py`, which
+printed `run_time_s = 47.0`). It read f0 with losses of 4964.82 Hz against 4964.72 Hz simulated and
+Q of 1.97995 against 1.97993, and servo figures equal to the study's (integral 11.12 nS,
+proportional 5.562 nS, output 177.4 nS, capacitor 600 pF).
 
 | part | sizing | second simulation |
 |---|---|---|
