@@ -326,7 +326,7 @@ are its own (SV1 to SV12, the reviewer's S-1 to S-12), with what the project did
      - Small capacitor units make about 670 transistors and slow the benches.
      - high
      - The capacitor is 89 units of 50/20 um (the kit's combined models stop at L = 20 um).
-     - The servo netlist has 546 devices with the clamp, still far over the biquad's budget of
+     - The servo netlist has 554 devices with the clamp, still far over the biquad's budget of
        under 200 (pending ``review:R9``). Its benches' run time is in the run-time table.
    * - SV6
      - The 0.42/1280 um pfet mirror of the integral stage has its pole at 79 to 153 Hz, on the
@@ -358,7 +358,7 @@ are its own (SV1 to SV12, the reviewer's S-1 to S-12), with what the project did
      - The output pair's and its load's offsets move vs's rest point inside its 36 to 51 mV of
        travel.
      - medium
-     - The output pair is four 4/16 um units a side (256 um2), and the reach row is taken at the
+     - The output pair is eight 4/16 um units a side (512 um2), and the reach row is taken at the
        clamp edges with the offsets in place.
      - Row ``servo_reach`` (nominal only; no mismatch run of the servo yet).
    * - SV11

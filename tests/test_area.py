@@ -390,6 +390,6 @@ def test_demo_estimate_holds_its_parts(floorplan):
 
 
 @pytest.mark.xfail(strict=True, reason="the floorplan's tiles, the drawn servo's and its capacitor's 89 MOS units "
-                                       "come to about 448,200 um2 against the 50,000 um2 area limit at the demo point")
+                                       "come to about 455,400 um2 against the 50,000 um2 area limit at the demo point")
 def test_demo_estimate_inside_the_area_limit():
     assert biquad_area(Sizes(), 5e-12, sizing.SERVO_CAPACITOR).area <= sizing.AREA_LIMIT

@@ -49,7 +49,7 @@ def test_unit_counts_set_the_shares():
         "diode", "integral_tail", "proportional_tail", "proportional_sink", "output_diode", "output_tail",
         "output_sink", "output_a", "output_b")}
     assert found == {"diode": 29, "integral_tail": 2, "proportional_tail": 2, "proportional_sink": 1,
-                     "output_diode": 10, "output_tail": 22, "output_sink": 11, "output_a": 4, "output_b": 4}
+                     "output_diode": 10, "output_tail": 22, "output_sink": 11, "output_a": 8, "output_b": 8}
     assert OUTPUT_SHARE == pytest.approx(1.1)
 
 

@@ -62,8 +62,8 @@ DRIVE = 6.0
 CANNED_AREA = 20000.0
 
 # The demo point's area estimate is above its limit (bhiquad build biquad ... --dry-run)
-AREA_MISS = ("area estimate of the demo point is about 448,200 um2 against the 50,000 um2 limit, the drawn "
-             "servo's transistor tiles taking 133,100 um2 of it and its capacitor's MOS tiles 143,700 um2")
+AREA_MISS = ("area estimate of the demo point is about 455,400 um2 against the 50,000 um2 limit, the drawn "
+             "servo's transistor tiles taking 135,200 um2 of it and its capacitor's MOS tiles 143,700 um2")
 
 POINT_NAMES = set(point_deck(Sizes(), {"main": 1e-8, "q": 1e-8, "ibias": 1e-8}, "", 27.0)[1])
 DIODE_FIGURE = re.compile(r"(\w+)_t(\d+)")

@@ -34,7 +34,7 @@ OUTPUT_DIODE_UNITS = 10
 OUTPUT_TAIL_UNITS = 22
 OUTPUT_SINK_UNITS = 11
 OUTPUT_PAIR = (4, 16)
-OUTPUT_PAIR_UNITS = 4
+OUTPUT_PAIR_UNITS = 8
 LOAD = (3, 20, 4)
 
 # Servo capacitor: nfet gates on vs, channel and body on ground

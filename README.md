@@ -177,7 +177,7 @@ ngspice operating points of the kit's models. At the demo point it gives ibias o
 about 1.98. The biquad's layout is not built yet, so the command needs `--dry-run`. When a check
 fails, the command prints the whole sizing first and then exits with 2, naming that check. At the
 demo point the area check fails today: the estimate from the planned tiles of the biquad's floorplan,
-with the servo counted as drawn, is 448,229 um2 against the 50,000 um2 row, which stays open in
+with the servo counted as drawn, is 455,381 um2 against the 50,000 um2 row, which stays open in
 `signoff/pending`. The guide
 *Sizing the biquad* under `doc/` lists what it computes and checks.
 

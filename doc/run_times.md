@@ -7,7 +7,7 @@ machine. Renew a row whenever a bench or a cell of its configuration changes.
 |---|---|---|---|---|
 | `signoff/tiles.toml` | `mirror_pfet`, `mirror_nfet`, `pair_nfet`, `pair_pfet`, `caps_8p8` | `mirror`, `caps_ratio` (3 corners), `pair` (3 corners and 200 mismatch samples at tt) | 57 | the clean-clone `.ci/run` on two cores, between its step stamps |
 | `signoff/mo_ota.toml` | `mo_ota` | `dc` with its post script (5 corners at 3 biases and 3 temperatures, and 40 mismatch samples at tt) | 291 | the same run |
-| `signoff/biquad.toml` | `biquad` (no netlist or layout yet), `servo` (schematic) | `servo_gain` and `servo_hold` (5 corners, 3 temperatures, 2 biases) | 690 | `taskset -c 6,7 signoff run signoff/biquad.toml` alone, the spec check's own time (the whole command took 11.5 minutes) |
+| `signoff/biquad.toml` | `biquad` (no netlist or layout yet), `servo` (schematic) | `servo_gain` and `servo_hold` (5 corners, 3 temperatures, 2 biases) | 707 | `taskset -c 6,7 signoff run signoff/biquad.toml` alone, the spec check's own time (the whole command took 11.8 minutes) |
 
 The transconductor bank's time goes almost wholly to its 85 runs of the deck and their post script,
 which runs the sizing's operating point for the prediction. At sf and 85 C the fine sweep of the

@@ -487,7 +487,7 @@ with the clamp of `bhiquad.circuits.clamp` inside. It has no layout yet.
 | block | design | share |
 |---|---|---|
 | integral stage | `mirror15`: a tail of 2 units, each pair side two chains of eight 1/20 um nfet units, a pfet mirror of 0.42/1280 um chains, both sides onto vs | gi = 2/29 g |
-| output stage | a tail of 22 units of 0.8/16 um under 0.42/4 um cascodes (ibias/10 each), four 4/16 um units a side, the B sides into n3 and the A sides into vcm, a load of 3/80 um pfet chains copying a sink of 11 units | go = 1.1 g, limit 1.1 ibias |
+| output stage | a tail of 22 units of 0.8/16 um under 0.42/4 um cascodes (ibias/10 each), eight 4/16 um units a side, the B sides into n3 and the A sides into vcm, a load of 3/80 um pfet chains copying a sink of 11 units | go = 1.1 g, limit 1.1 ibias |
 | proportional pair | a tail of 2 units, 1/20 um devices, the B side into n3, its half of the tail added to the load's reference | gp = g/29 |
 | clamp | the two comparators of section Clamp | edges at about 80 to 110 mV at 1.7 nA |
 | capacitor | 89 nfet units of 50/20 um, gate on vs, source, drain and body on vss | 600 pF at the least density |
@@ -500,7 +500,7 @@ to 20 um, and with 10/10 um units the netlist had 1,015 devices and a DC bench o
 minutes. The
 least density over the corners and temperatures at VCM - 0.1 V is 6.789 fF/um2
 (`benches/mos_cap.sp`), so the netlist rounds the unit count up at that density. The kit models no
-gate tunnelling, so the capacitor's gate leak is unknown. The netlist has 546 devices.
+gate tunnelling, so the capacitor's gate leak is unknown. The netlist has 554 devices.
 
 `servo()` refuses an ibias at which a biased device would carry less than its floor (ten times
 its greatest off-current over the corners at 85 C), which allows 1.7 nA. The clamp's outputs are
@@ -524,44 +524,46 @@ across every junction adds up along the long chains to a share of their current,
 longer.
 
 The table gives each row's range over the 15 conditions at each ibias, from the run of that
-command on this netlist (11.5 minutes on two cores).
+command on this netlist (11.8 minutes on two cores).
 
 | row | limit | 1.7 nA | 26 nA | misses |
 |---|---|---|---|---|
 | `servo_gi`, gi against 2/29 g | +-10 % | -10.1 (ss, -20 C) to -6.1 % | -88.5 (sf, -20 C) to -16.7 % | ss, -20 C at 1.7 nA, every condition at 26 nA |
-| `servo_gp`, conductance on n3 against g/29 | +-10 % | +21.1 to +27.4 % | +14.2 to +19.4 % | every condition |
-| `servo_go`, go against 1.1 g | +-10 % | -4.5 to -1.6 % | -14.2 to -7.8 % | 26 nA at -20 and 27 C |
-| `servo_reach`, output at either clamp edge over ibias | at least 76 % | 98.2 (fs, 85 C) to 101 % | 102 to 104 % | none |
-| `servo_clamp_range`, gi at the nearer edge over gi at VCM | at least 90 % | 70.3 (fs, 27 C) to 100 % | 95.1 to 99.9 % | fs at 27 and 85 C, 1.7 nA |
-| `servo_window`, V3 with 10 pA either way | at most 10 mV | 4.98 to 7.27 mV (fs, 85 C) | 0.78 to 490 mV (sf, -20 C) | ss and sf at 26 nA |
-| `servo_carry`, V3 with 0.76 ibias either way and the leak | at most 10 mV | 5.04 to 7.36 mV | 0.89 to 544 mV | ss and sf at 26 nA |
-| `servo_room`, least drain-source voltage over Ut | at least 4 | 0.33 (sf, 85 C) to 4.4 | 0.016 (sf, -20 C) to 4.35 | 24 of 30 |
+| `servo_gp`, conductance on n3 against g/29 | +-10 % | +21.3 to +28.5 % (sf, 85 C) | +15.2 to +20.5 % | every condition |
+| `servo_go`, go against 1.1 g | +-10 % | -1.9 to +0.1 % | -9.0 (ss, -20 C) to -4.3 % | none |
+| `servo_reach`, output at either clamp edge over ibias | at least 76 % | 98.5 (fs, 85 C) to 102 % | 103 to 105 % | none |
+| `servo_clamp_range`, gi at the nearer edge over gi at VCM | at least 90 % | 99.2 to 101 % | 95.0 (fs, 85 C) to 99.9 % | none |
+| `servo_window`, V3 with 10 pA either way | at most 10 mV | 4.98 to 7.27 mV (fs, 85 C) | 0.78 to 491 mV (sf, -20 C) | ss and sf at 26 nA |
+| `servo_carry`, V3 with 0.76 ibias either way and the leak | at most 10 mV | 5.04 to 7.36 mV (fs, 85 C) | 0.88 to 545 mV (sf, 85 C) | ss and sf at 26 nA |
+| `servo_room`, least drain-source voltage over Ut | at least 4 | 0.33 (sf, 85 C) to 4.4 | 0.016 (sf, -20 C) to 4.36 | 24 of 30 |
 
 At 1.7 nA the servo holds node 3 inside the op window at every condition, with the leak and with
 its whole 0.76 ibias, and its output carries 98 % of ibias or more at the clamp's edges. The misses
 have three causes. At 26 nA the integral stage's pfet mirror needs so much Vsg that its pair leaves
 saturation at ss and sf, as in section Integral stage, and gi falls to 0.12 to 0.51 of its share,
-so V3 leaves the window there. gp is 14 to 27 % over its share at every condition because the
-load's and the output pair's drain conductance on n3 add to the proportional pair's, g/138 to g/107 at
-1.7 nA. The room is short at the 29-unit diode's own cascode, as in section Tail bias (0.33 Ut at
-sf, 85 C), and at 26 nA at the integral pair's A side. At 26 nA the output pair's four 4/16 um
-units a side carry 7 nA each in moderate inversion, so go falls 8 to 14 % below its share.
+so V3 leaves the window there. gp is 15 to 29 % over its share at every condition because the
+load's and the output pair's drain conductance on n3 add to the proportional pair's, g/136 to
+g/102 at 1.7 nA. The room is short at the 29-unit diode's own cascode, as in section Tail bias
+(0.33 Ut at sf, 85 C), and at 26 nA at the integral pair's A side. An earlier run of the same
+command with four output pair units a side read go 7.8 to 14.2 % low at 26 nA, where each unit
+carried 7 nA in moderate inversion, and the clamp range 70.3 % at fs, 27 C, 1.7 nA. Eight units a
+side put both inside their limits.
 
-A hand figure holds one point of each bench at tt, 27 C, 1.7 nA. gi of 2/29 g = 1.888 nS against
-10 pA gives 5.30 mV, and the hold bench reads 5.81 mV with the clamp's leak and the integral
-stage's offset on top. The output pair's vs moves by 0.76 ibias / go = 0.76/1.1 x 2 n Ut = 46.5 mV
-at n = 1.3 to carry 0.76 ibias, and the bench reads 53.7 mV, 1.15 times, which is go's -2.8 % and
-its tanh at that current. `tests/test_servo.py` runs an operating point at tt, 27 C with 0.4 ibias
+A hand figure holds one point of each bench at tt, 27 C, 1.7 nA. 10 pA against gi of 2/29 g
+(1.888 nS) gives 5.30 mV, and 5.78 mV with the gi that the gain bench reads (8.4 % under its
+share). The hold bench reads 5.81 mV, the rest being the clamp's leak and the integral stage's
+offset. To carry 0.76 ibias the output pair's vs must move by 0.76/1.1 x 2 n Ut = 46.5 mV at
+n = 1.3 if the pair were linear, and by 2 n Ut atanh(0.76/1.1) = 57.1 mV along its tanh. The bench
+reads 52.7 mV, between the two. `tests/test_servo.py` runs an operating point at tt, 27 C with 0.4 ibias
 and holds the shift of vs within 15 % of the same hand figure (24.5 mV). The servo's loop on 5 pF,
 its start-up and its DC step are compared with hand figures in the guide *Servo loop on node 3*.
 
 ## Misses and open points
 
 - The servo netlist misses these rows of the biquad's configuration (section The servo netlist):
-  gi at 26 nA (-16.7 to -88.5 %) and at ss, -20 C, 1.7 nA (-10.1 %), gp at every condition (+14 to
-  +27 %), go at 26 nA at -20 and 27 C (-10.4 to -14.2 %), the clamp range at fs, 1.7 nA, 27 and
-  85 C (70.3 and 86.4 %), the window and the carry at 26 nA, ss and sf (up to 490 and 544 mV), and
-  the room at 24 of 30 conditions (0.016 to 3.96 Ut).
+  gi at 26 nA (-16.7 to -88.5 %) and at ss, -20 C, 1.7 nA (-10.1 %), gp at every condition (+15 to
+  +29 %), the window and the carry at 26 nA, ss and sf (up to 491 and 545 mV), and the room at 24
+  of 30 conditions (0.016 to 3.96 Ut).
 - All block decks of this note ran at ngspice's default gmin of 1 pS, which the servo netlist's
   benches found large against pA currents in long chains (gi 8.6 % apart). The off-currents of the
   small nfet sizes in section Off-current floors are mostly that gmin across the drain junction

@@ -144,3 +144,7 @@ because the default adds up along the long chains to a share of their current, a
 8.4 % under its share at tt, 27 C, 1.7 nA, where these runs take it 0.2 % over (*DC servo building
 blocks*, section The servo netlist). The hand comparisons use the gains of the same run, so they
 hold either way, but the corners and return times above would move by a few percent.
+
+These runs were made with four output pair units a side. The servo now has eight, which moved go
+at tt, 27 C, 1.7 nA from 2.8 % to 0.7 % under its share in the sign-off's gain bench, so the
+corners above would rise by about 1 %. The runs were not repeated.

@@ -98,7 +98,7 @@ The figures below are those that the same dry run printed before that line. VCM 
 | sigma(f0)/f0 | 1.68 % |
 | node DC sigma | 2.36 mV (4 sigma 9.4 mV) |
 | least cascode room | 4.48 Ut (the tail under its cascode) |
-| area estimate | 448,229 um2 (fails the 50,000 um2 limit) |
+| area estimate | 455,381 um2 (fails the 50,000 um2 limit) |
 | supply estimate | 312.8 nA |
 | least gate drive | 5.08 Ut (Q load reference, fs, 85 C) |
 
@@ -206,13 +206,13 @@ shapes without the outline's margin.
 
 At the demo point the tiles of the three transconductors and the Q tail cover 52,922 um2, with the
 servo's load in `biquad_loads` (24,130 um2 for 2,400 um2 of gate). The servo's own transistor tiles
-cover 133,149 um2 for 5,972 um2 of gate. Its six pfet mirror chains take 66,288 um2 in six tiles, its
-1/20 um nfet chains 26,636 um2 in ten, the arrays of its units and cascodes 34,971 um2 and the output
-pair 3,964 um2. The servo capacitor's two MOS tiles (485.7 um by 148.0 um each) take 143,729 um2 for
-89,000 um2 of gate. Packed with their channels the tiles take 1,229.7 um by 364.5 um, or
-448,229 um2 (`make sizing`). The MIM array of the three integrator capacitors is 136.6 um by
-130.0 um (17,766 um2) and lies over them, so the estimate is 448,229 um2, 9.0 times the limit. The
-servo capacitor alone takes 2.9 times the limit and the servo's transistors 2.7 times. A servo
+cover 135,244 um2 for 6,484 um2 of gate. Its six pfet mirror chains take 66,288 um2 in six tiles, its
+1/20 um nfet chains 26,636 um2 in ten and the arrays of its units and cascodes 34,971 um2, and the
+output pair of eight 4/16 um units a side takes the rest. The servo capacitor's two MOS tiles
+(485.7 um by 148.0 um each) take 143,729 um2 for 89,000 um2 of gate. Packed with their channels the
+tiles take 455,381 um2 (`make sizing`). The MIM array of the three integrator capacitors is 136.6 um
+by 130.0 um (17,766 um2) and lies over them, so the estimate is 455,381 um2, 9.1 times the limit.
+The servo capacitor alone takes 2.9 times the limit and the servo's transistors 2.7 times. With four output pair units a side (448,229 um2 in all), a servo
 capacitor of 300 pF would give 358,844 um2 and one of 1.2 nF 602,474 um2
 (`bhiquad.area.biquad_area` at the demo sizes). These figures take the clamp's module as it stood
 at that run (mirrors of 16 units of 0.42/20 um, tails of 4 units and sinks of 2), so they move with
