@@ -1,11 +1,9 @@
 # Servo capacitor clamp
 
 from ..tile.base import check_name
-from .servo import NFET, PFET, chain, device
+from .servo import DIODE_UNITS, NFET, PFET, UNIT, UNIT_CASCODE, chain, device
 
-# Unit sizes, um, and chain lengths in units
-UNIT = (1, 16)
-UNIT_CASCODE = (1, 20)
+# Unit sizes, um, and chain lengths in units; the bias units are the servo's own
 PAIR = (1, 20)
 UPPER_CHAIN = 16
 LOWER_CHAIN = 14
@@ -14,7 +12,6 @@ UPPER_OUTPUT = (0.42, 20, 4)
 LOWER_OUTPUT = (4, 16)
 TAIL_UNITS = 4
 SINK_UNITS = 2
-DIODE_UNITS = 29
 
 # Bias units of the servo's diode that the clamp takes, two tails and two sinks
 BIAS_UNITS = 2 * (TAIL_UNITS + SINK_UNITS)
