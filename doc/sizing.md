@@ -35,7 +35,7 @@ A current or a capacitance without its prefix (`--qbias 20`) is refused, because
 | Q ideal | (iref/iq)(n3/n1) |
 | Q and f0 with losses | the pole pair of the linear model: three integrators, their node capacitances and conductances, one lag per transconductor and the servo |
 | node conductance | each output's cascoded input device (half of it, as the pair's other side takes back the rest) and cascoded load, the lower device's conductance over the cascode's gm + gmbs |
-| loop excess phase | 2 pi f0 times the cascode source nodes' time constants of g1 and g2, with the input device's drain and gate-drain capacitance |
+| loop excess phase | 2 pi f0 times the cascode source nodes' time constants of g1 and g2. It counts the input device's drain and gate-drain capacitance and no wiring |
 | sigma(f0)/f0 | Pelgrom: the shared diode counts fully, each tail copy through half of f0's logarithm |
 | node DC sigma | the reading pair's offset, the Q pair's offset through g3/g, and each output's load error against its half tail over g |
 | gate drive | |Vgs|/Ut of every diode at the lowest bias of the sweeps, over tt, ss, ff, sf, fs and -20, 27, 85 C |
@@ -92,7 +92,7 @@ The figures below are those that the same dry run printed before that line. VCM 
 | Q tail | 10.37 nA (n3 = 1.222) |
 | Q ideal, Q with losses | 1.968, 1.980 |
 | f0 with losses | 4965 Hz |
-| loop excess phase at f0 | 0.0064 rad |
+| loop excess phase at f0 | 0.0064 rad, with no wiring counted. The extracted bank's wiring on its cascode sources makes the loop fail the `lag` check at this point |
 | largest node conductance over g | 1.0e-3 (nodes 1 and 3) |
 | largest real part of any pole over 2 pi f0 | -0.0178 (the servo's pole pair) |
 | sigma(f0)/f0 | 1.68 % |
