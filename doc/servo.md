@@ -511,8 +511,8 @@ is held instead by the op window, which the `servo_window` row reads with the cl
 
 `signoff run signoff/biquad.toml` runs two benches on the servo's schematic at tt, ss, ff, sf and
 fs, at -20, 27 and 85 C and at ibias of 1.7 and 26 nA only, the ends of the tuning sweep. `vct`
-comes from two 2/4 um diodes at ibias with their source 4.5 Ut above ground, and g = ibias/(2 n Ut) from
-a lone 16/2 um main input device and two copies 1 mV apart. `benches/servo_gain.sp` holds n3 and
+comes from two 2/4 um diodes at ibias with their source 4.5 Ut above ground, and g = ibias/(2 n Ut)
+from a lone 16/2 um main input device and two copies 1 mV apart. `benches/servo_gain.sp` holds n3 and
 vs by sources for the gains, then frees vs with node 3 50 mV off so that the clamp holds vs at
 its edge, and holds vs at each edge for what the output carries there. `benches/servo_hold.sp`
 closes the loop on node 3 and pushes 10 pA into vs and draws it out, with no input and with 0.76
@@ -528,12 +528,12 @@ command on this netlist (11.8 minutes on two cores).
 
 | row | limit | 1.7 nA | 26 nA | misses |
 |---|---|---|---|---|
-| `servo_gi`, gi against 2/29 g | +-10 % | -10.1 (ss, -20 C) to -6.1 % | -88.5 (sf, -20 C) to -16.7 % | ss, -20 C at 1.7 nA, every condition at 26 nA and at the demo point's ibias |
+| `servo_gi`, gi against 2/29 g | +-10 % | -10.1 (ss, -20 C) to -6.1 % | -88.5 (sf, -20 C) to -16.7 % | ss, -20 C at 1.7 nA, every condition at 26 nA |
 | `servo_gp`, conductance on n3 against g/29 | +-10 % | +21.3 to +28.5 % (sf, 85 C) | +15.2 to +20.5 % | every condition |
 | `servo_go`, go against 1.1 g | +-10 % | -1.9 to +0.1 % | -9.0 (ss, -20 C) to -4.3 % | none |
 | `servo_reach`, output at either clamp edge over ibias | at least 76 % | 98.5 (fs, 85 C) to 102 % | 103 to 105 % | none |
 | `servo_clamp_range`, gi at the nearer edge over gi at VCM | at least 90 % | 99.2 to 101 % | 95.0 (fs, 85 C) to 99.9 % | none |
-| `servo_window`, V3 with 10 pA either way | at most 10 mV | 4.98 to 7.27 mV (fs, 85 C) | 0.78 to 491 mV (sf, -20 C) | ss and sf at 26 nA, and sf, -20 C from the demo point's ibias up |
+| `servo_window`, V3 with 10 pA either way | at most 10 mV | 4.98 to 7.27 mV (fs, 85 C) | 0.78 to 491 mV (sf, -20 C) | ss and sf at 26 nA |
 | `servo_carry`, V3 with 0.76 ibias either way and the leak | at most 10 mV | 5.04 to 7.36 mV (fs, 85 C) | 0.88 to 545 mV (sf, 85 C) | ss and sf at 26 nA |
 | `servo_room`, least drain-source voltage over Ut | at least 4 | 0.33 (sf, 85 C) to 4.4 | 0.016 (sf, -20 C) to 4.36 | 24 of 30 |
 
@@ -545,8 +545,8 @@ so V3 leaves the window there. The same cause acts inside the sweep, where no ro
 demo point's ibias (*Sizing the biquad*, section The demo point) gi misses at every condition, and
 V3 leaves the window at sf, -20 C from that ibias up. gp is 15 to 29 % over its share at every
 condition because the load's and the output pair's drain conductance on n3 add to the
-proportional pair's, g/136 to g/102 at 1.7 nA. The room is short at the 29-unit diode's own cascode, as in section Tail bias
-(0.33 Ut at sf, 85 C), and at 26 nA at the integral pair's A side. An earlier run of the same
+proportional pair's, g/136 to g/102 at 1.7 nA. The room is short at the 29-unit diode's own
+cascode, as in section Tail bias (0.33 Ut at sf, 85 C), and at 26 nA at the integral pair's A side. An earlier run of the same
 command with four output pair units a side read go 7.8 to 14.2 % low at 26 nA, where each unit
 carried 7 nA in moderate inversion, and the clamp range 70.3 % at fs, 27 C, 1.7 nA. Eight units a
 side put both inside their limits.
